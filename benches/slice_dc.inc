@@ -1,0 +1,26 @@
+* Slice held at a DC point: row 0 selected, its ramp and photodiode set by the bench
+
+vvdda vdda vss {vdd}
+vvddl vddl vss {vddl}
+vvss vss 0 0
+xiref vdda iref vss bench_iref
+xdsleep sleep vss vddl drive_low
+xdhold ramp_rst vss vddl drive_high
+xdrwl rwl0 vss vddl drive_high
+xdidle idle vss vddl drive_low
+xdramp_idle ramp_idle vss vddl drive_high
+
+xbias vdda vddc vddl vss iref sleep bp bn nramp ix vrst bias
+xramp vddc vddl vss ramp ramp_rst nramp ix ramp
+xslice vddc vddl vss ramp0 ramp_idle ramp_idle ramp_idle idle idle idle idle rwl0 idle idle idle
++ pd0 pd1 pd2 pd3 vrst vdc vsc bl bp bn pre_n hit slice
+xleak vddc vddl vss bl vdc vsc vrst ramp leak
+chit hit vss 10f
+
+* ramp of row 0 set below the held ramp (x) by vstep, photodiode above vrst by vsignal
+eramp ramp0 rampset ramp vss 1
+vstep ramp rampset {ramp_step}
+epd pd0 pdset vrst vss 1
+vsignal pdset vss dc 0.1 ac 1
+.nodeset v(bl)={vdd} v(hit)=0
+.csparam vdd_level={vdd} vddl_level={vddl}

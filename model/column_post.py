@@ -1,0 +1,93 @@
+"""Codes of the column bench, from the time of each sensed bitline edge."""
+
+import os
+import sys
+
+from measure import (COUNT_S, MeasureError, code, crossings, first_crossing,
+                     fractional_code, read_table, span_codes, value_at)
+
+ROWS = ("dark", "mid", "full", "over")
+COUNTS = 256
+
+
+def conversions(table, vddl, rows=ROWS):
+    """One record a converted row, in read order.
+
+    The first ramp runs with no row selected, so the read slots are the
+    ramp starts after it.
+    """
+    time = table["time"]
+    starts = crossings(time, table["v(ramp_rst)"], vddl / 2, "fall")
+    if len(starts) < len(rows) + 1:
+        raise MeasureError(f"found {len(starts)} ramp starts, expected {len(rows) + 1}")
+    records = []
+    for index, name in enumerate(rows):
+        start = starts[index + 1]
+        stop = start + COUNTS * COUNT_S
+        if stop > time[-1]:
+            raise MeasureError(f"the record ends before row {name} is converted")
+        high = value_at(time, table["v(hit)"], start) > vddl / 2
+        hit = first_crossing(time, table["v(hit)"], vddl / 2, "rise", start, stop)
+        records.append({
+            "row": name,
+            "start": start,
+            "hit": hit,
+            "high_at_start": high,
+            "code": code(hit, start, counts=COUNTS, high_at_start=high),
+            "fraction": None if hit is None else fractional_code(hit, start),
+            "pd": value_at(time, table[f"v(pd{index})"], start),
+        })
+    return records
+
+
+def figures(table, vddl):
+    records = conversions(table, vddl)
+    time = table["time"]
+    result = {}
+    for record in records:
+        result[f"code_{record['row']}"] = record["code"]
+        result[f"pd_{record['row']}_v"] = record["pd"]
+    over = records[-1]
+    over_edge = over["hit"] is not None or over["high_at_start"]
+    in_range = [record["code"] for record in records[:-1]]
+    result["span_codes"] = span_codes(in_range, over_edge)
+    result["dark_code"] = records[0]["code"]
+    for record in records[1:]:
+        result[f"swing_{record['row']}_mv"] = 1e3 * (record["pd"] - records[0]["pd"])
+    result["over_range_edge"] = int(over_edge)
+
+    x = table["v(xcol.xramp.x)"]
+    result["x_v"] = value_at(time, x, records[0]["start"] - 10e-9)
+    steps = [value_at(time, x, r["start"] + 0.5e-6) - value_at(time, x, r["start"] - 10e-9)
+             for r in records]
+    result["x_step_mv"] = 1e3 * max(steps, key=abs)
+    full = records[2]
+    ramp = table["v(ramp)"]
+    result["ramp_end_v"] = value_at(time, ramp, full["start"] + COUNTS * COUNT_S)
+    if full["hit"] is not None:
+        result["ramp_bright_v"] = value_at(time, ramp, full["hit"])
+    return result
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vddl = float(os.environ["SIGNOFF_VDDL"])
+    except (KeyError, ValueError):
+        print("column_post: SIGNOFF_VDDL is not set", file=sys.stderr)
+        return 1
+    columns = ["v(hit)", "v(ramp_rst)", "v(ramp)", "v(xcol.xramp.x)"]
+    columns += [f"v(pd{index})" for index in range(len(ROWS))]
+    try:
+        table = read_table(os.path.join(folder, "column.dat"), columns)
+        result = figures(table, vddl)
+    except MeasureError as error:
+        print(f"column_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,143 @@
+"""Delay from the ramp crossing to the sensed bitline edge, at five codes.
+
+The transient converts five exposures on floating photodiodes. For each one
+a DC sweep of the same netlist, with the photodiode held at its voltage just
+before the crossing, finds the ramp level at which the sensed output flips.
+The crossing is the instant the transient ramp passes that level.
+"""
+
+import sys
+
+from measure import (COUNT_S, MeasureError, crossings, first_crossing, read_table,
+                     value_at)
+from spicerun import Setting, echoed
+
+ROWS = (0, 1, 2, 3, 0)
+SWINGS_MV = (0, 50, 100, 150, 200)
+COUNTS = 256
+PRE_CROSSING_S = 1e-6
+INCLUDES = ("spice/slice.spice", "spice/column.spice", "benches/column_drive.inc")
+
+
+def conversions(table, vddl, rows=ROWS):
+    """Ramp start, edge time and pre-crossing photodiode voltage of each conversion."""
+    time = table["time"]
+    starts = crossings(time, table["v(ramp_rst)"], vddl / 2, "fall")
+    if len(starts) < len(rows) + 1:
+        raise MeasureError(f"found {len(starts)} ramp starts, expected {len(rows) + 1}")
+    result = []
+    for index, row in enumerate(rows):
+        start = starts[index + 1]
+        stop = start + COUNTS * COUNT_S
+        if value_at(time, table["v(hit)"], start) > vddl / 2:
+            raise MeasureError(f"conversion {index} has its edge before the ramp starts")
+        hit = first_crossing(time, table["v(hit)"], vddl / 2, "rise", start, stop)
+        if hit is None:
+            raise MeasureError(f"conversion {index} gives no edge")
+        before = max(start, hit - PRE_CROSSING_S)
+        result.append({"row": row, "start": start, "hit": hit,
+                       "pd": value_at(time, table[f"v(pd{row})"], before),
+                       "ramp_at_hit": value_at(time, table["v(ramp)"], hit)})
+    return result
+
+
+def delays(table, records, trips):
+    """Edge time less the instant the ramp falls through each DC trip level."""
+    time = table["time"]
+    result = []
+    for record, trip in zip(records, trips, strict=True):
+        cross = first_crossing(time, table["v(ramp)"], trip, "fall", record["start"], record["hit"])
+        if cross is None:
+            raise MeasureError(f"the ramp never passes the DC trip level {trip:.4f} V before the edge")
+        result.append(record["hit"] - cross)
+    return result
+
+
+def spread(values):
+    if not values:
+        raise MeasureError("no delay to compare")
+    return max(values) - min(values)
+
+
+def dc_deck(setting, records):
+    rows = sorted(set(record["row"] for record in records))
+    body = ["vvdda vdda vss {vdd}", "vvddl vddl vss {vddl}", "vvss vss 0 0",
+            "xiref vdda iref vss bench_iref", "xdsleep sleep vss vddl drive_low",
+            "xdramp ramp_rst vss vddl drive_low", "xdpre pre_n vss vddl drive_high",
+            "xdidle idle vss vddl drive_low", "vforce ramp vss 0.3", "chit hit vss 10f"]
+    lines = {"sel": [], "rwl": [], "rst": [], "pd": []}
+    for row in range(16):
+        if row in rows:
+            body += [f"vsel{row} selset{row} vss 0", f"rsel{row} selset{row} sel{row} 1k",
+                     f"vrwl{row} rwlset{row} vss 0", f"rrwl{row} rwlset{row} rwl{row} 1k",
+                     f"vpd{row} pd{row} vss 0.5"]
+            lines["sel"].append(f"sel{row}")
+            lines["rwl"].append(f"rwl{row}")
+        else:
+            lines["sel"].append("idle")
+            lines["rwl"].append("idle")
+        lines["rst"].append("idle")
+        lines["pd"].append(f"pd{row}")
+    body.append("xcol vdda vddl vss iref sleep ramp_rst pre_n hit ramp")
+    body += ["+ " + " ".join(lines[key]) for key in ("sel", "rwl", "rst", "pd")] + ["+ column"]
+    body.append(".nodeset v(xcol.bl)={vdd} v(hit)=0")
+
+    half = setting.vddl / 2
+    control = []
+    for index, record in enumerate(records):
+        for row in rows:
+            level = setting.vddl if row == record["row"] else 0
+            control += [f"alter vsel{row} dc = {level}", f"alter vrwl{row} dc = {level}"]
+        control.append(f"alter vpd{record['row']} dc = {record['pd']:.6f}")
+        top = record["ramp_at_hit"] + 0.04
+        bottom = record["ramp_at_hit"] - 0.01
+        control.append(f"dc vforce {top:.5f} {bottom:.5f} -0.05m")
+        control.append(f"meas dc trip{index} when v(hit)={half} rise=1")
+        control.append(f"let before = trip{index} + 0.2m")
+        control.append(f"meas dc vddc{index} find v(xcol.vddc) at=$&before")
+        control.append(f"meas dc vdc{index} find v(xcol.vdc) at=$&before")
+        control.append(f"meas dc vsc{index} find v(xcol.vsc) at=$&before")
+        control.append(f'echo "trip{index} = $&trip{index}"')
+        control.append(f"let drop{index} = 1000 * (vddc{index} - vdc{index} - vsc{index})")
+        control.append(f'echo "drop{index} = $&drop{index}"')
+    return setting.deck("delay_dc.sp", "delay bench, DC trip levels", INCLUDES,
+                        "\n".join(body), "\n".join(control))
+
+
+def tran_deck(setting):
+    probes = "v(hit) v(ramp_rst) v(ramp) v(pd0) v(pd1) v(pd2) v(pd3)"
+    control = f"""
+set wr_singlescale
+set wr_vecnames
+tran 5n 397u 0 50n
+wrdata delay.dat {probes}
+"""
+    return setting.deck("delay_tran.sp", "delay bench, five conversions",
+                        INCLUDES + ("benches/delay_rows.inc",), f".save {probes}", control)
+
+
+def main():
+    try:
+        setting = Setting()
+        setting.run(tran_deck(setting))
+        table = read_table(setting.folder / "delay.dat",
+                           ["v(hit)", "v(ramp_rst)", "v(ramp)"] + [f"v(pd{row})" for row in range(4)])
+        records = conversions(table, setting.vddl)
+        names = [f"trip{index}" for index in range(len(records))]
+        drops = [f"drop{index}" for index in range(len(records))]
+        found = echoed(setting.run(dc_deck(setting, records)), names + drops)
+        values = delays(table, records, [found[name] for name in names])
+    except MeasureError as error:
+        print(f"delay_bench: {error}", file=sys.stderr)
+        return 1
+    for index, (record, delay) in enumerate(zip(records, values)):
+        print(f"delay_{SWINGS_MV[index]}mv_ns = {1e9 * delay:.1f}")
+        print(f"code_{SWINGS_MV[index]}mv = {int((record['hit'] - record['start']) // COUNT_S)}")
+    print(f"delay_max_ns = {1e9 * max(values):.1f}")
+    print(f"delay_spread_ns = {1e9 * spread(values):.1f}")
+    print(f"limiter_drop_mv = {found[drops[-1]]:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

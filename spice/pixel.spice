@@ -1,0 +1,29 @@
+* dashcolumn pixel: reset, photodiode, 2T comparator and read port
+.subckt pixel bl ramp rst rwl vrst vdc vsc pd vdd vss
+
+* reset to the dark level
+* L=0.5 keeps the off-state leakage from vrst low over a frame
+XM1 vrst rst pd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* photodiode
+* 6.5 x 6.5 um p+ in the n-well brings pd to its 30 fF floor with the M4 gate and M1 source.
+* rs_int=0 as in the kit's own esd wrapper: the default 600e-12 ohm makes a 1e11 S branch
+* whose rounding error leaks microamps out of the pd node in ngspice.
+XD1 pd vdd sky130_fd_pr__diode_pd2nw_05v5 area=42.25 perim=26 rs_int=0
+
+* comparator
+* M3 about three times M4 in W/L, so both leave weak inversion together and the ramp
+* stays linear in pd up to the bright end. W*L=6.75 um^2 also keeps its mismatch small.
+XM3 cmp ramp vdc vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1.5 ad=1.3 as=1.3 pd=9.58 ps=9.58
+* M4 W*L=1 um^2 for the sigma, L=1 for its Early voltage
+XM4 cmp pd vsc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* read port
+* minimum width keeps the cmp load small, L=0.3 cuts the leakage of unselected rows
+XM5 bl rwl rd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.122 as=0.088 pd=1.42 ps=0.84
+XM6 rd cmp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.088 as=0.122 pd=0.84 ps=1.42
+
+* wire load estimates
+Ccmp cmp vss 0.5f
+Cpd pd vss 0.5f
+.ends pixel

@@ -1,0 +1,16 @@
+* dashcolumn row select for one ramp_r line
+.subckt rowsel vdd vddl vss ramp ramp_r sel
+
+* select inverter
+XIN sel_n sel vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIP sel_n sel vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* transmission gate
+* The NMOS gate sits a few hundred mV below its ramp-side source when off, and the long
+* channel keeps 128 idle cells far below the ramp sink current at ff_hot.
+XTN ramp_r sel ramp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTP ramp_r sel_n ramp vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* idle pull-up to VDDL
+XPU ramp_r sel vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends rowsel

@@ -1,0 +1,61 @@
+import numpy as np
+import pytest
+
+from column_post import figures
+from measure import MeasureError
+
+COUNT = 250e-9
+SLOT = 264 * COUNT
+HOLD = 8 * COUNT
+VDDL = 1.8
+
+
+def record(hit_counts, slots=5, step=10e-9):
+    """A column record whose hit rises hit_counts[k] counts after ramp start k+1."""
+    time = np.arange(0, slots * SLOT + 1e-6, step)
+    phase = np.mod(time, SLOT)
+    table = {"time": time}
+    table["v(ramp_rst)"] = np.where(phase < HOLD, VDDL, 0.0)
+    hit = np.zeros_like(time)
+    for index, counts in enumerate(hit_counts):
+        if counts is None:
+            continue
+        start = (index + 1) * SLOT + HOLD
+        hit[(time >= start + counts * COUNT) & (time < (index + 2) * SLOT)] = VDDL
+    table["v(hit)"] = hit
+    table["v(ramp)"] = 0.45 - 1.14e-3 * np.maximum(phase - HOLD, 0) / COUNT
+    table["v(xcol.xramp.x)"] = np.full_like(time, 0.45)
+    for index, swing in enumerate((0.0, 0.1, 0.2, 0.4)):
+        table[f"v(pd{index})"] = np.full_like(time, 0.35 + swing)
+    return table
+
+
+def test_codes_from_edge_times():
+    result = figures(record([20.5, 108.2, 196.7, None]), VDDL)
+    assert (result["code_dark"], result["code_mid"], result["code_full"]) == (20, 108, 196)
+    assert result["code_over"] == 255
+    assert result["span_codes"] == 176
+    assert result["over_range_edge"] == 0
+    assert result["pd_full_v"] == pytest.approx(0.55)
+
+
+def test_ramp_level_at_the_bright_crossing():
+    result = figures(record([20.5, 108.2, 196.0, None]), VDDL)
+    assert result["ramp_bright_v"] == pytest.approx(0.45 - 196 * 1.14e-3, abs=1e-4)
+
+
+def test_over_range_edge_voids_the_span():
+    result = figures(record([20.5, 108.2, 196.7, 250.0]), VDDL)
+    assert result["over_range_edge"] == 1
+    assert result["span_codes"] == 0
+
+
+def test_swapped_rows_void_the_span():
+    result = figures(record([196.7, 108.2, 20.5, None]), VDDL)
+    assert result["span_codes"] == 0
+
+
+def test_a_short_record_fails():
+    table = record([20.5, 108.2, 196.7, None], slots=3)
+    with pytest.raises(MeasureError):
+        figures(table, VDDL)

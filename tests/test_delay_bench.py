@@ -1,0 +1,59 @@
+import numpy as np
+import pytest
+
+from delay_bench import conversions, delays, spread
+from measure import MeasureError
+
+COUNT = 250e-9
+SLOT = 264 * COUNT
+HOLD = 8 * COUNT
+VDDL = 1.8
+X = 0.45
+SLOPE = 1.14e-3 / COUNT
+
+
+def record(hit_counts, rows=(0, 1, 2, 3, 0)):
+    time = np.arange(0, (len(rows) + 1) * SLOT + 1e-6, 10e-9)
+    phase = np.mod(time, SLOT)
+    table = {"time": time, "v(ramp_rst)": np.where(phase < HOLD, VDDL, 0.0)}
+    table["v(ramp)"] = X - SLOPE * np.maximum(phase - HOLD, 0)
+    hit = np.zeros_like(time)
+    for index, counts in enumerate(hit_counts):
+        start = (index + 1) * SLOT + HOLD
+        hit[(time >= start + counts * COUNT) & (time < (index + 2) * SLOT)] = VDDL
+    table["v(hit)"] = hit
+    for row in range(4):
+        table[f"v(pd{row})"] = np.full_like(time, 0.35 + 0.05 * row)
+    return table
+
+
+def test_delay_from_a_known_trip_level():
+    table = record([20.0, 60.0, 100.0, 140.0, 180.0])
+    records = conversions(table, VDDL)
+    trips = [X - SLOPE * (counts - 1.2) * COUNT for counts in (20, 60, 100, 140, 180)]
+    values = delays(table, records, trips)
+    assert values == pytest.approx([1.2 * COUNT] * 5, abs=15e-9)
+    assert spread(values) == pytest.approx(0, abs=20e-9)
+
+
+def test_unequal_delays_give_their_spread_in_both_orders():
+    table = record([20.0, 60.0, 100.0, 140.0, 180.0])
+    records = conversions(table, VDDL)
+    lags = [2.0, 0.5, 0.5, 0.5, 0.5]
+    trips = [X - SLOPE * (counts - lag) * COUNT for counts, lag in zip((20, 60, 100, 140, 180), lags)]
+    values = delays(table, records, trips)
+    assert spread(values) == pytest.approx(1.5 * COUNT, abs=20e-9)
+    assert spread(values[::-1]) == pytest.approx(1.5 * COUNT, abs=20e-9)
+    assert max(values) == pytest.approx(2.0 * COUNT, abs=15e-9)
+
+
+def test_missing_edge_fails():
+    table = record([20.0, 60.0, 100.0, 140.0, 180.0])
+    table["v(hit)"][:] = 0
+    with pytest.raises(MeasureError):
+        conversions(table, VDDL)
+
+
+def test_spread_needs_values():
+    with pytest.raises(MeasureError):
+        spread([])

@@ -1,0 +1,105 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import (MeasureError, average_power, code, crossings, first_crossing,
+                     read_table, span_codes, value_at, worst)
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def test_crossing_of_a_known_line():
+    times = np.linspace(0, 1e-6, 11)
+    assert crossings(times, times * 1e6, 0.25, "rise") == pytest.approx([0.25e-6])
+
+
+def test_rise_and_fall_are_told_apart():
+    times = np.array([0, 1, 2, 3, 4.0])
+    values = np.array([0, 0, 1, 1, 0.0])
+    assert crossings(times, values, 0.5, "rise") == pytest.approx([1.5])
+    assert crossings(times, values, 0.5, "fall") == pytest.approx([3.5])
+    assert first_crossing(times, values, 0.5, "fall", 0, 3) is None
+
+
+def test_unknown_edge_fails():
+    with pytest.raises(MeasureError):
+        crossings([0, 1], [0, 1], 0.5, "both")
+
+
+def test_code_counts_whole_periods():
+    start = 10e-6
+    assert code(start + 20.5 * 250e-9, start) == 20
+    assert code(start + 20.5 * 250e-9, start, count=500e-9) == 10
+    assert code(start + 0.99 * 250e-9, start) == 0
+
+
+def test_code_limits():
+    assert code(None, 0.0) == 255
+    assert code(1e-6, 0.0, high_at_start=True) == 0
+    assert code(-1e-6, 0.0) == 0
+    assert code(300 * 250e-9, 0.0) == 255
+
+
+def test_span_of_good_codes():
+    assert span_codes([20, 108, 196], over_range_edge=False) == 176
+
+
+@pytest.mark.parametrize("codes, over", [
+    ([20, 108, 196], True),
+    ([20, 196, 108], False),
+    ([0, 108, 196], False),
+    ([20, 108, 255], False),
+    ([20, 20, 196], False),
+])
+def test_span_is_zero_when_conversion_fails(codes, over):
+    assert span_codes(codes, over_range_edge=over) == 0
+
+
+def test_span_needs_two_codes():
+    with pytest.raises(MeasureError):
+        span_codes([20], over_range_edge=False)
+
+
+def test_worst_in_both_orders():
+    assert worst({"dark": 0.4, "full": 1.1}) == ("full", 1.1)
+    assert worst({"full": 1.1, "dark": 0.4}) == ("full", 1.1)
+
+
+def test_worst_rejects_a_missing_figure():
+    with pytest.raises(MeasureError):
+        worst({"dark": 0.4, "full": math.nan})
+    with pytest.raises(MeasureError):
+        worst({})
+
+
+def test_average_power_of_a_known_current():
+    times = np.linspace(0, 10e-6, 101)
+    current = np.where(times < 5e-6, 1e-6, 3e-6)
+    assert average_power(times, current, 0.8, 0, 10e-6) == pytest.approx(1.6e-6, rel=0.02)
+
+
+def test_value_outside_the_record_fails():
+    with pytest.raises(MeasureError):
+        value_at(np.array([0, 1.0]), np.array([0, 1.0]), 2.0)
+
+
+def test_table_reads_a_good_file(tmp_path):
+    path = tmp_path / "good.dat"
+    path.write_text("time v(a) v(b)\n0 1 2\n1e-9 3 4\n")
+    table = read_table(path, ["v(b)"])
+    assert list(table["v(b)"]) == [2, 4]
+    assert list(table["time"]) == [0, 1e-9]
+
+
+@pytest.mark.parametrize("name", ["column_garbled.dat", "column_ragged.dat", "absent.dat"])
+def test_table_rejects_a_bad_file(name):
+    with pytest.raises(MeasureError):
+        read_table(CASES / name, ["v(hit)", "v(ramp_rst)"])
+
+
+def test_table_rejects_a_missing_column(tmp_path):
+    path = tmp_path / "short.dat"
+    path.write_text("time v(a)\n0 1\n1e-9 3\n")
+    with pytest.raises(MeasureError):
+        read_table(path, ["v(b)"])

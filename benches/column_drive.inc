@@ -36,8 +36,8 @@ rdrive line out 1k
 .subckt bench_iref vdda iref vss
 vreference supply vss {vdd}
 ireference gate vss 50n
-xdiode gate gate supply supply sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsource iref gate vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode gate gate supply supply sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource iref gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
 * photodiode level sampled when the exposure starts, read through an ideal

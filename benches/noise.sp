@@ -2,16 +2,20 @@
 
 .include $ROOT/spice/slice.spice
 .include $ROOT/benches/column_drive.inc
-.param ramp_step=0.02
 .include $ROOT/benches/slice_dc.inc
 xdpre pre_n vss vddl drive_low
+
+* ramp of row 0 set below the held ramp (x) by vstep, photodiode at vrst
+eramp ramp0 rampset ramp vss 1
+vstep rampset vss 0
+epd pd0 pdset vrst vss 1
+vsignal pdset vss dc 0 ac 1
 
 * Dark pixel (pd at vrst) with its ramp swept to the point where cmp sits
 * halfway, then .noise from vsignal to cmp. The precharge is held on so that
 * the read port cannot latch the stack off.
 .control
-alter vsignal dc = 0
-dc vstep 0 0.1 0.1m
+dc vstep 0 -0.1 -0.1m
 let half = vdd_level / 2
 meas dc step_trip when v(xslice.xpixel0.cmp)=$&half rise=1
 alter vstep dc = $&step_trip

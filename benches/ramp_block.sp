@@ -1,8 +1,5 @@
 * dashcolumn ramp block bench: bias, ramp, 16 row selects and the 112-row load
 
-* Timeline (us): 0-20 asleep from the long-sleep state, 20 wake, 60 select row 0,
-* 62-126 first ramp, 126 select row 1, 128-192 second ramp, 193-196 peak load on VDDC.
-
 * supplies
 vvdda vdda 0 {vdd}
 vvddl vddl 0 {vddl}

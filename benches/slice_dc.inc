@@ -17,10 +17,5 @@ xslice vddc vddl vss ramp0 ramp_idle ramp_idle ramp_idle idle idle idle idle rwl
 xleak vddc vddl vss bl vdc vsc vrst ramp leak
 chit hit vss 10f
 
-* ramp of row 0 set below the held ramp (x) by vstep, photodiode above vrst by vsignal
-eramp ramp0 rampset ramp vss 1
-vstep ramp rampset {ramp_step}
-epd pd0 pdset vrst vss 1
-vsignal pdset vss dc 0.1 ac 1
-.nodeset v(bl)={vdd} v(hit)=0
+.nodeset v(bl)={vdd} v(hit)=0 v(xslice.xpixel0.cmp)=0
 .csparam vdd_level={vdd} vddl_level={vddl}

@@ -2,16 +2,22 @@
 
 .include $ROOT/spice/slice.spice
 .include $ROOT/benches/column_drive.inc
-.param ramp_step=0.15
 .include $ROOT/benches/slice_dc.inc
-xdpre pre_n vss vddl drive_high
+xdpre pre_n vss vddl drive_low
 
-* The sweep runs from bright to dark, as the falling ramp does, because the
-* bitline feedback latches the comparator once it has flipped.
+* Ramp and photodiode are set absolutely, so that the spread of the bias and
+* ramp replicas, common to the whole column, stays out of the pixel figure.
+* 0.28 V is the nominal mid-scale crossing level at tt.
+vramp ramp0 vss 0.28
+vsignal pd0 vss 0.9
+
+* The switching point is where cmp crosses half the supply. The precharge is
+* held on, so the bitline and the feedback device stay up and the sweep sees
+* the comparator with its limiters rather than the latched read port.
 .control
-dc vsignal 0.3 -0.1 -0.5m
-let half = vddl_level / 2
-meas dc trip when v(hit)=$&half rise=1
+dc vsignal 0.9 0.3 -0.5m
+let half = vdd_level / 2
+meas dc trip when v(xslice.xpixel0.cmp)=$&half rise=1
 let trip_mv = 1000 * trip
 echo "trip_mv = $&trip_mv"
 .endc

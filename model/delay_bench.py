@@ -91,7 +91,11 @@ def dc_deck(setting, records):
         control.append(f"alter vpd{record['row']} dc = {record['pd']:.6f}")
         top = record["ramp_at_hit"] + 0.04
         bottom = record["ramp_at_hit"] - 0.01
-        control.append(f"dc vforce {top:.5f} {bottom:.5f} -0.05m")
+        control.append(f"dc vforce {top:.5f} {bottom:.5f} -1m")
+        control.append(f"meas dc coarse{index} when v(hit)={half} rise=1")
+        control.append(f"let fine_top = coarse{index} + 2m")
+        control.append(f"let fine_bottom = coarse{index} - 1m")
+        control.append("dc vforce $&fine_top $&fine_bottom -0.02m")
         control.append(f"meas dc trip{index} when v(hit)={half} rise=1")
         control.append(f"let before = trip{index} + 0.2m")
         control.append(f"meas dc vddc{index} find v(xcol.vddc) at=$&before")

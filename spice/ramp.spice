@@ -2,7 +2,7 @@
 .subckt ramp vdd vddl vss ramp rst nramp ix
 
 * start level, eight copies of M3 at half the dark current each
-XMX x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1.5 m=8 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMX x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 m=4 ad=1.3 as=1.3 pd=9.58 ps=9.58
 
 * x bias sink, 80 nA
 XMI x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -5,8 +5,9 @@
 * precharge and keeper
 * recharges a fully discharged bitline well within the 2 us set-up at ss_cold
 XMPRE bl pre_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* standard-Vt PMOS tracks the port leakage over temperature and stays weak against a selected port
-XMKEEP bl sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* lvt at L = 4 um holds 70 to 440 nA over the corners. A stronger keeper sets a higher
+* read-port current at the trip, so the bitline then falls fast once the port wins.
+XMKEEP bl sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * sense inverter and complement at VDDC
 * lvt PMOS at L = 1 um, because at 0.35 um it leaks about 140 nA at ff_hot

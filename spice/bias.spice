@@ -24,7 +24,7 @@ XNB bn bn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.5
 XNP bp bn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB bp bp vddc vddc sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vrst: two M4 copies at twice the dark current for a faster line
+* vrst: two M4 copies at the 50 nA dark current each
 XPR vrst bp vddc vddc sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNR vrst vrst vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -32,7 +32,12 @@ XNR vrst vrst vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 m=2 ad=0.145 as=0.14
 XPI ix bp vddc vddc sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNI ix ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ramp sink reference, same units
-XPS nramp bp vddc vddc sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ramp sink reference
+* Its own long-channel PMOS pair, whose drains sit near their diode's level at every
+* corner. Through bp the short-channel mirrors moved the ramp slope by 35 % over the
+* corners, because bp swings from 0.28 V to 0.69 V.
+XNP2 ramp_ref bn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPB2 ramp_ref ramp_ref vddc vddc sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPS2 nramp ramp_ref vddc vddc sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNS nramp nramp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias

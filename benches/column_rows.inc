@@ -27,7 +27,11 @@ xdrst1 rst1 vss vddl drive_pulse start={slot} width={32*count}
 xdrst2 rst2 vss vddl drive_pulse start={2*slot} width={32*count}
 xdrst3 rst3 vss vddl drive_pulse start={3*slot} width={32*count}
 
-* read pointer: slot 0 runs the ramp with no row selected
+* read pointer: slot 0 converts row 4, reset to the dark level just before, so the
+* dark row 0 is selected right after a crossing has pulled the bitline low
+xdrst4 rst4 vss vddl drive_pulse start=0 width=1.5u
+xdsel4 sel4 vss vddl drive_pulse start=5n width={slot-10n}
+xdrwl4 rwl4 vss vddl drive_pulse start={hold} width={slot-hold-5n}
 xdsel0 sel0 vss vddl drive_pulse start={slot+5n} width={slot-10n}
 xdsel1 sel1 vss vddl drive_pulse start={2*slot+5n} width={slot-10n}
 xdsel2 sel2 vss vddl drive_pulse start={3*slot+5n} width={slot-10n}
@@ -47,9 +51,9 @@ xdramp ramp_rst vss vddl drive_periodic low={hold} period={slot}
 xdpre pre_n vss vddl drive_periodic_n low={hold} period={slot}
 
 xcol vdda vddl vss iref sleep ramp_rst pre_n hit ramp
-+ sel0 sel1 sel2 sel3 idle idle idle idle idle idle idle idle idle idle idle idle
-+ rwl0 rwl1 rwl2 rwl3 idle idle idle idle idle idle idle idle idle idle idle idle
-+ rst0 rst1 rst2 rst3 idle idle idle idle idle idle idle idle idle idle idle idle
++ sel0 sel1 sel2 sel3 sel4 idle idle idle idle idle idle idle idle idle idle idle
++ rwl0 rwl1 rwl2 rwl3 rwl4 idle idle idle idle idle idle idle idle idle idle idle
++ rst0 rst1 rst2 rst3 rst4 idle idle idle idle idle idle idle idle idle idle idle
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 column
 xdidle idle vss vddl drive_low
 chit hit vss 10f

@@ -13,7 +13,7 @@ COUNTS = 256
 def conversions(table, vddl, rows=ROWS):
     """One record a converted row, in read order.
 
-    The first ramp runs with no row selected, so the read slots are the
+    The first ramp converts a row outside the record, so the read slots are the
     ramp starts after it.
     """
     time = table["time"]

@@ -1,0 +1,47 @@
+# Design notes
+
+Each design failure met so far, with its cause and the fix. Figures come from `signoff sim` runs at the corner named, on the schematic.
+
+## Kit photodiode stalls the transient
+
+The first column runs stopped with "timestep too small" a few hundred nanoseconds after a pixel reset, and the pd node of a 1 MOhm-held pixel read 0.19 V low. The kit's `sky130_fd_pr__diode_pd2nw_05v5` carries a series resistance `rs_int` of 600e-12 Ohm, which ngspice turns into an internal node with a conductance near 1e11 S, and the rounding error on it leaks microamps. Every instance now sets `rs_int=0`, as the kit's own ESD wrapper of the same junction does. The pixel and leak netlists both carry it.
+
+## Bright end out of the ramp range
+
+With M3 at W=1 L=1.5 the full-scale pixel gave no edge at tt. M3 left weak inversion near 1 uA and needed 344 mV of ramp for the 200 mV swing, against 292 mV of ramp. M3 is now W=4.5 L=1.5 (about three times M4 in W/L), so both devices leave weak inversion together. The ramp span for 200 mV is now about 240 mV at tt and the code stays linear in pd.
+
+## Dark-end delay of 1.5 us
+
+The first delay run at tt gave 1476 ns at the dark end and a 456 ns spread. cmp rose at only about 110 mV/us (comparator gain near 20 times the ramp slope), and the bitline then needed the read port to grow from the keeper's 8 nA to the microamps that discharge 0.25 pF. Three changes brought it to 351 ns with a 113 ns spread:
+
+- The keeper is now pfet_01v8_lvt W=0.42 L=1 (about 1 uA at tt instead of 8 nA). The DC trip moves to a higher read-port current, and the bitline then falls within about one time constant of the port current's growth.
+- The dark current I_D is 50 nA instead of 25 nA, which halves the RC lag of cmp at the dark end. The analog power at tt is still 0.54 uW.
+- M4 is W=0.5 L=2. Its gate-drain kick onto pd had cancelled about a third of the ramp's drive near the crossing.
+
+## Row-select kick on the photodiode
+
+When a row is selected, ramp_r falls from VDDL to the ramp level and pulls pd down by about 16 mV through M3 and M4. The column bench first exposed to the target swing and closed the shutter at the row's slot start, so the mid and full-scale rows reached the conversion 14 and 24 mV short. The bench's shutter now closes at the ramp start, and its clamp restores the target after the kick. The bench prints the swing at the start of each conversion.
+
+## Ramp slope over the corners
+
+The ramp sink was mirrored from IREF through short-channel mirrors that also fed bp. bp swings from 0.28 V (ss_cold) to 0.69 V (ff_hot), so the drain-induced barrier lowering of the L=1 devices moved the sink current from 16 to 30 nA and the slope from 0.82 to 2.13 mV a count. The ramp sink now has its own long-channel PMOS pair, which holds it to 16 to 24 nA. The remaining error comes from the L=1 NMOS mirror off bn and is still listed.
+
+## Over-range pixel crossing at ff_hot
+
+At ff_hot the 400 mV over-range pixel gave an edge at code 244. The NMOS limiter cap (1.75 uA) sat below the PMOS one (2.5 uA), so near the end of the ramp M3 outgrew the capped M4 whatever pd was. M9 is now 140 units (3.5 uA), above M7's 100 units.
+
+## Limiter devices as wide or short single devices
+
+To cut the gate load on bp and bn, M7 and M9 were tried as single devices (W=56 L=0.35 and W=33 L=0.15). The kit places those sizes in other model bins, and they carried 8 times and a quarter of the intended current, so the over-range pixel crossed again at tt. The limiters are unit copies again, and bp runs two reference units at 25 nA each so that it charges the 100 M7 gates twice as fast at wake-up.
+
+## Trip bench latching
+
+The trip bench first took the switching point from the sensed output with the precharge off. The bitline feedback makes that a latch, and a third of the mismatch samples started in or flipped to the latched state, giving trips 80 to 400 mV off. The bench now holds the precharge on and takes the switching point where cmp crosses half the supply, which is the comparator's own switching point with its limiters.
+
+## Bench IREF source below ground
+
+The bench IREF first used a pfet_01v8 W=1 L=4 mirror, which cannot carry 50 nA at 0.8 V, so its gate sat below ground. It is now a pfet_01v8_lvt W=2 L=2 pair.
+
+## Sense stage leakage
+
+The first sense stage drew 143 nA from VDDC at ff_hot, because pfet_01v8_lvt at L=0.35 leaks about 140 nA there almost regardless of width. Every lvt PMOS that is off while idle now has L=1. The output PMOS (pfet_01v8 W=1 L=0.15) leaked 17 nA from VDDL at ff_hot and is now L=0.35.

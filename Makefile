@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all test signoff pytest sim lock
+.PHONY: all test signoff pytest sim blocks lock
 
 # main job: the whole column converts at one corner and prints its codes
 all:
@@ -13,6 +13,11 @@ all:
 # one bench at one corner while designing, e.g. make sim BENCH=trip CORNER=ff_hot
 sim:
 	signoff sim signoff/dashcolumn.toml $(BENCH) --corner $(CORNER)
+
+# the block benches of the pixel and limiter, the sense stage, and the ramp and bias
+blocks:
+	@set -e; for bench in comparator sense_block ramp_block; do \
+	  signoff sim signoff/dashcolumn.toml $$bench --corner $(CORNER); done
 
 # what CI runs: every configuration whole, then the measurement tests
 test: signoff pytest

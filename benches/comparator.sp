@@ -4,14 +4,14 @@ dashcolumn comparator bench: pixel with limiter, DC trips and ramp transient
 Vddc vddc 0 {vdd}
 Vddl vddl 0 {vddl}
 
-* references at 25 nA
+* limiter references at 25 nA a unit, dark level at 50 nA
 * bench current sources stand in for the bias block here
 Ibp bp 0 25n
 XMbp bp bp vddc vddc sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Ibn vddc bn 25n
 XMbn bn bn 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Ivrst vddc vrst 25n
-XMvrst vrst vrst 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Ivrst vddc vrst 50n
+XMvrst vrst vrst 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Cvrst vrst 0 0.2p
 
 * row select, shared by every copy

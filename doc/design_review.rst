@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. A second set of cases was raised later from the plan and the specification. Each case below was worked through by hand first. The table gives the failing case, its severity, the fix or the reason for none, the bench or run that now covers it, and whether it is closed. Figures name their run: ``signoff sim`` of the named bench at the named corner, on the schematic, unless a whole ``signoff run`` is named.
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. A second set of cases was raised later from the plan and the specification. Each case below was worked through by hand first. The table gives the failing case, its severity, the fix or the reason for none, the bench or run that now covers it, and whether it is closed. Every figure comes from one whole ``signoff run signoff/dashcolumn.toml`` on the schematic, at the corner named.
 
 Review of the plan
 ------------------
@@ -19,12 +19,12 @@ Review of the plan
      - The ramp sink's current, drawn through the MIM from x once the ramp is released, steps x by about 30 mV, and dark pixels read 0.
      - serious
      - The sink never stops. While the ramp is held its current runs through the reset switch from x, so the replica carries the same current in both phases.
-     - Column bench prints ``x_step_mv``: 0.39 mV at tt, under the 0.57 mV budget. At ff_hot it is 0.72 mV, so the budget is still open there. Dark code 37 at tt and 33 at ff_hot.
+     - Column bench prints ``x_step_mv``: 0.39 mV at tt, 0.54 mV at ff_hot and -0.44 mV at ss_cold, under the 0.57 mV budget. Dark code 37 at tt, 33 at ff_hot and 52 at ss_cold. Closed.
    * - 2
      - The ramp node's 128-row load pulls x down at reset, and a weak replica recovers in 4 to 6 us. The first row after wake-up differs from steady rows, which a 16-row bench hides.
      - serious
      - The replica carries 100 nA (six copies of M3). The leak block puts 112 rows of row-select junctions on the ramp node. The wake figure compares against the third row of a running column.
-     - Column bench with the full ramp load, and wake bench: 9 us at tt. Open at ss_cold (20 us in the whole run of the configuration) and listed.
+     - Column bench with the full ramp load, and wake bench: 9 us at tt and 6 us at ff_hot. Open at ss_cold (15 us) and listed.
    * - 3
      - With every rst high in sleep, vrst must charge 128 photodiodes at wake-up, 12 to 44 us, and a short simulated sleep hides it.
      - serious
@@ -34,22 +34,22 @@ Review of the plan
      - cmp kicks the floating photodiode through M4's gate-drain capacitance and delays every edge by microseconds, which a bench that forces pd cannot see.
      - serious
      - The photodiode node is at least 30 fF (the pd2nw junction is 6.5 um square). M4 is now W=0.5, which halves the kick.
-     - Delay bench converts five exposures on floating photodiodes after a real reset: 351 ns worst, 113 ns spread at tt. Closed at tt and ff_hot, open at ss_cold.
+     - Delay bench converts five exposures on floating photodiodes after a real reset: 351 ns worst, 75 ns spread at tt. Closed at tt and ff_hot, open at ss_cold.
    * - 5
      - The falling edge of rst injects charge onto pd, and the dark pixel starts past its crossing.
      - serious
      - 30 fF or more on pd. The injection makes the pixel darker in this polarity (pd is reset low and charged upward), so it moves the dark crossing later.
-     - Column bench resets through M1 with 2 ns edges at VDDL 1.89 V (ss_cold) and 1.71 V (ff_hot): the dark pd sits 12 mV below vrst at tt, and the dark code is 37 (tt), 33 (ff_hot) and 52 (ss_cold). Closed.
+     - Column bench resets through M1 with 2 ns edges at VDDL 1.89 V (ss_cold) and 1.71 V (ff_hot): the dark pd sits 13 mV below vrst at tt, and the dark code is 37 (tt), 33 (ff_hot) and 52 (ss_cold). Closed.
    * - 6
      - With M3 and M4 at 0.5 um^2 the switching-point sigma is about 17 mV.
      - serious
      - M3 W*L = 6.75 um^2 (W=4.5 L=1.5) and M4 W*L = 1 um^2 (W=0.5 L=2).
-     - Trip bench, 30 fixed-seed samples at tt: 5.1 mV in the whole run. Closed.
+     - Trip bench, 30 fixed-seed samples at tt: 5.2 mV. Closed.
    * - 7
      - The delay budget added to 400 ns at the dark end against 30 ns at the bright end, a 370 ns spread.
      - serious
      - A 50 nA dark current, a keeper of about 1 uA so that the bitline falls quickly once the read port wins, and M4 narrowed against the kick.
-     - Delay bench at five codes: 351 ns and 113 ns at tt, 374 ns and 97 ns at ff_hot. At ss_cold the full-scale row gives no edge, so the row is open there.
+     - Delay bench at five codes: 351 ns and 75 ns at tt, 376 ns and 89 ns at ff_hot. At ss_cold the full-scale row gives no edge, so the row is open there.
    * - 8
      - pfet_01v8_lvt moves by about 0.18 V at the skew corners and 0.14 V over temperature. At ff_hot M3 could conduct at zero source-gate voltage, and at the slow cold end the bright crossing would need the ramp below ground.
      - serious
@@ -64,7 +64,7 @@ Review of the plan
      - A saturated pixel draws the growing PMOS current to the end of the ramp, above the power row.
      - moderate
      - The power row holds the 200 mV swing. The saturated case is printed beside it and capped by the limiters.
-     - Power bench: 0.54 uW worst in-range and ``vdda_saturated_uw`` printed beside it at tt. Closed.
+     - Power bench: 0.58 uW worst in range, and ``vdda_saturated_uw`` of 0.67 uW printed beside it at tt. Closed.
    * - 11
      - A t_wake of 40 counts uses the whole 10 us.
      - moderate
@@ -74,7 +74,7 @@ Review of the plan
      - An unmatched limiter drop of 5 mV bows the bright end by 2 to 3 LSB of INL.
      - moderate
      - The limiter drops are to be matched within 0.9 mV at the bright end.
-     - Delay bench prints ``limiter_drop_mv``: 16 mV at tt. Open. The NMOS cap must stay above the PMOS cap for over-range pixels, which works against equal drops.
+     - Delay bench prints ``limiter_drop_mv``: 16 mV at tt and 12 mV at ff_hot. Open. The NMOS cap must stay above the PMOS cap for over-range pixels, which works against equal drops.
    * - 13
      - CI over 30 minutes.
      - moderate
@@ -102,7 +102,7 @@ Cases raised later
      - Mismatch makes some dark pixels cross before the ramp starts. Their hit never falls, or the latency subtraction wraps below 0.
      - serious
      - x is now set by six copies of M3 at a third of the dark current, so the dark crossing comes about 40 mV of ramp after the start, about 4 sigma of the comparator spread. A conversion whose bitline has fallen at the ramp start reads 0, and a negative code is clamped to 0.
-     - Column bench (dark code 37 at tt) and trip bench (5.1 mV sigma). The measurement's code function reads 0 in both cases, with unit tests. The counter's handling waits for the logic (listed).
+     - Column bench (dark code 37 at tt) and trip bench (5.2 mV sigma). The measurement's code function reads 0 in both cases, with unit tests. The counter's handling waits for the logic (listed).
    * - C
      - Selecting a dark row while the bitline is still low from the previous crossing can latch it low through M8.
      - serious

@@ -4,7 +4,7 @@
 * pmos limiter
 * 100 unit copies of the bp reference, a 2.5 uA cap. Copies, because a single wide or
 * short device sits in another model bin and misses the ratio by a factor of 4 to 8.
-* More copies slow the wake-up, since bp charges their gates from 25 nA.
+* More copies slow the wake-up, since bp charges their gates from its 50 nA.
 XM7 vdc bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=100
 
 * feedback device and nmos limiter

@@ -12,10 +12,10 @@ With M3 at W=1 L=1.5 the full-scale pixel gave no edge at tt. M3 left weak inver
 
 ## Dark-end delay of 1.5 us
 
-The first delay run at tt gave 1476 ns at the dark end and a 456 ns spread. cmp rose at only about 110 mV/us (comparator gain near 20 times the ramp slope), and the bitline then needed the read port to grow from the keeper's 8 nA to the microamps that discharge 0.25 pF. Three changes brought it to 351 ns with a 113 ns spread:
+The first delay run at tt gave 1476 ns at the dark end and a 456 ns spread. cmp rose at only about 110 mV/us (comparator gain near 20 times the ramp slope), and the bitline then needed the read port to grow from the keeper's 8 nA to the microamps that discharge 0.25 pF. Three changes brought it to 351 ns with a 75 ns spread in the whole run:
 
 - The keeper is now pfet_01v8_lvt W=0.42 L=1 (about 1 uA at tt instead of 8 nA). The DC trip moves to a higher read-port current, and the bitline then falls within about one time constant of the port current's growth.
-- The dark current I_D is 50 nA instead of 25 nA, which halves the RC lag of cmp at the dark end. The analog power at tt is still 0.54 uW.
+- The dark current I_D is 50 nA instead of 25 nA, which halves the RC lag of cmp at the dark end. The analog power at tt is still 0.58 uW.
 - M4 is W=0.5 L=2. Its gate-drain kick onto pd had cancelled about a third of the ramp's drive near the crossing.
 
 ## Row-select kick on the photodiode

@@ -1,0 +1,85 @@
+# dashcolumn
+
+dashcolumn is one pulse-width-modulation readout column for a microwatt-class 128-row image sensor on SKY130. Every pixel holds a two-transistor subthreshold comparator: a pfet_01v8_lvt driven by a falling ramp over an nfet_01v8_lvt driven by the photodiode. When the ramp-driven current overtakes the photodiode-driven one, the pixel's read port pulls the precharged bitline low, the sense stage shifts that edge to the 1.8 V logic supply, and the count of the 4 MHz clock at that edge is the pixel's 8-bit code. Column limiters cap the comparator current, and a feedback device on the bitline cuts it once the pixel has fired. The analog supply is 0.75 to 0.85 V, and a PMOS header turns the whole column off between frames.
+
+```
+ VDDA --[header]-- VDDC --- bias: IREF mirrors, vrst, bp/bn, nramp, ix
+                                  |
+ ramp: x --[MIM]-- ramp <-- sink (never stops), reset switch across the MIM
+                    |
+ sel[r] --> rowsel --> ramp_r[r] --> pixel[r] x16 ---- bl ---> sense: precharge, keeper,
+ rwl[r], rst[r] ------------------->   |  vdc  vsc     ^          inverter, level shifter --> hit
+                                 limiter pair + feedback device (gate on bl)
+                                 leak: the other 112 rows on bl, vdc, vsc, vrst and ramp
+```
+
+## How a conversion runs
+
+A row takes 264 counts (66 us). In the first 8 counts the row is selected (sel high), the bitline is precharged (pre_n low) and the ramp is held at its start level x. The ramp then falls for 256 counts at about 1.4 mV a count, and rwl rises with it, so the read port only reaches the bitline once the precharge has restored it. A dark pixel (pd at vrst) crosses about 40 mV of ramp after the start, near code 37 at tt, and a pixel 200 mV brighter near code 228. A pixel whose bitline is already low at the ramp start reads 0, and one that never crosses reads 255.
+
+| Signal | Level | Function |
+|---|---|---|
+| vdda | 0.75 to 0.85 V | analog supply, feeds the header |
+| vddl | 1.71 to 1.89 V | logic supply, and the idle level of ramp_r |
+| iref | 50 nA into the column | bias reference |
+| sleep | VDDL logic, high asleep | opens the header and the IREF input |
+| ramp_rst | VDDL logic, high holds | holds the ramp at x |
+| pre_n | VDDL logic, low precharges | bitline precharge |
+| sel[15:0] | VDDL logic | connects the ramp to a row's comparators |
+| rwl[15:0] | VDDL logic | connects a row's read ports to the bitline, from the ramp start |
+| rst[15:0] | VDDL logic | resets a row's photodiodes to vrst |
+| hit | VDDL logic, high once the pixel fires | to the counter |
+
+The main sizes and why they are what they are sit beside each device in `spice/`, and `doc/notes.md` records each design failure met on the way.
+
+## Results
+
+Every figure below comes from one whole `signoff run signoff/dashcolumn.toml` on the schematic, with every analog block as transistors, at the corners of the specification (tt: 0.80 V, 27 C; ss_cold: 0.75 V, 0 C; ff_hot: 0.85 V, 70 C).
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Code span of the 200 mV swing | at least 128 codes | 191 | 0 | 134 | met at tt and ff_hot, open at ss_cold |
+| Delay from ramp crossing to sensed bitline | at most 500 ns | 351 | no full-scale edge | 376 | schematic only, open |
+| Spread of that delay | at most 250 ns | 75 | no full-scale edge | 89 | schematic only, open |
+| Switching-point sigma at mid-scale, 30 samples | at most 15 mV | 5.2 | | | met |
+| Analog power, worst of dark, mid and full scale | at most 1.2 uW | 0.58 | | | met |
+| Analog power, over-range pixel (reported) | | 0.67 uW | | | reported |
+| Logic power (reported) | | 0.009 uW | | | reported |
+| Power-down current from VDDA | at most 5 nA | | | 0.039 | met |
+| Wake-up to a conversion within 1 LSB | at most 10 us | 9 | 15 | 6 | open at ss_cold |
+| Comparator input-referred noise, an estimate from .noise | at most 1 mV (stretch) | 0.27 | 0.25 | 0.29 | met |
+| INL, model agreement, logic and flow rows | | | | | not built yet |
+
+The switching-point sigma is the comparator's own spread with its limiters: the trip bench sets the ramp and the photodiode from the bench, so the spread of the vrst and x replicas, which the whole column shares, is not part of it. The delay rows are measured on the schematic until the slice is drawn and extracted.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | converts four rows (dark, mid-scale, full scale, over-range) on the whole column at tt and prints their codes (`make CORNER=ff_hot` for another corner) |
+| `make test` | what CI runs: `signoff run` on each configuration in `signoff/`, whole, then the pytest suite of the measurement scripts |
+| `make sim BENCH=delay CORNER=ss_cold` | one bench at one corner |
+| `make blocks` | the block benches of the comparator, the sense stage and the ramp with its bias |
+
+## Tools
+
+- ngspice 45 and the sky130A PDK under `$PDK_ROOT`.
+- `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the corners, holds each figure to the specification's limits, and prints the open items. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+- Python 3 with NumPy and pytest for the measurement scripts in `model/`. `.ci/run` installs them in a virtual environment.
+
+The limits are the specification's, copied unchanged into `signoff/dashcolumn.limits.toml`. `signoff/dashcolumn.toml` adds the blocks and the benches.
+
+## Open items
+
+`signoff/pending` lists every row that is not met yet and every part not built yet, each with its reason, and CI prints it. The main ones are the slow-cold corner (the ramp headroom at 0.75 V and 0 C), the limiter drop matching, the Python model, the conversion logic and its flow, and the slice layout. `doc/design_review.rst` gives the status of each review finding.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one block a file (pixel, limiter, sense, ramp, rowsel, bias, leak), and the slice and column levels above them |
+| `benches/` | the ngspice decks and their shared stimulus |
+| `model/` | the measurement scripts and command benches in Python |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `tests/` | pytest tests of the measurement scripts, with their inputs in `tests/cases/` |
+| `doc/` | the design review table and the design notes |

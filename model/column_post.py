@@ -3,8 +3,8 @@
 import os
 import sys
 
-from measure import (COUNT_S, MeasureError, code, crossings, first_crossing,
-                     fractional_code, read_table, span_codes, value_at)
+from measure import (COUNT_S, MeasureError, code, conversion_edges, fractional_code,
+                     read_table, span_codes, value_at)
 
 ROWS = ("dark", "mid", "full", "over")
 COUNTS = 256
@@ -17,17 +17,10 @@ def conversions(table, vddl, rows=ROWS):
     ramp starts after it.
     """
     time = table["time"]
-    starts = crossings(time, table["v(ramp_rst)"], vddl / 2, "fall")
-    if len(starts) < len(rows) + 1:
-        raise MeasureError(f"found {len(starts)} ramp starts, expected {len(rows) + 1}")
     records = []
-    for index, name in enumerate(rows):
-        start = starts[index + 1]
-        stop = start + COUNTS * COUNT_S
-        if stop > time[-1]:
-            raise MeasureError(f"the record ends before row {name} is converted")
-        high = value_at(time, table["v(hit)"], start) > vddl / 2
-        hit = first_crossing(time, table["v(hit)"], vddl / 2, "rise", start, stop)
+    edges = conversion_edges(table, vddl, skip=1, count=len(rows), counts=COUNTS)
+    for index, (name, edge) in enumerate(zip(rows, edges)):
+        start, hit, high = edge["start"], edge["hit"], edge["high_at_start"]
         records.append({
             "row": name,
             "start": start,

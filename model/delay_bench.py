@@ -8,7 +8,7 @@ The crossing is the instant the transient ramp passes that level.
 
 import sys
 
-from measure import (COUNT_S, MeasureError, crossings, first_crossing, read_table,
+from measure import (COUNT_S, MeasureError, conversion_edges, first_crossing, read_table,
                      value_at)
 from spicerun import Setting, echoed
 
@@ -22,16 +22,12 @@ INCLUDES = ("spice/slice.spice", "spice/column.spice", "benches/column_drive.inc
 def conversions(table, vddl, rows=ROWS):
     """Ramp start, edge time and pre-crossing photodiode voltage of each conversion."""
     time = table["time"]
-    starts = crossings(time, table["v(ramp_rst)"], vddl / 2, "fall")
-    if len(starts) < len(rows) + 1:
-        raise MeasureError(f"found {len(starts)} ramp starts, expected {len(rows) + 1}")
     result = []
-    for index, row in enumerate(rows):
-        start = starts[index + 1]
-        stop = start + COUNTS * COUNT_S
-        if value_at(time, table["v(hit)"], start) > vddl / 2:
+    edges = conversion_edges(table, vddl, skip=1, count=len(rows), counts=COUNTS)
+    for index, (row, edge) in enumerate(zip(rows, edges)):
+        start, hit = edge["start"], edge["hit"]
+        if edge["high_at_start"]:
             raise MeasureError(f"conversion {index} has its edge before the ramp starts")
-        hit = first_crossing(time, table["v(hit)"], vddl / 2, "rise", start, stop)
         if hit is None:
             raise MeasureError(f"conversion {index} gives no edge")
         before = max(start, hit - PRE_CROSSING_S)

@@ -122,3 +122,29 @@ def average_power(times, current, volts, start, stop):
     t = times[mask]
     energy = np.trapezoid(current[mask], t) * volts
     return energy / (t[-1] - t[0])
+
+
+def conversion_edges(table, vddl, skip=0, count=None, counts=256):
+    """Ramp start, hit edge and hit level at the start, for each conversion.
+
+    Conversions begin where ramp_rst falls through half of VDDL. The first
+    skip of them are passed over. With count, exactly that many must lie
+    whole inside the record; without it, every whole one is returned.
+    """
+    time = table["time"]
+    hit = table["v(hit)"]
+    starts = crossings(time, table["v(ramp_rst)"], vddl / 2, "fall")[skip:]
+    whole = [start for start in starts if start + counts * COUNT_S <= time[-1]]
+    if count is not None:
+        if len(whole) < count:
+            raise MeasureError(f"found {len(whole)} whole conversions, expected {count}")
+        whole = whole[:count]
+    edges = []
+    for start in whole:
+        stop = start + counts * COUNT_S
+        edges.append({
+            "start": start,
+            "hit": first_crossing(time, hit, vddl / 2, "rise", start, stop),
+            "high_at_start": value_at(time, hit, start) > vddl / 2,
+        })
+    return edges

@@ -9,7 +9,7 @@ are printed beside it.
 
 import sys
 
-from measure import COUNT_S, MeasureError, crossings, first_crossing, read_table, value_at
+from measure import COUNT_S, MeasureError, conversion_edges, fractional_code, read_table, value_at
 from spicerun import Setting, echoed
 
 COUNTS = 256
@@ -85,18 +85,16 @@ def wake_deck(setting, pd_volts, wait_us, name):
 
 def fractional_codes(table, vddl):
     """Fractional code of every conversion: the edge time in counts after the ramp start."""
-    time = table["time"]
     codes = []
-    for start in crossings(time, table["v(ramp_rst)"], vddl / 2, "fall"):
-        stop = start + COUNTS * COUNT_S
-        if stop > time[-1]:
-            break
-        if value_at(time, table["v(hit)"], start) > vddl / 2:
+    edges = conversion_edges(table, vddl, counts=COUNTS)
+    for edge in edges:
+        if edge["high_at_start"]:
             codes.append(0.0)
-            continue
-        hit = first_crossing(time, table["v(hit)"], vddl / 2, "rise", start, stop)
-        codes.append(float(COUNTS - 1) if hit is None else (hit - start) / COUNT_S)
-    return codes, crossings(time, table["v(ramp_rst)"], vddl / 2, "fall")
+        elif edge["hit"] is None:
+            codes.append(float(COUNTS - 1))
+        else:
+            codes.append(fractional_code(edge["hit"], edge["start"]))
+    return codes, [edge["start"] for edge in edges]
 
 
 def least_wait(passes):

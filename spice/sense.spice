@@ -5,7 +5,7 @@
 * precharge and keeper
 * recharges a fully discharged bitline well within the 2 us set-up at ss_cold
 XMPRE bl pre_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* lvt at L = 4 um holds 70 to 440 nA over the corners. A stronger keeper sets a higher
+* lvt at L = 1 um holds 0.3 to 2.1 uA over the corners. A strong keeper sets a high
 * read-port current at the trip, so the bitline then falls fast once the port wins.
 XMKEEP bl sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import (MeasureError, average_power, code, crossings, first_crossing,
+from measure import (MeasureError, average_power, code, conversion_edges, crossings, first_crossing,
                      read_table, span_codes, value_at, worst)
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
@@ -103,3 +103,28 @@ def test_table_rejects_a_missing_column(tmp_path):
     path.write_text("time v(a)\n0 1\n1e-9 3\n")
     with pytest.raises(MeasureError):
         read_table(path, ["v(b)"])
+
+
+def edge_record(hit_counts, slots, step=10e-9):
+    count, hold, slot = 250e-9, 8 * 250e-9, 264 * 250e-9
+    time = np.arange(0, slots * slot + 1e-6, step)
+    phase = np.mod(time, slot)
+    hit = np.zeros_like(time)
+    for index, counts in enumerate(hit_counts):
+        if counts is not None:
+            start = index * slot + hold
+            hit[(time >= start + counts * count) & (time < (index + 1) * slot)] = 1.8
+    return {"time": time, "v(ramp_rst)": np.where(phase < hold, 1.8, 0.0), "v(hit)": hit}
+
+
+def test_conversion_edges_skip_and_count():
+    edges = conversion_edges(edge_record([5.5, 20.5, None], slots=3), 1.8, skip=1, count=2)
+    assert [edge["start"] for edge in edges] == pytest.approx([66e-6 + 2e-6, 132e-6 + 2e-6], abs=5e-9)
+    assert (edges[0]["hit"] - edges[0]["start"]) / 250e-9 == pytest.approx(20.5, abs=0.05)
+    assert edges[1]["hit"] is None
+    assert not edges[0]["high_at_start"]
+
+
+def test_conversion_edges_fail_on_a_short_record():
+    with pytest.raises(MeasureError):
+        conversion_edges(edge_record([5.5, 20.5], slots=2), 1.8, skip=1, count=2)

@@ -13,28 +13,9 @@ dashcolumn is one pulse-width-modulation readout column for a microwatt-class 12
                                  leak: the other 112 rows on bl, vdc, vsc, vrst and ramp
 ```
 
-## How a conversion runs
-
-A row takes 264 counts (66 us). In the first 8 counts the row is selected (sel high), the bitline is precharged (pre_n low) and the ramp is held at its start level x. The ramp then falls for 256 counts at about 1.4 mV a count, and rwl rises with it, so the read port only reaches the bitline once the precharge has restored it. A dark pixel (pd at vrst) crosses about 40 mV of ramp after the start, near code 37 at tt, and a pixel 200 mV brighter near code 228. A pixel whose bitline is already low at the ramp start reads 0, and one that never crosses reads 255.
-
-| Signal | Level | Function |
-|---|---|---|
-| vdda | 0.75 to 0.85 V | analog supply, feeds the header |
-| vddl | 1.71 to 1.89 V | logic supply, and the idle level of ramp_r |
-| iref | 50 nA into the column | bias reference |
-| sleep | VDDL logic, high asleep | opens the header and the IREF input |
-| ramp_rst | VDDL logic, high holds | holds the ramp at x |
-| pre_n | VDDL logic, low precharges | bitline precharge |
-| sel[15:0] | VDDL logic | connects the ramp to a row's comparators |
-| rwl[15:0] | VDDL logic | connects a row's read ports to the bitline, from the ramp start |
-| rst[15:0] | VDDL logic | resets a row's photodiodes to vrst |
-| hit | VDDL logic, high once the pixel fires | to the counter |
-
-The main sizes and why they are what they are sit beside each device in `spice/`, and `doc/notes.md` records each design failure met on the way.
-
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/dashcolumn.toml` on the schematic, with every analog block as transistors, at the corners of the specification (tt: 0.80 V, 27 C; ss_cold: 0.75 V, 0 C; ff_hot: 0.85 V, 70 C).
+Every figure below comes from one whole `signoff run signoff/dashcolumn.toml` (the run that `make test` and CI make, here in a fresh clone of this tree) on the schematic, with every analog block as transistors, at the corners of the specification (tt: 0.80 V, 27 C; ss_cold: 0.75 V, 0 C; ff_hot: 0.85 V, 70 C).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -72,6 +53,25 @@ The limits are the specification's, copied unchanged into `signoff/dashcolumn.li
 ## Open items
 
 `signoff/pending` lists every row that is not met yet and every part not built yet, each with its reason, and CI prints it. The main ones are the slow-cold corner (the ramp headroom at 0.75 V and 0 C), the limiter drop matching, the Python model, the conversion logic and its flow, and the slice layout. `doc/design_review.rst` gives the status of each review finding.
+
+## How a conversion runs
+
+A row takes 264 counts (66 us). In the first 8 counts the row is selected (sel high), the bitline is precharged (pre_n low) and the ramp is held at its start level x. The ramp then falls for 256 counts at about 1.4 mV a count, and rwl rises with it, so the read port only reaches the bitline once the precharge has restored it. A dark pixel (pd at vrst) crosses about 40 mV of ramp after the start, near code 37 at tt, and a pixel 200 mV brighter near code 228. A pixel whose bitline is already low at the ramp start reads 0, and one that never crosses reads 255.
+
+| Signal | Level | Function |
+|---|---|---|
+| vdda | 0.75 to 0.85 V | analog supply, feeds the header |
+| vddl | 1.71 to 1.89 V | logic supply, and the idle level of ramp_r |
+| iref | 50 nA into the column | bias reference |
+| sleep | VDDL logic, high asleep | opens the header and the IREF input |
+| ramp_rst | VDDL logic, high holds | holds the ramp at x |
+| pre_n | VDDL logic, low precharges | bitline precharge |
+| sel[15:0] | VDDL logic | connects the ramp to a row's comparators |
+| rwl[15:0] | VDDL logic | connects a row's read ports to the bitline, from the ramp start |
+| rst[15:0] | VDDL logic | resets a row's photodiodes to vrst |
+| hit | VDDL logic, high once the pixel fires | to the counter |
+
+The main sizes and why they are what they are sit beside each device in `spice/`, and `doc/notes.md` records each design failure met on the way.
 
 ## Layout of the repository
 

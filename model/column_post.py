@@ -3,8 +3,8 @@
 import os
 import sys
 
-from measure import (COUNT_S, MeasureError, code, conversion_edges, fractional_code,
-                     read_table, span_codes, value_at)
+from measure import (COUNT_S, MeasureError, code, conversion_edges, read_table,
+                     span_codes, value_at)
 
 ROWS = ("dark", "mid", "full", "over")
 COUNTS = 256
@@ -27,7 +27,6 @@ def conversions(table, vddl, rows=ROWS):
             "hit": hit,
             "high_at_start": high,
             "code": code(hit, start, counts=COUNTS, high_at_start=high),
-            "fraction": None if hit is None else fractional_code(hit, start),
             "pd": value_at(time, table[f"v(pd{index})"], start),
         })
     return records

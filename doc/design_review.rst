@@ -43,7 +43,7 @@ Review of the plan
    * - 6
      - With M3 and M4 at 0.5 um^2 the switching-point sigma is about 17 mV.
      - serious
-     - M3 W*L = 6.75 um^2 (W=4.5 L=1.5) and M4 W*L = 1 um^2 (W=0.5 L=2).
+     - M3 W*L = 13.5 um^2 (W=4.5 L=3) and M4 W*L = 1 um^2 (W=0.5 L=2).
      - Trip bench, 30 fixed-seed samples at tt: 5.2 mV. Closed.
    * - 7
      - The delay budget added to 400 ns at the dark end against 30 ns at the bright end, a 370 ns spread.

@@ -8,7 +8,7 @@ The first column runs stopped with "timestep too small" a few hundred nanosecond
 
 ## Bright end out of the ramp range
 
-With M3 at W=1 L=1.5 the full-scale pixel gave no edge at tt. M3 left weak inversion near 1 uA and needed 344 mV of ramp for the 200 mV swing, against 292 mV of ramp. M3 is now W=4.5 L=1.5 (about three times M4 in W/L), so both devices leave weak inversion together. The ramp span for 200 mV is now about 240 mV at tt and the code stays linear in pd.
+With M3 at W=1 L=1.5 the full-scale pixel gave no edge at tt. M3 left weak inversion near 1 uA and needed 344 mV of ramp for the 200 mV swing, against 292 mV of ramp. M3 went to W=4.5 L=1.5 (about three times M4 in W/L), so both devices leave weak inversion together, and later to L=3 with the delay work below. The ramp span for 200 mV is now about 240 mV at tt and the code stays linear in pd.
 
 ## Dark-end delay of 1.5 us
 
@@ -16,7 +16,7 @@ The first delay run at tt gave 1476 ns at the dark end and a 456 ns spread. cmp 
 
 - The keeper is now pfet_01v8_lvt W=0.42 L=1 (about 1 uA at tt instead of 8 nA). The DC trip moves to a higher read-port current, and the bitline then falls within about one time constant of the port current's growth.
 - The dark current I_D is 50 nA instead of 25 nA, which halves the RC lag of cmp at the dark end. The analog power at tt is still 0.58 uW.
-- M4 is W=0.5 L=2. Its gate-drain kick onto pd had cancelled about a third of the ramp's drive near the crossing.
+- M4 is W=0.5 L=2. Its gate-drain kick onto pd had cancelled about a third of the ramp's drive near the crossing. M3 went to L=3 with it, to keep its W/L several times that of M4.
 
 ## Row-select kick on the photodiode
 

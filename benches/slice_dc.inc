@@ -5,7 +5,8 @@ vvddl vddl vss {vddl}
 vvss vss 0 0
 xiref vdda iref vss bench_iref
 xdsleep sleep vss vddl drive_low
-xdhold ramp_rst vss vddl drive_high
+* held through DC and noise analyses, released at 20 us in a transient
+xdhold ramp_rst vss vddl drive_until stop=20u
 xdrwl rwl0 vss vddl drive_high
 xdidle idle vss vddl drive_low
 xdramp_idle ramp_idle vss vddl drive_high

@@ -1,9 +1,12 @@
-* dashcolumn transfer bench: ramp level at which the slice's sensed output flips, against pd
+* dashcolumn transfer bench: the slice's switching level on the ramp, against pd
 
 .include $ROOT/spice/slice.spice
 .include $ROOT/benches/column_drive.inc
 .include $ROOT/benches/slice_dc.inc
-xdpre pre_n vss vddl drive_high
+* The precharge is held on and the switching level is where cmp crosses half the
+* supply. With the precharge off the bitline feedback makes the slice bistable, and
+* the DC solver lands on the latched branch at random.
+xdpre pre_n vss vddl drive_low
 
 vramp ramp0 vss 0.3
 epd pd0 pdset vrst vss 1
@@ -15,7 +18,7 @@ vsignal pdset vss 0
 op
 let x_level = v(ramp)
 let vrst_level = v(vrst)
-let half = vddl_level / 2
+let half = vdd_level / 2
 let top = x_level + 0.05
 echo "x_v = $&x_level"
 echo "vrst_v = $&vrst_level"
@@ -24,13 +27,13 @@ set top = "$&top"
 let bottom = x_level - 0.2
 set bottom = "$&bottom"
 
-* Each sweep starts just above the last trip, since the latched side of the
-* trip converges slowly.
+* Each sweep stops 60 mV below the last trip: past the trip the solver needs
+* gmin stepping at most points.
 foreach pd_mv 0 20 40 60 80 100 120 140 160 180 200
   let pd_step = $pd_mv / 1000
   alter vsignal dc = $&pd_step
   dc vramp $top $bottom -0.5m
-  meas dc trip find v(ramp0) when v(hit)=$half cross=1
+  meas dc trip find v(ramp0) when v(xslice.xpixel0.cmp)=$half cross=1
   echo "trip_$pd_mv = $&trip"
   let top = trip + 0.01
   let bottom = trip - 0.06

@@ -7,8 +7,8 @@ xdpre pre_n vss vddl drive_low
 
 * Ramp and photodiode are set absolutely, so that the spread of the bias and
 * ramp replicas, common to the whole column, stays out of the pixel figure.
-* 0.28 V is the nominal mid-scale crossing level at tt.
-vramp ramp0 vss 0.28
+* 0.32 V is the nominal mid-scale crossing level at tt.
+vramp ramp0 vss 0.32
 vsignal pd0 vss 0.9
 
 * The switching point is where cmp crosses half the supply. The precharge is

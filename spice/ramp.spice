@@ -4,17 +4,64 @@
 * start level, six copies of M3 at a third of the 50 nA dark current each
 * A third rather than a half puts the dark crossing n*vT*ln3 (about 40 mV) after the
 * ramp start, so a dark pixel at 4 sigma of comparator spread still crosses after it.
-XMX x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 m=6 ad=1.3 as=1.3 pd=9.58 ps=9.58
+* separate devices, so that their mismatch averages as drawn
+XMX1 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMX2 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMX3 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMX4 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMX5 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMX6 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * x bias sink, 80 nA
-XMI x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI1 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI2 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI3 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI4 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI5 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI6 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI7 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI8 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI9 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI10 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI11 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI12 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI13 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI14 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI15 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI16 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ramp sink, 20 nA, never switched
-XMS ramp nramp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reset switch, ramp held at x
+* The ramp ends up to 0.1 V below ground at ss_cold, where this device then conducts
+* from x with its gate above its source. L=2 keeps that under a picoamp.
+XMR ramp rst_late x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* reset switch
-XMR ramp rst x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* coupling capacitor, top plate on the ramp
+* The ramp floats once released and follows the bottom plate down with
+* CC/(CC + Cramp), about 0.9 with the 0.35 pF of the 128-row ramp line. The top
+* plate can so go below ground, which the slow PMOS at 0 C needs for the bright end.
+XCC ramp bottom sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
-* integrating capacitor, top plate on the ramp
-XCR ramp x sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* integrating capacitor on the bottom plate
+XCI bottom vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37
+
+* bottom plate hold at VDDL, with the sink current through it
+* VDDL rather than VDDC, because the header is in weak inversion at ss_cold and
+* VDDC sagged by 100 mV while the bottom plate recharged. The level needs no accuracy,
+* since the ramp is set to x while the bottom plate is held.
+XIN rst_n rst vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIP rst_n rst vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* restores the 0.4 V of the last ramp on about 3.5 pF in some 50 ns. L=1 keeps its
+* leakage at ff_hot far below the sink current.
+XMH bottom rst_n vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* late reset gate
+* The bottom plate must be back at VDDC before the ramp meets x, or x is pulled down
+* by the last ramp's end level and its replica overshoots. The long pull-up closes the
+* reset switch about 300 ns after the hold starts, and the release is immediate.
+XDN rst_late rst_n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDP rst_late rst_n vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDC vss rst_late vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* bottom plate sink, 15 nA, never switched
+XMS bottom nramp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ramp

@@ -14,9 +14,9 @@ all:
 sim:
 	signoff sim signoff/dashcolumn.toml $(BENCH) --corner $(CORNER)
 
-# the block benches of the pixel and limiter, the sense stage, and the ramp and bias
+# the block benches of the pixel and limiter, the sense stage, the ramp and the bias
 blocks:
-	@set -e; for bench in comparator sense_block ramp_block; do \
+	@set -e; for bench in comparator sense_block ramp_block bias_dc; do \
 	  signoff sim signoff/dashcolumn.toml $$bench --corner $(CORNER); done
 
 # what CI runs: every configuration whole, then the measurement tests

@@ -40,7 +40,7 @@ The switching-point sigma is the comparator's own spread with its limiters: the 
 | `make` | converts four rows (dark, mid-scale, full scale, over-range) on the whole column at tt and prints their codes (`make CORNER=ff_hot` for another corner) |
 | `make test` | what CI runs: `signoff run` on each configuration in `signoff/`, whole, then the pytest suite of the measurement scripts |
 | `make sim BENCH=delay CORNER=ss_cold` | one bench at one corner |
-| `make blocks` | the block benches of the comparator, the sense stage and the ramp with its bias |
+| `make blocks` | the block benches of the comparator, the sense stage, the ramp with its bias, and the bias block's reference currents |
 
 ## Tools
 

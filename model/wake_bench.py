@@ -3,8 +3,9 @@ whose code lies within 1 LSB of the same pixel's code in a running column.
 
 The column starts from the long-sleep state (VDDC, vrst and x at 0 V). One
 photodiode is held at mid-scale through 1 MOhm from the bench, so the code
-shows the analog start-up alone; the errors of vrst and x at the ramp start
-are printed beside it.
+shows the analog start-up alone; the errors of vrst and x at the ramp start,
+against their levels at the reference conversion's ramp start, are printed
+beside it.
 """
 
 import sys
@@ -22,8 +23,10 @@ FIRST_TRY_US = 10.0
 LATER_TRIES_US = (15.0, 20.0, 30.0)
 EARLIEST_US = 2.0
 RESOLUTION_US = 0.5
+REFERENCE_INDEX = 2
 INCLUDES = ("spice/slice.spice", "spice/column.spice", "benches/column_drive.inc")
 PROBES = "v(hit) v(ramp_rst) v(xcol.vrst) v(xcol.xramp.x) v(xcol.vddc)"
+LEVELS = {"vrst": "v(xcol.vrst)", "x": "v(xcol.xramp.x)"}
 
 
 def column_body(pd_volts, sleep_line, ramp_line, pre_line, sel_line, rwl_line):
@@ -38,15 +41,43 @@ def column_body(pd_volts, sleep_line, ramp_line, pre_line, sel_line, rwl_line):
         "chit hit vss 10f", f".save {PROBES}"])
 
 
+def levels_at(table, when):
+    """vrst and x at one instant of a record."""
+    missing = [column for column in LEVELS.values() if column not in table]
+    if missing:
+        raise MeasureError(f"the record lacks {', '.join(missing)}")
+    return {name: value_at(table["time"], table[column], when) for name, column in LEVELS.items()}
+
+
+def reference(table, vddl):
+    """Code, vrst and x of the running column's third conversion, at its ramp start.
+
+    The wake run is judged against this conversion, so its levels are the
+    ones the errors are taken from.
+    """
+    codes, starts = fractional_codes(table, vddl)
+    if len(codes) <= REFERENCE_INDEX:
+        raise MeasureError(f"the running column gave {len(codes)} conversions, "
+                           f"expected {REFERENCE_INDEX + 1}")
+    found = levels_at(table, starts[REFERENCE_INDEX])
+    found["code"] = codes[REFERENCE_INDEX]
+    return found
+
+
+def errors_mv(table, start, levels):
+    """Errors of vrst and x at a ramp start against the reference levels, in mV."""
+    found = levels_at(table, start)
+    return {f"{name}_error_mv": 1e3 * (found[name] - levels[name]) for name in LEVELS}
+
+
 def settled_deck(setting):
+    """Operating point of the idle column, which places the photodiode level only."""
     body = column_body(0.5, "xdsleep sleep vss vddl drive_low", "xdramp ramp_rst vss vddl drive_high",
                        "xdpre pre_n vss vddl drive_low", "xdsel sel0 vss vddl drive_low",
                        "xdrwl rwl0 vss vddl drive_low").replace(f".save {PROBES}", "")
     control = ("op\n"
                "let vrst = v(xcol.vrst)\n"
-               "let x = v(xcol.xramp.x)\n"
-               'echo "vrst = $&vrst"\n'
-               'echo "x = $&x"')
+               'echo "vrst = $&vrst"')
     return setting.deck("wake_settled.sp", "wake bench, settled bias", INCLUDES, body, control)
 
 
@@ -123,40 +154,35 @@ def least_wait(passes):
 def main():
     try:
         setting = Setting()
-        settled = echoed(setting.run(settled_deck(setting)), ["vrst", "x"])
+        settled = echoed(setting.run(settled_deck(setting)), ["vrst"])
         pd_volts = settled["vrst"] + MID_SCALE_V
         setting.run(running_deck(setting, pd_volts))
-        table = read_table(setting.folder / "wake_running.dat", ["v(hit)", "v(ramp_rst)"])
-        codes, _ = fractional_codes(table, setting.vddl)
-        if len(codes) < 3:
-            raise MeasureError(f"the running column gave {len(codes)} conversions, expected 3")
-        reference = codes[2]
+        columns = ["v(hit)", "v(ramp_rst)", *LEVELS.values()]
+        running = reference(read_table(setting.folder / "wake_running.dat", columns), setting.vddl)
         trials = {}
 
         def passes(wait_us):
             name = f"wake_{wait_us:g}us".replace(".", "p")
             setting.run(wake_deck(setting, pd_volts, wait_us, name))
-            record = read_table(setting.folder / f"{name}.dat",
-                                ["v(hit)", "v(ramp_rst)", "v(xcol.vrst)", "v(xcol.xramp.x)"])
+            record = read_table(setting.folder / f"{name}.dat", columns)
             found, starts = fractional_codes(record, setting.vddl)
             if not found:
                 raise MeasureError(f"the wake run at {wait_us:g} us gave no conversion")
-            start = starts[0]
-            trials[wait_us] = {
-                "code": found[0],
-                "vrst_error_mv": 1e3 * (value_at(record["time"], record["v(xcol.vrst)"], start) - settled["vrst"]),
-                "x_error_mv": 1e3 * (value_at(record["time"], record["v(xcol.xramp.x)"], start) - settled["x"]),
-            }
-            return abs(found[0] - reference) <= LSB
+            trials[wait_us] = {"code": found[0], **errors_mv(record, starts[0], running)}
+            return abs(found[0] - running["code"]) <= LSB
 
         wake = least_wait(passes)
     except MeasureError as error:
         print(f"wake_bench: {error}", file=sys.stderr)
         return 1
-    print(f"reference_code = {reference:.3f}")
+    print(f"reference_code = {running['code']:.3f}")
+    print(f"reference_vrst_v = {running['vrst']:.5f}")
+    print(f"reference_x_v = {running['x']:.5f}")
     for wait, trial in sorted(trials.items()):
         label = f"{wait:g}".replace(".", "p")
         print(f"code_at_{label}us = {trial['code']:.3f}")
+        print(f"vrst_error_at_{label}us_mv = {trial['vrst_error_mv']:.3f}")
+        print(f"x_error_at_{label}us_mv = {trial['x_error_mv']:.3f}")
     print(f"wake_us = {wake:g}")
     print(f"vrst_error_mv = {trials[wake]['vrst_error_mv']:.3f}")
     print(f"x_error_mv = {trials[wake]['x_error_mv']:.3f}")

@@ -45,3 +45,41 @@ The bench IREF first used a pfet_01v8 W=1 L=4 mirror, which cannot carry 50 nA a
 ## Sense stage leakage
 
 The first sense stage drew 143 nA from VDDC at ff_hot, because pfet_01v8_lvt at L=0.35 leaks about 140 nA there almost regardless of width. Every lvt PMOS that is off while idle now has L=1. The output PMOS (pfet_01v8 W=1 L=0.15) leaked 17 nA from VDDL at ff_hot and is now L=0.35.
+
+## Wake-up of 15 us at ss_cold
+
+Wake-up took 15 us at ss_cold (9 us at tt, 6 us at ff_hot). Every NMOS bias line started at 0 V and slewed up on its own reference current against its mirror gates: bn on 50 nA into about 1.3 pF of limiter gates, and ix on 25 nA into the x sink's 64 um2 of L=4 gate, which made ix the slowest line (12.4 us to 0.29 mV at ss_cold in the ramp block bench). bp and x followed. The bias block now kicks its lines at release. A timer (two pfet_01v8 W=0.42 L=20 in series charging a 17 um MIM square from VDDL) holds a kick signal for 1.7 to 2.0 us after sleep falls. While it is high, lvt switches pull nramp, bn and ix to VDDC and pull the PMOS lines pg and bp to ground. Each line then settles from the far side through its own diode, whose current is many times its reference at first, so no line slews on its reference current. ix also runs at 75 nA in fifteen units, to cut its time constant to about 0.5 us. Every line is within 0.29 mV by 5.7 us at ss_cold, tt and ff_hot, and the wake bench gives 3.5 us (tt), 3.5 us (ss_cold) and 3 us (ff_hot).
+
+A first kick of 1.1 us was too short. VDDC takes about 1 us to rise at ss_cold, so bn was left 70 mV below its level and slewed up on 50 nA, and bp, which nothing pulled low, slewed down from VDDC. pfet_01v8 switches also barely conducted with 0.75 V on their gates at ss_cold, which is why the switches are lvt.
+
+The kick draws about 6 uA through the header at ss_cold, so VDDC sits 57 mV low until it ends. VDDC is within 1 % at 2.4 us, later than the 1 us of the wake-up budget, but every line it feeds is settled by 5.7 us.
+
+## Ramp sink through the bn mirror
+
+The ramp sink mirrored an L=1 NMOS copy off bn whose drain sat one PMOS VSG below VDDC, so drain-induced barrier lowering moved the sink from 16 to 24 nA over the corners. IREF now enters the nramp diode itself (ten W=1 L=4 units at 5 nA each), and the ramp sink mirrors it through one long-channel pair. bn, vrst and ix are fed from a PMOS master line pg, and bp from a long copy of nramp. The DC bench of the bias block (bias_dc) puts the sink at -2.7 % of IREF at ss_cold and +0.3 % at ff_hot. The absolute sink current still moves from 23.4 to 26.8 nA, because the bench IREF source itself delivers 48.2 nA at ss_cold and 53.4 nA at ff_hot.
+
+The PMOS mirrors off pg were first L=2. Their drains sit 0.25 to 0.55 V below VDDC, against a diode VSG of 0.20 V (ff_hot) to 0.53 V (ss_cold), and that alone moved bn by -5 % to +6 %. At L=4 it is under 3 %. The L=4 NMOS feeding pg still adds -5.5 % at ss_cold and +7 % at ff_hot, because pg swings with the PMOS VSG. So bn's unit current runs from 22.2 to 29.4 nA, against 23.8 to 26.6 nA when IREF entered bn. vrst and the x sink moved less than before (43.9 to 58.6 nA against 38.9 to 72.5 nA for vrst).
+
+The bias_dc bench at the corners and crossings gave these currents (nA). The sink column is the ramp sink's five-unit equivalent with its drain at 0.3 V, and each other figure is one unit with its drain at its own line.
+
+| Corner | IREF | Sink | Sink against IREF | bn unit | bp unit | vrst copy | x sink |
+|---|---|---|---|---|---|---|---|
+| tt | 50.4 | 24.9 | -1.3 % | 25.5 | 26.0 | 50.6 | 80.7 |
+| ss_cold | 48.2 | 23.4 | -2.7 % | 22.2 | 23.3 | 43.9 | 69.5 |
+| ff_hot | 53.4 | 26.8 | +0.3 % | 29.4 | 29.2 | 58.6 | 94.7 |
+| ss, 70 C, 0.75 V | 50.1 | 24.8 | -0.8 % | 24.9 | 25.5 | 49.4 | 79.4 |
+| ff, 0 C, 0.85 V | 51.2 | 25.3 | -1.4 % | 26.7 | 27.1 | 53.0 | 84.4 |
+| sf, 0 C, 0.75 V | 48.2 | 23.8 | -1.2 % | 22.1 | 23.3 | 43.9 | 70.4 |
+| sf, 70 C, 0.85 V | 50.9 | 25.6 | +0.5 % | 26.2 | 26.5 | 52.0 | 84.3 |
+| fs, 0 C, 0.75 V | 50.4 | 24.5 | -2.9 % | 25.3 | 26.0 | 50.1 | 79.1 |
+| fs, 70 C, 0.85 V | 54.7 | 27.1 | -1.0 % | 30.4 | 29.8 | 60.4 | 96.6 |
+
+The sf and fs rows come from the same deck run directly in ngspice with the kit's corner files and nominal resistors and capacitors, since the configuration holds only the three corners. The old bias gave a sink of 19.7 (ss_cold), 24.4 (tt) and 30.1 nA (ff_hot) in the same bench.
+
+## Currents from a transient with trapezoidal ringing
+
+The first bias_dc run read 38 nA from a branch that carried 50 nA. The bench took each current at one time point of a transient, and the trapezoidal integration left the current through every measuring source ringing between steps. The bench now averages each current over 4 us.
+
+## Wake bench reference levels
+
+The wake bench took its reference x and vrst from an operating point of the idle column, which is not the running column that its codes are judged against. At ff_hot that x was 16.5 mV away while the code was within 1 LSB. The bench now takes both from the running column at the ramp start of the reference conversion. At ss_cold the running column's x then sits 1.2 mV below the woken column's at 10 us, which is the x replica's recovery from the previous ramp reset within the 8-count hold.

@@ -31,13 +31,14 @@ bdrive line vss v=v(vddl,vss)*v(unit,vss)
 rdrive line out 1k
 .ends
 
-* IREF: 50 nA mirrored into iref by a PMOS on the analog supply. The reference
+* IREF: 50 nA mirrored into iref by a PMOS on the analog supply, L=8 so that the
+* delivered current holds within a few per cent as the iref node moves. The reference
 * diode runs from a separate bench supply so that VDDA carries IREF once.
 .subckt bench_iref vdda iref vss
 vreference supply vss {vdd}
 ireference gate vss 50n
-xdiode gate gate supply supply sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource iref gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode gate gate supply supply sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource iref gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
 * photodiode level sampled when the exposure starts, read through an ideal

@@ -1,25 +1,17 @@
 * Column stimulus: four rows reset, exposed and converted in sequence
 
 .param count=250n slot={264*count} hold={8*count}
-.param cpd=32f texp={slot-hold-32*count-1u}
+.param cpd=37f window={slot+hold-32*count-1u}
 
-* photocurrent: stops once the row has gathered its target swing, and the shutter
-* closes at the ramp start, so that the clamp also restores the swing after the
-* row-select kick
-.param swing0=0 swing1=0.1 swing2=0.2 swing3=0.4
-.param iph0=0 iph1={8*cpd*swing1/texp} iph2={8*cpd*swing2/texp} iph3={8*cpd*swing3/texp}
-vshut0 shut0 vss pwl(0 0 {32*count+1u} 0 {32*count+1.002u} 1 {slot+hold} 1 {slot+hold+2n} 0)
-vshut1 shut1 vss pwl(0 0 {slot+32*count+1u} 0 {slot+32*count+1.002u} 1 {2*slot+hold} 1 {2*slot+hold+2n} 0)
-vshut2 shut2 vss pwl(0 0 {2*slot+32*count+1u} 0 {2*slot+32*count+1.002u} 1 {3*slot+hold} 1 {3*slot+hold+2n} 0)
-vshut3 shut3 vss pwl(0 0 {3*slot+32*count+1u} 0 {3*slot+32*count+1.002u} 1 {4*slot+hold} 1 {4*slot+hold+2n} 0)
-xref0 pd0 shut0 dark0 vss reset_sample
-xref1 pd1 shut1 dark1 vss reset_sample
-xref2 pd2 shut2 dark2 vss reset_sample
-xref3 pd3 shut3 dark3 vss reset_sample
-bph0 vss pd0 i=iph0*v(shut0)*0.5*(1-tanh((v(pd0)-v(dark0)-swing0)/0.002))
-bph1 vss pd1 i=iph1*v(shut1)*0.5*(1-tanh((v(pd1)-v(dark1)-swing1)/0.002))
-bph2 vss pd2 i=iph2*v(shut2)*0.5*(1-tanh((v(pd2)-v(dark2)-swing2)/0.002))
-bph3 vss pd3 i=iph3*v(shut3)*0.5*(1-tanh((v(pd3)-v(dark3)-swing3)/0.002))
+* photocurrents: each flows from 1 us after its row's reset to the ramp start of
+* the row's read slot, sized on the nominal photodiode capacitance for swings of
+* 0, 0.1, 0.2 and 0.4 V plus about 5 mV of row-select kick. The swing that the
+* comparator sees is whatever the corner makes of it, and the post script prints it.
+.param kick=5m
+.param iph1={cpd*(0.1+kick)/window} iph2={cpd*(0.2+kick)/window} iph3={cpd*(0.4+kick)/window}
+iph1 vss pd1 pwl(0 0 {slot+32*count+1u} 0 {slot+32*count+1.002u} {iph1} {2*slot+hold} {iph1} {2*slot+hold+2n} 0)
+iph2 vss pd2 pwl(0 0 {2*slot+32*count+1u} 0 {2*slot+32*count+1.002u} {iph2} {3*slot+hold} {iph2} {3*slot+hold+2n} 0)
+iph3 vss pd3 pwl(0 0 {3*slot+32*count+1u} 0 {3*slot+32*count+1.002u} {iph3} {4*slot+hold} {iph3} {4*slot+hold+2n} 0)
 
 * reset pointer one row ahead of the read pointer
 xdrst0 rst0 vss vddl drive_pulse start=0 width={32*count}

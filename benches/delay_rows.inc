@@ -1,28 +1,21 @@
 * Delay stimulus: five conversions from dark to full scale, rows 0 1 2 3 0
 
 .param count=250n slot={264*count} hold={8*count}
-.param cpd=32f texp={slot-hold-32*count-1u}
-.param iph={8*cpd*0.2/texp}
+.param cpd=37f window={slot+hold-32*count-1u}
 
-* exposure windows, each from 1 us after the row's reset to the ramp start of its
-* read slot, so that the clamp also restores the swing after the row-select kick
-vshut0 shut0 vss pwl(0 0 {32*count+1u} 0 {32*count+1.002u} 1 {slot+hold} 1 {slot+hold+2n} 0
-+ {4*slot+32*count+1u} 0 {4*slot+32*count+1.002u} 1 {5*slot+hold} 1 {5*slot+hold+2n} 0)
-vshut1 shut1 vss pwl(0 0 {slot+32*count+1u} 0 {slot+32*count+1.002u} 1 {2*slot+hold} 1 {2*slot+hold+2n} 0)
-vshut2 shut2 vss pwl(0 0 {2*slot+32*count+1u} 0 {2*slot+32*count+1.002u} 1 {3*slot+hold} 1 {3*slot+hold+2n} 0)
-vshut3 shut3 vss pwl(0 0 {3*slot+32*count+1u} 0 {3*slot+32*count+1.002u} 1 {4*slot+hold} 1 {4*slot+hold+2n} 0)
-vswing0 swing0 vss pwl(0 0 {4*slot} 0 {4*slot+2n} 0.2)
-vswing1 swing1 vss 0.05
-vswing2 swing2 vss 0.1
-vswing3 swing3 vss 0.15
-xref0 pd0 shut0 dark0 vss reset_sample
-xref1 pd1 shut1 dark1 vss reset_sample
-xref2 pd2 shut2 dark2 vss reset_sample
-xref3 pd3 shut3 dark3 vss reset_sample
-bph0 vss pd0 i=iph*v(shut0)*0.5*(1-tanh((v(pd0)-v(dark0)-v(swing0))/0.002))
-bph1 vss pd1 i=iph*v(shut1)*0.5*(1-tanh((v(pd1)-v(dark1)-v(swing1))/0.002))
-bph2 vss pd2 i=iph*v(shut2)*0.5*(1-tanh((v(pd2)-v(dark2)-v(swing2))/0.002))
-bph3 vss pd3 i=iph*v(shut3)*0.5*(1-tanh((v(pd3)-v(dark3)-v(swing3))/0.002))
+* photocurrents, each from 1 us after its row's reset to the ramp start of its read
+* slot, for swings of 0.05, 0.1, 0.15 and, on row 0's second read, 0.2 V plus about
+* 5 mV of row-select kick; the first read of row 0 is dark
+.param kick=5m
+.param iph_unit={cpd/window}
+iph0 vss pd0 pwl(0 0 {4*slot+32*count+1u} 0 {4*slot+32*count+1.002u} {iph_unit*(0.2+kick)}
++ {5*slot+hold} {iph_unit*(0.2+kick)} {5*slot+hold+2n} 0)
+iph1 vss pd1 pwl(0 0 {slot+32*count+1u} 0 {slot+32*count+1.002u} {iph_unit*(0.05+kick)}
++ {2*slot+hold} {iph_unit*(0.05+kick)} {2*slot+hold+2n} 0)
+iph2 vss pd2 pwl(0 0 {2*slot+32*count+1u} 0 {2*slot+32*count+1.002u} {iph_unit*(0.1+kick)}
++ {3*slot+hold} {iph_unit*(0.1+kick)} {3*slot+hold+2n} 0)
+iph3 vss pd3 pwl(0 0 {3*slot+32*count+1u} 0 {3*slot+32*count+1.002u} {iph_unit*(0.15+kick)}
++ {4*slot+hold} {iph_unit*(0.15+kick)} {4*slot+hold+2n} 0)
 
 * reset pointer one row ahead of the read pointer
 xdrst0 rst0 vss vddl drive_pulse2 start=0 width={32*count} again={4*slot}

@@ -8,8 +8,8 @@ vvddl vddl 0 {vddl}
 * bench supply, so VDDA carries only the delivered current and nothing in sleep.
 vrefsupply refsupply 0 {vdd}
 iref_ideal refgate 0 50n
-xrefdiode refgate refgate refsupply refsupply sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrefsource iref refgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrefdiode refgate refgate refsupply refsupply sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrefsource iref refgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * logic inputs at VDDL through 1 kOhm with 2 ns edges
 vsleep sleep_src 0 pwl(0 {vddl} 20u {vddl} 20.002u 0)

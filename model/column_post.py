@@ -3,6 +3,8 @@
 import os
 import sys
 
+import numpy as np
+
 from measure import (COUNT_S, MeasureError, code, conversion_edges, read_table,
                      span_codes, value_at)
 
@@ -32,6 +34,18 @@ def conversions(table, vddl, rows=ROWS):
     return records
 
 
+def ramp_step(time, ramp, start):
+    """Jump of the ramp at its release: the straight line through the first 10 us of
+    the ramp, taken back to the start, less the held level just before it."""
+    window = (time >= start + 1e-6) & (time <= start + 10e-6)
+    if np.count_nonzero(window) < 3:
+        raise MeasureError("too few ramp samples after a ramp start")
+    slope, offset = np.polyfit(time[window] - start, ramp[window], 1)
+    if slope >= 0:
+        raise MeasureError("the ramp does not fall after its start")
+    return offset - value_at(time, ramp, start - 10e-9)
+
+
 def figures(table, vddl):
     records = conversions(table, vddl)
     time = table["time"]
@@ -49,12 +63,12 @@ def figures(table, vddl):
     result["over_range_edge"] = int(over_edge)
 
     x = table["v(xcol.xramp.x)"]
-    result["x_v"] = value_at(time, x, records[0]["start"] - 10e-9)
-    steps = [value_at(time, x, r["start"] + 0.5e-6) - value_at(time, x, r["start"] - 10e-9)
-             for r in records]
-    result["x_step_mv"] = 1e3 * max(steps, key=abs)
-    full = records[2]
     ramp = table["v(ramp)"]
+    result["x_v"] = value_at(time, x, records[0]["start"] + 250 * COUNT_S)
+    result["ramp_offset_mv"] = 1e3 * (value_at(time, ramp, records[0]["start"] - 10e-9) - result["x_v"])
+    steps = [ramp_step(time, ramp, record["start"]) for record in records]
+    result["ramp_step_mv"] = 1e3 * max(steps, key=abs)
+    full = records[2]
     result["ramp_end_v"] = value_at(time, ramp, full["start"] + COUNTS * COUNT_S)
     if full["hit"] is not None:
         result["ramp_bright_v"] = value_at(time, ramp, full["hit"])

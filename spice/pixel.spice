@@ -15,15 +15,17 @@ XD1 pd vdd sky130_fd_pr__diode_pd2nw_05v5 area=42.25 perim=26 rs_int=0
 * M3 several times M4 in W/L, so both leave weak inversion together and the ramp stays
 * linear in pd up to the bright end. L=3 halves the DIBL of L=1.5, which sets the
 * comparator gain and with it the lag behind the ramp.
-XM3 cmp ramp vdc vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM3 cmp ramp vdc vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
 * M4 W*L=1 um^2 for the sigma. W=0.5 halves the gate-drain kick onto pd, which otherwise
 * cancels a third of the ramp's drive near the crossing, and L=2 cuts its DIBL.
 XM4 cmp pd vsc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * read port
-* minimum width keeps the cmp load small, L=0.3 cuts the leakage of unselected rows
+* M5 at L=0.3 holds the leakage of unselected rows. M6 sets the bitline's fall with
+* cmp only some 0.6 V up at ss_cold, so it is short and twice as wide, which gives
+* four times the current of 0.42/0.3 for the same gate load on cmp.
 XM5 bl rwl rd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.122 as=0.088 pd=1.42 ps=0.84
-XM6 rd cmp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.088 as=0.122 pd=0.84 ps=1.42
+XM6 rd cmp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.12 as=0.244 pd=1.1 ps=2.26
 
 * wire load estimates
 Ccmp cmp vss 0.5f

@@ -5,12 +5,12 @@
 * A third rather than a half puts the dark crossing n*vT*ln3 (about 40 mV) after the
 * ramp start, so a dark pixel at 4 sigma of comparator spread still crosses after it.
 * separate devices, so that their mismatch averages as drawn
-XMX1 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMX2 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMX3 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMX4 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMX5 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMX6 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMX1 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMX2 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMX3 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMX4 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMX5 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMX6 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
 
 * x bias sink, 80 nA
 XMI1 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -42,7 +42,7 @@ XMR ramp rst_late x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 p
 XCC ramp bottom sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * integrating capacitor on the bottom plate
-XCI bottom vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37
+XCI bottom vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
 * bottom plate hold at VDDL, with the sink current through it
 * VDDL rather than VDDC, because the header is in weak inversion at ss_cold and
@@ -55,7 +55,7 @@ XIP rst_n rst vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 XMH bottom rst_n vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * late reset gate
-* The bottom plate must be back at VDDC before the ramp meets x, or x is pulled down
+* The bottom plate must be back at VDDL before the ramp meets x, or x is pulled down
 * by the last ramp's end level and its replica overshoots. The long pull-up closes the
 * reset switch about 300 ns after the hold starts, and the release is immediate.
 XDN rst_late rst_n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

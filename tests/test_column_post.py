@@ -59,3 +59,20 @@ def test_a_short_record_fails():
     table = record([20.5, 108.2, 196.7, None], slots=3)
     with pytest.raises(MeasureError):
         figures(table, VDDL)
+
+
+def test_ramp_step_and_offset_at_release():
+    table = record([20.5, 108.2, 196.7, None])
+    phase = np.mod(table["time"], SLOT)
+    table["v(ramp)"] = table["v(ramp)"] - np.where(phase >= HOLD, 2e-3, 0.0)
+    table["v(xcol.xramp.x)"] = np.full_like(table["time"], 0.44)
+    result = figures(table, VDDL)
+    assert result["ramp_step_mv"] == pytest.approx(-2.0, abs=0.05)
+    assert result["ramp_offset_mv"] == pytest.approx(10.0, abs=0.05)
+
+
+def test_a_rising_ramp_fails():
+    table = record([20.5, 108.2, 196.7, None])
+    table["v(ramp)"] = 0.9 - table["v(ramp)"]
+    with pytest.raises(MeasureError):
+        figures(table, VDDL)

@@ -1,0 +1,379 @@
+# Four-pixel slice of the dashcolumn: pixel, limiter and sense cells, and the slice above them.
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/slice.tcl
+
+# device sizes (um), as in spice/pixel.spice, spice/limiter.spice and spice/sense.spice
+set M1_W 0.42 ;  set M1_L 0.5
+set PD_SIDE 6.5
+set M3_W 4.5 ;   set M3_L 3
+set M4_W 0.5 ;   set M4_L 2
+set M5_W 0.42 ;  set M5_L 0.3
+set M6_W 0.42 ;  set M6_L 0.3
+set M7_W 1 ;     set M7_L 1 ;    set M7_UNITS 100
+set M8_W 8 ;     set M8_L 0.15 ; set M8_FINGERS 4
+set M9_W 1 ;     set M9_L 1 ;    set M9_UNITS 140
+set UNITS_PER_ROW 6
+set MPRE  {pmoslvt 1    0.35}
+set MKEEP {pmoslvt 0.42 1}
+set MSP   {pmoslvt 0.84 1}
+set MSN   {nmoslvt 0.42 1}
+set MCP   {pmoslvt 0.42 1}
+set MCN   {nmoslvt 0.42 0.15}
+set MLN1  {nmoslvt 2    0.15}
+set MLN2  {nmoslvt 2    0.15}
+set MLP1  {pmos     0.42 2}
+set MLP2  {pmos     0.42 2}
+set MOP   {pmos     1    0.35}
+set MON   {nmoslvt 0.42 0.15}
+
+# pixel pitch and column lines (metal2, x centres)
+set PIXEL_W 12.2
+set PIXEL_H 11.2
+set X_VDD 7.62
+set X_VSS 8.82
+set X_BL 10.0
+set X_VSC 10.635
+set X_VRST 11.135
+set X_VDC 11.635
+set LINE 0.3
+
+set SD 0.29
+set OUT build/layout
+file mkdir $OUT
+cd $OUT
+foreach cell {pixel limiter sense slice} { file delete -force $cell.mag }
+
+# drawing primitives
+
+proc r {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc port_label {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
+
+# a piece of metal of the top cell over a child's wire, labelled as a port
+proc pin {name layer x y} {
+    r $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    port_label $name $layer $x $y
+}
+
+proc mcon {x y} {
+    r viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    r li [expr {$x - 0.175}] [expr {$y - 0.085}] [expr {$x + 0.175}] [expr {$y + 0.085}]
+    r m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+}
+
+proc via1 {x y} {
+    r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    r m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    r m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+proc via2 {x y} {
+    r via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    r m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    r m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+}
+
+proc poly_contact {x y} {
+    r poly [expr {$x - 0.185}] [expr {$y - 0.165}] [expr {$x + 0.185}] [expr {$y + 0.165}]
+    r polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    mcon $x $y
+}
+
+proc diff_types {type} {
+    if {$type eq "nmoslvt"} { return {ndiff ndiffc} }
+    return {pdiff pdiffc}
+}
+
+# contacted source or drain column, centre x, over the diffusion from y to y + w
+proc sd_column {type x y w} {
+    lassign [diff_types $type] diff contact
+    r $contact [expr {$x - 0.085}] [expr {$y + 0.06}] [expr {$x + 0.085}] [expr {$y + $w - 0.06}]
+    r li [expr {$x - 0.085}] [expr {$y - 0.02}] [expr {$x + 0.085}] [expr {$y + $w + 0.02}]
+    r viali [expr {$x - 0.085}] [expr {$y + 0.06}] [expr {$x + 0.085}] [expr {$y + $w - 0.06}]
+    r m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$y + $w}]
+}
+
+# One transistor, source on the left. The gate contact sits beside the diffusion on the
+# side given by face, under the source column, so that the drain column can run past it.
+# Returns the source x, drain x and the gate pad centre.
+proc mos {type x0 y0 w l face} {
+    global SD
+    lassign [diff_types $type] diff contact
+    set gate [expr {$x0 + $SD}]
+    set xs [expr {$x0 + $SD / 2}]
+    set xd [expr {$gate + $l + $SD / 2}]
+    r $diff $x0 $y0 [expr {$gate + $l + $SD}] [expr {$y0 + $w}]
+    r $type $gate $y0 [expr {$gate + $l}] [expr {$y0 + $w}]
+    sd_column $type $xs $y0 $w
+    sd_column $type $xd $y0 $w
+    if {$face eq "down"} {
+        set pad [expr {$y0 - 0.35}]
+        r poly $gate [expr {$y0 - 0.515}] [expr {$gate + $l}] $y0
+        r poly $gate [expr {$y0 + $w}] [expr {$gate + $l}] [expr {$y0 + $w + 0.13}]
+    } else {
+        set pad [expr {$y0 + $w + 0.35}]
+        r poly $gate [expr {$y0 + $w}] [expr {$gate + $l}] [expr {$y0 + $w + 0.515}]
+        r poly $gate [expr {$y0 - 0.13}] [expr {$gate + $l}] $y0
+    }
+    r poly [expr {$xs - 0.185}] [expr {$pad - 0.165}] [expr {$gate + $l}] [expr {$pad + 0.165}]
+    r polycont [expr {$xs - 0.085}] [expr {$pad - 0.085}] [expr {$xs + 0.085}] [expr {$pad + 0.085}]
+    mcon $xs $pad
+    return [list $xs $xd $pad]
+}
+
+# One row of n unit fingers sharing their diffusion, sources at both ends, with a tied-off
+# dummy finger beyond each end when dummy is 1. Sources run down to a bar at yb - 0.47,
+# drains up to a bar at yb + w + 0.85, and the gates join in a poly bar above the
+# diffusion with a metal pad over the first source. Returns the column x centres, the
+# source and drain bar centres and the gate pad centre.
+proc unit_row {type x0 yb w l n dummy} {
+    global SD
+    lassign [diff_types $type] diff contact
+    set pitch [expr {$l + $SD}]
+    set gates [expr {$n + 2 * $dummy}]
+    set columns {}
+    for {set j 0} {$j <= $gates} {incr j} {
+        lappend columns [expr {$x0 + $j * $pitch + $SD / 2}]
+    }
+    r $diff $x0 $yb [expr {$x0 + $gates * $pitch + $SD}] [expr {$yb + $w}]
+    set sbar [expr {$yb - 0.47}]
+    set dbar [expr {$yb + $w + 0.85}]
+
+    for {set i 0} {$i < $gates} {incr i} {
+        set left [expr {$x0 + $SD + $i * $pitch}]
+        r $type $left $yb [expr {$left + $l}] [expr {$yb + $w}]
+        set real [expr {$i >= $dummy && $i < $gates - $dummy}]
+        if {$real} {
+            r poly $left [expr {$yb - 0.13}] [expr {$left + $l}] $yb
+            r poly $left [expr {$yb + $w}] [expr {$left + $l}] [expr {$yb + $w + 0.15}]
+        } else {
+            # dummy gate tied to its outer column, which carries the source net
+            set centre [expr {$left + $l / 2}]
+            set outer [lindex $columns [expr {$i == 0 ? 0 : $gates}]]
+            r poly $left [expr {$yb - 0.515}] [expr {$left + $l}] $yb
+            r poly $left [expr {$yb + $w}] [expr {$left + $l}] [expr {$yb + $w + 0.13}]
+            r polycont [expr {$centre - 0.085}] [expr {$yb - 0.435}] [expr {$centre + 0.085}] [expr {$yb - 0.265}]
+            set lo [expr {min($outer - 0.085, $centre - 0.165)}]
+            set hi [expr {max($outer + 0.085, $centre + 0.165)}]
+            r li $lo [expr {$yb - 0.435}] $hi [expr {$yb - 0.265}]
+            r li [expr {$outer - 0.085}] [expr {$yb - 0.435}] [expr {$outer + 0.085}] $yb
+        }
+    }
+    set first [expr {$x0 + $SD + $dummy * $pitch}]
+    set last [expr {$first + $n * $pitch - $SD}]
+    r poly $first [expr {$yb + $w + 0.15}] $last [expr {$yb + $w + 0.55}]
+    r polycont [expr {$first + 0.08}] [expr {$yb + $w + 0.265}] [expr {$last - 0.08}] [expr {$yb + $w + 0.435}]
+    r li $first [expr {$yb + $w + 0.265}] $last [expr {$yb + $w + 0.435}]
+
+    for {set j 0} {$j <= $gates} {incr j} {
+        set x [lindex $columns $j]
+        sd_column $type $x $yb $w
+        set k [expr {min(max($j - $dummy, 0), $n)}]
+        if {$k % 2 == 0} {
+            r m1 [expr {$x - 0.115}] [expr {$sbar - 0.15}] [expr {$x + 0.115}] $yb
+        } else {
+            r m1 [expr {$x - 0.115}] $yb [expr {$x + 0.115}] [expr {$dbar + 0.15}]
+        }
+    }
+    set gate_x [lindex $columns $dummy]
+    set gate_y [expr {$yb + $w + 0.35}]
+    r viali [expr {$gate_x - 0.085}] [expr {$gate_y - 0.085}] [expr {$gate_x + 0.085}] [expr {$gate_y + 0.085}]
+    r m1 [expr {$gate_x - 0.145}] [expr {$gate_y - 0.145}] [expr {$gate_x + 0.145}] [expr {$gate_y + 0.145}]
+    return [list $columns $sbar $dbar $gate_x $gate_y]
+}
+
+# metal1 bar across a row, y centre, 0.3 um wide
+proc bar {y x1 x2} {
+    r m1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+# metal2 track, y centre, 0.4 um wide
+proc track {y x1 x2} {
+    r m2 [expr {$x1 - 0.18}] [expr {$y - 0.2}] [expr {$x2 + 0.18}] [expr {$y + 0.2}]
+}
+
+# metal1 from a device terminal at (x, from) to a via on a track at y
+proc drop {x from y} {
+    r m1 [expr {$x - 0.115}] [expr {min($from, $y)}] [expr {$x + 0.115}] [expr {max($from, $y)}]
+    via1 $x $y
+}
+
+# tap strip under a bar: substrate tap (psubdiff) or well tap (nsubdiff) with contacts to the bar
+proc tap_strip {kind x1 x2 y} {
+    if {$kind eq "p"} { set diff psubdiff ; set contact psubdiffcont } else { set diff nsubdiff ; set contact nsubdiffcont }
+    r $diff $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    r $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    r li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+    r viali [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+}
+
+proc column_line {x y1 y2} {
+    global LINE
+    r m2 [expr {$x - $LINE / 2}] $y1 [expr {$x + $LINE / 2}] $y2
+}
+
+proc new_cell {name} {
+    load $name
+    select top cell
+    erase *
+    box 0 0 0 0
+}
+
+proc write_cell {name} {
+    save $name
+    gds write $name.gds
+}
+
+# pixel
+
+new_cell pixel
+set H $PIXEL_H
+set W $PIXEL_W
+
+foreach x [list $X_VDD $X_VSS $X_BL $X_VSC $X_VRST $X_VDC] {
+    column_line $x 0 $H
+}
+
+# photodiode and comparator PMOS in one n-well at vdd
+r nwell 0 4.2 $W $H
+set pd_bottom 4.45
+r pdiode 0.5 $pd_bottom [expr {0.5 + $PD_SIDE}] [expr {$pd_bottom + $PD_SIDE}]
+r pdiodec 6.26 4.6 6.43 5.4
+r nsubdiff 7.45 5.0 7.79 9.5
+r nsubdiffcont 7.535 5.12 7.705 9.38
+r li 7.535 5.04 7.705 9.46
+r viali 7.535 5.12 7.705 9.38
+r m1 7.505 5.0 7.735 9.5
+via1 $X_VDD 7.25
+
+# M3, source column under the vdc line
+set m3_bottom 5.0
+set m3_right [expr {$X_VDC + $SD / 2}]
+set m3_gate [expr {$m3_right - $SD - $M3_L}]
+set m3_drain [expr {$m3_gate - $SD / 2}]
+r pdiff [expr {$m3_gate - $SD}] $m3_bottom $m3_right [expr {$m3_bottom + $M3_W}]
+r pmoslvt $m3_gate $m3_bottom [expr {$m3_gate + $M3_L}] [expr {$m3_bottom + $M3_W}]
+r poly $m3_gate [expr {$m3_bottom + $M3_W}] [expr {$m3_gate + $M3_L}] [expr {$m3_bottom + $M3_W + 0.13}]
+r poly $m3_gate 3.4 [expr {$m3_gate + $M3_L}] $m3_bottom
+sd_column pmoslvt $m3_drain $m3_bottom $M3_W
+sd_column pmoslvt $X_VDC $m3_bottom $M3_W
+via1 $X_VDC [expr {$m3_bottom + $M3_W / 2}]
+
+# ramp gate contact, between the vss and bl lines
+set x_stack 9.41
+r poly [expr {min($x_stack - 0.185, $m3_gate)}] 3.4 [expr {max($x_stack + 0.185, $m3_gate + 0.01)}] 3.77
+poly_contact $x_stack 3.585
+via1 $x_stack 3.585
+via2 $x_stack 3.585
+r m3 0 3.395 $W 3.775
+
+# M4, drain column under the M3 drain when M3 is long, source under the vsc line
+set m4_bottom 2.0
+set m4_left [expr {$X_VSC + $SD / 2 - 2 * $SD - $M4_L}]
+set m4_gate [expr {$m4_left + $SD}]
+set m4_drain [expr {$m4_left + $SD / 2}]
+r ndiff $m4_left $m4_bottom [expr {$X_VSC + $SD / 2}] [expr {$m4_bottom + $M4_W}]
+r nmoslvt $m4_gate $m4_bottom [expr {$m4_gate + $M4_L}] [expr {$m4_bottom + $M4_W}]
+r poly $m4_gate [expr {$m4_bottom - 0.13}] [expr {$m4_gate + $M4_L}] $m4_bottom
+r poly $m4_gate [expr {$m4_bottom + $M4_W}] [expr {$m4_gate + $M4_L}] [expr {$m4_bottom + $M4_W + 0.5}]
+set pd_y [expr {$m4_bottom + $M4_W + 0.305}]
+r polycont [expr {$m4_gate + 0.08}] [expr {$pd_y - 0.085}] [expr {$m4_gate + $M4_L - 0.08}] [expr {$pd_y + 0.085}]
+r li 6.26 [expr {$pd_y - 0.085}] [expr {$m4_gate + $M4_L}] [expr {$pd_y + 0.085}]
+sd_column nmoslvt $m4_drain $m4_bottom $M4_W
+sd_column nmoslvt $X_VSC $m4_bottom $M4_W
+via1 $X_VSC [expr {$m4_bottom + $M4_W / 2}]
+
+# cmp: M3 drain down to the M4 drain on metal1
+r m1 [expr {$m3_drain - 0.115}] 4.0 [expr {$m3_drain + 0.115}] $m3_bottom
+r m1 [expr {min($m3_drain, $m4_drain) - 0.115}] 4.0 [expr {max($m3_drain, $m4_drain) + 0.115}] 4.3
+r m1 [expr {$m4_drain - 0.115}] $m4_bottom [expr {$m4_drain + 0.115}] 4.3
+
+# read port: M6 from vss, M5 to the bitline, one diffusion
+set rp_bottom 0.7
+set rp_left [expr {$X_VSS - $SD / 2}]
+set m6_gate [expr {$rp_left + $SD}]
+set m5_gate [expr {$m6_gate + $M6_L + $SD}]
+set rp_right [expr {$m5_gate + $M5_L + $SD}]
+r ndiff $rp_left $rp_bottom $rp_right [expr {$rp_bottom + $M5_W}]
+r nmoslvt $m6_gate $rp_bottom [expr {$m6_gate + $M6_L}] [expr {$rp_bottom + $M6_W}]
+r nmoslvt $m5_gate $rp_bottom [expr {$m5_gate + $M5_L}] [expr {$rp_bottom + $M5_W}]
+r poly $m6_gate [expr {$rp_bottom - 0.13}] [expr {$m6_gate + $M6_L}] $rp_bottom
+r poly $m5_gate [expr {$rp_bottom + $M5_W}] [expr {$m5_gate + $M5_L}] [expr {$rp_bottom + $M5_W + 0.13}]
+sd_column nmoslvt $X_VSS $rp_bottom $M6_W
+sd_column nmoslvt [expr {$rp_right - $SD / 2}] $rp_bottom $M5_W
+via1 $X_VSS [expr {$rp_bottom + $M6_W / 2}]
+via1 $X_BL [expr {$rp_bottom + $M5_W / 2}]
+
+# M6 gate (cmp) above the diffusion, reached from the M4 drain on li
+set m6_x [expr {$m6_gate + $M6_L / 2}]
+set m6_y [expr {$rp_bottom + $M6_W + 0.33}]
+r poly $m6_gate [expr {$rp_bottom + $M6_W}] [expr {$m6_gate + $M6_L}] $m6_y
+r poly [expr {$m6_x - 0.185}] [expr {$m6_y - 0.165}] [expr {$m6_x + 0.185}] [expr {$m6_y + 0.165}]
+r polycont [expr {$m6_x - 0.085}] [expr {$m6_y - 0.085}] [expr {$m6_x + 0.085}] [expr {$m6_y + 0.085}]
+r li [expr {$m4_drain - 0.085}] [expr {$m6_y - 0.085}] [expr {$m6_x + 0.165}] [expr {$m6_y + 0.085}]
+r li [expr {$m4_drain - 0.085}] [expr {$m6_y - 0.085}] [expr {$m4_drain + 0.085}] $m4_bottom
+
+# M5 gate (rwl) below the diffusion, stacked up to metal3 beside it
+set m5_x [expr {$m5_gate + $M5_L / 2}]
+set rwl_y 0.405
+r poly $m5_gate $rwl_y [expr {$m5_gate + $M5_L}] $rp_bottom
+r poly [expr {$m5_x - 0.185}] [expr {$rwl_y - 0.165}] [expr {$m5_x + 0.185}] [expr {$rwl_y + 0.165}]
+r polycont [expr {$m5_x - 0.085}] [expr {$rwl_y - 0.085}] [expr {$m5_x + 0.085}] [expr {$rwl_y + 0.085}]
+r li [expr {$x_stack - 0.175}] [expr {$rwl_y - 0.085}] [expr {$m5_x + 0.165}] [expr {$rwl_y + 0.085}]
+mcon $x_stack $rwl_y
+via1 $x_stack $rwl_y
+via2 $x_stack $rwl_y
+r m3 0 [expr {$rwl_y - 0.19}] $W [expr {$rwl_y + 0.19}]
+
+# substrate tap beside the M6 source
+set tap_right [expr {$rp_left - 0.27}]
+r psubdiff [expr {$tap_right - 0.41}] 0.75 $tap_right 1.09
+r psubdiffcont [expr {$tap_right - 0.29}] 0.835 [expr {$tap_right - 0.12}] 1.005
+r li [expr {$tap_right - 0.37}] 0.835 $X_VSS 1.005
+
+# M1 reset device, drain to the vrst line over a metal1 run
+set m1_left 6.2
+set m1_bottom 2.0
+set m1_gate [expr {$m1_left + $SD}]
+set m1_source [expr {$m1_left + $SD / 2}]
+set m1_drain [expr {$m1_gate + $M1_L + $SD / 2}]
+r ndiff $m1_left $m1_bottom [expr {$m1_gate + $M1_L + $SD}] [expr {$m1_bottom + $M1_W}]
+r nmoslvt $m1_gate $m1_bottom [expr {$m1_gate + $M1_L}] [expr {$m1_bottom + $M1_W}]
+r poly $m1_gate [expr {$m1_bottom + $M1_W}] [expr {$m1_gate + $M1_L}] [expr {$m1_bottom + $M1_W + 0.13}]
+set rst_y 1.7
+r poly $m1_gate [expr {$rst_y - 0.165}] [expr {$m1_gate + $M1_L}] $m1_bottom
+set m1_x [expr {$m1_gate + $M1_L / 2}]
+r polycont [expr {$m1_x - 0.085}] [expr {$rst_y - 0.085}] [expr {$m1_x + 0.085}] [expr {$rst_y + 0.085}]
+r li 5.725 [expr {$rst_y - 0.085}] [expr {$m1_x + 0.165}] [expr {$rst_y + 0.085}]
+mcon 5.9 $rst_y
+via1 5.9 $rst_y
+via2 5.9 $rst_y
+r m3 0 [expr {$rst_y - 0.19}] $W [expr {$rst_y + 0.19}]
+sd_column nmoslvt $m1_source $m1_bottom $M1_W
+sd_column nmoslvt $m1_drain $m1_bottom $M1_W
+r m1 [expr {$m1_drain - 0.115}] 1.5 [expr {$m1_drain + 0.115}] $m1_bottom
+r m1 [expr {$m1_drain - 0.115}] 1.5 [expr {$X_VRST + 0.18}] 1.8
+via1 $X_VRST 1.65
+
+# pd: photodiode contact, M1 source and M4 gate on li, with a metal pad for the port
+r li 6.26 [expr {$m1_bottom - 0.02}] 6.43 5.48
+mcon 6.345 3.2
+r m1 6.23 3.2 6.46 3.7
+
+port_label bl m2 $X_BL 6.0
+port_label ramp m3 1.0 3.585
+port_label rst m3 1.0 $rst_y
+port_label rwl m3 1.0 $rwl_y
+port_label vrst m2 $X_VRST 6.0
+port_label vdc m2 $X_VDC 3.0
+port_label vsc m2 $X_VSC 6.0
+port_label pd m1 6.345 3.55
+port_label vdd m2 $X_VDD 3.0
+port_label vss m2 $X_VSS 6.0
+write_cell pixel

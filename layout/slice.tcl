@@ -106,8 +106,8 @@ proc mos {type x0 y0 w l face} {
     global SD
     lassign [diff_types $type] diff contact
     set gate [expr {$x0 + $SD}]
-    set xs [expr {$x0 + $SD / 2}]
-    set xd [expr {$gate + $l + $SD / 2}]
+    set xs [expr {$x0 + $SD / 2.0}]
+    set xd [expr {$gate + $l + $SD / 2.0}]
     r $diff $x0 $y0 [expr {$gate + $l + $SD}] [expr {$y0 + $w}]
     r $type $gate $y0 [expr {$gate + $l}] [expr {$y0 + $w}]
     sd_column $type $xs $y0 $w
@@ -130,7 +130,7 @@ proc mos {type x0 y0 w l face} {
 # One row of n unit fingers sharing their diffusion, sources at both ends, with a tied-off
 # dummy finger beyond each end when dummy is 1. Sources run down to a bar at yb - 0.47,
 # drains up to a bar at yb + w + 0.85, and the gates join in a poly bar above the
-# diffusion with a metal pad over the first source. Returns the column x centres, the
+# diffusion, with a metal pad over the first gate (over the end source without dummies). Returns the column x centres, the
 # source and drain bar centres and the gate pad centre.
 proc unit_row {type x0 yb w l n dummy} {
     global SD
@@ -139,7 +139,7 @@ proc unit_row {type x0 yb w l n dummy} {
     set gates [expr {$n + 2 * $dummy}]
     set columns {}
     for {set j 0} {$j <= $gates} {incr j} {
-        lappend columns [expr {$x0 + $j * $pitch + $SD / 2}]
+        lappend columns [expr {$x0 + $j * $pitch + $SD / 2.0}]
     }
     r $diff $x0 $yb [expr {$x0 + $gates * $pitch + $SD}] [expr {$yb + $w}]
     set sbar [expr {$yb - 0.47}]
@@ -154,7 +154,7 @@ proc unit_row {type x0 yb w l n dummy} {
             r poly $left [expr {$yb + $w}] [expr {$left + $l}] [expr {$yb + $w + 0.15}]
         } else {
             # dummy gate tied to its outer column, which carries the source net
-            set centre [expr {$left + $l / 2}]
+            set centre [expr {$left + $l / 2.0}]
             set outer [lindex $columns [expr {$i == 0 ? 0 : $gates}]]
             r poly $left [expr {$yb - 0.515}] [expr {$left + $l}] $yb
             r poly $left [expr {$yb + $w}] [expr {$left + $l}] [expr {$yb + $w + 0.13}]
@@ -167,6 +167,12 @@ proc unit_row {type x0 yb w l n dummy} {
     }
     set first [expr {$x0 + $SD + $dummy * $pitch}]
     set last [expr {$first + $n * $pitch - $SD}]
+    if {$dummy} {
+        set gate_x [expr {$first + $l / 2.0}]
+    } else {
+        set gate_x [lindex $columns 0]
+        set first [expr {$gate_x - 0.185}]
+    }
     r poly $first [expr {$yb + $w + 0.15}] $last [expr {$yb + $w + 0.55}]
     r polycont [expr {$first + 0.08}] [expr {$yb + $w + 0.265}] [expr {$last - 0.08}] [expr {$yb + $w + 0.435}]
     r li $first [expr {$yb + $w + 0.265}] $last [expr {$yb + $w + 0.435}]
@@ -181,7 +187,6 @@ proc unit_row {type x0 yb w l n dummy} {
             r m1 [expr {$x - 0.115}] $yb [expr {$x + 0.115}] [expr {$dbar + 0.15}]
         }
     }
-    set gate_x [lindex $columns $dummy]
     set gate_y [expr {$yb + $w + 0.35}]
     r viali [expr {$gate_x - 0.085}] [expr {$gate_y - 0.085}] [expr {$gate_x + 0.085}] [expr {$gate_y + 0.085}]
     r m1 [expr {$gate_x - 0.145}] [expr {$gate_y - 0.145}] [expr {$gate_x + 0.145}] [expr {$gate_y + 0.145}]
@@ -215,7 +220,7 @@ proc tap_strip {kind x1 x2 y} {
 
 proc column_line {x y1 y2} {
     global LINE
-    r m2 [expr {$x - $LINE / 2}] $y1 [expr {$x + $LINE / 2}] $y2
+    r m2 [expr {$x - $LINE / 2.0}] $y1 [expr {$x + $LINE / 2.0}] $y2
 }
 
 proc new_cell {name} {
@@ -254,16 +259,16 @@ via1 $X_VDD 7.25
 
 # M3, source column under the vdc line
 set m3_bottom 5.0
-set m3_right [expr {$X_VDC + $SD / 2}]
+set m3_right [expr {$X_VDC + $SD / 2.0}]
 set m3_gate [expr {$m3_right - $SD - $M3_L}]
-set m3_drain [expr {$m3_gate - $SD / 2}]
+set m3_drain [expr {$m3_gate - $SD / 2.0}]
 r pdiff [expr {$m3_gate - $SD}] $m3_bottom $m3_right [expr {$m3_bottom + $M3_W}]
 r pmoslvt $m3_gate $m3_bottom [expr {$m3_gate + $M3_L}] [expr {$m3_bottom + $M3_W}]
 r poly $m3_gate [expr {$m3_bottom + $M3_W}] [expr {$m3_gate + $M3_L}] [expr {$m3_bottom + $M3_W + 0.13}]
 r poly $m3_gate 3.4 [expr {$m3_gate + $M3_L}] $m3_bottom
 sd_column pmoslvt $m3_drain $m3_bottom $M3_W
 sd_column pmoslvt $X_VDC $m3_bottom $M3_W
-via1 $X_VDC [expr {$m3_bottom + $M3_W / 2}]
+via1 $X_VDC [expr {$m3_bottom + $M3_W / 2.0}]
 
 # ramp gate contact, between the vss and bl lines
 set x_stack 9.41
@@ -277,8 +282,8 @@ r m3 0 3.395 $W 3.775
 set m4_bottom 2.0
 set m4_left [expr {$X_VSC + $SD / 2 - 2 * $SD - $M4_L}]
 set m4_gate [expr {$m4_left + $SD}]
-set m4_drain [expr {$m4_left + $SD / 2}]
-r ndiff $m4_left $m4_bottom [expr {$X_VSC + $SD / 2}] [expr {$m4_bottom + $M4_W}]
+set m4_drain [expr {$m4_left + $SD / 2.0}]
+r ndiff $m4_left $m4_bottom [expr {$X_VSC + $SD / 2.0}] [expr {$m4_bottom + $M4_W}]
 r nmoslvt $m4_gate $m4_bottom [expr {$m4_gate + $M4_L}] [expr {$m4_bottom + $M4_W}]
 r poly $m4_gate [expr {$m4_bottom - 0.13}] [expr {$m4_gate + $M4_L}] $m4_bottom
 r poly $m4_gate [expr {$m4_bottom + $M4_W}] [expr {$m4_gate + $M4_L}] [expr {$m4_bottom + $M4_W + 0.5}]
@@ -287,7 +292,7 @@ r polycont [expr {$m4_gate + 0.08}] [expr {$pd_y - 0.085}] [expr {$m4_gate + $M4
 r li 6.26 [expr {$pd_y - 0.085}] [expr {$m4_gate + $M4_L}] [expr {$pd_y + 0.085}]
 sd_column nmoslvt $m4_drain $m4_bottom $M4_W
 sd_column nmoslvt $X_VSC $m4_bottom $M4_W
-via1 $X_VSC [expr {$m4_bottom + $M4_W / 2}]
+via1 $X_VSC [expr {$m4_bottom + $M4_W / 2.0}]
 
 # cmp: M3 drain down to the M4 drain on metal1
 r m1 [expr {$m3_drain - 0.115}] 4.0 [expr {$m3_drain + 0.115}] $m3_bottom
@@ -296,7 +301,7 @@ r m1 [expr {$m4_drain - 0.115}] $m4_bottom [expr {$m4_drain + 0.115}] 4.3
 
 # read port: M6 from vss, M5 to the bitline, one diffusion
 set rp_bottom 0.7
-set rp_left [expr {$X_VSS - $SD / 2}]
+set rp_left [expr {$X_VSS - $SD / 2.0}]
 set m6_gate [expr {$rp_left + $SD}]
 set m5_gate [expr {$m6_gate + $M6_L + $SD}]
 set rp_right [expr {$m5_gate + $M5_L + $SD}]
@@ -306,12 +311,12 @@ r nmoslvt $m5_gate $rp_bottom [expr {$m5_gate + $M5_L}] [expr {$rp_bottom + $M5_
 r poly $m6_gate [expr {$rp_bottom - 0.13}] [expr {$m6_gate + $M6_L}] $rp_bottom
 r poly $m5_gate [expr {$rp_bottom + $M5_W}] [expr {$m5_gate + $M5_L}] [expr {$rp_bottom + $M5_W + 0.13}]
 sd_column nmoslvt $X_VSS $rp_bottom $M6_W
-sd_column nmoslvt [expr {$rp_right - $SD / 2}] $rp_bottom $M5_W
-via1 $X_VSS [expr {$rp_bottom + $M6_W / 2}]
-via1 $X_BL [expr {$rp_bottom + $M5_W / 2}]
+sd_column nmoslvt [expr {$rp_right - $SD / 2.0}] $rp_bottom $M5_W
+via1 $X_VSS [expr {$rp_bottom + $M6_W / 2.0}]
+via1 $X_BL [expr {$rp_bottom + $M5_W / 2.0}]
 
 # M6 gate (cmp) above the diffusion, reached from the M4 drain on li
-set m6_x [expr {$m6_gate + $M6_L / 2}]
+set m6_x [expr {$m6_gate + $M6_L / 2.0}]
 set m6_y [expr {$rp_bottom + $M6_W + 0.33}]
 r poly $m6_gate [expr {$rp_bottom + $M6_W}] [expr {$m6_gate + $M6_L}] $m6_y
 r poly [expr {$m6_x - 0.185}] [expr {$m6_y - 0.165}] [expr {$m6_x + 0.185}] [expr {$m6_y + 0.165}]
@@ -320,7 +325,7 @@ r li [expr {$m4_drain - 0.085}] [expr {$m6_y - 0.085}] [expr {$m6_x + 0.165}] [e
 r li [expr {$m4_drain - 0.085}] [expr {$m6_y - 0.085}] [expr {$m4_drain + 0.085}] $m4_bottom
 
 # M5 gate (rwl) below the diffusion, stacked up to metal3 beside it
-set m5_x [expr {$m5_gate + $M5_L / 2}]
+set m5_x [expr {$m5_gate + $M5_L / 2.0}]
 set rwl_y 0.405
 r poly $m5_gate $rwl_y [expr {$m5_gate + $M5_L}] $rp_bottom
 r poly [expr {$m5_x - 0.185}] [expr {$rwl_y - 0.165}] [expr {$m5_x + 0.185}] [expr {$rwl_y + 0.165}]
@@ -341,14 +346,14 @@ r li [expr {$tap_right - 0.37}] 0.835 $X_VSS 1.005
 set m1_left 6.2
 set m1_bottom 2.0
 set m1_gate [expr {$m1_left + $SD}]
-set m1_source [expr {$m1_left + $SD / 2}]
-set m1_drain [expr {$m1_gate + $M1_L + $SD / 2}]
+set m1_source [expr {$m1_left + $SD / 2.0}]
+set m1_drain [expr {$m1_gate + $M1_L + $SD / 2.0}]
 r ndiff $m1_left $m1_bottom [expr {$m1_gate + $M1_L + $SD}] [expr {$m1_bottom + $M1_W}]
 r nmoslvt $m1_gate $m1_bottom [expr {$m1_gate + $M1_L}] [expr {$m1_bottom + $M1_W}]
 r poly $m1_gate [expr {$m1_bottom + $M1_W}] [expr {$m1_gate + $M1_L}] [expr {$m1_bottom + $M1_W + 0.13}]
 set rst_y 1.7
 r poly $m1_gate [expr {$rst_y - 0.165}] [expr {$m1_gate + $M1_L}] $m1_bottom
-set m1_x [expr {$m1_gate + $M1_L / 2}]
+set m1_x [expr {$m1_gate + $M1_L / 2.0}]
 r polycont [expr {$m1_x - 0.085}] [expr {$rst_y - 0.085}] [expr {$m1_x + 0.085}] [expr {$rst_y + 0.085}]
 r li 5.725 [expr {$rst_y - 0.085}] [expr {$m1_x + 0.165}] [expr {$rst_y + 0.085}]
 mcon 5.9 $rst_y
@@ -377,3 +382,235 @@ port_label pd m1 6.345 3.55
 port_label vdd m2 $X_VDD 3.0
 port_label vss m2 $X_VSS 6.0
 write_cell pixel
+
+# limiter
+
+# rows of unit devices: full rows of UNITS_PER_ROW and one shorter row for the rest
+proc unit_array {type w l units x0 y0 pitch} {
+    global UNITS_PER_ROW
+    if {$units % 2 || $UNITS_PER_ROW % 2} {
+        error "unit counts must be even, so that every row ends on its source"
+    }
+    set rows {}
+    set y $y0
+    while {$units > 0} {
+        set n [expr {min($units, $UNITS_PER_ROW)}]
+        lappend rows [unit_row $type $x0 $y $w $l $n 1]
+        set units [expr {$units - $n}]
+        set y [expr {$y + $pitch}]
+    }
+    return $rows
+}
+
+# vertical tap strip at the left of an array, with contacts at each source bar
+proc tap_column {kind x1 x2 y1 y2 bars} {
+    if {$kind eq "p"} { set diff psubdiff ; set contact psubdiffcont } else { set diff nsubdiff ; set contact nsubdiffcont }
+    set xc [expr {($x1 + $x2) / 2.0}]
+    r $diff $x1 $y1 $x2 $y2
+    r $contact [expr {$xc - 0.085}] [expr {$y1 + 0.12}] [expr {$xc + 0.085}] [expr {$y2 - 0.12}]
+    r li [expr {$xc - 0.085}] [expr {$y1 + 0.04}] [expr {$xc + 0.085}] [expr {$y2 - 0.04}]
+    foreach y $bars {
+        r viali [expr {$xc - 0.085}] [expr {$y - 0.085}] [expr {$xc + 0.085}] [expr {$y + 0.085}]
+    }
+}
+
+# source bars to one line, drain bars to another, gate pads to a third; returns the bar y list
+proc wire_rows {rows source_x drain_x} {
+    set bars {}
+    foreach row $rows {
+        lassign $row columns sbar dbar gate_x gate_y
+        set last [lindex $columns end]
+        bar $sbar 0.25 [expr {max($last + 0.115, $source_x + 0.18)}]
+        bar $dbar [expr {[lindex $columns 2] - 0.115}] [expr {max([lindex $columns end-2] + 0.115, $drain_x + 0.18)}]
+        via1 $source_x $sbar
+        via1 $drain_x $dbar
+        via1 $gate_x $gate_y
+        lappend bars $sbar
+    }
+    return $bars
+}
+
+new_cell limiter
+set array_x 0.9
+set X_TAIL [expr {$array_x + 4 * ($M9_L + $SD) + $SD / 2.0}]
+set pitch9 [expr {$M9_W + 1.8}]
+set pitch7 [expr {$M7_W + 1.8}]
+
+# M9 units from vss to tail
+set rows9 [unit_array nmoslvt $M9_W $M9_L $M9_UNITS $array_x 0.9 $pitch9]
+set bars9 [wire_rows $rows9 $X_VSS $X_TAIL]
+set top9 [lindex $rows9 end 2]
+tap_column p 0.25 0.59 [expr {[lindex $bars9 0] - 0.17}] [expr {[lindex $bars9 end] + 0.17}] $bars9
+set gate9 [lindex $rows9 0 3]
+column_line $gate9 [lindex $rows9 0 4] [lindex $rows9 end 4]
+
+# M8 from vsc to tail, its gate pad under the bitline
+set fingers8 [expr {$M8_W / double($M8_FINGERS)}]
+set y8 [expr {$top9 + 1.8}]
+set row8 [unit_row nmoslvt [expr {$X_BL - $SD / 2.0}] $y8 $fingers8 $M8_L $M8_FINGERS 0]
+lassign $row8 columns8 sbar8 dbar8 gate8_x gate8_y
+bar $sbar8 [expr {$X_TAIL - 0.18}] [expr {[lindex $columns8 end] + 0.115}]
+bar $dbar8 [expr {[lindex $columns8 1] - 0.115}] [expr {max([lindex $columns8 end-1] + 0.115, $X_VSC + 0.18)}]
+via1 $X_TAIL $sbar8
+via1 $X_VSC $dbar8
+via1 $gate8_x $gate8_y
+column_line $X_TAIL [lindex $bars9 0] $sbar8
+
+# M7 units from vdd to vdc, in their own n-well
+set y7 [expr {$y8 + $fingers8 + 2.4}]
+set rows7 [unit_array pmoslvt $M7_W $M7_L $M7_UNITS $array_x $y7 $pitch7]
+set bars7 [wire_rows $rows7 $X_VDD $X_VDC]
+set last7 [lindex $rows7 end]
+set top7 [expr {[lindex $last7 2] - 0.85}]
+tap_column n 0.25 0.59 [expr {[lindex $bars7 0] - 0.17}] [expr {[lindex $bars7 end] + 0.17}] $bars7
+r nwell 0.07 [expr {[lindex $bars7 0] - 0.35}] [expr {$array_x + ($UNITS_PER_ROW + 2) * ($M7_L + $SD) + $SD + 0.18}] [expr {$top7 + 0.4}]
+set gate7 [lindex $rows7 0 3]
+column_line $gate7 [lindex $rows7 0 4] [lindex $rows7 end 4]
+
+set LIMITER_H [expr {$top7 + 1.3}]
+foreach x [list $X_VDD $X_VSS $X_BL] {
+    column_line $x 0 $LIMITER_H
+}
+column_line $X_VSC $dbar8 $LIMITER_H
+column_line $X_VDC [lindex $rows7 0 2] $LIMITER_H
+
+port_label vdd m2 $X_VDD [expr {$LIMITER_H - 0.5}]
+port_label vss m2 $X_VSS [expr {$LIMITER_H - 0.5}]
+port_label vdc m2 $X_VDC [expr {$LIMITER_H - 0.5}]
+port_label vsc m2 $X_VSC [expr {$LIMITER_H - 0.5}]
+port_label bl m2 $X_BL [expr {$LIMITER_H - 0.5}]
+port_label bp m2 $gate7 [lindex $rows7 0 4]
+port_label bn m2 $gate9 [lindex $rows9 0 4]
+write_cell limiter
+
+# sense
+
+new_cell sense
+
+# output PMOS at VDDL, facing up into the lower channel
+set yq 1.2
+set lp1 [mos pmos 0.5 $yq [lindex $MLP1 1] [lindex $MLP1 2] up]
+set lp2 [mos pmos 3.5 $yq [lindex $MLP2 1] [lindex $MLP2 2] up]
+set op [mos pmos 6.5 $yq [lindex $MOP 1] [lindex $MOP 2] up]
+set vddl_y [expr {$yq - 0.47}]
+tap_strip n 0.3 7.2 $vddl_y
+bar $vddl_y 0.3 7.2
+foreach device [list $lp1 $lp2 $op] {
+    set x [lindex $device 0]
+    r m1 [expr {$x - 0.115}] $vddl_y [expr {$x + 0.115}] $yq
+}
+r nwell 0.1 [expr {$vddl_y - 0.35}] 7.65 [expr {$yq + max([lindex $MLP1 1], [lindex $MLP2 1], [lindex $MOP 1]) + 0.6}]
+
+# lower channel: shift_n, shift, hit
+set top_pad [expr {$yq + max([lindex $MLP1 1], [lindex $MLP2 1], [lindex $MOP 1]) + 0.495}]
+set y_hit [expr {$top_pad + 0.4}]
+set y_shift [expr {$y_hit + 0.7}]
+set y_shiftn [expr {$y_shift + 0.7}]
+
+# output NMOS, facing down into the lower channel
+set ym [expr {$y_shiftn + 0.9}]
+set on [mos [lindex $MON 0] 8.5 $ym [lindex $MON 1] [lindex $MON 2] down]
+set vss_y [expr {$ym + [lindex $MON 1] + 0.47}]
+
+drop [lindex $lp1 0] [lindex $lp1 2] $y_shift
+drop [lindex $lp1 1] $yq $y_shiftn
+drop [lindex $lp2 0] [lindex $lp2 2] $y_shiftn
+drop [lindex $lp2 1] $yq $y_shift
+drop [lindex $op 0] [lindex $op 2] $y_shiftn
+drop [lindex $op 1] $yq $y_hit
+drop [lindex $on 0] [lindex $on 2] $y_shiftn
+drop [lindex $on 1] $ym $y_hit
+r m1 [expr {[lindex $on 0] - 0.115}] [expr {$ym + [lindex $MON 1]}] [expr {[lindex $on 0] + 0.115}] $vss_y
+
+# inverters and level-shifter pull-downs at VDDC, facing up into the upper channel
+set yn [expr {$vss_y + 0.5}]
+set sn [mos [lindex $MSN 0] 7.2 $yn [lindex $MSN 1] [lindex $MSN 2] up]
+set cn [mos [lindex $MCN 0] 9.1 $yn [lindex $MCN 1] [lindex $MCN 2] up]
+set ln1 [mos [lindex $MLN1 0] 10.15 $yn [lindex $MLN1 1] [lindex $MLN1 2] up]
+set ln2 [mos [lindex $MLN2 0] 11.2 $yn [lindex $MLN2 1] [lindex $MLN2 2] up]
+tap_strip p 7.1 12.0 $vss_y
+bar $vss_y 7.1 12.0
+foreach device [list $sn $cn $ln1 $ln2] {
+    set x [lindex $device 0]
+    r m1 [expr {$x - 0.115}] $vss_y [expr {$x + 0.115}] $yn
+}
+
+# upper channel: bl, sense, sense_n, shift_n, shift
+set top_n [expr {$yn + max([lindex $MSN 1], [lindex $MCN 1], [lindex $MLN1 1], [lindex $MLN2 1]) + 0.495}]
+set y_shift_a [expr {$top_n + 0.4}]
+set y_shiftn_a [expr {$y_shift_a + 0.7}]
+set y_sensen [expr {$y_shiftn_a + 0.7}]
+set y_sense [expr {$y_sensen + 0.7}]
+set y_bl [expr {$y_sense + 0.7}]
+
+# precharge, keeper, inverter and complement PMOS at VDDC, facing down
+set yp [expr {$y_bl + 0.9 + max([lindex $MPRE 1], [lindex $MKEEP 1], [lindex $MSP 1], [lindex $MCP 1])}]
+set pre [mos [lindex $MPRE 0] 0.3 [expr {$yp - [lindex $MPRE 1]}] [lindex $MPRE 1] [lindex $MPRE 2] down]
+set keep [mos [lindex $MKEEP 0] 1.53 [expr {$yp - [lindex $MKEEP 1]}] [lindex $MKEEP 1] [lindex $MKEEP 2] down]
+set sp [mos [lindex $MSP 0] 3.41 [expr {$yp - [lindex $MSP 1]}] [lindex $MSP 1] [lindex $MSP 2] down]
+set cp [mos [lindex $MCP 0] 5.29 [expr {$yp - [lindex $MCP 1]}] [lindex $MCP 1] [lindex $MCP 2] down]
+set vdd_y [expr {$yp + 0.47}]
+tap_strip n 0.3 6.9 $vdd_y
+bar $vdd_y 0.3 [expr {$X_VDD + 0.18}]
+foreach device [list $pre $keep $sp $cp] {
+    set x [lindex $device 0]
+    r m1 [expr {$x - 0.115}] $yp [expr {$x + 0.115}] $vdd_y
+}
+r nwell 0.1 [expr {$yp - max([lindex $MPRE 1], [lindex $MKEEP 1], [lindex $MSP 1], [lindex $MCP 1]) - 0.18}] 7.1 [expr {$vdd_y + 0.35}]
+
+drop [lindex $pre 1] [expr {$yp - [lindex $MPRE 1]}] $y_bl
+drop [lindex $keep 0] [lindex $keep 2] $y_sense
+drop [lindex $keep 1] [expr {$yp - [lindex $MKEEP 1]}] $y_bl
+drop [lindex $sp 0] [lindex $sp 2] $y_bl
+drop [lindex $sp 1] [expr {$yp - [lindex $MSP 1]}] $y_sense
+drop [lindex $cp 0] [lindex $cp 2] $y_sense
+drop [lindex $cp 1] [expr {$yp - [lindex $MCP 1]}] $y_sensen
+drop [lindex $sn 0] [lindex $sn 2] $y_bl
+drop [lindex $sn 1] [expr {$yn + [lindex $MSN 1]}] $y_sense
+drop [lindex $cn 0] [lindex $cn 2] $y_sense
+drop [lindex $cn 1] [expr {$yn + [lindex $MCN 1]}] $y_sensen
+drop [lindex $ln1 0] [lindex $ln1 2] $y_sense
+drop [lindex $ln1 1] [expr {$yn + [lindex $MLN1 1]}] $y_shiftn_a
+drop [lindex $ln2 0] [lindex $ln2 2] $y_sensen
+drop [lindex $ln2 1] [expr {$yn + [lindex $MLN2 1]}] $y_shift_a
+
+track $y_bl [lindex $pre 1] $X_BL
+track $y_sense [lindex $keep 0] [lindex $ln1 0]
+track $y_sensen [lindex $cp 1] [lindex $ln2 0]
+track $y_shiftn_a [lindex $ln1 1] [lindex $ln1 1]
+track $y_shift_a [lindex $ln2 1] [lindex $ln2 1]
+track $y_shiftn [lindex $lp1 1] [lindex $ln1 1]
+track $y_shift [lindex $lp1 0] [lindex $ln2 1]
+track $y_hit [lindex $op 1] [lindex $on 1]
+
+# shift_n and shift cross the vss rail on metal3
+foreach {x upper lower} [list [lindex $ln1 1] $y_shiftn_a $y_shiftn [lindex $ln2 1] $y_shift_a $y_shift] {
+    via2 $x $upper
+    via2 $x $lower
+    r m3 [expr {$x - 0.15}] $lower [expr {$x + 0.15}] $upper
+}
+
+# column lines from the limiter: bl to its track, vdd to the rail, vss over the channel on metal3
+set SENSE_H [expr {$vdd_y + 0.75}]
+column_line $X_BL $y_bl $SENSE_H
+column_line $X_VDD $vdd_y $SENSE_H
+via1 $X_VDD $vdd_y
+set vss_jump [expr {$y_bl + 0.6}]
+column_line $X_VSS $vss_jump $SENSE_H
+via2 $X_VSS $vss_jump
+via2 $X_VSS $vss_y
+via1 $X_VSS $vss_y
+r m3 [expr {$X_VSS - 0.15}] $vss_y [expr {$X_VSS + 0.15}] $vss_jump
+
+# pre_n pad
+set pre_x [lindex $pre 0]
+set pre_y [lindex $pre 2]
+r m1 [expr {$pre_x - 0.115}] [expr {$pre_y - 0.6}] [expr {$pre_x + 0.115}] $pre_y
+
+port_label vdd m2 $X_VDD [expr {$SENSE_H - 0.3}]
+port_label vddl m1 3.0 $vddl_y
+port_label vss m2 $X_VSS [expr {$SENSE_H - 0.3}]
+port_label bl m2 $X_BL [expr {$SENSE_H - 0.3}]
+port_label pre_n m1 $pre_x [expr {$pre_y - 0.45}]
+port_label hit m2 [expr {[lindex $on 1] - 0.6}] $y_hit
+write_cell sense

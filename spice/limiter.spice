@@ -14,8 +14,4 @@ XM8 vsc bl tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16
 * 140 unit copies of the bn reference, a 3.5 uA cap. The nmos cap must stay above the
 * pmos one, or an over-range pixel flips once M3 outgrows the capped M4 near the ramp end.
 XM9 tail bn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=140
-
-* local wire estimates, the column runs are in the column and leak netlists
-Cvdc vdc vss 5f
-Cvsc vsc vss 5f
 .ends limiter

@@ -24,8 +24,4 @@ XM4 cmp pd vsc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.
 * minimum width keeps the cmp load small, L=0.3 cuts the leakage of unselected rows
 XM5 bl rwl rd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.122 as=0.088 pd=1.42 ps=0.84
 XM6 rd cmp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.088 as=0.122 pd=0.84 ps=1.42
-
-* wire load estimates
-Ccmp cmp vss 0.5f
-Cpd pd vss 0.5f
 .ends pixel

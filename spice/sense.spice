@@ -31,10 +31,4 @@ XMLP2 shift shift_n vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12
 * PMOS at L = 0.35 um, because at 0.15 um it leaks about 17 nA at ff_hot
 XMOP hit shift_n vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMON hit shift_n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* local wire-load estimates
-CSENSE sense vss 1f
-CSENSEN sense_n vss 0.5f
-CSHIFT shift vss 0.5f
-CSHIFTN shift_n vss 0.5f
 .ends

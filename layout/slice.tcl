@@ -614,3 +614,33 @@ port_label bl m2 $X_BL [expr {$SENSE_H - 0.3}]
 port_label pre_n m1 $pre_x [expr {$pre_y - 0.45}]
 port_label hit m2 [expr {[lindex $on 1] - 0.6}] $y_hit
 write_cell sense
+
+# slice: sense at the foot of the bitline, the limiter above it, four pixels at the pixel pitch
+
+new_cell slice
+getcell sense child 0 0 parent 0 0
+getcell limiter child 0 0 parent 0 ${SENSE_H}um
+set pixel0 [expr {$SENSE_H + $LIMITER_H}]
+for {set k 0} {$k < 4} {incr k} {
+    set y [expr {$pixel0 + $k * $PIXEL_H}]
+    getcell pixel child 0 0 parent 0 ${y}um
+    pin ramp$k m3 1.0 [expr {$y + 3.585}]
+    pin rst$k m3 1.0 [expr {$y + $rst_y}]
+    pin rwl$k m3 1.0 [expr {$y + $rwl_y}]
+    pin pd$k m1 6.345 [expr {$y + 3.55}]
+}
+
+pin vdd m2 $X_VDD [expr {$pixel0 + 3.0}]
+pin vss m2 $X_VSS [expr {$pixel0 + 6.0}]
+pin bl m2 $X_BL [expr {$pixel0 + 6.0}]
+pin vrst m2 $X_VRST [expr {$pixel0 + 6.0}]
+pin vdc m2 $X_VDC [expr {$pixel0 + 3.0}]
+pin vsc m2 $X_VSC [expr {$pixel0 + 6.0}]
+pin bp m2 $gate7 [expr {$SENSE_H + [lindex $rows7 0 4]}]
+pin bn m2 $gate9 [expr {$SENSE_H + [lindex $rows9 0 4]}]
+pin vddl m1 3.0 $vddl_y
+pin pre_n m1 $pre_x [expr {$pre_y - 0.45}]
+pin hit m2 [expr {[lindex $on 1] - 0.6}] $y_hit
+write_cell slice
+puts [format "pixel pitch %.2f x %.2f um, slice %.2f x %.2f um" $PIXEL_W $PIXEL_H $PIXEL_W [expr {$pixel0 + 4 * $PIXEL_H}]]
+quit -noprompt

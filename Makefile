@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all test signoff pytest sim blocks lock
+.PHONY: all test signoff pytest sim blocks lock layout picture
 
 # main job: the whole column converts at one corner and prints its codes
 all:
@@ -22,7 +22,7 @@ blocks:
 # what CI runs: every configuration whole, then the measurement tests
 test: signoff pytest
 
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 pytest:
@@ -30,3 +30,16 @@ pytest:
 
 lock:
 	signoff lock
+
+# the drawn slice and its leaf cells, GDS in build/layout,
+# and the extracted pixel and slice that the benches simulate, with the photodiode's rs_int=0 restored
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/slice.tcl
+	signoff extract signoff/slice.toml slice -D netlist=
+	signoff extract signoff/dashcolumn.toml pixel -D pixel_netlist=
+	$(PYTHON) model/photodiode.py build/extracted/slice.spice build/layout/slice.spice
+	$(PYTHON) model/photodiode.py build/extracted/pixel.spice build/layout/pixel.spice
+
+# doc/slice.png from the slice GDS
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/slice.gds doc/slice.png

@@ -45,3 +45,30 @@ The bench IREF first used a pfet_01v8 W=1 L=4 mirror, which cannot carry 50 nA a
 ## Sense stage leakage
 
 The first sense stage drew 143 nA from VDDC at ff_hot, because pfet_01v8_lvt at L=0.35 leaks about 140 nA there almost regardless of width. Every lvt PMOS that is off while idle now has L=1. The output PMOS (pfet_01v8 W=1 L=0.15) leaked 17 nA from VDDL at ff_hot and is now L=0.35.
+
+## Slice layout
+
+The slice is drawn by `layout/slice.tcl` in Magic (`make layout`), with every device size a named constant at the top of the script. The pixel pitch is 12.2 um by 11.2 um. The photodiode (6.5 um square, 42.25 um² and 26 um of perimeter) and M3 share one n-well at vdd, and the NMOS devices sit in a band below them. Bitline, vdc, vsc, vrst, vdd and vss run through every pixel on metal2, and ramp, rst and rwl cross it on metal3. Every pixel is placed unmirrored, so M3 and M4 have the same orientation in all four. The limiter units are rows of six fingers with a dummy finger at each end, tied to the row's source net, and the limiter is 120 um tall at the column pitch. The sense stage sits at the foot of the bitline. The slice is 12.2 um by 180.9 um.
+
+| Cell | Size (um) |
+|---|---|
+| pixel | 12.2 x 11.2 |
+| limiter (M7, M8, M9) | 12.2 x 120.5 |
+| sense | 12.2 x 15.6 |
+| slice (sense, limiter, four pixels) | 12.2 x 180.9 |
+
+## Layout script slips caught by DRC
+
+Tcl divides integers as integers, so with the unit length written as `1` the dummy gate contacts and the gate pads landed on the gate edge (`$l / 2` was 0). Every half in the script is now `/ 2.0`. A p-tap placed 0.21 um from the read port's n-diffusion broke Magic's 0.27 um diffusion spacing, so the tap moved beside the M6 source.
+
+## Extracted photodiode stalls the transient
+
+The first column run on the extracted pixel stopped with "timestep too small" 170 ns into the run, and the first slice run at 132 us. Magic's extraction drops the `rs_int=0` that the pixel netlist sets on `sky130_fd_pr__diode_pd2nw_05v5` (see the first note above). `make layout` now extracts the pixel and the slice, restores the parameter on a copy with `model/photodiode.py`, and both configurations simulate that copy through their `extracted` key. No device or capacitance changes.
+
+## Photocurrent of the slice bench
+
+The slice bench first sized each photocurrent for 32 fF on the photodiode, and the swings at the ramp start came out at 77 % of the target on the extracted slice at tt (154 mV for 200 mV). The drawn photodiode node carries about 40 fF, and the bench now uses that.
+
+## Slice delay on the extracted slice
+
+The first run of the slice bench at tt gave 762 ns at the dark end and a 308 ns spread, against 351 ns and 75 ns for the schematic column. The cause is not isolated yet. The extracted cmp node carries about 2.3 fF of wiring against the 0.5 fF estimate, which slows the comparator's rise near the dark end, and the slice bench differs from the column in its ramp source (10 kOhm into 0.35 pF) and its bitline load. The row is listed as open.

@@ -4,7 +4,7 @@
 # device sizes (um), as in spice/pixel.spice, spice/limiter.spice and spice/sense.spice
 set M1_W 0.42 ;  set M1_L 0.5
 set PD_SIDE 6.5
-set M3_W 4.5 ;   set M3_L 3
+set M3_W 1.5 ;   set M3_L 1
 set M4_W 0.5 ;   set M4_L 2
 set M5_W 0.42 ;  set M5_L 0.3
 set M6_W 0.42 ;  set M6_L 0.3

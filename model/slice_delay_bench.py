@@ -82,8 +82,8 @@ def pwl(points):
 
 def body(w3, l3, stimulus):
     lines = ["vvdd vdd vss {vdd}", "vvddl vddl vss {vddl}", "vvss vss 0 0",
-             "xiref vdd bn vss bench_iref",
-             "xbias vdd vss bp bn vrst ix bench_bias",
+             "xiref vdd nramp vss bench_iref",
+             "xbias vdd vss nramp bp bn vrst ix bench_bias",
              f"xstart x vdd vss ix start_replica w3={w3} l3={l3}",
              f"xslice {PORTS} slice",
              "xload bl vdc vsc vrst vss column_load",

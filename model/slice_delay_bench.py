@@ -25,8 +25,9 @@ EDGE_S = 2e-9
 PRE_CROSSING_S = 1e-6
 AFTER_RESET_S = 0.5e-6
 
-# column ramp: 1.14 mV a count, through about the row select's on-resistance
-SLOPE_V_PER_S = 1.14e-3 / COUNT_S
+# column ramp: 1.5 mV a count (x 0.51 V to 0.13 V over 256 counts in the column bench at
+# tt), through about the row select's on-resistance
+SLOPE_V_PER_S = 1.5e-3 / COUNT_S
 SOURCE_OHMS = 10e3
 RAMP_LOAD = "0.35p"
 

@@ -67,7 +67,7 @@ def test_ramp_falls_at_the_column_slope():
     start = SLOT_S + HOLD_S
     end_time, end_level = points[-2]
     assert points[3] == (start, X)
-    assert (X - end_level) / (end_time - start) == pytest.approx(1.14e-3 / COUNT_S)
+    assert (X - end_level) / (end_time - start) == pytest.approx(1.5e-3 / COUNT_S)
     assert points[-1][1] == VDDL
 
 

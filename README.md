@@ -40,6 +40,8 @@ The switching-point sigma is the comparator's own spread with its limiters: the 
 | `make` | converts four rows (dark, mid-scale, full scale, over-range) on the whole column at tt and prints their codes (`make CORNER=ff_hot` for another corner) |
 | `make test` | what CI runs: `signoff run` on each configuration in `signoff/`, whole, then the pytest suite of the measurement scripts |
 | `make sim BENCH=delay CORNER=ss_cold` | one bench at one corner |
+| `make layout` | draws the slice and its leaf cells from `layout/slice.tcl` into `build/layout/`, and extracts the pixel and the slice for the benches |
+| `make picture` | redraws `doc/slice.png` from the slice GDS |
 | `make blocks` | the block benches of the comparator, the sense stage, the ramp with its bias, and the bias block's reference currents |
 
 ## Tools
@@ -77,6 +79,7 @@ The main sizes and why they are what they are sit beside each device in `spice/`
 
 | Folder | Contents |
 |---|---|
+| `layout/` | the Magic script that draws the slice, its picture script and the planted layout fault |
 | `spice/` | one block a file (pixel, limiter, sense, ramp, rowsel, bias, leak), and the slice and column levels above them |
 | `benches/` | the ngspice decks and their shared stimulus |
 | `model/` | the measurement scripts and command benches in Python |

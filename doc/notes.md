@@ -106,6 +106,18 @@ The first column run on the extracted pixel stopped with "timestep too small" 17
 
 The slice bench first sized each photocurrent for 32 fF on the photodiode, and the swings at the ramp start came out at 77 % of the target on the extracted slice at tt (154 mV for 200 mV). The drawn photodiode node carries about 40 fF, and the bench now uses that.
 
+## Bench ramp slope after the ramp rework
+
+After the merge with M3 at W=1.5 L=1 and the floating ramp, the slice bench gave no full-scale edge at any corner. Its ramp fell at the 1.14 mV a count of the old ramp block, while the reworked column ramp falls from x (0.51 V) to 0.13 V over 256 counts at tt, about 1.5 mV a count. The bench ramp now falls at 1.5 mV a count at every corner, so it does not follow the column's slope over the corners.
+
 ## Slice delay on the extracted slice
 
-The first run of the slice bench at tt gave 762 ns at the dark end and a 308 ns spread, against 351 ns and 75 ns for the schematic column. The cause is not isolated yet. The extracted cmp node carries about 2.3 fF of wiring against the 0.5 fF estimate, which slows the comparator's rise near the dark end, and the slice bench differs from the column in its ramp source (10 kOhm into 0.35 pF) and its bitline load. The row is listed as open.
+The first slice runs, with M3 at W=4.5 L=3, gave 762 ns at the dark end at tt. With M3 at W=1.5 L=1 the whole slice configuration gives the figures below. The dark end sets the maximum at every corner, and the row is open at tt and ss_cold.
+
+| Corner | Dark | 50 mV | 100 mV | 150 mV | 200 mV | Maximum | Spread |
+|---|---|---|---|---|---|---|---|
+| tt | 512 | 427 | 368 | 355 | 397 | 512 | 157 |
+| ss_cold | 791 | 635 | 589 | 605 | 650 | 791 | 203 |
+| ff_hot | 408 | 384 | 361 | 306 | 321 | 408 | 102 |
+
+Delays are in ns, from the DC trip level of the same extracted netlist to the hit edge. The cause is not isolated yet. The extracted cmp node of the first drawing carried 2.3 fF of wiring against the 0.5 fF estimate, which slows the comparator's rise near the dark end, and the slice bench differs from the column bench in its ramp source (a 10 kOhm source into 0.35 pF at a fixed slope) and in its bitline load.

@@ -22,12 +22,9 @@ XM4 cmp pd vsc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.
 
 * read port
 * M5 at L=0.3 holds the leakage of unselected rows. M6 sets the bitline's fall with
-* cmp only some 0.6 V up at ss_cold, so it is short and twice as wide, which gives
-* four times the current of 0.42/0.3 for the same gate load on cmp.
+* cmp only some 0.6 V up at ss_cold, so it is short, which doubles its current and
+* halves its gate load on cmp.
 XM5 bl rwl rd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.122 as=0.088 pd=1.42 ps=0.84
-XM6 rd cmp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.12 as=0.244 pd=1.1 ps=2.26
+XM6 rd cmp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.088 as=0.122 pd=0.84 ps=1.42
 
-* wire load estimates
-Ccmp cmp vss 0.5f
-Cpd pd vss 0.5f
 .ends pixel

@@ -1,0 +1,32 @@
+* Bench around the drawn slice: bias mirrors, ramp start replica and column loads
+
+* bias lines from IREF, as the column's bias block makes them: IREF into the nramp
+* diode, a PMOS master line pg for bn, vrst and ix, and bp from a long copy of nramp
+.subckt bench_bias vdd vss nramp bp bn vrst ix
+xns nramp nramp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xng pg nramp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpg pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpn bn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb bn bn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnp bp nramp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpr vrst pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnr vrst vrst vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpi ix pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xni ix ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+* ramp start level: six copies of M3 carrying the 80 nA sink, as in the ramp block
+.subckt start_replica x vdd vss ix w3=4.5 l3=3
+xmx x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w3} l={l3} m=6 ad={0.29*w3} as={0.29*w3} pd={2*w3+0.58} ps={2*w3+0.58}
+xmi x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+* the rest of the column on the slice's shared lines: wire of the other twelve transistor
+* rows and of the 112 leakage rows, from the column and leak netlists
+.subckt column_load bl vdc vsc vrst vss
+cbl bl vss 186f
+cvdc vdc vss 186f
+cvsc vsc vss 186f
+cvrst vrst vss 186f
+.ends

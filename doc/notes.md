@@ -83,3 +83,41 @@ The first bias_dc run read 38 nA from a branch that carried 50 nA. The bench too
 ## Wake bench reference levels
 
 The wake bench took its reference x and vrst from an operating point of the idle column, which is not the running column that its codes are judged against. At ff_hot that x was 16.5 mV away while the code was within 1 LSB. The bench now takes both from the running column at the ramp start of the reference conversion. At ss_cold the running column's x then sits 1.2 mV below the woken column's at 10 us, which is the x replica's recovery from the previous ramp reset within the 8-count hold.
+## Slice layout
+
+The slice is drawn by `layout/slice.tcl` in Magic (`make layout`), with every device size a named constant at the top of the script. The pixel pitch is 12.2 um by 11.2 um. The photodiode (6.5 um square, 42.25 um² and 26 um of perimeter) and M3 share one n-well at vdd, and the NMOS devices sit in a band below them. Bitline, vdc, vsc, vrst, vdd and vss run through every pixel on metal2, and ramp, rst and rwl cross it on metal3. Every pixel is placed unmirrored, so M3 and M4 have the same orientation in all four. The limiter units are rows of six fingers with a dummy finger at each end, tied to the row's source net, and the limiter is 120 um tall at the column pitch. The sense stage sits at the foot of the bitline. The slice is 12.2 um by 180.9 um.
+
+| Cell | Size (um) |
+|---|---|
+| pixel | 12.2 x 11.2 |
+| limiter (M7, M8, M9) | 12.2 x 120.5 |
+| sense | 12.2 x 15.6 |
+| slice (sense, limiter, four pixels) | 12.2 x 180.9 |
+
+## Layout script slips caught by DRC
+
+Tcl divides integers as integers, so with the unit length written as `1` the dummy gate contacts and the gate pads landed on the gate edge (`$l / 2` was 0). Every half in the script is now `/ 2.0`. A p-tap placed 0.21 um from the read port's n-diffusion broke Magic's 0.27 um diffusion spacing, so the tap moved beside the M6 source.
+
+## Extracted photodiode stalls the transient
+
+The first column run on the extracted pixel stopped with "timestep too small" 170 ns into the run, and the first slice run at 132 us. Magic's extraction drops the `rs_int=0` that the pixel netlist sets on `sky130_fd_pr__diode_pd2nw_05v5` (see the first note above). `make layout` now extracts the pixel and the slice, restores the parameter on a copy with `model/photodiode.py`, and both configurations simulate that copy through their `extracted` key. No device or capacitance changes.
+
+## Photocurrent of the slice bench
+
+The slice bench first sized each photocurrent for 32 fF on the photodiode, and the swings at the ramp start came out at 77 % of the target on the extracted slice at tt (154 mV for 200 mV). The drawn photodiode node carries about 40 fF, and the bench now uses that.
+
+## Bench ramp slope after the ramp rework
+
+After the merge with M3 at W=1.5 L=1 and the floating ramp, the slice bench gave no full-scale edge at any corner. Its ramp fell at the 1.14 mV a count of the old ramp block, while the reworked column ramp falls from x (0.51 V) to 0.13 V over 256 counts at tt, about 1.5 mV a count. The bench ramp now falls at 1.5 mV a count at every corner, so it does not follow the column's slope over the corners.
+
+## Slice delay on the extracted slice
+
+The first slice runs, with M3 at W=4.5 L=3, gave 762 ns at the dark end at tt. With M3 at W=1.5 L=1 the whole slice configuration gives the figures below. The dark end sets the maximum at every corner, and the row is open at tt and ss_cold.
+
+| Corner | Dark | 50 mV | 100 mV | 150 mV | 200 mV | Maximum | Spread |
+|---|---|---|---|---|---|---|---|
+| tt | 512 | 427 | 368 | 355 | 397 | 512 | 157 |
+| ss_cold | 791 | 635 | 589 | 605 | 650 | 791 | 203 |
+| ff_hot | 408 | 384 | 361 | 306 | 321 | 408 | 102 |
+
+Delays are in ns, from the DC trip level of the same extracted netlist to the hit edge. The cause is not isolated yet. The extracted cmp node of the first drawing carried 2.3 fF of wiring against the 0.5 fF estimate, which slows the comparator's rise near the dark end, and the slice bench differs from the column bench in its ramp source (a 10 kOhm source into 0.35 pF at a fixed slope) and in its bitline load.

@@ -31,14 +31,14 @@ pytest:
 lock:
 	signoff lock
 
-# the drawn slice and its leaf cells, GDS in build/layout,
-# and the extracted pixel and slice that the benches simulate, with the photodiode's rs_int=0 restored
+# the drawn slice and its leaf cells, GDS in build/layout, and the copies of their
+# extracted netlists that the benches simulate (model/extracted.py)
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/slice.tcl
 	signoff extract signoff/slice.toml slice -D netlist=
-	signoff extract signoff/dashcolumn.toml pixel -D pixel_netlist=
-	$(PYTHON) model/photodiode.py build/extracted/slice.spice build/layout/slice.spice
-	$(PYTHON) model/photodiode.py build/extracted/pixel.spice build/layout/pixel.spice
+	signoff extract signoff/dashcolumn.toml pixel limiter -D pixel_netlist= -D limiter_netlist=
+	@set -e; for cell in slice pixel limiter; do \
+	  $(PYTHON) model/extracted.py build/extracted/$$cell.spice build/layout/$$cell.spice; done
 
 # doc/slice.png from the slice GDS
 picture: layout

@@ -55,6 +55,22 @@ def spread(values):
     return max(values) - min(values)
 
 
+def trip_search(setup, source, ramp_at_hit, half, index):
+    """Control lines that find trip{index}, the ramp level at which hit rises.
+
+    Past the trip the bitline feedback holds the slice latched, and a sweep
+    started from that state stays latched, so each sweep begins after a reset.
+    """
+    top = ramp_at_hit + 0.04
+    bottom = ramp_at_hit - 0.01
+    return (["reset", *setup, f"dc {source} {top:.5f} {bottom:.5f} -1m",
+             f"meas dc coarse{index} when v(hit)={half} rise=1",
+             f"let fine_top = coarse{index} + 2m", f"let fine_bottom = coarse{index} - 1m",
+             'set fine_top = "$&fine_top"', 'set fine_bottom = "$&fine_bottom"',
+             "reset", *setup, f"dc {source} $fine_top $fine_bottom -0.02m",
+             f"meas dc trip{index} when v(hit)={half} rise=1"])
+
+
 def dc_deck(setting, records):
     rows = sorted(set(record["row"] for record in records))
     body = ["vvdda vdda vss {vdd}", "vvddl vddl vss {vddl}", "vvss vss 0 0",
@@ -81,25 +97,12 @@ def dc_deck(setting, records):
     half = setting.vddl / 2
     control = []
     for index, record in enumerate(records):
-        # Past the trip the bitline feedback holds the slice latched, and a sweep
-        # started from that state stays latched, so every sweep begins after a reset.
-        setup = ["reset"]
+        setup = []
         for row in rows:
             level = setting.vddl if row == record["row"] else 0
             setup += [f"alter vsel{row} dc = {level}", f"alter vrwl{row} dc = {level}"]
         setup.append(f"alter vpd{record['row']} dc = {record['pd']:.6f}")
-        top = record["ramp_at_hit"] + 0.04
-        bottom = record["ramp_at_hit"] - 0.01
-        control += setup
-        control.append(f"dc vforce {top:.5f} {bottom:.5f} -1m")
-        control.append(f"meas dc coarse{index} when v(hit)={half} rise=1")
-        control.append(f"let fine_top = coarse{index} + 2m")
-        control.append(f"let fine_bottom = coarse{index} - 1m")
-        control.append(f"set fine_top = \"$&fine_top\"")
-        control.append(f"set fine_bottom = \"$&fine_bottom\"")
-        control += setup
-        control.append("dc vforce $fine_top $fine_bottom -0.02m")
-        control.append(f"meas dc trip{index} when v(hit)={half} rise=1")
+        control += trip_search(setup, "vforce", record["ramp_at_hit"], half, index)
         control.append(f"let before = trip{index} + 0.2m")
         control.append(f"meas dc vddc{index} find v(xcol.vddc) at=$&before")
         control.append(f"meas dc vdc{index} find v(xcol.vdc) at=$&before")

@@ -9,7 +9,7 @@ voltage just before the crossing, flips hit.
 import re
 import sys
 
-from delay_bench import spread
+from delay_bench import spread, trip_search
 from measure import (COUNT_S, MeasureError, conversion_edges, first_crossing, read_table,
                      value_at)
 from spicerun import ROOT, Setting, echoed
@@ -182,20 +182,13 @@ def dc_deck(setting, w3, l3, records):
     half = setting.vddl / 2
     control = []
     for index, record in enumerate(records):
+        setup = []
         for row in range(4):
             selected = row == record["row"]
-            control += [f"alter vrwl{row} dc = {setting.vddl if selected else 0}",
-                        f"alter vramp{row} dc = {setting.vddl}"]
-        control.append(f"alter vpd{record['row']} dc = {record['pd']:.6f}")
-        source = f"vramp{record['row']}"
-        top = record["ramp_at_hit"] + 0.04
-        bottom = record["ramp_at_hit"] - 0.01
-        control.append(f"dc {source} {top:.5f} {bottom:.5f} -1m")
-        control.append(f"meas dc coarse{index} when v(hit)={half} rise=1")
-        control.append(f"let fine_top = coarse{index} + 2m")
-        control.append(f"let fine_bottom = coarse{index} - 1m")
-        control.append(f"dc {source} $&fine_top $&fine_bottom -0.02m")
-        control.append(f"meas dc trip{index} when v(hit)={half} rise=1")
+            setup += [f"alter vrwl{row} dc = {setting.vddl if selected else 0}",
+                      f"alter vramp{row} dc = {setting.vddl}"]
+        setup.append(f"alter vpd{record['row']} dc = {record['pd']:.6f}")
+        control += trip_search(setup, f"vramp{record['row']}", record["ramp_at_hit"], half, index)
         control.append(f'echo "trip{index} = $&trip{index}"')
     return setting.deck("slice_dc.sp", "slice delay bench, DC trip levels", INCLUDES,
                         body(w3, l3, stimulus), "\n".join(control))

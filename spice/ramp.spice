@@ -42,7 +42,7 @@ XMR ramp rst_late x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 p
 XCC ramp bottom sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * integrating capacitor on the bottom plate
-XCI bottom vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+XCI bottom vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 
 * bottom plate hold at VDDL, with the sink current through it
 * VDDL rather than VDDC, because the header is in weak inversion at ss_cold and

@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all test signoff pytest sim blocks lock layout picture
+.PHONY: all test signoff pytest sim blocks transfer lock layout picture
 
 # main job: the whole column converts at one corner and prints its codes
 all:
@@ -18,6 +18,11 @@ sim:
 blocks:
 	@set -e; for bench in comparator sense_block ramp_block bias_dc; do \
 	  signoff sim signoff/dashcolumn.toml $$bench --corner $(CORNER); done
+
+# the slice's DC transfer at every CI corner, with its nonlinearity in LSB
+transfer: layout
+	@set -e; for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/dashcolumn.toml transfer --corner $$corner; done
 
 # what CI runs: every configuration whole, then the measurement tests
 test: signoff pytest

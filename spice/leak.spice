@@ -3,7 +3,7 @@
 
 * read ports, row lines low
 XM5 bl vss read vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 m=112 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM6 read cmp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=112 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM6 read cmp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 m=112 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * comparators, idle ramp_r at VDDL
 XM3 cmp vddl vdc vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 m=112 ad=1.3 as=1.3 pd=9.58 ps=9.58

@@ -21,10 +21,10 @@ XM3 cmp ramp vdc vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58
 XM4 cmp pd vsc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * read port
-* M5 at L=0.3 holds the leakage of unselected rows. M6 sets the bitline's fall with
-* cmp only some 0.6 V up at ss_cold, so it is short, which doubles its current and
-* halves its gate load on cmp.
+* minimum width keeps the cmp load small, L=0.3 cuts the leakage of unselected rows
+* M6 stays at L=0.3: at L=0.15 the kit's NMOS threshold rises so far at fs that the
+* port carried a quarter of the current and lost to the keeper at 0 C.
 XM5 bl rwl rd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.122 as=0.088 pd=1.42 ps=0.84
-XM6 rd cmp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.088 as=0.122 pd=0.84 ps=1.42
+XM6 rd cmp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.088 as=0.122 pd=0.84 ps=1.42
 
 .ends pixel

@@ -121,3 +121,49 @@ The first slice runs, with M3 at W=4.5 L=3, gave 762 ns at the dark end at tt. W
 | ff_hot | 408 | 384 | 361 | 306 | 321 | 408 | 102 |
 
 Delays are in ns, from the DC trip level of the same extracted netlist to the hit edge. The cause is not isolated yet. The extracted cmp node of the first drawing carried 2.3 fF of wiring against the 0.5 fF estimate, which slows the comparator's rise near the dark end, and the slice bench differs from the column bench in its ramp source (a 10 kOhm source into 0.35 pF at a fixed slope) and in its bitline load.
+
+## No full-scale crossing at ss_cold
+
+With M3 at W=4.5 L=3 and the ramp discharged on its top plate, ss_cold put x at 0.28 V and the ramp's end at 0.04 V, while the full-scale pixel needed the ramp at -0.02 V. The sink cannot pull a node below ground. A study of M3 with the DC transfer bench (x, and the switching level at 0 and 200 mV) gave the bright-end level at ss_cold and the nonlinearity in LSB:
+
+| M3 W/L (um) | bright level, ss_cold | x, ff_hot | nonlinearity, ss_cold / ff_hot (end-point) |
+|---|---|---|---|
+| 4.5/3 | -0.020 V | 0.648 V | 2.5 / 0.5 |
+| 4.5/2 | 0.017 V | 0.674 V | 2.1 / 1.4 |
+| 1.5/1 | 0.010 V | 0.692 V | 2.4 / 1.0 |
+| 2.5/1 | 0.039 V | 0.701 V | 2.6 / 2.5 |
+| 4.5/1 | 0.061 V | 0.702 V | 1.9 / 0.9, with 3.1 at tt |
+
+No length buys more than 80 mV at the slow end, and the short devices lose linearity or gain. The ramp now floats on the top plate of a coupling MIM, and an integrating MIM and the sink sit on the bottom plate, which is held at VDDL during the hold. The top plate follows the bottom plate down with CC/(CC + Cramp), about 0.9, and can go below ground. At ss_cold it now ends near -0.09 V. M3 stayed W=4.5 L=3.
+
+## x pulled down at the start of the hold
+
+The first floating ramp closed its reset switch together with the bottom-plate hold. The top plate still sat at the last ramp's end (near 0 V) and pulled x down to 0.11 V, and the replica then overshot, so the next ramp started 40 mV high and the dark code rose to 77 at ss_cold. The reset switch now closes through a slow gate (a pfet_01v8 W=0.42 L=20 pull-up on an nfet MOS capacitor), about 100 ns after the bottom plate is back.
+
+## VDDC sag while the bottom plate recharges
+
+The bottom plate first went back to VDDC. The header is in weak inversion at ss_cold, so VDDC sagged by 30 mV while some 1.3 pC went back onto the plate, and x with it. The plate now returns to VDDL. Its level needs no accuracy, because the ramp is set to x while the plate is held.
+
+## Offset of the ramp start
+
+The selected row's ramp_r falls from VDDL to the ramp level at the start of the hold, and about 0.2 pC of M3's gate charge lands on the ramp and x. The x replica works it off through its 80 nA sink with a time constant of about 1.5 us, so the ramp starts 15 mV (ff_hot) to 28 mV (ss_cold) above the settled x. The offset is the same in every row and after wake-up, so it costs codes at the dark end and nothing else. The column bench prints it as ramp_offset_mv. The jump of the ramp at its release (ramp_step_mv) is under 1.2 mV.
+
+## Latch in the DC benches
+
+The bitline feedback makes the slice bistable in DC: once M8 is off, cmp stays high at any ramp level. The DC transfer bench took its trips from the sensed output at first and got levels 10 mV out at random, because the solver needed gmin stepping at many points under the kit's compatibility mode and landed on the latched branch. The transfer bench holds the precharge on and takes the comparator's level at half supply. The delay benches keep the sensed output as the specification's crossing, and each of their DC sweeps now starts after a reset: a sweep that began from the previous sweep's latched end gave a trip 9 mV high and a delay of 1.9 us at ss_cold.
+
+## Bright-end delay at ss_cold
+
+At ss_cold the full-scale pixel's crossing current came within a few per cent of the 2.5 uA PMOS limiter cap, vdc sagged and the bright-end delay reached 700 ns. M7 now has 140 units (3.5 uA) and M9 200 (5 uA). M6 went to L=0.15, which doubles the read-port current at the 0.6 V that cmp reaches at ss_cold and halves its gate load on cmp.
+
+## Extracted limiter too slow to simulate
+
+Magic extracts the limiter's unit arrays and their dummies as some 460 separate transistors, and the column transient went from 16 s to about 3 minutes. make layout now writes the copy that the benches simulate (model/extracted.py): parallel devices with the same terminals, model and size become one instance with m, and every parasitic capacitor stays. The column transient takes 25 s again.
+
+## Bench IREF source
+
+The bench IREF source was an L=2 PMOS mirror, and its current moved from 48 to 54 nA as the iref node moved with the corner. It is now L=8.
+
+## Plain bench photocurrents
+
+The column and delay benches drove each photodiode through a behavioural current that followed v(pd) and clamped it at the target swing, which also hid the row-select kick. They now use constant currents from 1 us after the row's reset to its ramp start, sized on 37 fF of photodiode node. The swing is what the corner gives: 187 mV (ss_cold) to 208 mV (ff_hot) for the 200 mV row on the extracted pixel, and the column bench prints it beside each code.

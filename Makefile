@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all test signoff pytest sim blocks lock layout picture
+.PHONY: all test signoff pytest sim blocks lock layout picture crossings crossing-runs crossings-clean
 
 # main job: the whole column converts at one corner and prints its codes
 all:
@@ -43,3 +43,27 @@ layout:
 # doc/slice.png from the slice GDS
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/slice.gds doc/slice.png
+
+# Crossings of the specification's ranges, outside CI: each block's shortest bench once
+# at each crossing corner of crossings/crossings.toml, two runs at a time. Each log
+# keeps its command and exit status, and doc/crossings.md is written from the logs.
+CROSSINGS := sf_cold fs_cold ff_hot_low fs_hot_low sf_hot ss_hot ff_cold ff_hot_rc_high ss_cold_rc_low
+CROSSING_BENCHES := column transfer sense_block bias_dc margin read_port
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)-$(corner).log))
+
+crossings: layout
+	$(MAKE) -j2 crossing-runs
+	$(PYTHON) crossings/collect.py --corners "$(CROSSINGS)" --benches "$(CROSSING_BENCHES)" build/crossings > build/crossings/table.md
+
+crossing-runs: $(CROSSING_LOGS)
+
+# A failed run is kept with its status, so the table shows it; crossings-clean redoes all.
+build/crossings/%.log:
+	@mkdir -p build/crossings
+	@command="signoff sim -j 1 crossings/crossings.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --samples 0 --out build/crossings/$*"; \
+	echo "$$command"; \
+	{ echo "command: $$command"; $$command 2>&1; echo "status: $$?"; } > $@.part; \
+	mv $@.part $@
+
+crossings-clean:
+	rm -rf build/crossings

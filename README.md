@@ -43,6 +43,7 @@ The switching-point sigma is the comparator's own spread with its limiters: the 
 | `make layout` | draws the slice and its leaf cells from `layout/slice.tcl` into `build/layout/`, and extracts the pixel and the slice for the benches |
 | `make picture` | redraws `doc/slice.png` from the slice GDS |
 | `make blocks` | the block benches of the comparator, the sense stage, the ramp with its bias, and the bias block's reference currents |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI, into `build/crossings/` (results in `doc/crossings.md`) |
 
 ## Tools
 

@@ -121,3 +121,7 @@ The first slice runs, with M3 at W=4.5 L=3, gave 762 ns at the dark end at tt. W
 | ff_hot | 408 | 384 | 361 | 306 | 321 | 408 | 102 |
 
 Delays are in ns, from the DC trip level of the same extracted netlist to the hit edge. The cause is not isolated yet. The extracted cmp node of the first drawing carried 2.3 fF of wiring against the 0.5 fF estimate, which slows the comparator's rise near the dark end, and the slice bench differs from the column bench in its ramp source (a 10 kOhm source into 0.35 pF at a fixed slope) and in its bitline load.
+
+## Read port against the keeper at fs
+
+The crossing runs (Crossing runs, Failures) gave no edge at all at fs_cold and fs_hot_low: every code read 255 although cmp rose to VDDC. The drawn M6 (nfet_01v8_lvt W=0.42 L=0.15) carries only 0.79 uA at fs_cold with cmp at VDDC and the bitline 100 mV down, against 0.86 uA from the keeper, so the bitline stops at 0.66 V. At fs_hot_low the port starts ahead, but the bitline settles at 0.56 V, above the sense trip of 0.25 V. The same device at L=0.3 carries 3.56 uA at fs_cold, and the sense block bench's stand-in port uses L=0.3, which is why that bench passes. Not mended yet. The port must beat the keeper at fs with margin down to the sense trip, for example with a longer or wider M6 or a weaker keeper, and the sense block bench should use the drawn M6.

@@ -167,3 +167,7 @@ The bench IREF source was an L=2 PMOS mirror, and its current moved from 48 to 5
 ## Plain bench photocurrents
 
 The column and delay benches drove each photodiode through a behavioural current that followed v(pd) and clamped it at the target swing, which also hid the row-select kick. They now use constant currents from 1 us after the row's reset to its ramp start, sized on 37 fF of photodiode node. The swing is what the corner gives: 187 mV (ss_cold) to 208 mV (ff_hot) for the 200 mV row on the extracted pixel, and the column bench prints it beside each code.
+
+## Read port against the keeper at fs
+
+The crossing runs (Crossing runs, Failures) gave no edge at all at fs_cold and fs_hot_low: every code read 255 although cmp rose to VDDC. The drawn M6 (nfet_01v8_lvt W=0.42 L=0.15) carries only 0.79 uA at fs_cold with cmp at VDDC and the bitline 100 mV down, against 0.86 uA from the keeper, so the bitline stops at 0.66 V. At fs_hot_low the port starts ahead, but the bitline settles at 0.56 V, above the sense trip of 0.25 V. The same device at L=0.3 carries 3.56 uA at fs_cold, and the sense block bench's stand-in port uses L=0.3, which is why that bench passes. Not mended yet. The port must beat the keeper at fs with margin down to the sense trip, for example with a longer or wider M6 or a weaker keeper, and the sense block bench should use the drawn M6.

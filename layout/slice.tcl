@@ -286,18 +286,22 @@ set m4_drain [expr {$m4_left + $SD / 2.0}]
 r ndiff $m4_left $m4_bottom [expr {$X_VSC + $SD / 2.0}] [expr {$m4_bottom + $M4_W}]
 r nmoslvt $m4_gate $m4_bottom [expr {$m4_gate + $M4_L}] [expr {$m4_bottom + $M4_W}]
 r poly $m4_gate [expr {$m4_bottom - 0.13}] [expr {$m4_gate + $M4_L}] $m4_bottom
-r poly $m4_gate [expr {$m4_bottom + $M4_W}] [expr {$m4_gate + $M4_L}] [expr {$m4_bottom + $M4_W + 0.5}]
-set pd_y [expr {$m4_bottom + $M4_W + 0.305}]
-r polycont [expr {$m4_gate + 0.08}] [expr {$pd_y - 0.085}] [expr {$m4_gate + $M4_L - 0.08}] [expr {$pd_y + 0.085}]
-r li 6.26 [expr {$pd_y - 0.085}] [expr {$m4_gate + $M4_L}] [expr {$pd_y + 0.085}]
-sd_column nmoslvt $m4_drain $m4_bottom $M4_W
+r poly $m4_gate [expr {$m4_bottom + $M4_W}] [expr {$m4_gate + $M4_L}] [expr {$m4_bottom + $M4_W + 0.13}]
+r ndiffc [expr {$m4_drain - 0.085}] [expr {$m4_bottom + 0.06}] [expr {$m4_drain + 0.085}] [expr {$m4_bottom + 0.23}]
+r li [expr {$m4_drain - 0.085}] [expr {$m4_bottom - 0.02}] [expr {$m4_drain + 0.085}] [expr {$m4_bottom + 0.31}]
 sd_column nmoslvt $X_VSC $m4_bottom $M4_W
 via1 $X_VSC [expr {$m4_bottom + $M4_W / 2.0}]
 
 # cmp: M3 drain down to the M4 drain on metal1
+# The M4 drain carries li alone and the metal1 run steps off to its left, clear of the M4
+# gate, because metal1 over the drain contacts added a third of the cmp to pd coupling.
+set cmp_x [expr {$m4_drain - 0.2}]
+set cmp_y [expr {$m4_bottom + 0.145}]
+r li [expr {$cmp_x - 0.175}] [expr {$cmp_y - 0.085}] $m4_drain [expr {$cmp_y + 0.085}]
+mcon $cmp_x $cmp_y
 r m1 [expr {$m3_drain - 0.115}] 4.0 [expr {$m3_drain + 0.115}] $m3_bottom
-r m1 [expr {min($m3_drain, $m4_drain) - 0.115}] 4.0 [expr {max($m3_drain, $m4_drain) + 0.115}] 4.3
-r m1 [expr {$m4_drain - 0.115}] $m4_bottom [expr {$m4_drain + 0.115}] 4.3
+r m1 [expr {min($m3_drain, $cmp_x) - 0.115}] 4.0 [expr {max($m3_drain, $cmp_x) + 0.115}] 4.3
+r m1 [expr {$cmp_x - 0.115}] $cmp_y [expr {$cmp_x + 0.115}] 4.3
 
 # read port: M6 from vss, M5 to the bitline, one diffusion
 set rp_bottom 0.7
@@ -315,14 +319,13 @@ sd_column nmoslvt [expr {$rp_right - $SD / 2.0}] $rp_bottom $M5_W
 via1 $X_VSS [expr {$rp_bottom + $M6_W / 2.0}]
 via1 $X_BL [expr {$rp_bottom + $M5_W / 2.0}]
 
-# M6 gate (cmp) above the diffusion, reached from the M4 drain on li
-set m6_x [expr {$m6_gate + $M6_L / 2.0}]
-set m6_y [expr {$rp_bottom + $M6_W + 0.33}]
-r poly $m6_gate [expr {$rp_bottom + $M6_W}] [expr {$m6_gate + $M6_L}] $m6_y
-r poly [expr {$m6_x - 0.185}] [expr {$m6_y - 0.165}] [expr {$m6_x + 0.185}] [expr {$m6_y + 0.165}]
-r polycont [expr {$m6_x - 0.085}] [expr {$m6_y - 0.085}] [expr {$m6_x + 0.085}] [expr {$m6_y + 0.085}]
-r li [expr {$m4_drain - 0.085}] [expr {$m6_y - 0.085}] [expr {$m6_x + 0.165}] [expr {$m6_y + 0.085}]
-r li [expr {$m4_drain - 0.085}] [expr {$m6_y - 0.085}] [expr {$m4_drain + 0.085}] $m4_bottom
+# M6 gate (cmp) led left on poly to a contact under the M4 drain, out from under the M4 gate
+set m6_y [expr {$rp_bottom + $M6_W + 0.245}]
+r poly $m6_gate [expr {$rp_bottom + $M6_W}] [expr {$m6_gate + $M6_L}] [expr {$m6_y - 0.005}]
+r poly [expr {$m4_drain - 0.185}] [expr {$m6_y - 0.165}] [expr {$m6_gate + $M6_L}] [expr {$m6_y - 0.005}]
+r poly [expr {$m4_drain - 0.185}] [expr {$m6_y - 0.165}] [expr {$m4_drain + 0.185}] [expr {$m6_y + 0.165}]
+r polycont [expr {$m4_drain - 0.085}] [expr {$m6_y - 0.085}] [expr {$m4_drain + 0.085}] [expr {$m6_y + 0.085}]
+r li [expr {$m4_drain - 0.085}] [expr {$m6_y - 0.165}] [expr {$m4_drain + 0.085}] $m4_bottom
 
 # M5 gate (rwl) below the diffusion, stacked up to metal3 beside it
 set m5_x [expr {$m5_gate + $M5_L / 2.0}]
@@ -366,10 +369,20 @@ r m1 [expr {$m1_drain - 0.115}] 1.5 [expr {$m1_drain + 0.115}] $m1_bottom
 r m1 [expr {$m1_drain - 0.115}] 1.5 [expr {$X_VRST + 0.18}] 1.8
 via1 $X_VRST 1.65
 
-# pd: photodiode contact, M1 source and M4 gate on li, with a metal pad for the port
+# pd: photodiode contact and M1 source on li, with a metal pad for the port
 r li 6.26 [expr {$m1_bottom - 0.02}] 6.43 5.48
-mcon 6.345 3.2
-r m1 6.23 3.2 6.46 3.7
+set pd_pad [expr {$m1_bottom + 0.3}]
+r m1 6.23 $m1_bottom 6.46 [expr {$m1_bottom + 0.7}]
+
+# pd reaches the M4 gate on poly and joins it at the source end, away from the drain.
+# A gate contact over the M4 drain and a pd wire on li under the cmp run coupled cmp
+# into the floating photodiode, which slows the comparator at the dark end.
+set pd_y 2.925
+set neck [expr {$m4_gate + $M4_L - 0.15}]
+r poly 6.16 [expr {$pd_y - 0.165}] 6.53 [expr {$pd_y + 0.165}]
+r polycont 6.26 [expr {$pd_y - 0.085}] 6.43 [expr {$pd_y + 0.085}]
+r poly 6.16 [expr {$pd_y - 0.075}] [expr {$m4_gate + $M4_L}] [expr {$pd_y + 0.075}]
+r poly $neck [expr {$m4_bottom + $M4_W}] [expr {$m4_gate + $M4_L}] [expr {$pd_y + 0.075}]
 
 port_label bl m2 $X_BL 6.0
 port_label ramp m3 1.0 3.585
@@ -378,7 +391,7 @@ port_label rwl m3 1.0 $rwl_y
 port_label vrst m2 $X_VRST 6.0
 port_label vdc m2 $X_VDC 3.0
 port_label vsc m2 $X_VSC 6.0
-port_label pd m1 6.345 3.55
+port_label pd m1 6.345 $pd_pad
 port_label vdd m2 $X_VDD 3.0
 port_label vss m2 $X_VSS 6.0
 write_cell pixel
@@ -627,7 +640,7 @@ for {set k 0} {$k < 4} {incr k} {
     pin ramp$k m3 1.0 [expr {$y + 3.585}]
     pin rst$k m3 1.0 [expr {$y + $rst_y}]
     pin rwl$k m3 1.0 [expr {$y + $rwl_y}]
-    pin pd$k m1 6.345 [expr {$y + 3.55}]
+    pin pd$k m1 6.345 [expr {$y + $pd_pad}]
 }
 
 pin vdd m2 $X_VDD [expr {$pixel0 + 3.0}]

@@ -320,7 +320,7 @@ via1 $X_VSS [expr {$rp_bottom + $M6_W / 2.0}]
 via1 $X_BL [expr {$rp_bottom + $M5_W / 2.0}]
 
 # M6 gate (cmp) led left on poly to a contact under the M4 drain, out from under the M4 gate
-set m6_y [expr {$rp_bottom + $M6_W + 0.245}]
+set m6_y [expr {$rp_bottom + $M6_W + 0.33}]
 r poly $m6_gate [expr {$rp_bottom + $M6_W}] [expr {$m6_gate + $M6_L}] [expr {$m6_y - 0.005}]
 r poly [expr {$m4_drain - 0.185}] [expr {$m6_y - 0.165}] [expr {$m6_gate + $M6_L}] [expr {$m6_y - 0.005}]
 r poly [expr {$m4_drain - 0.185}] [expr {$m6_y - 0.165}] [expr {$m4_drain + 0.185}] [expr {$m6_y + 0.165}]

@@ -1,34 +1,57 @@
 * dashcolumn ramp generator
 .subckt ramp vdd vddl vss ramp rst nramp ix
 
-* start level, six copies of M3 at a third of the 50 nA dark current each
+* start level, 24 copies of M3 at about a third of the 50 nA dark current each
 * A third rather than a half puts the dark crossing n*vT*ln3 (about 40 mV) after the
 * ramp start, so a dark pixel at 4 sigma of comparator spread still crosses after it.
-* separate devices, so that their mismatch averages as drawn
+* 24 copies rather than 6, so that x can work off the select kick within the hold:
+* with 80 nA a third of each kick was left over and added up from row to row, and a
+* running column's ramp started 25 mV above a freshly woken one's at ss_cold.
 XMX1 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
 XMX2 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
 XMX3 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
 XMX4 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
 XMX5 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
 XMX6 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMX7 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMX8 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMX9 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMX10 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMX11 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMX12 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMX13 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMX14 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMX15 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMX16 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMX17 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMX18 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMX19 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMX20 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMX21 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMX22 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMX23 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMX24 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
 
-* x bias sink, 80 nA
-XMI1 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI2 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI3 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI4 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI5 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI6 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI7 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI8 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI9 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI10 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI11 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI12 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI13 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI14 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI15 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI16 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* x bias sink, about 320 nA
+* W=2 L=2 units carry four times the 5 nA of the ix reference's W=1 L=4 units for the
+* same gate load on ix, which sets ix's settling at wake-up; the ratio moves by some
+* per cent over the corners, and x follows it by n*vT*ln of that.
+XMI1 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI2 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI3 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI4 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI5 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI6 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI7 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI8 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI9 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI10 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI11 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI12 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI13 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI14 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI15 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI16 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset switch, ramp held at x
 * The ramp ends up to 0.1 V below ground at ss_cold, where this device then conducts
@@ -42,7 +65,7 @@ XMR ramp rst_late x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 p
 XCC ramp bottom sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * integrating capacitor on the bottom plate
-XCI bottom vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+XCI bottom vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37
 
 * bottom plate hold at VDDL, with the sink current through it
 * VDDL rather than VDDC, because the header is in weak inversion at ss_cold and

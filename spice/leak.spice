@@ -5,17 +5,17 @@
 XM5 bl vss read vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 m=112 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM6 read cmp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 m=112 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* comparators, idle ramp_r at VDDL
-XM3 cmp vddl vdc vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 m=112 ad=1.3 as=1.3 pd=9.58 ps=9.58
+* comparators, idle ramp_r at VDDC
+XM3 cmp vdd vdc vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 m=112 ad=1.3 as=1.3 pd=9.58 ps=9.58
 XM4 cmp pd vsc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 m=112 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * photodiodes and reset devices, rst low
 XPD pd vdd sky130_fd_pr__diode_pd2nw_05v5 area=42.25 perim=26 rs_int=0 m=112
 XM1 pd vss vrst vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 m=112 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* rowsel transmission gates, off, with ramp_r at VDDL
-XTN vddl vss ramp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 m=112 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTP vddl vddl ramp vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=112 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* rowsel transmission gates, off, with ramp_r at VDDC
+XTN vdd vss ramp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 m=112 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTP vdd vddl ramp vddl sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=112 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire estimate, 112 rows at 1.5 fF a line
 CBL bl vss 168f

@@ -5,8 +5,9 @@ dashcolumn is one pulse-width-modulation readout column for a microwatt-class 12
 ```
  VDDA --[header]-- VDDC --- bias: IREF mirrors, vrst, bp/bn, nramp, ix
                                   |
- ramp: x --[MIM]-- ramp <-- sink (never stops), reset switch across the MIM
-                    |
+ ramp: x (24 M3 replicas) --[reset switch]-- ramp --[MIM]-- bottom --[MIM]-- vss
+                                                            |  sink (never stops),
+                                                            |  held at VDDL between ramps
  sel[r] --> rowsel --> ramp_r[r] --> pixel[r] x16 ---- bl ---> sense: precharge, keeper,
  rwl[r], rst[r] ------------------->   |  vdc  vsc     ^          inverter, level shifter --> hit
                                  limiter pair + feedback device (gate on bl)
@@ -59,7 +60,7 @@ The limits are the specification's, copied unchanged into `signoff/dashcolumn.li
 
 ## How a conversion runs
 
-A row takes 264 counts (66 us). In the first 8 counts the row is selected (sel high), the bitline is precharged (pre_n low) and the ramp is held at its start level x. The ramp then falls for 256 counts at about 1.4 mV a count, and rwl rises with it, so the read port only reaches the bitline once the precharge has restored it. A dark pixel (pd at vrst) crosses about 40 mV of ramp after the start, near code 37 at tt, and a pixel 200 mV brighter near code 228. A pixel whose bitline is already low at the ramp start reads 0, and one that never crosses reads 255.
+A row takes 264 counts (66 us). In the first 8 counts the row is selected (sel high), the bitline is precharged (pre_n low) and the ramp is held: the bottom plate of its coupling capacitor goes back to VDDL, and a reset switch ties the top plate, which is the ramp, to x. At the ramp start both let go, and the always-on sink pulls the bottom plate down, so the floating top plate falls for 256 counts at about 1.45 mV a count (1.33 at ss_cold, 1.57 at ff_hot). It can go below ground, which the slow PMOS needs at 0 C. rwl rises at the ramp start, so the read port only reaches the bitline once the precharge has restored it. A dark pixel (pd at vrst) crosses some 60 mV of ramp after the start, near code 42 at tt, and a pixel 200 mV brighter near code 206. A pixel whose bitline is already low at the ramp start reads 0, and one that never crosses reads 255.
 
 | Signal | Level | Function |
 |---|---|---|
@@ -80,10 +81,11 @@ The main sizes and why they are what they are sit beside each device in `spice/`
 
 | Folder | Contents |
 |---|---|
-| `layout/` | the Magic script that draws the slice, its picture script and the planted layout fault |
+| `layout/` | the Magic script that draws the slice, and its picture script |
 | `spice/` | one block a file (pixel, limiter, sense, ramp, rowsel, bias, leak), and the slice and column levels above them |
 | `benches/` | the ngspice decks and their shared stimulus |
 | `model/` | the measurement scripts and command benches in Python |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | pytest tests of the measurement scripts, with their inputs in `tests/cases/` |
-| `doc/` | the design review table and the design notes |
+| `tests/` | pytest tests of the measurement scripts, with their inputs and the planted faults in `tests/cases/` |
+| `crossings/` | the configuration and collector of the crossing runs, which CI does not run |
+| `doc/` | the design review table, the design notes, the crossing runs and the slice picture |

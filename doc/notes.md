@@ -100,7 +100,7 @@ Tcl divides integers as integers, so with the unit length written as `1` the dum
 
 ## Extracted photodiode stalls the transient
 
-The first column run on the extracted pixel stopped with "timestep too small" 170 ns into the run, and the first slice run at 132 us. Magic's extraction drops the `rs_int=0` that the pixel netlist sets on `sky130_fd_pr__diode_pd2nw_05v5` (see the first note above). `make layout` now extracts the pixel and the slice, restores the parameter on a copy with `model/photodiode.py`, and both configurations simulate that copy through their `extracted` key. No device or capacitance changes.
+The first column run on the extracted pixel stopped with "timestep too small" 170 ns into the run, and the first slice run at 132 us. Magic's extraction drops the `rs_int=0` that the pixel netlist sets on `sky130_fd_pr__diode_pd2nw_05v5` (see the first note above). `make layout` now extracts the pixel and the slice, restores the parameter on a copy with `model/extracted.py`, and both configurations simulate that copy through their `extracted` key. No device or capacitance changes.
 
 ## Photocurrent of the slice bench
 
@@ -171,3 +171,31 @@ The column and delay benches drove each photodiode through a behavioural current
 ## Read port against the keeper at fs
 
 The crossing runs (Crossing runs, Failures) gave no edge at all at fs_cold and fs_hot_low: every code read 255 although cmp rose to VDDC. The drawn M6 (nfet_01v8_lvt W=0.42 L=0.15) carries only 0.79 uA at fs_cold with cmp at VDDC and the bitline 100 mV down, against 0.86 uA from the keeper, so the bitline stops at 0.66 V. At fs_hot_low the port starts ahead, but the bitline settles at 0.56 V, above the sense trip of 0.25 V. The same device at L=0.3 carries 3.56 uA at fs_cold, and the sense block bench's stand-in port uses L=0.3, which is why that bench passes. Not mended yet. The port must beat the keeper at fs with margin down to the sense trip, for example with a longer or wider M6 or a weaker keeper, and the sense block bench should use the drawn M6.
+
+## Read port at L=0.15
+
+M6 went to L=0.15 to lower the cmp level at which the port beats the keeper at ss_cold. The crossing runs then showed no edge at all at fs_cold and fs at 70 C and 0.75 V: the kit's NMOS threshold rises at the shortest length, and at fs the port carried 0.79 uA against the keeper's 0.86 uA, where an L=0.3 port carries 3.6 uA. On the extracted column the L=0.15 port was also slower at ss_cold (1.44 us against 0.88 us). M6 is back at W=0.42 L=0.3.
+
+## Coupling from cmp onto the photodiode
+
+The first drawn pixel ran the pd wire on local interconnect under the cmp metal1 run, and contacted M4's gate along its whole length beside the drain. Magic found 0.185 fF between cmp and pd. As cmp rises, that coupling lifts the floating photodiode and works against the comparator. A 0.185 fF capacitor added to the schematic pixel alone moved the tt dark-end delay from 323 to 452 ns. pd now reaches M4's gate on poly at the source end, M4's drain carries local interconnect only and cmp steps off to the left of it, and M6 is contacted under M4's drain. The coupling is 0.107 fF, and the tt dark-end delay fell by 36 ns. What is left comes from several edges of 0.02 to 0.03 fF each, and a vss shield under the crossing took off only 0.012 fF while adding 0.06 fF to cmp. A poly contact must also stay 0.235 um from p-diffusion (licon.9 with psdm.5a), so M6's gate contact sits 0.33 um above the read-port diffusion, clear of the substrate tap.
+
+## Running column against a woken one
+
+With six copies of M3 on an 80 nA sink, x settled with a time constant of about 1.5 us in the 2 us hold, and about a third of each row's select kick was still on the ramp node when the next row began. The residue added up from row to row. The wake bench's running column started its ramps 25 mV above a freshly woken one at ss_cold, so no wake time up to 30 us came within 1 LSB. x now has 24 copies of M3 on about 320 nA. The running column's ramp start is 4 to 7 mV above the settled x, against 15 to 28 mV before, and the woken column's first ramp is still 4.5 mV lower at ss_cold, which is 2.6 codes.
+
+## Delay on the extracted pixel
+
+On the schematic pixel the delay was 364 ns at tt and under 500 ns at ss_cold. On the extracted pixel the dark end takes 664 ns at tt, 883 ns at ss_cold and 577 ns at ff_hot. These runs were tried, each with the delay bench at the corners named:
+
+| Change | tt (ns) | ss_cold (ns) | Kept |
+|---|---|---|---|
+| drawn pixel, first layout, M6 L=0.15 | 623 | 1436 | no |
+| M6 back to L=0.3 | 700 | 892 | yes |
+| pixel redrawn, cmp-pd coupling 0.185 to 0.107 fF | -36 | no change | yes |
+| dark current 100 nA, limiters 200 and 280 units | 583 | 686 | no, the span falls to 129 codes |
+| photodiode node 80 fF larger (bench capacitor) | 584 | 768 | no, a study only |
+| keeper 2.5 times weaker (pfet_01v8, or lvt at L=4) | | 1010 to 1512 | no |
+| keeper twice as strong | | dark pixel gives no edge | no |
+
+The capacitor study puts the photodiode kick at about 190 ns of the ss_cold figure and the comparator's own lag at about 700 ns. That lag scales as the square root of the cmp swing and capacitance over the dark current and the ramp slope, so halving it needs about four times the dark current, with the limiter caps, the span and the power going with it.

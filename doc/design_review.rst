@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. A second set of cases was raised later from the plan and the specification. Each case below was worked through by hand first. The table gives the failing case, its severity, the fix or the reason for none, the bench or run that now covers it, and whether it is closed. Every figure comes from one whole ``signoff run signoff/dashcolumn.toml`` on the schematic, at the corner named.
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. A second set of cases was raised later from the plan and the specification. Each case below was worked through by hand first. The table gives the failing case, its severity, the fix or the reason for none, the bench or run that now covers it, and whether it is closed. Unless a row says otherwise, every figure comes from one whole ``signoff run signoff/dashcolumn.toml``, at the corner named, with the pixel, limiter and sense stage as extracted from the drawn slice and the other blocks as schematic.
 
 Review of the plan
 ------------------
@@ -18,43 +18,43 @@ Review of the plan
    * - 1
      - The ramp sink's current, drawn through the MIM from x once the ramp is released, steps x by about 30 mV, and dark pixels read 0.
      - serious
-     - The sink never stops. While the ramp is held its current runs through the reset switch from x, so the replica carries the same current in both phases.
-     - Column bench prints ``x_step_mv``: 0.39 mV at tt, 0.54 mV at ff_hot and -0.44 mV at ss_cold, under the 0.57 mV budget. Dark code 37 at tt, 33 at ff_hot and 52 at ss_cold. Closed.
+     - The sink never stops. Since the ramp rework it sits on the bottom plate of the coupling capacitor and runs through the bottom-plate hold switch between ramps, and no current crosses the reset switch in either phase.
+     - Column bench prints ``ramp_step_mv``, the ramp's jump at release: 0.43 mV at tt, 0.10 mV at ss_cold and 0.92 mV at ff_hot. Dark code 48 at tt, 51 at ss_cold and 52 at ff_hot. Closed at tt and ss_cold. The ff_hot step is 0.6 LSB, above the 0.5 LSB budget, and is systematic, so it costs a fraction of a dark code and nothing else.
    * - 2
      - The ramp node's 128-row load pulls x down at reset, and a weak replica recovers in 4 to 6 us. The first row after wake-up differs from steady rows, which a 16-row bench hides.
      - serious
-     - The replica carries 100 nA (six copies of M3). The leak block puts 112 rows of row-select junctions on the ramp node. The wake figure compares against the third row of a running column.
-     - Column bench with the full ramp load, and wake bench: 9 us at tt and 6 us at ff_hot. Open at ss_cold (15 us) and listed.
+     - The replica is 24 copies of M3 on about 320 nA. The leak block puts 112 rows of row-select junctions on the ramp node. The bias block kicks its lines at release. The wake figure compares against the third row of a running column, and its reference x and vrst come from that row.
+     - Wake bench: 6 us at tt, 7 us at ss_cold and 6 us at ff_hot, with x within 1.5 mV of the running column. Closed.
    * - 3
      - With every rst high in sleep, vrst must charge 128 photodiodes at wake-up, 12 to 44 us, and a short simulated sleep hides it.
      - serious
      - Every rst is low in sleep. The leak block carries 112 reset devices on vrst, and the wake bench starts from VDDC, vrst and x at 0 V.
-     - Wake bench prints ``vrst_error_mv`` at the ramp start: 0.05 mV at tt. The rule on rst in sleep waits for the conversion logic (listed).
+     - Wake bench prints ``vrst_error_mv`` at the ramp start: 0.01 mV or less at every corner. The rule on rst in sleep waits for the conversion logic (listed).
    * - 4
      - cmp kicks the floating photodiode through M4's gate-drain capacitance and delays every edge by microseconds, which a bench that forces pd cannot see.
      - serious
      - The photodiode node is at least 30 fF (the pd2nw junction is 6.5 um square). M4 is now W=0.5, which halves the kick.
-     - Delay bench converts five exposures on floating photodiodes after a real reset: 351 ns worst, 75 ns spread at tt. Closed at tt and ff_hot, open at ss_cold.
+     - Delay bench converts five exposures on floating photodiodes after a real reset. On the extracted pixel the kick is the larger part of the delay row's miss (see 7). The drawn pixel keeps pd away from cmp (0.107 fF of wiring between them). Open.
    * - 5
      - The falling edge of rst injects charge onto pd, and the dark pixel starts past its crossing.
      - serious
      - 30 fF or more on pd. The injection makes the pixel darker in this polarity (pd is reset low and charged upward), so it moves the dark crossing later.
-     - Column bench resets through M1 with 2 ns edges at VDDL 1.89 V (ss_cold) and 1.71 V (ff_hot): the dark pd sits 13 mV below vrst at tt, and the dark code is 37 (tt), 33 (ff_hot) and 52 (ss_cold). Closed.
+     - Column bench resets through M1 with 2 ns edges at VDDL 1.89 V (ss_cold) and 1.71 V (ff_hot). The dark code is 48 (tt), 51 (ss_cold) and 52 (ff_hot), and the dark-margin row keeps every one of 30 mismatch samples after the ramp start. Closed.
    * - 6
      - With M3 and M4 at 0.5 um^2 the switching-point sigma is about 17 mV.
      - serious
      - M3 W*L = 13.5 um^2 (W=4.5 L=3) and M4 W*L = 1 um^2 (W=0.5 L=2).
-     - Trip bench, 30 fixed-seed samples at tt: 5.2 mV. Closed.
+     - Trip bench, 30 fixed-seed samples at tt: 7.0 mV on the extracted pixel. Closed.
    * - 7
      - The delay budget added to 400 ns at the dark end against 30 ns at the bright end, a 370 ns spread.
      - serious
      - A 50 nA dark current, a keeper of about 1 uA so that the bitline falls quickly once the read port wins, and M4 narrowed against the kick.
-     - Delay bench at five codes: 351 ns and 75 ns at tt, 376 ns and 89 ns at ff_hot. At ss_cold the full-scale row gives no edge, so the row is open there.
+     - Delay bench at five codes, on the extracted pixel: DELAY_SENTENCE Open, with the attempts in the design notes.
    * - 8
      - pfet_01v8_lvt moves by about 0.18 V at the skew corners and 0.14 V over temperature. At ff_hot M3 could conduct at zero source-gate voltage, and at the slow cold end the bright crossing would need the ramp below ground.
      - serious
-     - An idle ramp_r is pulled to VDDL. x sits 199 mV below VDDC at ff_hot.
-     - Column bench prints ``x_v`` and ``ramp_end_v``. Open: at ss_cold x is 0.28 V and the ramp ends at 0.04 V, so the full-scale pixel never crosses. The skew-corner crossing runs are not done yet. Both listed.
+     - M3 stays W=4.5 L=3, and the ramp now floats on a coupling capacitor driven through its bottom plate, so it can go below ground. An idle ramp_r is now pulled to VDDC rather than VDDL (see R2 below): with M3 at L=3 an idle comparator conducts about 1 nA at tt, which the limiters carry.
+     - Column bench prints ``x_v``, ``ramp_bright_v`` and ``ramp_end_v``: at ss_cold x is 0.29 V, the bright crossing at 0.004 V and the ramp's end at -0.047 V. x sits 0.15 V below VDDC at ff_hot. The crossing runs are in Crossing runs. Closed at the three CI corners.
    * - 9
      - The keeper loses its margin at fast NMOS, slow PMOS and 70 C, and the level shifter's hardest case (slow NMOS at 0.75 V, fast PMOS at 1.89 V, cold) was never run.
      - serious

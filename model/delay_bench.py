@@ -16,6 +16,7 @@ ROWS = (0, 1, 2, 3, 0)
 SWINGS_MV = (0, 50, 100, 150, 200)
 COUNTS = 256
 PRE_CROSSING_S = 1e-6
+PRE_TRIP_S = 100e-9
 INCLUDES = ("spice/slice.spice", "spice/column.spice", "benches/column_drive.inc")
 
 
@@ -34,6 +35,21 @@ def conversions(table, vddl, rows=ROWS):
         result.append({"row": row, "start": start, "hit": hit,
                        "pd": value_at(time, table[f"v(pd{row})"], before),
                        "ramp_at_hit": value_at(time, table["v(ramp)"], hit)})
+    return result
+
+
+def refined(table, records, values):
+    """The records again, with each photodiode level taken just before its crossing.
+
+    The first pass takes pd a microsecond before the edge, by which time cmp has
+    started to rise and kicked the floating photodiode up a little. The second
+    pass takes it 100 ns before the crossing that the first pass found.
+    """
+    time = table["time"]
+    result = []
+    for record, delay in zip(records, values, strict=True):
+        before = max(record["start"], record["hit"] - delay - PRE_TRIP_S)
+        result.append({**record, "pd": value_at(time, table[f"v(pd{record['row']})"], before)})
     return result
 
 
@@ -60,18 +76,21 @@ def trip_search(setup, source, ramp_at_hit, half, index):
 
     Past the trip the bitline feedback holds the slice latched, and a sweep
     started from that state stays latched, so each sweep begins after a reset.
+    Above the trip the solver still lands on the latched branch at some points
+    when it falls back on gmin stepping, so the trip is hit's last rise: below
+    the fold of the unlatched branch only the latched one is left.
     """
     top = ramp_at_hit + 0.04
     bottom = ramp_at_hit - 0.01
     return (["reset", *setup, f"dc {source} {top:.5f} {bottom:.5f} -1m",
-             f"meas dc coarse{index} when v(hit)={half} rise=1",
+             f"meas dc coarse{index} when v(hit)={half} rise=last",
              f"let fine_top = coarse{index} + 2m", f"let fine_bottom = coarse{index} - 1m",
              'set fine_top = "$&fine_top"', 'set fine_bottom = "$&fine_bottom"',
              "reset", *setup, f"dc {source} $fine_top $fine_bottom -0.02m",
-             f"meas dc trip{index} when v(hit)={half} rise=1"])
+             f"meas dc trip{index} when v(hit)={half} rise=last"])
 
 
-def dc_deck(setting, records):
+def dc_deck(setting, records, name="delay_dc.sp"):
     rows = sorted(set(record["row"] for record in records))
     body = ["vvdda vdda vss {vdd}", "vvddl vddl vss {vddl}", "vvss vss 0 0",
             "xiref vdda iref vss bench_iref", "xdsleep sleep vss vddl drive_low",
@@ -110,7 +129,7 @@ def dc_deck(setting, records):
         control.append(f'echo "trip{index} = $&trip{index}"')
         control.append(f"let drop{index} = 1000 * (vddc{index} - vdc{index} - vsc{index})")
         control.append(f'echo "drop{index} = $&drop{index}"')
-    return setting.deck("delay_dc.sp", "delay bench, DC trip levels", INCLUDES,
+    return setting.deck(name, "delay bench, DC trip levels", INCLUDES,
                         "\n".join(body), "\n".join(control))
 
 
@@ -136,6 +155,9 @@ def main():
         names = [f"trip{index}" for index in range(len(records))]
         drops = [f"drop{index}" for index in range(len(records))]
         found = echoed(setting.run(dc_deck(setting, records)), names + drops)
+        first = delays(table, records, [found[name] for name in names])
+        records = refined(table, records, first)
+        found = echoed(setting.run(dc_deck(setting, records, "delay_dc2.sp")), names + drops)
         values = delays(table, records, [found[name] for name in names])
     except MeasureError as error:
         print(f"delay_bench: {error}", file=sys.stderr)
@@ -143,6 +165,7 @@ def main():
     for index, (record, delay) in enumerate(zip(records, values)):
         print(f"delay_{SWINGS_MV[index]}mv_ns = {1e9 * delay:.1f}")
         print(f"code_{SWINGS_MV[index]}mv = {int((record['hit'] - record['start']) // COUNT_S)}")
+    print(f"delay_first_pass_max_ns = {1e9 * max(first):.1f}")
     print(f"delay_max_ns = {1e9 * max(values):.1f}")
     print(f"delay_spread_ns = {1e9 * spread(values):.1f}")
     print(f"limiter_drop_mv = {found[drops[-1]]:.3f}")

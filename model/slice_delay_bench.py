@@ -9,7 +9,7 @@ voltage just before the crossing, flips hit.
 import re
 import sys
 
-from delay_bench import spread, trip_search
+from delay_bench import refined, spread, trip_search
 from measure import (COUNT_S, MeasureError, conversion_edges, first_crossing, read_table,
                      value_at)
 from spicerun import ROOT, Setting, echoed
@@ -172,7 +172,7 @@ def delays(table, records, trips):
     return result
 
 
-def dc_deck(setting, w3, l3, records):
+def dc_deck(setting, w3, l3, records, name="slice_dc.sp"):
     stimulus = ["xdpre pre_n vss vddl drive_high"]
     for row in range(4):
         stimulus += [f"vramp{row} rampset{row} vss {{vddl}}", f"xdrst{row} rst{row} vss vddl drive_low",
@@ -190,7 +190,7 @@ def dc_deck(setting, w3, l3, records):
         setup.append(f"alter vpd{record['row']} dc = {record['pd']:.6f}")
         control += trip_search(setup, f"vramp{record['row']}", record["ramp_at_hit"], half, index)
         control.append(f'echo "trip{index} = $&trip{index}"')
-    return setting.deck("slice_dc.sp", "slice delay bench, DC trip levels", INCLUDES,
+    return setting.deck(name, "slice delay bench, DC trip levels", INCLUDES,
                         body(w3, l3, stimulus), "\n".join(control))
 
 
@@ -205,6 +205,9 @@ def main():
         records = conversions(table, setting.vddl)
         names = [f"trip{index}" for index in range(len(records))]
         found = echoed(setting.run(dc_deck(setting, w3, l3, records)), names)
+        first = delays(table, records, [found[name] for name in names])
+        records = refined(table, records, first)
+        found = echoed(setting.run(dc_deck(setting, w3, l3, records, "slice_dc2.sp")), names)
         values = delays(table, records, [found[name] for name in names])
     except MeasureError as error:
         print(f"slice_delay_bench: {error}", file=sys.stderr)
@@ -214,6 +217,7 @@ def main():
         print(f"delay_{swing}mv_ns = {1e9 * delay:.1f}")
         print(f"code_{swing}mv = {int((record['hit'] - record['start']) // COUNT_S)}")
         print(f"swing_{swing}mv_mv = {1e3 * record['swing']:.1f}")
+    print(f"delay_first_pass_max_ns = {1e9 * max(first):.1f}")
     print(f"delay_max_ns = {1e9 * max(values):.1f}")
     print(f"delay_spread_ns = {1e9 * spread(values):.1f}")
     return 0

@@ -57,3 +57,16 @@ def test_missing_edge_fails():
 def test_spread_needs_values():
     with pytest.raises(MeasureError):
         spread([])
+
+
+def test_refined_takes_the_photodiode_just_before_the_crossing():
+    import numpy as np
+    from delay_bench import refined
+    time = np.linspace(0, 10e-6, 10001)
+    table = {"time": time, "v(pd2)": 0.5 + 1e3 * time}
+    records = [{"row": 2, "start": 1e-6, "hit": 8e-6, "pd": 0.0}]
+    result = refined(table, records, [2e-6])
+    assert result[0]["pd"] == pytest.approx(0.5 + 1e3 * 5.9e-6, abs=1e-6)
+    assert records[0]["pd"] == 0.0
+    with pytest.raises(ValueError):
+        refined(table, records, [2e-6, 1e-6])

@@ -16,9 +16,9 @@ xpi ix pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=3 ad=0.58 as=0.58 pd=4.5
 xni ix ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-* ramp start level: 24 copies of M3 carrying the x sink's 320 nA, as in the ramp block
+* ramp start level: 12 copies of M3 carrying the x sink's 320 nA, as in the ramp block
 .subckt start_replica x vdd vss ix w3=4.5 l3=3
-xmx x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w3} l={l3} m=24 ad={0.29*w3} as={0.29*w3} pd={2*w3+0.58} ps={2*w3+0.58}
+xmx x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w3} l={l3} m=12 ad={0.29*w3} as={0.29*w3} pd={2*w3+0.58} ps={2*w3+0.58}
 xmi x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 

@@ -49,7 +49,7 @@ Review of the plan
      - The delay budget added to 400 ns at the dark end against 30 ns at the bright end, a 370 ns spread.
      - serious
      - A 50 nA dark current, a keeper of about 1 uA so that the bitline falls quickly once the read port wins, and M4 narrowed against the kick.
-     - Delay bench at five codes, on the extracted pixel: DELAY_SENTENCE Open, with the attempts in the design notes.
+     - Delay bench at five codes, on the extracted pixel: 581 ns at tt, 4073 ns at ss_cold and 512 ns at ff_hot, with spreads of 272, 3473 and 226 ns. The dark end sets tt and ff_hot. At ss_cold the 150 and 200 mV codes rise slowly against their own photodiode kick. The slice configuration's own delay row gives 716, 990 and 549 ns on the extracted slice alone. Open, with the attempts in the design notes.
    * - 8
      - pfet_01v8_lvt moves by about 0.18 V at the skew corners and 0.14 V over temperature. At ff_hot M3 could conduct at zero source-gate voltage, and at the slow cold end the bright crossing would need the ramp below ground.
      - serious
@@ -58,13 +58,13 @@ Review of the plan
    * - 9
      - The keeper loses its margin at fast NMOS, slow PMOS and 70 C, and the level shifter's hardest case (slow NMOS at 0.75 V, fast PMOS at 1.89 V, cold) was never run.
      - serious
-     - ss_cold runs with VDDL 1.89 V and ff_hot with 1.71 V. The sense block bench ran at sf_hot and fs_cold with the first keeper and passed.
-     - Open: the keeper has since been made about a hundred times stronger, and the sf_hot and fs_cold crossings have not been run again (listed).
+     - ss_cold runs with VDDL 1.89 V and ff_hot with 1.71 V. The keeper and the level shifter run at sf_hot and fs_cold among the crossing runs, and the read port is back at L=0.3, where it beats the keeper at fs.
+     - Crossing runs (``make crossings``, outside CI): CROSSING_SENTENCE
    * - 10
      - A saturated pixel draws the growing PMOS current to the end of the ramp, above the power row.
      - moderate
      - The power row holds the 200 mV swing. The saturated case is printed beside it and capped by the limiters.
-     - Power bench: 0.58 uW worst in range, and ``vdda_saturated_uw`` of 0.67 uW printed beside it at tt. Closed.
+     - Power bench: 0.77 uW worst in range, and ``vdda_saturated_uw`` of 1.01 uW printed beside it at tt. Closed.
    * - 11
      - A t_wake of 40 counts uses the whole 10 us.
      - moderate
@@ -74,12 +74,12 @@ Review of the plan
      - An unmatched limiter drop of 5 mV bows the bright end by 2 to 3 LSB of INL.
      - moderate
      - The limiter drops are to be matched within 0.9 mV at the bright end.
-     - Delay bench prints ``limiter_drop_mv``: 16 mV at tt and 12 mV at ff_hot. Open. The NMOS cap must stay above the PMOS cap for over-range pixels, which works against equal drops.
+     - Delay bench prints ``limiter_drop_mv``: 8.6 mV at tt, 6.2 mV at ss_cold and 9.8 mV at ff_hot. Open. The NMOS cap must stay above the PMOS cap for over-range pixels, which works against equal drops.
    * - 13
      - CI over 30 minutes.
      - moderate
      - Three corners in CI, benches of one to a few minutes.
-     - The whole configuration runs in about 3 minutes on 8 cores. CI's wall time is recorded by ``.ci/run``.
+     - CI's wall time is recorded by ``.ci/run``: CI_SENTENCE
 
 Cases raised later
 ------------------
@@ -101,10 +101,60 @@ Cases raised later
    * - B
      - Mismatch makes some dark pixels cross before the ramp starts. Their hit never falls, or the latency subtraction wraps below 0.
      - serious
-     - x is now set by six copies of M3 at a third of the dark current, so the dark crossing comes about 40 mV of ramp after the start, about 4 sigma of the comparator spread. A conversion whose bitline has fallen at the ramp start reads 0, and a negative code is clamped to 0.
-     - Column bench (dark code 37 at tt) and trip bench (5.2 mV sigma). The measurement's code function reads 0 in both cases, with unit tests. The counter's handling waits for the logic (listed).
+     - x is set by copies of M3 at about a third of the dark current, so the dark crossing comes some 60 mV of ramp after the start. A conversion whose bitline has fallen at the ramp start reads 0, and a negative code is clamped to 0.
+     - The dark-margin row (margin bench, 30 fixed-seed samples at each of tt, ss_cold and ff_hot) keeps every sample positive: the least of 30 samples is 49.9 mV at tt, 54.8 mV at ss_cold and 54.9 mV at ff_hot. The measurement's code function reads 0 in both cases, with unit tests. The counter's handling waits for the logic (listed).
    * - C
      - Selecting a dark row while the bitline is still low from the previous crossing can latch it low through M8.
      - serious
      - rwl is a row line of its own. It rises at the ramp start, after the precharge has restored the bitline and M8.
-     - Column bench: slot 0 converts row 4, then the dark row 0 is selected with the bitline low and converts normally (dark code 37 at tt). Closed for the schematic.
+     - Column bench: slot 0 converts row 4, then the dark row 0 is selected with the bitline low and converts normally (dark code 48 at tt on the extracted pixel). Closed.
+
+Review of the first column
+--------------------------
+
+The first whole column was read as netlists, benches and waveforms at tt, ss_cold and ff_hot, and its findings were worked on in the corner closure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R1
+     - No full-scale crossing at ss_cold. x sat at 0.276 V and the ramp ended at 0.036 V, while the full-scale pixel needed the ramp below ground. M3 at L=3 needs about 0.83 V of source-gate voltage there, and a short M3 conducts the dark current at no source-gate voltage when fast and hot.
+     - serious
+     - A study of M3's length with the DC transfer bench found no length that buys more than 80 mV at the slow end without losing linearity or gain. M3 stays W=4.5 L=3, and the ramp is now the floating top plate of a coupling MIM whose bottom plate carries the sink and an integrating MIM, so it follows the bottom plate below ground. The bottom plate is held at VDDL between ramps, and the reset switch closes about 100 ns after it, so that x is never pulled down by the last ramp's end.
+     - Column bench at every corner: span 162 (tt), 164 (ss_cold) and 168 (ff_hot) codes, no over-range edge. The bright crossing and the ramp's end print at 0.167 and 0.106 V (tt), 0.004 and -0.047 V (ss_cold), 0.337 and 0.285 V (ff_hot). Closed. The ramp has no feedback loop or self-biased node, so there is no stability or start-up run.
+   * - R2
+     - Wake-up took 15 us at ss_cold, because bn charged on 50 nA through some 1.2 pF of gates, and the wake bench's settled x was not the running column's.
+     - serious
+     - The bias block kicks nramp, bn and ix to VDDC and pg and bp to ground for about 2 us after release, from a timer of real devices, and each line settles through its own diode. The wake bench takes its reference x and vrst from the running column. The ramp rework then showed a second cause: the select kick on x carried from row to row, and a woken column converted 2 codes below a running one at every corner. x now has 24 copies of M3 on about 320 nA, and an idle ramp_r sits at VDDC, which cuts the kick to a third.
+     - Wake bench: 6 us (tt), 7 us (ss_cold) and 6 us (ff_hot), with x within 1.5 mV and vrst within 0.02 mV of the running column. Closed. The timer is open-loop, so no start-up run applies.
+   * - R3
+     - The bench photocurrent followed v(pd) and clamped at the target swing through an ideal sample-and-hold, which also cancelled the row-select kick.
+     - moderate
+     - The column and delay benches use constant currents from 1 us after the row's reset to its ramp start, and print the swing that the comparator sees beside each code.
+     - Column bench: full-scale swing 197 mV (tt), 185 mV (ss_cold) and 208 mV (ff_hot). Closed.
+   * - R4
+     - The mid-scale code bowed -2.4 LSB from the end-point line at tt.
+     - moderate
+     - The DC transfer bench (``make transfer``) sweeps the ramp at eleven photodiode levels over 200 mV and prints the end-point and best-fit nonlinearity in LSB of the corner's own ramp. It takes the comparator's level at half supply with the precharge on, because the sensed output is bistable in DC.
+     - Transfer bench at the three corners, run by hand for this table: end-point 1.66, 2.14 and 0.78 LSB and best-fit 1.12, 1.57 and 0.50 LSB at tt, ss_cold and ff_hot. Open at ss_cold, where the end-point figure is above 2 LSB. The INL row itself waits for the model.
+   * - R5
+     - The dark pixel's margin against crossing before the ramp starts was set at tt alone.
+     - serious
+     - The margin bench gives the ramp distance from x down to a dark pixel's switching level, as the project's own row dark_margin with 30 fixed-seed samples at every corner.
+     - the least of 30 samples is 49.9 mV at tt, 54.8 mV at ss_cold and 54.9 mV at ff_hot. Closed.
+   * - R6
+     - The crossings of the specification's ranges had not been run.
+     - serious
+     - ``make crossings`` runs the column, transfer, sense block, bias, margin and read-port benches at nine crossing corners, outside CI, and the page Crossing runs records them with their commands.
+     - CROSSING_SENTENCE
+   * - R7
+     - The second planted circuit fault was missing.
+     - moderate
+     - The fault integrator_size_slip types the ramp's integrating MIM as 3.7 um square instead of 37, a slip in the corner-critical ramp, aimed at the column bench.
+     - The faults check: the convert row goes from met to missed (0, 28 and 0 codes). Closed.

@@ -20,8 +20,11 @@ PRE_TRIP_S = 100e-9
 INCLUDES = ("spice/slice.spice", "spice/column.spice", "benches/column_drive.inc")
 
 
-def conversions(table, vddl, rows=ROWS):
-    """Ramp start, edge time and pre-crossing photodiode voltage of each conversion."""
+def conversions(table, vddl, rows=ROWS, ramp="v(ramp)"):
+    """Ramp start, edge time and pre-crossing photodiode voltage of each conversion.
+
+    ramp names the ramp's column, with {row} for a ramp line of each row.
+    """
     time = table["time"]
     result = []
     edges = conversion_edges(table, vddl, skip=1, count=len(rows), counts=COUNTS)
@@ -34,7 +37,7 @@ def conversions(table, vddl, rows=ROWS):
         before = max(start, hit - PRE_CROSSING_S)
         result.append({"row": row, "start": start, "hit": hit,
                        "pd": value_at(time, table[f"v(pd{row})"], before),
-                       "ramp_at_hit": value_at(time, table["v(ramp)"], hit)})
+                       "ramp_at_hit": value_at(time, table[ramp.format(row=row)], hit)})
     return result
 
 
@@ -53,12 +56,13 @@ def refined(table, records, values):
     return result
 
 
-def delays(table, records, trips):
+def delays(table, records, trips, ramp="v(ramp)"):
     """Edge time less the instant the ramp falls through each DC trip level."""
     time = table["time"]
     result = []
     for record, trip in zip(records, trips, strict=True):
-        cross = first_crossing(time, table["v(ramp)"], trip, "fall", record["start"], record["hit"])
+        line = table[ramp.format(row=record["row"])]
+        cross = first_crossing(time, line, trip, "fall", record["start"], record["hit"])
         if cross is None:
             raise MeasureError(f"the ramp never passes the DC trip level {trip:.4f} V before the edge")
         result.append(record["hit"] - cross)

@@ -9,8 +9,9 @@ voltage just before the crossing, flips hit.
 import re
 import sys
 
+import delay_bench
 from delay_bench import refined, spread, trip_search
-from measure import (COUNT_S, MeasureError, conversion_edges, first_crossing, read_table,
+from measure import (COUNT_S, MeasureError, read_table,
                      value_at)
 from spicerun import ROOT, Setting, echoed
 
@@ -22,7 +23,6 @@ SLOT_S = 264 * COUNT_S
 RESET_S = 32 * COUNT_S
 SELECT_S = 5e-9
 EDGE_S = 2e-9
-PRE_CROSSING_S = 1e-6
 AFTER_RESET_S = 0.5e-6
 
 # column ramp: 1.5 mV a count (x 0.51 V to 0.13 V over 256 counts in the column bench at
@@ -138,38 +138,24 @@ wrdata slice_delay.dat {probes}
                         deck, control)
 
 
+RAMP = "v(ramp{row})"
+
+
 def conversions(table, vddl, rows=ROWS):
-    """Ramp start, edge, photodiode swing and pre-crossing level of each conversion."""
+    """The column bench's records, on each row's own ramp line, with the swing
+    from the end of the row's reset to its ramp start."""
     time = table["time"]
-    result = []
-    edges = conversion_edges(table, vddl, skip=1, count=len(rows), counts=COUNTS)
-    for index, (row, edge) in enumerate(zip(rows, edges)):
-        start, hit = edge["start"], edge["hit"]
-        if edge["high_at_start"]:
-            raise MeasureError(f"conversion {index} has its edge before the ramp starts")
-        if hit is None:
-            raise MeasureError(f"conversion {index} gives no edge")
-        pd = table[f"v(pd{row})"]
-        reset_end = start - HOLD_S - SLOT_S + RESET_S + AFTER_RESET_S
-        before = max(start, hit - PRE_CROSSING_S)
-        result.append({"row": row, "start": start, "hit": hit,
-                       "pd": value_at(time, pd, before),
-                       "swing": value_at(time, pd, start) - value_at(time, pd, reset_end),
-                       "ramp_at_hit": value_at(time, table[f"v(ramp{row})"], hit)})
-    return result
+    records = delay_bench.conversions(table, vddl, rows, ramp=RAMP)
+    for record in records:
+        pd = table[f"v(pd{record['row']})"]
+        reset_end = record["start"] - HOLD_S - SLOT_S + RESET_S + AFTER_RESET_S
+        record["swing"] = value_at(time, pd, record["start"]) - value_at(time, pd, reset_end)
+    return records
 
 
 def delays(table, records, trips):
     """Edge time less the instant the row's ramp falls through its DC trip level."""
-    time = table["time"]
-    result = []
-    for record, trip in zip(records, trips, strict=True):
-        ramp = table[f"v(ramp{record['row']})"]
-        cross = first_crossing(time, ramp, trip, "fall", record["start"], record["hit"])
-        if cross is None:
-            raise MeasureError(f"the ramp never passes the DC trip level {trip:.4f} V before the edge")
-        result.append(record["hit"] - cross)
-    return result
+    return delay_bench.delays(table, records, trips, ramp=RAMP)
 
 
 def dc_deck(setting, w3, l3, records, name="slice_dc.sp"):

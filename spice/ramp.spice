@@ -1,12 +1,12 @@
 * dashcolumn ramp generator
 .subckt ramp vdd vddl vss ramp rst nramp ix
 
-* start level, 24 copies of M3 at about a third of the 50 nA dark current each
-* A third rather than a half puts the dark crossing n*vT*ln3 (about 40 mV) after the
-* ramp start, so a dark pixel at 4 sigma of comparator spread still crosses after it.
-* 24 copies rather than 6, so that x can work off the select kick within the hold:
-* with 80 nA a third of each kick was left over and added up from row to row, and a
-* running column's ramp started 25 mV above a freshly woken one's at ss_cold.
+* start level, 12 copies of M3 at about half the 50 nA dark current each
+* Half puts the dark crossing n*vT*ln2 plus the read port's own margin (about 40 mV)
+* after the ramp start, so every mismatch sample still crosses after it. At a third the
+* dark code took 50 to 60 codes, and the full-scale pixel ran out of ramp at fs.
+* The 320 nA lets x work off the select kick within the hold: with 80 nA a third of
+* each kick was left over and added up from row to row.
 XMX1 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
 XMX2 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
 XMX3 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
@@ -19,18 +19,6 @@ XMX9 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=
 XMX10 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
 XMX11 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
 XMX12 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
-XMX13 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
-XMX14 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
-XMX15 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
-XMX16 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
-XMX17 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
-XMX18 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
-XMX19 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
-XMX20 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
-XMX21 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
-XMX22 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
-XMX23 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
-XMX24 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
 
 * x bias sink, about 320 nA
 * W=2 L=2 units carry four times the 5 nA of the ix reference's W=1 L=4 units for the

@@ -16,23 +16,26 @@ dashcolumn is one pulse-width-modulation readout column for a microwatt-class 12
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/dashcolumn.toml` (the run that `make test` and CI make, here in a fresh clone of this tree) on the schematic, with every analog block as transistors, at the corners of the specification (tt: 0.80 V, 27 C; ss_cold: 0.75 V, 0 C; ff_hot: 0.85 V, 70 C).
+Every figure below comes from one whole `signoff run signoff/dashcolumn.toml` (the run that `make test` and CI make) at the corners of the specification (tt: 0.80 V, 27 C; ss_cold: 0.75 V, 0 C; ff_hot: 0.85 V, 70 C). The pixel, the limiter and the sense stage are simulated as extracted from the drawn slice, and every other block as its transistor schematic. signoff labels such a mixed run as schematic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Code span of the 200 mV swing | at least 128 codes | 191 | 0 | 134 | met at tt and ff_hot, open at ss_cold |
-| Delay from ramp crossing to sensed bitline | at most 500 ns | 351 | no full-scale edge | 376 | schematic only, open |
-| Spread of that delay | at most 250 ns | 75 | no full-scale edge | 89 | schematic only, open |
-| Switching-point sigma at mid-scale, 30 samples | at most 15 mV | 5.2 | | | met |
-| Analog power, worst of dark, mid and full scale | at most 1.2 uW | 0.58 | | | met |
-| Analog power, over-range pixel (reported) | | 0.67 uW | | | reported |
-| Logic power (reported) | | 0.009 uW | | | reported |
-| Power-down current from VDDA | at most 5 nA | | | 0.039 | met |
-| Wake-up to a conversion within 1 LSB | at most 10 us | 9 | 15 | 6 | open at ss_cold |
-| Comparator input-referred noise, an estimate from .noise | at most 1 mV (stretch) | 0.27 | 0.25 | 0.29 | met |
+| Code span of the 200 mV swing | at least 128 codes | 162 | 164 | 168 | met |
+| Delay from ramp crossing to sensed bitline | at most 500 ns | 581 | 4073 | 512 | open |
+| Spread of that delay | at most 250 ns | 272 | 3473 | 226 | open at tt and ss_cold |
+| Switching-point sigma at mid-scale, 30 samples | at most 15 mV | 7.0 | | | met |
+| Analog power, worst of dark, mid and full scale | at most 1.2 uW | 0.77 | | | met |
+| Analog power, over-range pixel (reported) | | 1.01 uW | | | reported |
+| Logic power (reported) | | 0.057 uW | | | reported |
+| Power-down current from VDDA | at most 5 nA | | | 0.024 | met |
+| Wake-up to a conversion within 1 LSB | at most 10 us | 6 | 7 | 6 | met |
+| Comparator input-referred noise, an estimate from .noise | at most 1 mV (stretch) | 0.22 | 0.21 | 0.23 | met |
+| Dark margin from the ramp start, 30 samples a corner (own row) | above 0 mV | 49.9 | 54.8 | 54.9 | met (least sample) |
+| Pixel pitch (reported) | | 12.2 x 11.2 um | | | drawn |
+| Slice delay on the extracted slice alone (slice configuration) | at most 500 ns | 716 | 990 | 549 | open |
 | INL, model agreement, logic and flow rows | | | | | not built yet |
 
-The switching-point sigma is the comparator's own spread with its limiters: the trip bench sets the ramp and the photodiode from the bench, so the spread of the vrst and x replicas, which the whole column shares, is not part of it. The delay rows are measured on the schematic until the slice is drawn and extracted.
+The switching-point sigma is the comparator's own spread with its limiters: the trip bench sets the ramp and the photodiode from the bench, so the spread of the vrst and x replicas, which the whole column shares, is not part of it. The dark margin takes that shared spread in. The crossings of the specification's ranges are run outside CI by `make crossings`, and the page Crossing runs (`doc/crossings.md`) records them.
 
 ## Commands
 
@@ -41,7 +44,8 @@ The switching-point sigma is the comparator's own spread with its limiters: the 
 | `make` | converts four rows (dark, mid-scale, full scale, over-range) on the whole column at tt and prints their codes (`make CORNER=ff_hot` for another corner) |
 | `make test` | what CI runs: `signoff run` on each configuration in `signoff/`, whole, then the pytest suite of the measurement scripts |
 | `make sim BENCH=delay CORNER=ss_cold` | one bench at one corner |
-| `make layout` | draws the slice and its leaf cells from `layout/slice.tcl` into `build/layout/`, and extracts the pixel and the slice for the benches |
+| `make layout` | draws the slice and its leaf cells from `layout/slice.tcl` into `build/layout/`, and writes the copies of the extracted pixel, limiter and slice that the benches simulate (the photodiode's rs_int=0 restored and parallel units merged, by `model/extracted.py`) |
+| `make transfer` | the slice's DC switching level against pd at tt, ss_cold and ff_hot, with its nonlinearity in LSB of each corner's ramp |
 | `make picture` | redraws `doc/slice.png` from the slice GDS |
 | `make blocks` | the block benches of the comparator, the sense stage, the ramp with its bias, and the bias block's reference currents |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI, into `build/crossings/` (results in `doc/crossings.md`) |
@@ -49,14 +53,15 @@ The switching-point sigma is the comparator's own spread with its limiters: the 
 ## Tools
 
 - ngspice 45 and the sky130A PDK under `$PDK_ROOT`.
+- Magic with the kit's sky130A tech file, which draws the slice (`make layout`), and KLayout's Python module (`$PYTHON_EXE`) for the slice picture.
 - `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the corners, holds each figure to the specification's limits, and prints the open items. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - Python 3 with NumPy and pytest for the measurement scripts in `model/`. `.ci/run` installs them in a virtual environment.
 
-The limits are the specification's, copied unchanged into `signoff/dashcolumn.limits.toml`. `signoff/dashcolumn.toml` adds the blocks and the benches.
+The limits are the specification's, copied unchanged into `signoff/dashcolumn.limits.toml` and `signoff/slice.limits.toml`. `signoff/dashcolumn.toml` adds the blocks and the benches, and `signoff/slice.toml` judges the drawn slice alone (DRC in Magic and KLayout, LVS in netgen, extraction and the slice delay).
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part not built yet, each with its reason, and CI prints it. The main ones are the slow-cold corner (the ramp headroom at 0.75 V and 0 C), the limiter drop matching, the Python model, the conversion logic and its flow, and the slice layout. `doc/design_review.rst` gives the status of each review finding.
+`signoff/pending` lists every row that is not met yet and every part not built yet, each with its reason, and CI prints it. The main ones are the delay rows on the extracted pixel, the limiter drop matching, the Python model, the conversion logic and its flow, and the datasheet. `doc/design_review.rst` gives the status of each review finding, and `doc/notes.md` records each design failure met on the way.
 
 ## How a conversion runs
 

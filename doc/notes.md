@@ -170,7 +170,7 @@ The column and delay benches drove each photodiode through a behavioural current
 
 ## Read port against the keeper at fs
 
-The crossing runs (Crossing runs, Failures) gave no edge at all at fs_cold and fs_hot_low: every code read 255 although cmp rose to VDDC. The drawn M6 (nfet_01v8_lvt W=0.42 L=0.15) carries only 0.79 uA at fs_cold with cmp at VDDC and the bitline 100 mV down, against 0.86 uA from the keeper, so the bitline stops at 0.66 V. At fs_hot_low the port starts ahead, but the bitline settles at 0.56 V, above the sense trip of 0.25 V. The same device at L=0.3 carries 3.56 uA at fs_cold, and the sense block bench's stand-in port uses L=0.3, which is why that bench passes. Not mended yet. The port must beat the keeper at fs with margin down to the sense trip, for example with a longer or wider M6 or a weaker keeper, and the sense block bench should use the drawn M6.
+The crossing runs (Crossing runs, Failures) gave no edge at all at fs_cold and fs_hot_low: every code read 255 although cmp rose to VDDC. The drawn M6 (nfet_01v8_lvt W=0.42 L=0.15) carries only 0.79 uA at fs_cold with cmp at VDDC and the bitline 100 mV down, against 0.86 uA from the keeper, so the bitline stops at 0.66 V. At fs_hot_low the port starts ahead, but the bitline settles at 0.56 V, above the sense trip of 0.25 V. The same device at L=0.3 carries 3.56 uA at fs_cold, and the sense block bench's stand-in port uses L=0.3, which is why that bench passes. M6 is back at L=0.3 (next note), and the crossing runs were repeated with it (Crossing runs). The sense block bench's stand-in port is the drawn M6 again.
 
 ## Read port at L=0.15
 
@@ -199,3 +199,7 @@ On the schematic pixel the delay was 364 ns at tt and under 500 ns at ss_cold. O
 | keeper twice as strong | | dark pixel gives no edge | no |
 
 The capacitor study puts the photodiode kick at about 190 ns of the ss_cold figure and the comparator's own lag at about 700 ns. That lag scales as the square root of the cmp swing and capacitance over the dark current and the ramp slope, so halving it needs about four times the dark current, with the limiter caps, the span and the power going with it.
+
+Two changes to the measurement came out of these runs. The DC sweep still lands on the latched branch at some points above the trip, so the trip is now hit's last rise in the sweep, below which only the latched branch exists. And the photodiode level for the DC sweep is now taken 100 ns before the crossing that a first pass finds, rather than a microsecond before the edge, which is closer to the crossing that the specification names. The bench prints the first pass's maximum beside the row's figure.
+
+With the idle ramp_r at VDDC (see Running column against a woken one), the whole run gives 581 ns (tt), 4073 ns (ss_cold) and 512 ns (ff_hot). At ss_cold the 150 and 200 mV codes now take 3.1 and 4.1 us, where they took about 0.6 us with the idle ramp_r at VDDL. In those conversions cmp rises from 0.1 to 0.5 V over some 4 us while the floating photodiode rises by 4 mV with it, so the comparator works against its own kick for microseconds. The cause of the change with the idle level is not isolated yet. The wake row, which the idle level closes, was kept.

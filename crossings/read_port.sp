@@ -4,13 +4,13 @@ vvddc vddc 0 {vdd}
 vvddl vddl 0 {vddl}
 vpre pre_n 0 {vddl}
 
-* pixel read port as drawn (M5 L=0.3 under rwl, M6 L=0.15 under cmp), cmp at VDDC
+* pixel read port as drawn (M5 under rwl and M6 under cmp, both L=0.3), cmp at VDDC
 vport bl_src 0 {vdd-0.1}
 vportm bl_src port 0
 xm5 port vddl rd 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.12 as=0.06 pd=1.42 ps=0.71
-xm6 rd vddc 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.71 ps=1.42
+xm6 rd vddc 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.06 as=0.12 pd=0.71 ps=1.42
 
-* the sense block bench's stand-in, with M6 at L=0.3
+* the sense block bench's stand-in port, drawn apart in that bench
 vbenchm bl_src bench 0
 xb5 bench vddl bench_rd 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.12 as=0.06 pd=1.42 ps=0.71
 xb6 bench_rd vddc 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.06 as=0.12 pd=0.71 ps=1.42

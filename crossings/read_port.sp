@@ -10,7 +10,7 @@ vportm bl_src port 0
 xm5 port vddl rd 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.12 as=0.06 pd=1.42 ps=0.71
 xm6 rd vddc 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.06 as=0.12 pd=0.71 ps=1.42
 
-* the sense block bench's stand-in port, drawn apart in that bench
+* the sense block bench's own copy of the port
 vbenchm bl_src bench 0
 xb5 bench vddl bench_rd 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.12 as=0.06 pd=1.42 ps=0.71
 xb6 bench_rd vddc 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.06 as=0.12 pd=0.71 ps=1.42

@@ -19,12 +19,12 @@ Review of the plan
      - The ramp sink's current, drawn through the MIM from x once the ramp is released, steps x by about 30 mV, and dark pixels read 0.
      - serious
      - The sink never stops. Since the ramp rework it sits on the bottom plate of the coupling capacitor and runs through the bottom-plate hold switch between ramps, and no current crosses the reset switch in either phase.
-     - Column bench prints ``ramp_step_mv``, the ramp's jump at release: 0.43 mV at tt, 0.10 mV at ss_cold and 0.92 mV at ff_hot. Dark code 48 at tt, 51 at ss_cold and 52 at ff_hot. Closed at tt and ss_cold. The ff_hot step is 0.6 LSB, above the 0.5 LSB budget, and is systematic, so it costs a fraction of a dark code and nothing else.
+     - Column bench prints ``ramp_step_mv``, the ramp's jump at release: 0.35 mV at tt, -0.05 mV at ss_cold and 0.83 mV at ff_hot. Dark code 25 at tt, 28 at ss_cold and 27 at ff_hot. Closed at tt and ss_cold. The ff_hot step is 0.53 LSB, just above the 0.5 LSB budget, and is the same in every row, so it moves the dark code by half a count and nothing else.
    * - 2
      - The ramp node's 128-row load pulls x down at reset, and a weak replica recovers in 4 to 6 us. The first row after wake-up differs from steady rows, which a 16-row bench hides.
      - serious
-     - The replica is 24 copies of M3 on about 320 nA. The leak block puts 112 rows of row-select junctions on the ramp node. The bias block kicks its lines at release. The wake figure compares against the third row of a running column, and its reference x and vrst come from that row.
-     - Wake bench: 6 us at tt, 7 us at ss_cold and 6 us at ff_hot, with x within 1.5 mV of the running column. Closed.
+     - The replica is 12 copies of M3 on about 320 nA. The leak block puts 112 rows of row-select junctions on the ramp node. The bias block kicks its lines at release. The wake figure compares against the third row of a running column, and its reference x and vrst come from that row.
+     - Wake bench: 6.5 us at tt, 7 us at ss_cold and 6 us at ff_hot, with x within 1.6 mV of the running column. Closed.
    * - 3
      - With every rst high in sleep, vrst must charge 128 photodiodes at wake-up, 12 to 44 us, and a short simulated sleep hides it.
      - serious
@@ -39,32 +39,32 @@ Review of the plan
      - The falling edge of rst injects charge onto pd, and the dark pixel starts past its crossing.
      - serious
      - 30 fF or more on pd. The injection makes the pixel darker in this polarity (pd is reset low and charged upward), so it moves the dark crossing later.
-     - Column bench resets through M1 with 2 ns edges at VDDL 1.89 V (ss_cold) and 1.71 V (ff_hot). The dark code is 48 (tt), 51 (ss_cold) and 52 (ff_hot), and the dark-margin row keeps every one of 30 mismatch samples after the ramp start. Closed.
+     - Column bench resets through M1 with 2 ns edges at VDDL 1.89 V (ss_cold) and 1.71 V (ff_hot). The dark code is 25 (tt), 28 (ss_cold) and 27 (ff_hot), and the dark-margin row keeps every one of 30 mismatch samples a corner after the ramp start. Closed.
    * - 6
      - With M3 and M4 at 0.5 um^2 the switching-point sigma is about 17 mV.
      - serious
      - M3 W*L = 13.5 um^2 (W=4.5 L=3) and M4 W*L = 1 um^2 (W=0.5 L=2).
-     - Trip bench, 30 fixed-seed samples at tt: 7.0 mV on the extracted pixel. Closed.
+     - Trip bench, 30 fixed-seed samples at tt: 5.1 mV on the extracted pixel. Closed.
    * - 7
      - The delay budget added to 400 ns at the dark end against 30 ns at the bright end, a 370 ns spread.
      - serious
      - A 50 nA dark current, a keeper of about 1 uA so that the bitline falls quickly once the read port wins, and M4 narrowed against the kick.
-     - Delay bench at five codes, on the extracted pixel: 581 ns at tt, 4073 ns at ss_cold and 512 ns at ff_hot, with spreads of 272, 3473 and 226 ns. The dark end sets tt and ff_hot. At ss_cold the 150 and 200 mV codes rise slowly against their own photodiode kick. The slice configuration's own delay row gives 716, 990 and 549 ns on the extracted slice alone. Open, with the attempts in the design notes.
+     - Delay bench at five codes, on the extracted pixel: 596 ns at tt, 4086 ns at ss_cold and 474 ns at ff_hot, with spreads of 252, 3488 and 198 ns. The dark end sets tt. At ss_cold the 150 and 200 mV codes rise slowly against their own photodiode kick. The slice configuration's own delay row gives 702, 970 and 557 ns on the extracted slice alone, and its DRC (Magic and KLayout), LVS and extraction pass. Open, with the attempts in the design notes.
    * - 8
      - pfet_01v8_lvt moves by about 0.18 V at the skew corners and 0.14 V over temperature. At ff_hot M3 could conduct at zero source-gate voltage, and at the slow cold end the bright crossing would need the ramp below ground.
      - serious
      - M3 stays W=4.5 L=3, and the ramp now floats on a coupling capacitor driven through its bottom plate, so it can go below ground. An idle ramp_r is now pulled to VDDC rather than VDDL (see R2 below): with M3 at L=3 an idle comparator conducts about 1 nA at tt, which the limiters carry.
-     - Column bench prints ``x_v``, ``ramp_bright_v`` and ``ramp_end_v``: at ss_cold x is 0.29 V, the bright crossing at 0.004 V and the ramp's end at -0.047 V. x sits 0.15 V below VDDC at ff_hot. The crossing runs are in Crossing runs. Closed at the three CI corners.
+     - Column bench prints ``x_v``, ``ramp_bright_v`` and ``ramp_end_v``: at ss_cold x is 0.26 V, the bright crossing at 0.004 V and the ramp's end at -0.078 V. x sits 0.19 V below VDDC at ff_hot. The crossing runs are in Crossing runs. Closed at the three CI corners.
    * - 9
      - The keeper loses its margin at fast NMOS, slow PMOS and 70 C, and the level shifter's hardest case (slow NMOS at 0.75 V, fast PMOS at 1.89 V, cold) was never run.
      - serious
      - ss_cold runs with VDDL 1.89 V and ff_hot with 1.71 V. The keeper and the level shifter run at sf_hot and fs_cold among the crossing runs, and the read port is back at L=0.3, where it beats the keeper at fs.
-     - Crossing runs (``make crossings``, outside CI): CROSSING_SENTENCE
+     - Crossing runs (``make crossings``, outside CI): the keeper holds the bitline with 640 times the read-port leakage at sf_hot, the level shifter drives hit to VDDL at fs_cold, and the drawn read port carries 4.2 times the keeper's current at fs_cold. Closed.
    * - 10
      - A saturated pixel draws the growing PMOS current to the end of the ramp, above the power row.
      - moderate
      - The power row holds the 200 mV swing. The saturated case is printed beside it and capped by the limiters.
-     - Power bench: 0.77 uW worst in range, and ``vdda_saturated_uw`` of 1.01 uW printed beside it at tt. Closed.
+     - Power bench: 0.78 uW worst in range, and ``vdda_saturated_uw`` of 1.15 uW printed beside it at tt. Closed.
    * - 11
      - A t_wake of 40 counts uses the whole 10 us.
      - moderate
@@ -74,12 +74,12 @@ Review of the plan
      - An unmatched limiter drop of 5 mV bows the bright end by 2 to 3 LSB of INL.
      - moderate
      - The limiter drops are to be matched within 0.9 mV at the bright end.
-     - Delay bench prints ``limiter_drop_mv``: 8.6 mV at tt, 6.2 mV at ss_cold and 9.8 mV at ff_hot. Open. The NMOS cap must stay above the PMOS cap for over-range pixels, which works against equal drops.
+     - Delay bench prints ``limiter_drop_mv``: 8.6 mV at tt, 6.2 mV at ss_cold and 9.7 mV at ff_hot. Open. The NMOS cap must stay above the PMOS cap for over-range pixels, which works against equal drops.
    * - 13
      - CI over 30 minutes.
      - moderate
      - Three corners in CI, benches of one to a few minutes.
-     - CI's wall time is recorded by ``.ci/run``: CI_SENTENCE
+     - ``.ci/run`` prints CI's wall time, and each closing note records it. The dark-margin row's 90 samples and the two-pass delay bench are the longest parts of the run.
 
 Cases raised later
 ------------------
@@ -101,13 +101,13 @@ Cases raised later
    * - B
      - Mismatch makes some dark pixels cross before the ramp starts. Their hit never falls, or the latency subtraction wraps below 0.
      - serious
-     - x is set by copies of M3 at about a third of the dark current, so the dark crossing comes some 60 mV of ramp after the start. A conversion whose bitline has fallen at the ramp start reads 0, and a negative code is clamped to 0.
-     - The dark-margin row (margin bench, 30 fixed-seed samples at each of tt, ss_cold and ff_hot) keeps every sample positive: the least of 30 samples is 49.9 mV at tt, 54.8 mV at ss_cold and 54.9 mV at ff_hot. The measurement's code function reads 0 in both cases, with unit tests. The counter's handling waits for the logic (listed).
+     - x is set by copies of M3 at about half the dark current, so with the read port's own margin the dark crossing comes some 40 mV of ramp after the start. A conversion whose bitline has fallen at the ramp start reads 0, and a negative code is clamped to 0.
+     - The dark-margin row (margin bench, 30 fixed-seed samples at each of tt, ss_cold and ff_hot) keeps every sample positive: the least of 30 samples is 22.6 mV at tt, 29.6 mV at ss_cold and 26.2 mV at ff_hot. The measurement's code function reads 0 in both cases, with unit tests. The counter's handling waits for the logic (listed).
    * - C
      - Selecting a dark row while the bitline is still low from the previous crossing can latch it low through M8.
      - serious
      - rwl is a row line of its own. It rises at the ramp start, after the precharge has restored the bitline and M8.
-     - Column bench: slot 0 converts row 4, then the dark row 0 is selected with the bitline low and converts normally (dark code 48 at tt on the extracted pixel). Closed.
+     - Column bench: slot 0 converts row 4, then the dark row 0 is selected with the bitline low and converts normally (dark code 25 at tt on the extracted pixel). Closed.
 
 Review of the first column
 --------------------------
@@ -127,17 +127,17 @@ The first whole column was read as netlists, benches and waveforms at tt, ss_col
      - No full-scale crossing at ss_cold. x sat at 0.276 V and the ramp ended at 0.036 V, while the full-scale pixel needed the ramp below ground. M3 at L=3 needs about 0.83 V of source-gate voltage there, and a short M3 conducts the dark current at no source-gate voltage when fast and hot.
      - serious
      - A study of M3's length with the DC transfer bench found no length that buys more than 80 mV at the slow end without losing linearity or gain. M3 stays W=4.5 L=3, and the ramp is now the floating top plate of a coupling MIM whose bottom plate carries the sink and an integrating MIM, so it follows the bottom plate below ground. The bottom plate is held at VDDL between ramps, and the reset switch closes about 100 ns after it, so that x is never pulled down by the last ramp's end.
-     - Column bench at every corner: span 162 (tt), 164 (ss_cold) and 168 (ff_hot) codes, no over-range edge. The bright crossing and the ramp's end print at 0.167 and 0.106 V (tt), 0.004 and -0.047 V (ss_cold), 0.337 and 0.285 V (ff_hot). Closed. The ramp has no feedback loop or self-biased node, so there is no stability or start-up run.
+     - Column bench at every corner: span 161 (tt), 163 (ss_cold) and 169 (ff_hot) codes, no over-range edge. The bright crossing and the ramp's end print at 0.167 and 0.073 V (tt), 0.004 and -0.078 V (ss_cold), 0.338 and 0.250 V (ff_hot). Closed. The ramp has no feedback loop or self-biased node, so there is no stability or start-up run.
    * - R2
      - Wake-up took 15 us at ss_cold, because bn charged on 50 nA through some 1.2 pF of gates, and the wake bench's settled x was not the running column's.
      - serious
-     - The bias block kicks nramp, bn and ix to VDDC and pg and bp to ground for about 2 us after release, from a timer of real devices, and each line settles through its own diode. The wake bench takes its reference x and vrst from the running column. The ramp rework then showed a second cause: the select kick on x carried from row to row, and a woken column converted 2 codes below a running one at every corner. x now has 24 copies of M3 on about 320 nA, and an idle ramp_r sits at VDDC, which cuts the kick to a third.
-     - Wake bench: 6 us (tt), 7 us (ss_cold) and 6 us (ff_hot), with x within 1.5 mV and vrst within 0.02 mV of the running column. Closed. The timer is open-loop, so no start-up run applies.
+     - The bias block kicks nramp, bn and ix to VDDC and pg and bp to ground for about 2 us after release, from a timer of real devices, and each line settles through its own diode. The wake bench takes its reference x and vrst from the running column. The ramp rework then showed a second cause: the select kick on x carried from row to row, and a woken column converted 2 codes below a running one at every corner. x now has 12 copies of M3 on about 320 nA, and an idle ramp_r sits at VDDC, which cuts the kick to a third.
+     - Wake bench: 6.5 us (tt), 7 us (ss_cold) and 6 us (ff_hot), with x within 1.6 mV and vrst within 0.02 mV of the running column. Closed. The timer is open-loop, so no start-up run applies.
    * - R3
      - The bench photocurrent followed v(pd) and clamped at the target swing through an ideal sample-and-hold, which also cancelled the row-select kick.
      - moderate
      - The column and delay benches use constant currents from 1 us after the row's reset to its ramp start, and print the swing that the comparator sees beside each code.
-     - Column bench: full-scale swing 197 mV (tt), 185 mV (ss_cold) and 208 mV (ff_hot). Closed.
+     - Column bench: full-scale swing 195 mV (tt), 184 mV (ss_cold) and 209 mV (ff_hot). Closed.
    * - R4
      - The mid-scale code bowed -2.4 LSB from the end-point line at tt.
      - moderate
@@ -147,12 +147,12 @@ The first whole column was read as netlists, benches and waveforms at tt, ss_col
      - The dark pixel's margin against crossing before the ramp starts was set at tt alone.
      - serious
      - The margin bench gives the ramp distance from x down to a dark pixel's switching level, as the project's own row dark_margin with 30 fixed-seed samples at every corner.
-     - the least of 30 samples is 49.9 mV at tt, 54.8 mV at ss_cold and 54.9 mV at ff_hot. Closed.
+     - the least of 30 samples is 22.6 mV at tt, 29.6 mV at ss_cold and 26.2 mV at ff_hot. Closed.
    * - R6
      - The crossings of the specification's ranges had not been run.
      - serious
      - ``make crossings`` runs the column, transfer, sense block, bias, margin and read-port benches at nine crossing corners, outside CI, and the page Crossing runs records them with their commands.
-     - CROSSING_SENTENCE
+     - Crossing runs at sf_cold, fs_cold, ff_hot_low, fs_hot_low, sf_hot, ss_hot, ff_cold, ff_hot_rc_high and ss_cold_rc_low: every corner converts, with spans of 133 to 221 codes, and no over-range edge. A first round failed at fs_cold, fs_hot_low and ff_hot_rc_high and was mended (M6 at L=0.3, a smaller dark offset). Open: the slice's DC transfer is 2.69 LSB from its end-point line at ss_hot (listed).
    * - R7
      - The second planted circuit fault was missing.
      - moderate

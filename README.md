@@ -5,7 +5,7 @@ dashcolumn is one pulse-width-modulation readout column for a microwatt-class 12
 ```
  VDDA --[header]-- VDDC --- bias: IREF mirrors, vrst, bp/bn, nramp, ix
                                   |
- ramp: x (24 M3 replicas) --[reset switch]-- ramp --[MIM]-- bottom --[MIM]-- vss
+ ramp: x (12 M3 replicas) --[reset switch]-- ramp --[MIM]-- bottom --[MIM]-- vss
                                                             |  sink (never stops),
                                                             |  held at VDDL between ramps
  sel[r] --> rowsel --> ramp_r[r] --> pixel[r] x16 ---- bl ---> sense: precharge, keeper,
@@ -20,19 +20,19 @@ Every figure below comes from one whole `signoff run signoff/dashcolumn.toml` (t
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Code span of the 200 mV swing | at least 128 codes | 162 | 164 | 168 | met |
-| Delay from ramp crossing to sensed bitline | at most 500 ns | 581 | 4073 | 512 | open |
-| Spread of that delay | at most 250 ns | 272 | 3473 | 226 | open at tt and ss_cold |
-| Switching-point sigma at mid-scale, 30 samples | at most 15 mV | 7.0 | | | met |
-| Analog power, worst of dark, mid and full scale | at most 1.2 uW | 0.77 | | | met |
-| Analog power, over-range pixel (reported) | | 1.01 uW | | | reported |
-| Logic power (reported) | | 0.057 uW | | | reported |
+| Code span of the 200 mV swing | at least 128 codes | 161 | 163 | 169 | met |
+| Delay from ramp crossing to sensed bitline | at most 500 ns | 596 | 4086 | 474 | open at tt and ss_cold |
+| Spread of that delay | at most 250 ns | 252 | 3488 | 198 | open at tt and ss_cold |
+| Switching-point sigma at mid-scale, 30 samples | at most 15 mV | 5.1 | | | met |
+| Analog power, worst of dark, mid and full scale | at most 1.2 uW | 0.78 | | | met |
+| Analog power, over-range pixel (reported) | | 1.15 uW | | | reported |
+| Logic power (reported) | | 0.052 uW | | | reported |
 | Power-down current from VDDA | at most 5 nA | | | 0.024 | met |
-| Wake-up to a conversion within 1 LSB | at most 10 us | 6 | 7 | 6 | met |
+| Wake-up to a conversion within 1 LSB | at most 10 us | 6.5 | 7 | 6 | met |
 | Comparator input-referred noise, an estimate from .noise | at most 1 mV (stretch) | 0.22 | 0.21 | 0.23 | met |
-| Dark margin from the ramp start, 30 samples a corner (own row) | above 0 mV | 49.9 | 54.8 | 54.9 | met (least sample) |
+| Dark margin from the ramp start, 30 samples a corner (own row) | above 0 mV | 22.6 | 29.6 | 26.2 | met (least sample) |
 | Pixel pitch (reported) | | 12.2 x 11.2 um | | | drawn |
-| Slice delay on the extracted slice alone (slice configuration) | at most 500 ns | 716 | 990 | 549 | open |
+| Slice delay on the extracted slice alone (slice configuration) | at most 500 ns | 702 | 970 | 557 | open |
 | INL, model agreement, logic and flow rows | | | | | not built yet |
 
 The switching-point sigma is the comparator's own spread with its limiters: the trip bench sets the ramp and the photodiode from the bench, so the spread of the vrst and x replicas, which the whole column shares, is not part of it. The dark margin takes that shared spread in. The crossings of the specification's ranges are run outside CI by `make crossings`, and the page Crossing runs (`doc/crossings.md`) records them.
@@ -65,7 +65,7 @@ The limits are the specification's, copied unchanged into `signoff/dashcolumn.li
 
 ## How a conversion runs
 
-A row takes 264 counts (66 us). In the first 8 counts the row is selected (sel high), the bitline is precharged (pre_n low) and the ramp is held: the bottom plate of its coupling capacitor goes back to VDDL, and a reset switch ties the top plate, which is the ramp, to x. At the ramp start both let go, and the always-on sink pulls the bottom plate down, so the floating top plate falls for 256 counts at about 1.45 mV a count (1.33 at ss_cold, 1.57 at ff_hot). It can go below ground, which the slow PMOS needs at 0 C. rwl rises at the ramp start, so the read port only reaches the bitline once the precharge has restored it. A dark pixel (pd at vrst) crosses some 60 mV of ramp after the start, near code 42 at tt, and a pixel 200 mV brighter near code 206. A pixel whose bitline is already low at the ramp start reads 0, and one that never crosses reads 255.
+A row takes 264 counts (66 us). In the first 8 counts the row is selected (sel high), the bitline is precharged (pre_n low) and the ramp is held: the bottom plate of its coupling capacitor goes back to VDDL, and a reset switch ties the top plate, which is the ramp, to x. At the ramp start both let go, and the always-on sink pulls the bottom plate down, so the floating top plate falls for 256 counts at about 1.45 mV a count (1.33 at ss_cold, 1.57 at ff_hot). It can go below ground, which the slow PMOS needs at 0 C. rwl rises at the ramp start, so the read port only reaches the bitline once the precharge has restored it. A dark pixel (pd at vrst) crosses some 40 mV of ramp after the start, near code 25 at tt, and a pixel 200 mV brighter near code 186. A pixel whose bitline is already low at the ramp start reads 0, and one that never crosses reads 255.
 
 | Signal | Level | Function |
 |---|---|---|

@@ -2,7 +2,7 @@
 
 The column has to work anywhere in the specification's ranges: VDDA from 0.75 to 0.85 V, VDDL from 1.71 to 1.89 V, 0 to 70 C, and every process corner of the kit. CI runs three corners only (tt, ss_cold and ff_hot), which put slow with cold and fast with hot. The comparator weighs a pfet_01v8_lvt against an nfet_01v8_lvt, so the cases that hurt it most are those where the two devices move apart, or where temperature moves against process. We therefore run each block's shortest bench once at the crossings of the ranges, outside CI. Note that the kit's sf is fast NMOS with slow PMOS, and fs the reverse.
 
-Every figure on this page comes from `make crossings`, run on main at commit 8106ae4 (the slice with M3 at W=4.5 L=3, extracted pixel, limiter and sense stage). The 54 runs took about 9 minutes, two at a time. None of them is part of CI, and crossings/crossings.toml sits outside signoff/ for that reason.
+Every figure on this page comes from `make crossings` (with `make -j8 crossing-runs` for the runs), on the tree of commit daadb2a with M3 at W=4.5 L=3, the floating ramp, twelve x replicas and the read port at L=0.3, on the extracted pixel, limiter and sense stage. The 54 runs took about 9 minutes, two at a time. None of them is part of CI, and crossings/crossings.toml sits outside signoff/ for that reason.
 
 ## Crossing corners
 
@@ -29,9 +29,9 @@ crossings/crossings.toml includes signoff/dashcolumn.toml, so every bench, cell 
 | sense_block | the sense stage alone: hit delay, level shifter output, bitline hold over a whole row and the keeper against the read-port leakage |
 | bias_dc | the reference currents of the bias block into replicas of their loads (nA) |
 | margin | the ramp distance from x down to a dark pixel's switching level, one run without mismatch |
-| read_port | the pixel's read port (M5 L=0.3, M6 L=0.15, cmp at VDDC) and the sense block bench's stand-in port (both at L=0.3) against the keeper, with the bitline held 100 mV below VDDC |
+| read_port | the pixel's read port as drawn (M5 and M6 at L=0.3, cmp at VDDC) and the sense block bench's own copy of it against the keeper, with the bitline held 100 mV below VDDC |
 
-The read_port deck (crossings/read_port.sp) was added after the first fs_cold column run gave no edge, to compare the drawn read port with the one in the sense block bench. It is a bench of crossings/crossings.toml only.
+The read_port deck (crossings/read_port.sp) was added after a first round of these runs gave no edge at fs_cold and fs at 70 C, when M6 was drawn at L=0.15 and carried a quarter of the current of the sense block bench's port. M6 is back at L=0.3, and both ports now carry the same current. It is a bench of crossings/crossings.toml only.
 
 ## Running
 
@@ -41,37 +41,37 @@ builds the layout and the extracted leaves (`make layout`), then runs every benc
 
 ## Results
 
-The tables below were written by crossings/collect.py from the logs. Codes are counts of the 4 MHz clock, 255 means no edge, and every figure is on the extracted pixel, limiter and sense stage with the rest of the column as schematic.
+The tables below were written by crossings/collect.py from the logs. Codes are counts of the 4 MHz clock, 255 means no edge, and every figure is on the extracted pixel, limiter and sense stage with the rest of the column as schematic. An earlier round, with M6 at L=0.15 and a third of the dark current in each x replica, gave no edge at fs_cold, fs at 70 C and 0.75 V and ff at 70 C with the MIM high. Both were changed (design notes, Read port at L=0.15 and Ramp window at the fast-PMOS crossings), and every corner now converts.
 
-#### column
+### column
 
 | Corner | dark | mid | full | over | span | full swing (mV) | x (V) | bright ramp (V) | ramp end (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| sf_cold | 52 | 124 | 187 | 255 | 135 | 186.7 | 0.226 | -0.036 | -0.135 |
-| fs_cold | 255 | 255 | 255 | 255 | 0 | 209.6 | 0.501 | none | 0.0743 |
-| ff_hot_low | 40 | 112 | 183 | 255 | 143 | 202.6 | 0.579 | 0.25 | 0.121 |
-| fs_hot_low | 255 | 255 | 255 | 255 | 0 | 202.3 | 0.636 | none | 0.221 |
-| sf_hot | 45 | 114 | 176 | 255 | 131 | 185.3 | 0.462 | 0.183 | 0.0523 |
-| ss_hot | 57 | 136 | 217 | 255 | 160 | 179.9 | 0.419 | 0.108 | 0.0504 |
-| ff_cold | 31 | 103 | 173 | 255 | 142 | 213.9 | 0.539 | 0.219 | 0.0708 |
-| ff_hot_rc_high | 46 | 134 | 217 | 255 | 171 | 208.1 | 0.677 | 0.346 | 0.289 |
-| ss_cold_rc_low | 45 | 112 | 180 | 255 | 135 | 186.5 | 0.281 | -0.0165 | -0.15 |
+| sf_cold | 27 | 103 | 174 | 255 | 147 | 183.5 | 0.204 | -0.0547 | -0.145 |
+| fs_cold | 27 | 126 | 241 | 255 | 214 | 207.4 | 0.478 | 0.125 | 0.104 |
+| ff_hot_low | 29 | 114 | 196 | 255 | 167 | 202.1 | 0.552 | 0.243 | 0.155 |
+| fs_hot_low | 33 | 136 | 254 | 255 | 221 | 200.7 | 0.607 | 0.252 | 0.249 |
+| sf_hot | 30 | 110 | 182 | 255 | 152 | 184.3 | 0.434 | 0.174 | 0.075 |
+| ss_hot | 33 | 117 | 193 | 255 | 160 | 178.3 | 0.388 | 0.136 | 0.0591 |
+| ff_cold | 23 | 107 | 190 | 255 | 167 | 212.3 | 0.518 | 0.209 | 0.111 |
+| ff_hot_rc_high | 35 | 140 | 239 | 255 | 204 | 206.9 | 0.649 | 0.336 | 0.317 |
+| ss_cold_rc_low | 24 | 93 | 157 | 255 | 133 | 183.1 | 0.257 | 0.00306 | -0.14 |
 
-#### transfer
+### transfer
 
 | Corner | span | end-point (LSB) | best-fit (LSB) | LSB (mV) | x (V) | vrst (V) |
 |---|---|---|---|---|---|---|
-| sf_cold | 123.2 | 0.672 | 0.489 | 1.94 | 0.226 | 0.432 |
-| fs_cold | 125.9 | 0.944 | 0.646 | 1.94 | 0.501 | 0.508 |
-| ff_hot_low | 118.6 | 0.616 | 0.392 | 2.07 | 0.576 | 0.396 |
-| fs_hot_low | 130.2 | 1.32 | 0.86 | 1.85 | 0.636 | 0.464 |
-| sf_hot | 122.2 | 1.5 | 0.95 | 1.86 | 0.458 | 0.389 |
-| ss_hot | 130.6 | 2.18 | 1.34 | 1.71 | 0.418 | 0.454 |
-| ff_cold | 117.2 | 0.335 | 0.27 | 2.12 | 0.531 | 0.445 |
-| ff_hot_rc_high | 143.2 | 0.771 | 0.493 | 1.71 | 0.673 | 0.398 |
-| ss_cold_rc_low | 108.2 | 1.45 | 1.05 | 2.11 | 0.281 | 0.498 |
+| sf_cold | 152.2 | 0.881 | 0.65 | 1.58 | 0.205 | 0.432 |
+| fs_cold | 154.4 | 1.16 | 0.792 | 1.58 | 0.475 | 0.508 |
+| ff_hot_low | 145.2 | 0.758 | 0.484 | 1.69 | 0.55 | 0.396 |
+| fs_hot_low | 159.7 | 1.62 | 1.05 | 1.51 | 0.606 | 0.464 |
+| sf_hot | 150 | 1.84 | 1.17 | 1.52 | 0.43 | 0.389 |
+| ss_hot | 160.9 | 2.69 | 1.65 | 1.38 | 0.386 | 0.454 |
+| ff_cold | 143.4 | 0.41 | 0.331 | 1.74 | 0.512 | 0.445 |
+| ff_hot_rc_high | 176 | 0.953 | 0.61 | 1.39 | 0.647 | 0.398 |
+| ss_cold_rc_low | 133.2 | 1.77 | 1.29 | 1.72 | 0.257 | 0.498 |
 
-#### sense_block
+### sense_block
 
 | Corner | hit delay (ns) | hit high (mV) | hold | droop (mV) | keeper (nA) | leak (nA) | keeper/leak | VDDC idle (nA) |
 |---|---|---|---|---|---|---|---|---|
@@ -85,7 +85,7 @@ The tables below were written by crossings/collect.py from the logs. Codes are c
 | ff_hot_rc_high | 43.1 | 1710 | 1 | 0.0589 | 1175.4 | 0.618 | 1901.2 | 2.57 |
 | ss_cold_rc_low | 105.6 | 1890 | 1 | 0.0284 | 241.6 | 0.0983 | 2458.3 | 0.0999 |
 
-#### bias_dc
+### bias_dc
 
 | Corner | IREF | sink | sink/IREF (%) | bn unit | bp unit | vrst copy | x sink |
 |---|---|---|---|---|---|---|---|
@@ -99,55 +99,39 @@ The tables below were written by crossings/collect.py from the logs. Codes are c
 | ff_hot_rc_high | 50.4 | 25.3 | 0.339 | 27.9 | 27.6 | 55.4 | 89.6 |
 | ss_cold_rc_low | 49.4 | 24.0 | -2.67 | 22.7 | 23.9 | 45.0 | 71.2 |
 
-#### margin
+### margin
 
 | Corner | x (V) | dark trip (V) | margin (mV) |
 |---|---|---|---|
-| sf_cold | 0.226 | 0.158 | 68.6 |
-| fs_cold | 0.501 | 0.438 | 63.0 |
-| ff_hot_low | 0.576 | 0.51 | 65.6 |
-| fs_hot_low | 0.636 | 0.57 | 65.5 |
-| sf_hot | 0.458 | 0.39 | 67.4 |
-| ss_hot | 0.418 | 0.348 | 70.0 |
-| ff_cold | 0.531 | 0.475 | 55.7 |
-| ff_hot_rc_high | 0.673 | 0.608 | 65.2 |
-| ss_cold_rc_low | 0.281 | 0.214 | 67.0 |
+| sf_cold | 0.205 | 0.156 | 48.1 |
+| fs_cold | 0.475 | 0.438 | 37.2 |
+| ff_hot_low | 0.55 | 0.51 | 39.8 |
+| fs_hot_low | 0.606 | 0.569 | 36.4 |
+| sf_hot | 0.43 | 0.39 | 39.8 |
+| ss_hot | 0.386 | 0.348 | 38.0 |
+| ff_cold | 0.512 | 0.475 | 36.5 |
+| ff_hot_rc_high | 0.647 | 0.608 | 39.2 |
+| ss_cold_rc_low | 0.257 | 0.214 | 43.1 |
 
-#### read_port
+### read_port
 
 | Corner | pixel port (uA) | bench port (uA) | keeper (uA) | port/keeper |
 |---|---|---|---|---|
-| sf_cold | 18.8 | 12.1 | 0.149 | 126.6 |
-| fs_cold | 0.787 | 3.56 | 0.857 | 0.918 |
-| ff_hot_low | 16.0 | 12.5 | 0.921 | 17.4 |
-| fs_hot_low | 1.77 | 4.73 | 0.951 | 1.86 |
-| sf_hot | 32.7 | 20.0 | 0.591 | 55.3 |
-| ss_hot | 2.97 | 5.2 | 0.437 | 6.79 |
-| ff_cold | 31.4 | 21.3 | 1.1 | 28.5 |
-| ff_hot_rc_high | 31.0 | 20.9 | 1.19 | 26.1 |
-| ss_cold_rc_low | 1.69 | 4.25 | 0.242 | 6.99 |
+| sf_cold | 12.1 | 12.1 | 0.149 | 81.2 |
+| fs_cold | 3.56 | 3.56 | 0.857 | 4.15 |
+| ff_hot_low | 12.5 | 12.5 | 0.921 | 13.6 |
+| fs_hot_low | 4.73 | 4.73 | 0.951 | 4.97 |
+| sf_hot | 20.0 | 20.0 | 0.591 | 33.9 |
+| ss_hot | 5.2 | 5.2 | 0.437 | 11.9 |
+| ff_cold | 21.3 | 21.3 | 1.1 | 19.4 |
+| ff_hot_rc_high | 20.9 | 20.9 | 1.19 | 17.6 |
+| ss_cold_rc_low | 4.25 | 4.25 | 0.242 | 17.6 |
 
 ## Failures
 
-The column converts at seven of the nine crossings with a span of 131 to 171 codes, no over-range edge and a dark code of 31 or more. The sense stage holds the bitline at every crossing with a keeper at least 640 times the read-port leakage (sf_hot), and its level shifter drives hit to VDDL at every crossing, fs_cold included. Every dark margin is positive, 55.7 mV at least (ff_cold). The following were found.
-
-- At fs_cold no row gives an edge in the column, so every code reads 255 and the span is 0. The comparator itself switches (transfer and margin benches), but the selected pixel's read port carries 0.79 uA against the keeper's 0.86 uA with the bitline 100 mV below VDDC (read_port bench), so the bitline never falls to the sense trip.
-- At fs_hot_low no row gives an edge in the column either, and the span is 0. Here the read port starts at 1.86 times the keeper's current, but the bitline settles where the two meet, which is above the sense stage's trip of 0.25 V (sense_block bench).
-- At ss_hot the slice's DC transfer has an end-point nonlinearity of 2.18 LSB, above the 2 LSB of the INL row. The best-fit figure is 1.34 LSB.
-
-The read port is weak at fs because the kit's nfet_01v8_lvt at W=0.42 L=0.15 (the drawn M6) carries under a quarter of the L=0.3 device's current there: 0.79 against 3.56 uA at fs_cold (read_port bench). The sense block bench models the port with M6 at L=0.3, so it passes at fs_cold while the column fails. No circuit was changed for these runs.
-
-Two figures above were read from the runs' waveforms rather than from printed figures. The lowest bitline level of each conversion was read from column.dat in build/crossings/column-CORNER/spec/column/CORNER: for the dark row 0.661 V at fs_cold and 0.558 V at fs_hot_low. A copy of the fs_cold column deck, with the dark pixel's cmp and read-port node added to its saved vectors and run in ngspice by hand, showed cmp at 0.747 V and the read-port node within 5 mV of the bitline at 0.663 V, so M5 is fully on and M6 alone sets the current.
-
-Other figures to note, none of which misses a row:
-
-- At sf_cold and ss_cold_rc_low the ramp crosses the bright pixel below ground (-36 and -17 mV) and ends at -135 and -150 mV. The floating ramp is meant to allow this, and these two crossings have the least ramp headroom of all.
-- The column bench's photocurrents are the same at every corner, so the full-scale swing at the ramp start moves from 180 mV (ss_hot) to 214 mV (ff_cold). The spans above are for those swings, not for exactly 200 mV.
-- The slice's transfer span (108 to 143 codes) is not the column's span. It is the DC trip range for 200 mV divided by the LSB that the transfer bench measures on its own ramp.
+- At ss_hot the slice's end-point nonlinearity is 2.69 LSB, above 2 LSB.
 
 ## Commands
-
-Every run, in the order that make starts them:
 
     signoff sim -j 1 crossings/crossings.toml column --corner sf_cold --samples 0 --out build/crossings/column-sf_cold
     signoff sim -j 1 crossings/crossings.toml column --corner fs_cold --samples 0 --out build/crossings/column-fs_cold

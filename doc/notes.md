@@ -182,7 +182,7 @@ The first drawn pixel ran the pd wire on local interconnect under the cmp metal1
 
 ## Running column against a woken one
 
-With six copies of M3 on an 80 nA sink, x settled with a time constant of about 1.5 us in the 2 us hold, and about a third of each row's select kick was still on the ramp node when the next row began. The residue added up from row to row. The wake bench's running column started its ramps 25 mV above a freshly woken one at ss_cold, so no wake time up to 30 us came within 1 LSB. x now has 24 copies of M3 on about 320 nA. The running column's ramp start is 4 to 7 mV above the settled x, against 15 to 28 mV before, and the woken column's first ramp is still 4.5 mV lower at ss_cold, which is 2.6 codes.
+With six copies of M3 on an 80 nA sink, x settled with a time constant of about 1.5 us in the 2 us hold, and about a third of each row's select kick was still on the ramp node when the next row began. The residue added up from row to row. The wake bench's running column started its ramps 25 mV above a freshly woken one at ss_cold, so no wake time up to 30 us came within 1 LSB. x then got 24 copies of M3 on about 320 nA, which cut the running column's ramp start to 4 to 7 mV above the settled x, but the woken column's first ramp was still 2 to 4 mV lower at every corner, 1.6 to 3 codes. The rest of the kick came from the selected row's ramp_r, which fell from VDDL to the ramp start and dumped about 0.2 pC of M3 gate charge onto the ramp and x. An idle ramp_r now sits at VDDC, which cuts that swing to 0.3 to 0.55 V, and the wake bench gives 6 to 7 us at the three corners with x within 1.5 mV of the running column. With M3 at L=3 an idle comparator then conducts about 1 nA at tt, and the analog power at tt rose from 0.66 to 0.77 uW.
 
 ## Delay on the extracted pixel
 
@@ -193,7 +193,7 @@ On the schematic pixel the delay was 364 ns at tt and under 500 ns at ss_cold. O
 | drawn pixel, first layout, M6 L=0.15 | 623 | 1436 | no |
 | M6 back to L=0.3 | 700 | 892 | yes |
 | pixel redrawn, cmp-pd coupling 0.185 to 0.107 fF | -36 | no change | yes |
-| dark current 100 nA, limiters 200 and 280 units | 583 | 686 | no, the span falls to 129 codes |
+| dark current 100 nA, limiters 200 and 280 units | 583 | 686 | no, the span fell to 129 codes |
 | photodiode node 80 fF larger (bench capacitor) | 584 | 768 | no, a study only |
 | keeper 2.5 times weaker (pfet_01v8, or lvt at L=4) | | 1010 to 1512 | no |
 | keeper twice as strong | | dark pixel gives no edge | no |
@@ -202,4 +202,8 @@ The capacitor study puts the photodiode kick at about 190 ns of the ss_cold figu
 
 Two changes to the measurement came out of these runs. The DC sweep still lands on the latched branch at some points above the trip, so the trip is now hit's last rise in the sweep, below which only the latched branch exists. And the photodiode level for the DC sweep is now taken 100 ns before the crossing that a first pass finds, rather than a microsecond before the edge, which is closer to the crossing that the specification names. The bench prints the first pass's maximum beside the row's figure.
 
-With the idle ramp_r at VDDC (see Running column against a woken one), the whole run gives 581 ns (tt), 4073 ns (ss_cold) and 512 ns (ff_hot). At ss_cold the 150 and 200 mV codes now take 3.1 and 4.1 us, where they took about 0.6 us with the idle ramp_r at VDDL. In those conversions cmp rises from 0.1 to 0.5 V over some 4 us while the floating photodiode rises by 4 mV with it, so the comparator works against its own kick for microseconds. The cause of the change with the idle level is not isolated yet. The wake row, which the idle level closes, was kept.
+With the idle ramp_r at VDDC (see Running column against a woken one) and the twelve x replicas, the whole run gives 596 ns (tt), 4086 ns (ss_cold) and 474 ns (ff_hot). At ss_cold the 150 and 200 mV codes now take 2.7 and 4.1 us, where they took about 0.6 us with the idle ramp_r at VDDL. In those conversions cmp rises from 0.1 to 0.5 V over some 4 us while the floating photodiode rises by 4 mV with it, so the comparator works against its own kick for microseconds. The cause of the change with the idle level is not isolated yet. The wake row, which the idle level closes, was kept.
+
+## Ramp window at the fast-PMOS crossings
+
+The repeated crossing runs gave no full-scale edge at fs_cold, fs at 70 C and 0.75 V, and ff at 70 C with the MIM high. At fs the 200 mV swing takes some 215 codes, where it takes 160 at the CI corners, and the dark code of 50 to 63 left too little ramp. The x replica carried a third of the dark current in each of 24 copies, and the read port's own margin added to that, so the dark crossing came 60 to 75 mV after the ramp start. The replica is now 12 copies at about half the dark current on the same 320 nA, the dark code is 25 to 35, and the full-scale codes at those crossings are 239 to 254. The dark margin row keeps every sample positive, with 22.6 mV as the least of 30 at tt.

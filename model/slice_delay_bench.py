@@ -10,14 +10,10 @@ import re
 import sys
 
 import delay_bench
-from delay_bench import refined, spread, trip_search
-from measure import (COUNT_S, MeasureError, read_table,
-                     value_at)
+from delay_bench import ROWS, SWINGS_MV, refined, spread, trip_search
+from measure import COUNT_S, MeasureError, read_table, value_at
 from spicerun import ROOT, Setting, echoed
 
-ROWS = (0, 1, 2, 3, 0)
-SWINGS_MV = (0, 50, 100, 150, 200)
-COUNTS = 256
 HOLD_S = 8 * COUNT_S
 SLOT_S = 264 * COUNT_S
 RESET_S = 32 * COUNT_S
@@ -25,8 +21,8 @@ SELECT_S = 5e-9
 EDGE_S = 2e-9
 AFTER_RESET_S = 0.5e-6
 
-# column ramp: 1.5 mV a count (x 0.51 V to 0.13 V over 256 counts in the column bench at
-# tt), through about the row select's on-resistance
+# column ramp: 1.5 mV a count, near the column bench's 1.44 mV at tt (1.32 at ss_cold,
+# 1.57 at ff_hot), through about the row select's on-resistance
 SLOPE_V_PER_S = 1.5e-3 / COUNT_S
 SOURCE_OHMS = 10e3
 RAMP_LOAD = "0.35p"

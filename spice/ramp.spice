@@ -56,19 +56,19 @@ XCC ramp bottom sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XCI bottom vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37
 
 * bottom plate hold at VDDL, with the sink current through it
-* VDDL rather than VDDC, because the header is in weak inversion at ss_cold and
-* VDDC sagged by 100 mV while the bottom plate recharged. The level needs no accuracy,
+* VDDL rather than VDDC, because the header is in weak inversion at ss_cold, and VDDC,
+* with x on it, sagged while the bottom plate recharged. The level needs no accuracy,
 * since the ramp is set to x while the bottom plate is held.
 XIN rst_n rst vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIP rst_n rst vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* restores the 0.4 V of the last ramp on about 3.5 pF in some 50 ns. L=1 keeps its
-* leakage at ff_hot far below the sink current.
+* brings the bottom plate back within about 200 ns at ss_cold. L=1 keeps its leakage
+* at ff_hot far below the sink current.
 XMH bottom rst_n vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * late reset gate
 * The bottom plate must be back at VDDL before the ramp meets x, or x is pulled down
-* by the last ramp's end level and its replica overshoots. The long pull-up closes the
-* reset switch about 300 ns after the hold starts, and the release is immediate.
+* by the last ramp's end level and its replica overshoots. The long pull-up starts to
+* close the reset switch about 100 ns after the hold starts, and the release is immediate.
 XDN rst_late rst_n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XDP rst_late rst_n vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XDC vss rst_late vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -142,7 +142,7 @@ The first floating ramp closed its reset switch together with the bottom-plate h
 
 ## VDDC sag while the bottom plate recharges
 
-The bottom plate first went back to VDDC. The header is in weak inversion at ss_cold, so VDDC sagged by 30 mV while some 1.3 pC went back onto the plate, and x with it. The plate now returns to VDDL. Its level needs no accuracy, because the ramp is set to x while the plate is held.
+The bottom plate first went back to VDDC. The header is in weak inversion at ss_cold, so VDDC sagged while some 1.3 pC went back onto the plate, and x with it. The plate now returns to VDDL. Its level needs no accuracy, because the ramp is set to x while the plate is held.
 
 ## Offset of the ramp start
 

@@ -37,13 +37,13 @@ lock:
 	signoff lock
 
 # the drawn slice and its leaf cells, GDS in build/layout, and the copies of their
-# extracted netlists that the benches simulate (model/extracted.py)
+# extracted netlists that the benches simulate (layout/extracted.py)
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/slice.tcl
 	signoff extract signoff/slice.toml slice -D netlist=
 	signoff extract signoff/dashcolumn.toml pixel limiter -D pixel_netlist= -D limiter_netlist=
 	@set -e; for cell in slice pixel limiter; do \
-	  $(PYTHON) model/extracted.py build/extracted/$$cell.spice build/layout/$$cell.spice; done
+	  $(PYTHON) layout/extracted.py build/extracted/$$cell.spice build/layout/$$cell.spice; done
 
 # doc/slice.png from the slice GDS
 picture: layout

@@ -1,4 +1,6 @@
 import pathlib
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+for folder in ("benches", "layout", "model"):
+    sys.path.insert(0, str(ROOT / folder))

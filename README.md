@@ -44,7 +44,7 @@ The switching-point sigma is the comparator's own spread with its limiters: the 
 | `make` | converts four rows (dark, mid-scale, full scale, over-range) on the whole column at tt and prints their codes (`make CORNER=ff_hot` for another corner) |
 | `make test` | what CI runs: `signoff run` on each configuration in `signoff/`, whole, then the pytest suite of the measurement scripts |
 | `make sim BENCH=delay CORNER=ss_cold` | one bench at one corner |
-| `make layout` | draws the slice and its leaf cells from `layout/slice.tcl` into `build/layout/`, and writes the copies of the extracted pixel, limiter and slice that the benches simulate (the photodiode's rs_int=0 restored and parallel units merged, by `model/extracted.py`) |
+| `make layout` | draws the slice and its leaf cells from `layout/slice.tcl` into `build/layout/`, and writes the copies of the extracted pixel, limiter and slice that the benches simulate (the photodiode's rs_int=0 restored and parallel units merged, by `layout/extracted.py`) |
 | `make transfer` | the slice's DC switching level against pd at tt, ss_cold and ff_hot, with its nonlinearity in LSB of each corner's ramp |
 | `make picture` | redraws `doc/slice.png` from the slice GDS |
 | `make blocks` | the block benches of the comparator, the sense stage, the ramp with its bias, and the bias block's reference currents |
@@ -55,7 +55,7 @@ The switching-point sigma is the comparator's own spread with its limiters: the 
 - ngspice 45 and the sky130A PDK under `$PDK_ROOT`.
 - Magic with the kit's sky130A tech file, which draws the slice (`make layout`), and KLayout's Python module (`$PYTHON_EXE`) for the slice picture.
 - `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the corners, holds each figure to the specification's limits, and prints the open items. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
-- Python 3 with NumPy and pytest for the measurement scripts in `model/`. `.ci/run` installs them in a virtual environment.
+- Python 3 with NumPy and pytest for the measurement scripts and command benches in `benches/`. `.ci/run` installs them in a virtual environment.
 
 The limits are the specification's, copied unchanged into `signoff/dashcolumn.limits.toml` and `signoff/slice.limits.toml`. `signoff/dashcolumn.toml` adds the blocks and the benches, and `signoff/slice.toml` judges the drawn slice alone (DRC in Magic and KLayout, LVS in netgen, extraction and the slice delay).
 
@@ -86,10 +86,9 @@ The main sizes and why they are what they are sit beside each device in `spice/`
 
 | Folder | Contents |
 |---|---|
-| `layout/` | the Magic script that draws the slice, and its picture script |
+| `layout/` | the Magic script that draws the slice, its picture script, and the script that writes the simulated copies of the extracted netlists |
 | `spice/` | one block a file (pixel, limiter, sense, ramp, rowsel, bias, leak), and the slice and column levels above them |
-| `benches/` | the ngspice decks and their shared stimulus |
-| `model/` | the measurement scripts and command benches in Python |
+| `benches/` | the ngspice decks, their shared stimulus, and the measurement scripts and command benches in Python |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest tests of the measurement scripts, with their inputs and the planted faults in `tests/cases/` |
 | `crossings/` | the configuration and collector of the crossing runs, which CI does not run |

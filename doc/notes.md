@@ -100,7 +100,7 @@ Tcl divides integers as integers, so with the unit length written as `1` the dum
 
 ## Extracted photodiode stalls the transient
 
-The first column run on the extracted pixel stopped with "timestep too small" 170 ns into the run, and the first slice run at 132 us. Magic's extraction drops the `rs_int=0` that the pixel netlist sets on `sky130_fd_pr__diode_pd2nw_05v5` (see the first note above). `make layout` now extracts the pixel and the slice, restores the parameter on a copy with `model/extracted.py`, and both configurations simulate that copy through their `extracted` key. No device or capacitance changes.
+The first column run on the extracted pixel stopped with "timestep too small" 170 ns into the run, and the first slice run at 132 us. Magic's extraction drops the `rs_int=0` that the pixel netlist sets on `sky130_fd_pr__diode_pd2nw_05v5` (see the first note above). `make layout` now extracts the pixel and the slice, restores the parameter on a copy with `layout/extracted.py`, and both configurations simulate that copy through their `extracted` key. No device or capacitance changes.
 
 ## Photocurrent of the slice bench
 
@@ -158,7 +158,7 @@ At ss_cold the full-scale pixel's crossing current came within a few per cent of
 
 ## Extracted limiter too slow to simulate
 
-Magic extracts the limiter's unit arrays and their dummies as some 460 separate transistors, and the column transient went from 16 s to about 3 minutes. make layout now writes the copy that the benches simulate (model/extracted.py): parallel devices with the same terminals, model and size become one instance with m, and every parasitic capacitor stays. The column transient takes 25 s again.
+Magic extracts the limiter's unit arrays and their dummies as some 460 separate transistors, and the column transient went from 16 s to about 3 minutes. make layout now writes the copy that the benches simulate (layout/extracted.py): parallel devices with the same terminals, model and size become one instance with m, and every parasitic capacitor stays. The column transient takes 25 s again.
 
 ## Bench IREF source
 

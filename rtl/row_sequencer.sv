@@ -1,0 +1,115 @@
+// Row sequence of the column: sleep, wake-up wait, then one slot a row.
+//
+// A slot is HOLD counts of select, precharge and ramp hold, then RAMP_COUNTS counts of
+// ramp with the read word line raised. The reset pointer runs LEAD rows ahead of the
+// read pointer and raises its row's rst for the first RESET_COUNTS counts of each slot.
+// While asleep and for WAKE_COUNTS counts after the release nothing is selected or reset.
+// After the wait the reset pointer starts at row 0 and runs alone for LEAD slots, so the
+// first row read is row 0 with a whole exposure behind it.
+
+module row_sequencer #(
+    parameter int ROWS = 128,
+    parameter int ROW_BITS = $clog2(ROWS),
+    parameter int HOLD_COUNTS = 8,
+    parameter int RAMP_COUNTS = 256,
+    parameter int RESET_COUNTS = 32,
+    parameter int WAKE_COUNTS = 28,
+    parameter int SYNC_STAGES = 2
+) (
+    input  logic                clk,
+    input  logic                rst_n,
+    input  logic                asleep,
+    input  logic [ROW_BITS-1:0] ahead,
+    output logic                idle,
+    output logic                select,
+    output logic                word_line,
+    output logic                reset,
+    output logic                precharge,
+    output logic                ramp_hold,
+    output logic                ramp_start,
+    output logic                convert,
+    output logic [ROW_BITS-1:0] read_row,
+    output logic [ROW_BITS-1:0] reset_row
+);
+
+    localparam int SLOT_COUNTS = HOLD_COUNTS + RAMP_COUNTS;
+    localparam int PHASE_BITS = $clog2(SLOT_COUNTS);
+
+    // The wait counts from the release at the pin, so the synchroniser and the
+    // output register come off it.
+    localparam int WAKE_WAIT = WAKE_COUNTS - SYNC_STAGES - 1;
+    localparam int WAIT_BITS = $clog2(WAKE_WAIT + 1);
+
+    typedef enum logic [1:0] {SLEEP, WAKE, RUN} state_t;
+
+    state_t                state;
+    logic [WAIT_BITS-1:0]  wait_count;
+    logic [PHASE_BITS-1:0] phase;
+    logic [ROW_BITS:0]     warm;
+    logic [ROW_BITS-1:0]   lead;
+
+    assign lead = (ahead == '0) ? ROW_BITS'(1) : ahead;
+
+    function automatic logic [ROW_BITS-1:0] next_row(input logic [ROW_BITS-1:0] row);
+        return (row == ROW_BITS'(ROWS - 1)) ? '0 : row + 1'b1;
+    endfunction
+
+    // slot outputs
+    always_comb begin
+        idle       = state != RUN;
+        convert    = warm == '0;
+        select     = !idle && convert;
+        word_line  = select && phase >= PHASE_BITS'(HOLD_COUNTS);
+        reset      = !idle && phase < PHASE_BITS'(RESET_COUNTS);
+        precharge  = !idle && phase < PHASE_BITS'(HOLD_COUNTS);
+        ramp_hold  = idle || phase < PHASE_BITS'(HOLD_COUNTS);
+        ramp_start = !idle && phase == PHASE_BITS'(HOLD_COUNTS);
+    end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state      <= SLEEP;
+            wait_count <= '0;
+            phase      <= '0;
+            warm       <= '0;
+            read_row   <= '0;
+            reset_row  <= '0;
+        end else if (asleep) begin
+            state      <= SLEEP;
+            wait_count <= '0;
+            phase      <= '0;
+        end else begin
+            case (state)
+                SLEEP: begin
+                    state      <= WAKE;
+                    wait_count <= '0;
+                end
+
+                WAKE:
+                    if (wait_count == WAIT_BITS'(WAKE_WAIT - 1)) begin
+                        state     <= RUN;
+                        phase     <= '0;
+                        warm      <= {1'b0, lead};
+                        reset_row <= '0;
+                        read_row  <= ROW_BITS'(ROWS - int'(lead));
+                    end else begin
+                        wait_count <= wait_count + 1'b1;
+                    end
+
+                RUN:
+                    if (phase == PHASE_BITS'(SLOT_COUNTS - 1)) begin
+                        phase     <= '0;
+                        read_row  <= next_row(read_row);
+                        reset_row <= next_row(reset_row);
+                        if (warm != '0)
+                            warm <= warm - 1'b1;
+                    end else begin
+                        phase <= phase + 1'b1;
+                    end
+
+                default:
+                    state <= SLEEP;
+            endcase
+        end
+
+endmodule

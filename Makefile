@@ -4,10 +4,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all test signoff pytest sim blocks transfer lock layout picture crossings crossing-runs crossings-clean
+.PHONY: all test signoff pytest sim blocks transfer lock layout picture cosim crossings crossing-runs crossings-clean
 
-# main job: the whole column converts at one corner and prints its codes
-all:
+# main job: the whole column converts at one corner, with the logic in the loop, and prints its codes
+all: cosim
 	signoff sim signoff/dashcolumn.toml column --corner $(CORNER)
 
 # one bench at one corner while designing, e.g. make sim BENCH=trip CORNER=ff_hot
@@ -27,7 +27,7 @@ transfer: layout
 # what CI runs: every configuration whole, then the measurement tests
 test: signoff pytest
 
-signoff: layout
+signoff: layout cosim
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 pytest:
@@ -44,6 +44,21 @@ layout:
 	signoff extract signoff/dashcolumn.toml pixel limiter -D pixel_netlist= -D limiter_netlist=
 	@set -e; for cell in slice pixel limiter; do \
 	  $(PYTHON) layout/extracted.py build/extracted/$$cell.spice build/layout/$$cell.spice; done
+
+# the conversion logic compiled by Verilator for d_cosim (ngspice's vlnggen script).
+# vlnggen names its library after a .v source and writes .so without one, so the
+# library is renamed; it builds in a folder of its own because stray headers in the
+# working folder break it.
+COSIM_SOURCES := benches/column_logic.sv $(wildcard rtl/*.sv)
+
+cosim: build/cosim/column_logic.so
+
+build/cosim/column_logic.so: $(COSIM_SOURCES)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- -Wall -Wno-UNUSEDSIGNAL --top-module column_logic \
+	  $(addprefix $(CURDIR)/,$(COSIM_SOURCES)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
 
 # doc/slice.png from the slice GDS
 picture: layout

@@ -5,18 +5,21 @@ import sys
 
 import numpy as np
 
-from measure import (COUNT_S, MeasureError, code, conversion_edges, read_table,
+from measure import (COUNT_S, MeasureError, code, conversion_edges, crossings, read_table,
                      span_codes, value_at)
 
-ROWS = ("dark", "mid", "full", "over")
+# rows in read order: the bright row first, so the dark row is selected right
+# after a crossing has pulled the bitline low
+ROWS = ("full", "dark", "mid", "over")
 COUNTS = 256
+CODE_BITS = 8
 
 
 def conversions(table, vddl, rows=ROWS):
     """One record a converted row, in read order.
 
-    The first ramp converts a row outside the record, so the read slots are the
-    ramp starts after it.
+    The first ramp runs while the reset pointer runs alone after wake-up, so the
+    read slots are the ramp starts after it.
     """
     time = table["time"]
     records = []
@@ -46,29 +49,55 @@ def ramp_step(time, ramp, start):
     return offset - value_at(time, ramp, start - 10e-9)
 
 
-def figures(table, vddl):
-    records = conversions(table, vddl)
+def logic_codes(table, vddl):
+    """Codes that the logic strobes out with valid, in order, read half a count
+    after each strobe rises."""
+    time = table["time"]
+    if np.max(table["v(others)"]) > vddl / 2:
+        raise MeasureError("the logic raised a row line that the bench leaves unwired")
+    codes = []
+    for strobe in crossings(time, table["v(valid)"], vddl / 2, "rise"):
+        bits = [value_at(time, table[f"v(code{bit})"], strobe + COUNT_S / 2) > vddl / 2
+                for bit in range(CODE_BITS)]
+        codes.append(sum(1 << bit for bit, high in enumerate(bits) if high))
+    return codes
+
+
+def figures(table, vddl, rows=ROWS):
+    records = conversions(table, vddl, rows)
+    named = {record["row"]: record for record in records}
+    missing = {"dark", "mid", "full", "over"} - set(named)
+    if missing:
+        raise MeasureError(f"no conversion of the {', '.join(sorted(missing))} row")
+    dark, over = named["dark"], named["over"]
     time = table["time"]
     result = {}
     for record in records:
         result[f"code_{record['row']}"] = record["code"]
         result[f"pd_{record['row']}_v"] = record["pd"]
-    over = records[-1]
     over_edge = over["hit"] is not None or over["high_at_start"]
-    in_range = [record["code"] for record in records[:-1]]
+    in_range = [named[row]["code"] for row in ("dark", "mid", "full")]
     result["span_codes"] = span_codes(in_range, over_edge)
-    result["dark_code"] = records[0]["code"]
-    for record in records[1:]:
-        result[f"swing_{record['row']}_mv"] = 1e3 * (record["pd"] - records[0]["pd"])
+    result["dark_code"] = dark["code"]
+    for row in ("mid", "full", "over"):
+        result[f"swing_{row}_mv"] = 1e3 * (named[row]["pd"] - dark["pd"])
     result["over_range_edge"] = int(over_edge)
+
+    if "v(valid)" in table:
+        codes = logic_codes(table, vddl)
+        if len(codes) != len(records):
+            raise MeasureError(f"the logic strobed {len(codes)} codes for {len(records)} conversions")
+        for record, value in zip(records, codes):
+            result[f"logic_code_{record['row']}"] = value
+        result["logic_code_error"] = max(abs(value - record["code"]) for record, value in zip(records, codes))
 
     x = table["v(xcol.xramp.x)"]
     ramp = table["v(ramp)"]
-    result["x_v"] = value_at(time, x, records[0]["start"] + 250 * COUNT_S)
-    result["ramp_offset_mv"] = 1e3 * (value_at(time, ramp, records[0]["start"] - 10e-9) - result["x_v"])
+    result["x_v"] = value_at(time, x, dark["start"] + 250 * COUNT_S)
+    result["ramp_offset_mv"] = 1e3 * (value_at(time, ramp, dark["start"] - 10e-9) - result["x_v"])
     steps = [ramp_step(time, ramp, record["start"]) for record in records]
     result["ramp_step_mv"] = 1e3 * max(steps, key=abs)
-    full = records[2]
+    full = named["full"]
     result["ramp_end_v"] = value_at(time, ramp, full["start"] + COUNTS * COUNT_S)
     if full["hit"] is not None:
         result["ramp_bright_v"] = value_at(time, ramp, full["hit"])
@@ -82,8 +111,9 @@ def main():
     except (KeyError, ValueError):
         print("column_post: SIGNOFF_VDDL is not set", file=sys.stderr)
         return 1
-    columns = ["v(hit)", "v(ramp_rst)", "v(ramp)", "v(xcol.xramp.x)"]
+    columns = ["v(hit)", "v(ramp_rst)", "v(ramp)", "v(xcol.xramp.x)", "v(valid)", "v(others)"]
     columns += [f"v(pd{index})" for index in range(len(ROWS))]
+    columns += [f"v(code{bit})" for bit in range(CODE_BITS)]
     try:
         table = read_table(os.path.join(folder, "column.dat"), columns)
         result = figures(table, vddl)

@@ -1,0 +1,72 @@
+"""First valid row after a long sleep against a settled row, with the logic in the loop."""
+
+import os
+import sys
+
+from column_post import logic_codes
+from measure import (COUNT_S, MeasureError, code, conversion_edges, crossings, fractional_code,
+                     read_table)
+
+ROWS = ("first", "second", "settled")
+COUNTS = 256
+
+
+def fractional(edge):
+    if edge["high_at_start"]:
+        return 0.0
+    if edge["hit"] is None:
+        return float(COUNTS - 1)
+    return fractional_code(edge["hit"], edge["start"])
+
+
+def figures(table, vddl):
+    """The ramp of the first slot runs while the reset pointer runs alone, so the
+    read slots are the ramp starts after it."""
+    edges = conversion_edges(table, vddl, skip=1, count=len(ROWS), counts=COUNTS)
+    releases = crossings(table["time"], table["v(sleep)"], vddl / 2, "fall")
+    if len(releases) != 1:
+        raise MeasureError(f"expected one release from sleep, found {len(releases)}")
+    ramp_starts = crossings(table["time"], table["v(ramp_rst)"], vddl / 2, "fall")
+    first_ramp = [start for start in ramp_starts if start > releases[0]]
+    if not first_ramp:
+        raise MeasureError("no ramp start after the release")
+
+    result = {"first_ramp_us": 1e6 * (first_ramp[0] - releases[0])}
+    fractions = {}
+    for name, edge in zip(ROWS, edges):
+        result[f"code_{name}"] = code(edge["hit"], edge["start"], counts=COUNTS,
+                                      high_at_start=edge["high_at_start"])
+        fractions[name] = fractional(edge)
+    result["first_valid_us"] = 1e6 * (edges[0]["start"] - releases[0])
+    result["first_row_error_lsb"] = abs(fractions["first"] - fractions["settled"])
+
+    codes = logic_codes(table, vddl)
+    if len(codes) != len(ROWS):
+        raise MeasureError(f"the logic strobed {len(codes)} codes for {len(ROWS)} conversions")
+    for name, value in zip(ROWS, codes):
+        result[f"logic_code_{name}"] = value
+    return result
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vddl = float(os.environ["SIGNOFF_VDDL"])
+    except (KeyError, ValueError):
+        print("wake_logic_post: SIGNOFF_VDDL is not set", file=sys.stderr)
+        return 1
+    columns = ["v(hit)", "v(ramp_rst)", "v(sleep)", "v(valid)", "v(others)"]
+    columns += [f"v(code{bit})" for bit in range(8)]
+    try:
+        table = read_table(os.path.join(folder, "wake_logic.dat"), columns)
+        result = figures(table, vddl)
+    except MeasureError as error:
+        print(f"wake_logic_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

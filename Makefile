@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all test signoff pytest sim blocks transfer lock layout picture crossings crossing-runs crossings-clean
+.PHONY: all test signoff pytest sim blocks logic transfer lock layout picture crossings crossing-runs crossings-clean
 
 # main job: the whole column converts at one corner and prints its codes
 all:
@@ -18,6 +18,10 @@ sim:
 blocks:
 	@set -e; for bench in comparator sense_block ramp_block bias_dc; do \
 	  signoff sim signoff/dashcolumn.toml $$bench --corner $(CORNER); done
+
+# the conversion logic's self-checking testbench and reset test in Icarus
+logic:
+	signoff sim signoff/dashcolumn.toml logic --corner tt
 
 # the slice's DC transfer at every CI corner, with its nonlinearity in LSB
 transfer: layout

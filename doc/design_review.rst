@@ -29,7 +29,7 @@ Review of the plan
      - With every rst high in sleep, vrst must charge 128 photodiodes at wake-up, 12 to 44 us, and a short simulated sleep hides it.
      - serious
      - Every rst is low in sleep. The leak block carries 112 reset devices on vrst, and the wake bench starts from VDDC, vrst and x at 0 V.
-     - Wake bench prints ``vrst_error_mv`` at the ramp start: 0.01 mV or less at every corner. The rule on rst in sleep waits for the conversion logic (listed).
+     - Wake bench prints ``vrst_error_mv`` at the ramp start: 0.01 mV or less at every corner. The logic bench (``make logic``) holds every rst low in sleep and for at least 28 counts after the release. Closed.
    * - 4
      - cmp kicks the floating photodiode through M4's gate-drain capacitance and delays every edge by microseconds, which a bench that forces pd cannot see.
      - serious
@@ -69,7 +69,7 @@ Review of the plan
      - A t_wake of 40 counts uses the whole 10 us.
      - moderate
      - t_wake of 28 counts.
-     - Not built yet: the logic bench must check the count from the sleep edge to the first ramp (listed).
+     - Logic bench: the first rst comes at least 28 counts after the release at the pin, and the first ramp start 36.2 to 36.6 counts (9.05 to 9.15 us) after it in the bench's three wake-ups. Closed.
    * - 12
      - An unmatched limiter drop of 5 mV bows the bright end by 2 to 3 LSB of INL.
      - moderate
@@ -97,17 +97,17 @@ Cases raised later
      - After a long sleep in light, the first rows are read before the reset pointer has reset them, and their codes show the sleep time. The wake bench holds pd through 1 MOhm and hides it, and a wrong vrst too.
      - serious
      - After t_wake the reset pointer runs alone for N rows before row 0 is read as valid. The 10 us row stays the analog readiness figure.
-     - Not built yet. The rule is written into the logic's open item, with a wake-up run on the real logic, reset and a floating photodiode (listed). The wake bench prints the vrst error beside its figure.
+     - The logic bench checks the rule for N of 1, 5 and 127: the reset pointer alone for N slots, row 0 read first and first valid, and every read row reset N slots before. The wake-up run on the real logic with row reset and a floating photodiode is still listed. The wake bench prints the vrst error beside its figure. Open.
    * - B
      - Mismatch makes some dark pixels cross before the ramp starts. Their hit never falls, or the latency subtraction wraps below 0.
      - serious
      - x is set by copies of M3 at about half the dark current, so with the read port's own margin the dark crossing comes some 40 mV of ramp after the start. A conversion whose bitline has fallen at the ramp start reads 0, and a negative code is clamped to 0.
-     - The dark-margin row (margin bench, 30 fixed-seed samples at each of tt, ss_cold and ff_hot) keeps every sample positive: the least of 30 samples is 22.6 mV at tt, 29.6 mV at ss_cold and 26.2 mV at ff_hot. The measurement's code function reads 0 in both cases, with unit tests. The counter's handling waits for the logic (listed).
+     - The dark-margin row (margin bench, 30 fixed-seed samples at each of tt, ss_cold and ff_hot) keeps every sample positive: the least of 30 samples is 22.6 mV at tt, 29.6 mV at ss_cold and 26.2 mV at ff_hot. The measurement's code function reads 0 in both cases, with unit tests. The counter clamps the latency subtraction at 0, and the logic bench reads 0 for a pixel that crossed before the ramp start and for a bitline that stays low through the hold. Closed.
    * - C
      - Selecting a dark row while the bitline is still low from the previous crossing can latch it low through M8.
      - serious
      - rwl is a row line of its own. It rises at the ramp start, after the precharge has restored the bitline and M8.
-     - Column bench: slot 0 converts row 4, then the dark row 0 is selected with the bitline low and converts normally (dark code 25 at tt on the extracted pixel). Closed.
+     - Column bench: slot 0 converts row 4, then the dark row 0 is selected with the bitline low and converts normally (dark code 25 at tt on the extracted pixel). The logic bench checks that rwl rises only in the count in which ramp_rst falls. Closed.
 
 Review of the first column
 --------------------------

@@ -18,5 +18,8 @@ XTP ramp_r sel_n ramp vddl sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd
 * column converted 2 codes below a running one. At VDDC the swing is 0.3 to 0.55 V.
 * With M3 at L=3 an idle comparator then conducts about 1 nA at tt, which the limiters
 * carry and the comparator's own M4 holds below the read port.
-XPU ramp_r sel vdd vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* LVT with its well at VDDC: a pfet_01v8 with its well at VDDL saw only VDDC of gate drive
+* against a body-raised threshold, and at ss_cold it left a released ramp_r below ground,
+* so the row's comparator kept drawing the limiter current through the next rows.
+XPU ramp_r sel vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends rowsel

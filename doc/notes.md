@@ -207,3 +207,11 @@ With the idle ramp_r at VDDC (see Running column against a woken one) and the tw
 ## Ramp window at the fast-PMOS crossings
 
 The repeated crossing runs gave no full-scale edge at fs_cold, fs at 70 C and 0.75 V, and ff at 70 C with the MIM high. At fs the 200 mV swing takes some 215 codes, where it takes 160 at the CI corners, and the dark code of 50 to 63 left too little ramp. The x replica carried a third of the dark current in each of 24 copies, and the read port's own margin added to that, so the dark crossing came 60 to 75 mV after the ramp start. The replica is now 12 copies at about half the dark current on the same 320 nA, the dark code is 25 to 35, and the full-scale codes at those crossings are 239 to 254. The dark margin row keeps every sample positive, with 22.6 mV as the least of 30 at tt.
+
+## Idle ramp_r left below ground at ss_cold
+
+The wake-up run with the logic in the loop read 161, 203 and 255 at ss_cold for three rows under the same light. The idle pull-up of the row select was a pfet_01v8 with its well at VDDL, so a deselected row saw only VDDC (0.75 V) of gate drive against a threshold that the 1.1 V of body bias had raised, and the ramp_r of a row read to the end of its ramp stayed at -0.14 V. That row's M3 stayed on, its comparator drew the limiter current through the next rows, vdc sagged by 90 mV, and later conversions came later and later. The column bench hid most of it because its rows have no light after their ramp starts. The pull-up is now a pfet_01v8_lvt with its well at VDDC. The three rows then read 161, 163 and 163.
+
+## First row after a wake-up at ss_cold
+
+With the pull-up fixed, the wake-up run with the logic reads 161, 163 and 163 at ss_cold (first row 1.9 LSB below the third) and 158, 159 and 158 at tt. The reset levels of the three rows agree to 10 uV, but the first row integrates 93.9 mV by its ramp start where the next two integrate 95.2 mV. The difference is crosstalk through the shared vsc node. When a read row fires, the feedback device lets vsc rise by some 0.26 V, and every exposing photodiode follows it up through its M4 gate by about 28 mV, then down again when the next precharge pulls vsc back. The two kicks differ by 1 to 2 mV because M4's gate capacitance changes with its bias, so a row's swing depends on how many read rows fired during its exposure. The first row after a long sleep in light exposes during a slot whose read row is saturated and never fires, so it misses one net kick. Selecting the rows before row 0 in the slots of the reset pointer alone, so that the ramp saw the same select history, did not help (2.6 LSB) and was dropped. The wake_logic row stays open with this cause.

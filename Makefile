@@ -4,14 +4,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all test signoff pytest sim blocks logic transfer lock layout picture cosim crossings crossing-runs crossings-clean
+.PHONY: all test signoff pytest sim blocks logic transfer lock layout picture plots cosim crossings crossing-runs crossings-clean
 
 # main job: the whole column converts at one corner, with the logic in the loop, and prints its codes
 all: cosim
 	signoff sim signoff/dashcolumn.toml column --corner $(CORNER)
 
 # one bench at one corner while designing, e.g. make sim BENCH=trip CORNER=ff_hot
-sim:
+sim: cosim
 	signoff sim signoff/dashcolumn.toml $(BENCH) --corner $(CORNER)
 
 # the block benches of the pixel and limiter, the sense stage, the ramp and the bias
@@ -64,6 +64,12 @@ build/cosim/column_logic.so: $(COSIM_SOURCES)
 	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
+# the datasheet's plots, from the logs of the last whole signoff run, e.g.
+# make plots RUN="whole signoff run of commit 1234abc"; matplotlib is needed here only
+plots:
+	@test -n "$(RUN)" || { echo "make plots: name the run with RUN=..." >&2; exit 1; }
+	$(PYTHON) doc/plots.py build/signoff/dashcolumn/spec doc --run "$(RUN)"
+
 # doc/slice.png from the slice GDS
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/slice.gds doc/slice.png
@@ -75,7 +81,7 @@ CROSSINGS := sf_cold fs_cold ff_hot_low fs_hot_low sf_hot ss_hot ff_cold ff_hot_
 CROSSING_BENCHES := column transfer sense_block bias_dc margin read_port
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)-$(corner).log))
 
-crossings: layout
+crossings: layout cosim
 	$(MAKE) -j2 crossing-runs
 	$(PYTHON) crossings/collect.py --corners "$(CROSSINGS)" --benches "$(CROSSING_BENCHES)" build/crossings > build/crossings/table.md
 

@@ -202,7 +202,7 @@ The capacitor study puts the photodiode kick at about 190 ns of the ss_cold figu
 
 Two changes to the measurement came out of these runs. The DC sweep still lands on the latched branch at some points above the trip, so the trip is now hit's last rise in the sweep, below which only the latched branch exists. And the photodiode level for the DC sweep is now taken 100 ns before the crossing that a first pass finds, rather than a microsecond before the edge, which is closer to the crossing that the specification names. The bench prints the first pass's maximum beside the row's figure.
 
-With the idle ramp_r at VDDC (see Running column against a woken one) and the twelve x replicas, the whole run gives 596 ns (tt), 4086 ns (ss_cold) and 474 ns (ff_hot). At ss_cold the 150 and 200 mV codes now take 2.7 and 4.1 us, where they took about 0.6 us with the idle ramp_r at VDDL. In those conversions cmp rises from 0.1 to 0.5 V over some 4 us while the floating photodiode rises by 4 mV with it, so the comparator works against its own kick for microseconds. The cause of the change with the idle level is not isolated yet. The wake row, which the idle level closes, was kept.
+With the idle ramp_r at VDDC (see Running column against a woken one) and the twelve x replicas, the whole run gives 596 ns (tt), 4086 ns (ss_cold) and 474 ns (ff_hot). At ss_cold the 150 and 200 mV codes now take 2.7 and 4.1 us, where they took about 0.6 us with the idle ramp_r at VDDL. In those conversions cmp rises from 0.1 to 0.5 V over some 4 us while the floating photodiode rises by 4 mV with it, so the comparator works against its own kick for microseconds. The wake row, which the idle level closes, was kept. The cause was found later in the idle pull-up itself (see Idle ramp_r left below ground).
 
 ## Ramp window at the fast-PMOS crossings
 
@@ -210,8 +210,8 @@ The repeated crossing runs gave no full-scale edge at fs_cold, fs at 70 C and 0.
 
 ## Idle ramp_r left below ground at ss_cold
 
-The wake-up run with the logic in the loop read 161, 203 and 255 at ss_cold for three rows under the same light. The idle pull-up of the row select was a pfet_01v8 with its well at VDDL, so a deselected row saw only VDDC (0.75 V) of gate drive against a threshold that the 1.1 V of body bias had raised, and the ramp_r of a row read to the end of its ramp stayed at -0.14 V. That row's M3 stayed on, its comparator drew the limiter current through the next rows, vdc sagged by 90 mV, and later conversions came later and later. The column bench hid most of it because its rows have no light after their ramp starts. The pull-up is now a pfet_01v8_lvt with its well at VDDC. The three rows then read 161, 163 and 163.
+The wake-up run with the logic in the loop read 161, 203 and 255 at ss_cold for three rows under the same light. The idle pull-up of the row select was a pfet_01v8 with its well at VDDL, so a deselected row saw only VDDC (0.75 V) of gate drive against a threshold that the 1.1 V of body bias had raised, and the ramp_r of a row read to the end of its ramp stayed at -0.14 V. That row's M3 stayed on, its comparator drew the limiter current through the next rows, vdc sagged by 90 mV, and later conversions came later and later. The column bench hid most of it because its rows have no light after their ramp starts. The pull-up is now a pfet_01v8_lvt with its well at VDDC. The three rows then read 161, 163 and 163. The same fault was the cause of the slow bright end at ss_cold (see Delay on the extracted pixel): the delay bench's 150 and 200 mV codes ran against the limiter current of the rows read before them. With the fix the ss_cold delay is 816 ns (was 4086 ns), its spread 318 ns (was 3488 ns), and the analog power at tt 0.71 uW (was 0.78 uW), each from one delay or power bench run at that corner.
 
-## First row after a wake-up at ss_cold
+## First row after a wake-up
 
-With the pull-up fixed, the wake-up run with the logic reads 161, 163 and 163 at ss_cold (first row 1.9 LSB below the third) and 158, 159 and 158 at tt. The reset levels of the three rows agree to 10 uV, but the first row integrates 93.9 mV by its ramp start where the next two integrate 95.2 mV. The difference is crosstalk through the shared vsc node. When a read row fires, the feedback device lets vsc rise by some 0.26 V, and every exposing photodiode follows it up through its M4 gate by about 28 mV, then down again when the next precharge pulls vsc back. The two kicks differ by 1 to 2 mV because M4's gate capacitance changes with its bias, so a row's swing depends on how many read rows fired during its exposure. The first row after a long sleep in light exposes during a slot whose read row is saturated and never fires, so it misses one net kick. Selecting the rows before row 0 in the slots of the reset pointer alone, so that the ramp saw the same select history, did not help (2.6 LSB) and was dropped. The wake_logic row stays open with this cause.
+With the pull-up fixed, the wake-up run with the logic reads 161, 163 and 163 at ss_cold (first row 1.9 LSB below the third), 158, 160 and 160 at tt (1.2 LSB) and 171, 172 and 172 at ff_hot (1.4 LSB). The reset levels of the three rows agree to 10 uV, but the first row integrates 93.9 mV by its ramp start where the next two integrate 95.2 mV. The difference is crosstalk through the shared vsc node. When a read row fires, the feedback device lets vsc rise by some 0.26 V, and every exposing photodiode follows it up through its M4 gate by about 28 mV, then down again when the next precharge pulls vsc back. The two kicks differ by 1 to 2 mV because M4's gate capacitance changes with its bias, so a row's swing depends on how many read rows fired during its exposure. The first row after a long sleep in light exposes during a slot whose read row is saturated and never fires, so it misses one net kick. Selecting the rows before row 0 in the slots of the reset pointer alone, so that the ramp saw the same select history, did not help (2.6 LSB) and was dropped. The wake_logic row stays open with this cause.

@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all test signoff pytest sim blocks transfer lock layout picture crossings crossing-runs crossings-clean
+.PHONY: all test signoff pytest sim blocks transfer lock layout picture flow crossings crossing-runs crossings-clean
 
 # main job: the whole column converts at one corner and prints its codes
 all:
@@ -48,6 +48,11 @@ layout:
 # doc/slice.png from the slice GDS
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/slice.gds doc/slice.png
+
+# the conversion logic through the stock OpenROAD flow on sky130_fd_sc_hd, RTL to GDS
+# in build/flow, with its worst slack at the slow and fast corners
+flow:
+	flow/flow.sh build/flow
 
 # Crossings of the specification's ranges, outside CI: each block's shortest bench once
 # at each crossing corner of crossings/crossings.toml, two runs at a time. Each log

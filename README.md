@@ -33,7 +33,9 @@ Every figure below comes from one whole `signoff run signoff/dashcolumn.toml` (t
 | Dark margin from the ramp start, 30 samples a corner (own row) | above 0 mV | 22.6 | 29.6 | 26.2 | met (least sample) |
 | Pixel pitch (reported) | | 12.2 x 11.2 um | | | drawn |
 | Slice delay on the extracted slice alone (slice configuration) | at most 500 ns | 702 | 970 | 557 | open |
-| INL, model agreement, logic and flow rows | | | | | not built yet |
+| INL, model agreement and logic rows | | | | | not built yet |
+
+The conversion logic's flow rows come from one `signoff sim` run of the flow bench, not yet from a whole run. The routed logic has no routing or antenna violation, and its worst slack over the slow and fast corners, with the 5 % derate, is 192.97 ns for setup and 0.107 ns for hold.
 
 The switching-point sigma is the comparator's own spread with its limiters: the trip bench sets the ramp and the photodiode from the bench, so the spread of the vrst and x replicas, which the whole column shares, is not part of it. The dark margin takes that shared spread in. The crossings of the specification's ranges are run outside CI by `make crossings`, and the page Crossing runs (`doc/crossings.md`) records them.
 
@@ -48,12 +50,14 @@ The switching-point sigma is the comparator's own spread with its limiters: the 
 | `make transfer` | the slice's DC switching level against pd at tt, ss_cold and ff_hot, with its nonlinearity in LSB of each corner's ramp |
 | `make picture` | redraws `doc/slice.png` from the slice GDS |
 | `make blocks` | the block benches of the comparator, the sense stage, the ramp with its bias, and the bias block's reference currents |
+| `make flow` | takes the conversion logic (`rtl/`) through the stock OpenROAD flow on sky130_fd_sc_hd to a routed GDS in `build/flow/`, and prints its worst slack at the slow and fast corners and its antenna violations |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI, into `build/crossings/` (results in `doc/crossings.md`) |
 
 ## Tools
 
 - ngspice 45 and the sky130A PDK under `$PDK_ROOT`.
 - Magic with the kit's sky130A tech file, which draws the slice (`make layout`), and KLayout's Python module (`$PYTHON_EXE`) for the slice picture.
+- The OpenROAD flow scripts under `$FLOW_HOME`, with OpenROAD, Yosys (its built-in read_slang reads the SystemVerilog) and KLayout, for the logic's flow (`make flow`).
 - `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the corners, holds each figure to the specification's limits, and prints the open items. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - Python 3 with NumPy and pytest for the measurement scripts and command benches in `benches/`. `.ci/run` installs them in a virtual environment.
 
@@ -61,7 +65,7 @@ The limits are the specification's, copied unchanged into `signoff/dashcolumn.li
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part not built yet, each with its reason, and CI prints it. The main ones are the delay rows on the extracted pixel, the limiter drop matching, the Python model, the conversion logic and its flow, and the datasheet. `doc/design_review.rst` gives the status of each review finding, and `doc/notes.md` records each design failure met on the way.
+`signoff/pending` lists every row that is not met yet and every part not built yet, each with its reason, and CI prints it. The main ones are the delay rows on the extracted pixel, the limiter drop matching, the Python model, the conversion logic, and the datasheet. `doc/design_review.rst` gives the status of each review finding, and `doc/notes.md` records each design failure met on the way.
 
 ## How a conversion runs
 
@@ -89,6 +93,7 @@ The main sizes and why they are what they are sit beside each device in `spice/`
 | `layout/` | the Magic script that draws the slice, its picture script, and the script that writes the simulated copies of the extracted netlists |
 | `spice/` | one block a file (pixel, limiter, sense, ramp, rowsel, bias, leak), and the slice and column levels above them |
 | `benches/` | the ngspice decks, their shared stimulus, and the measurement scripts and command benches in Python |
+| `flow/` | the flow script of the conversion logic, its flow settings (`config.mk`), its SDC and two small Tcl hooks |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest tests of the measurement scripts, with their inputs and the planted faults in `tests/cases/` |
 | `crossings/` | the configuration and collector of the crossing runs, which CI does not run |

@@ -207,3 +207,11 @@ With the idle ramp_r at VDDC (see Running column against a woken one) and the tw
 ## Ramp window at the fast-PMOS crossings
 
 The repeated crossing runs gave no full-scale edge at fs_cold, fs at 70 C and 0.75 V, and ff at 70 C with the MIM high. At fs the 200 mV swing takes some 215 codes, where it takes 160 at the CI corners, and the dark code of 50 to 63 left too little ramp. The x replica carried a third of the dark current in each of 24 copies, and the read port's own margin added to that, so the dark crossing came 60 to 75 mV after the ramp start. The replica is now 12 copies at about half the dark current on the same 320 nA, the dark code is 25 to 35, and the full-scale codes at those crossings are 239 to 254. The dark margin row keeps every sample positive, with 22.6 mV as the least of 30 at tt.
+
+## Logic flow
+
+The first final timing script stopped at `report_worst_slack -corner slow` with STA-0562. The OpenSTA inside this OpenROAD build has replaced corners with scenes, so report_worst_slack takes no corner and report_checks takes `-scenes`. `worst_slack -max -corner NAME` still works, and `flow/final.tcl` uses it.
+
+At a core utilisation of 60 % and a placement density of 0.75 (a die of 165 um a side) the detailed router was still at 61 violations in its sixth stubborn-tiles pass when we stopped it. At 40 % it ends with none after five passes, and 30 %, or 40 % at a placement density of 0.45, took as long. About 3 of the flow's 9 minutes go to pin access, which the global and detailed routing steps each run in full for 90 s on two threads.
+
+With a 0.2 ns clock uncertainty on hold too, the routed logic kept only 0.06 ns of hold slack at the fast corner. Hold compares an edge with itself, so the SDC now sets 0.05 ns for hold and keeps 0.2 ns for setup, and the final hold slack is 0.107 ns against the flow's 0.1 ns repair margin.

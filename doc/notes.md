@@ -215,3 +215,11 @@ The wake-up run with the logic in the loop read 161, 203 and 255 at ss_cold for 
 ## First row after a wake-up
 
 With the pull-up fixed, the wake-up run with the logic reads 161, 163 and 163 at ss_cold (first row 1.9 LSB below the third), 158, 160 and 160 at tt (1.2 LSB) and 171, 172 and 172 at ff_hot (1.4 LSB). The reset levels of the three rows agree to 10 uV, but the first row integrates 93.9 mV by its ramp start where the next two integrate 95.2 mV. The difference is crosstalk through the shared vsc node. When a read row fires, the feedback device lets vsc rise by some 0.26 V, and every exposing photodiode follows it up through its M4 gate by about 28 mV, then down again when the next precharge pulls vsc back. The two kicks differ by 1 to 2 mV because M4's gate capacitance changes with its bias, so a row's swing depends on how many read rows fired during its exposure. The first row after a long sleep in light exposes during a slot whose read row is saturated and never fires, so it misses one net kick. Selecting the rows before row 0 in the slots of the reset pointer alone, so that the ramp saw the same select history, did not help (2.6 LSB) and was dropped. The wake_logic row stays open with this cause.
+
+## Logic flow
+
+The first final timing script stopped at `report_worst_slack -corner slow` with STA-0562. The OpenSTA inside this OpenROAD build has replaced corners with scenes, so report_worst_slack takes no corner and report_checks takes `-scenes`. `worst_slack -max -corner NAME` still works, and `flow/final.tcl` uses it.
+
+At a core utilisation of 60 % and a placement density of 0.75 (a die of 165 um a side) the detailed router was still at 61 violations in its sixth stubborn-tiles pass when we stopped it. At 40 % it ends with none after five passes, and 30 %, or 40 % at a placement density of 0.45, took as long. About 3 of the flow's 9 minutes go to pin access, which the global and detailed routing steps each run in full for 90 s on two threads.
+
+With a 0.2 ns clock uncertainty on hold too, the routed logic kept only 0.06 ns of hold slack at the fast corner. Hold compares an edge with itself, so the SDC now sets 0.05 ns for hold and keeps 0.2 ns for setup, and the final hold slack is 0.107 ns against the flow's 0.1 ns repair margin.

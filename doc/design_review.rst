@@ -142,7 +142,7 @@ The first whole column was read as netlists, benches and waveforms at tt, ss_col
      - The mid-scale code bowed -2.4 LSB from the end-point line at tt.
      - moderate
      - The DC transfer bench (``make transfer``) sweeps the ramp at eleven photodiode levels over 200 mV and prints the end-point and best-fit nonlinearity in LSB of the corner's own ramp. It takes the comparator's level at half supply with the precharge on, because the sensed output is bistable in DC.
-     - Transfer bench at the three corners, run by hand for this table: end-point 1.66, 2.14 and 0.78 LSB and best-fit 1.12, 1.57 and 0.50 LSB at tt, ss_cold and ff_hot. Open at ss_cold, where the end-point figure is above 2 LSB. The INL row itself waits for the model.
+     - Transfer bench at the three corners, run by hand for this table: end-point 1.66, 2.14 and 0.78 LSB and best-fit 1.12, 1.57 and 0.50 LSB at tt, ss_cold and ff_hot. Open at ss_cold, where the end-point figure is above 2 LSB. The model bench puts the column's INL at 0.81, 6.25 and 0.56 LSB end-point (signoff sim at each corner), open at ss_cold, where deselected ramp lines stay low (design notes).
    * - R5
      - The dark pixel's margin against crossing before the ramp starts was set at tt alone.
      - serious

@@ -1,0 +1,544 @@
+"""Column model fed by block runs at one corner, and its codes against a column transient."""
+
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+
+import column_post  # noqa: E402
+from column_model import (COUNT_S, FULL_CODE, ColumnModel, Delay, ModelError, Ramp,  # noqa: E402
+                          Transfer, crossing_count, largest_error)
+from measure import (MeasureError, crossings, first_crossing, fractional_code,  # noqa: E402
+                     read_table, value_at)
+from spicerun import ROOT, Setting, echoed  # noqa: E402
+
+HOLD_S = 8 * COUNT_S
+SLOT_S = 264 * COUNT_S
+COUNTS = 256
+RESET_S = 32 * COUNT_S
+EDGE_S = 2e-9
+SELECT_S = 5e-9
+
+# transfer: photodiode steps above vrst, wide enough for the reset injection and
+# select kick below the dark level and for the brightest delay run
+TRANSFER_STEPS_MV = tuple(range(-40, 281, 20))
+COARSE_HALF_V = 0.1
+COARSE_STEP_MV = 4
+SECOND_HALF_V = 0.015
+WINDOW_HALF_V = 0.006
+WINDOW_STEP_MV = 1
+
+# delay runs: swings that miss the comparison's mid and full scale, so that only
+# the dark row is common to both
+DELAY_SWINGS_V = (0.0, 0.06, 0.12, 0.18, 0.24)
+DELAY_FIRST_SLOT_S = 10e-6
+LIGHT_BEGIN_S = RESET_S + 1e-6
+DELAY_MARGIN_COUNTS = 32
+DELAY_RAMP_OHMS = 10e3
+# the bench ramp copies the recorded one in full over its first two counts, where
+# the release leaves a step, and in 1 us pieces after that; every PWL corner is a
+# breakpoint, and 250 ns pieces made the run twice as long
+DELAY_RAMP_FINE_S = 2 * COUNT_S
+DELAY_RAMP_DECIMATION = 40
+DELAY_FALL_S = 1e-6
+DELAY_TAIL_S = 1.5e-6
+PD_FARADS_GUESS = 37e-15
+
+# spread: one comparator a row of the column, each drawn separately; 5 mV steps
+# moved the sigma by 0.1 % against 0.5 mV ones
+SPREAD_COPIES = 128
+SPREAD_MID_V = 0.1
+SPREAD_HALF_V = 0.03
+SPREAD_STEP_MV = 5
+
+OVER_RANGE_V = 0.4
+RAMP_RUN_FIRST_V = 0.1
+COMPARED_ROWS = ("dark", "mid", "full")
+SLICE = ("spice/slice.spice",)
+DRIVE = ("benches/column_drive.inc",)
+CMP_NODE = "xslice.xpixel0.cmp"
+CMP = f"v({CMP_NODE})"
+
+
+def slice_dc_lines():
+    """The slice at a DC point with row 0 selected and its read port off.
+
+    With the read port on, cmp high pulls the bitline against the precharge and
+    the bitline feedback can hold the slice latched, which at ss_cold and ff_hot
+    gave sweeps that started on the latched branch. The model's delay takes in
+    whatever the read port adds. The idle rows sit in reset with their ramp
+    lines at VDDC, as the row selects leave them.
+    """
+    return ["vvdda vdda vss {vdd}", "vvddl vddl vss {vddl}", "vvss vss 0 0",
+            "xiref vdda iref vss bench_iref", "xdsleep sleep vss vddl drive_low",
+            "xdhold ramp_rst vss vddl drive_high", "xdpre pre_n vss vddl drive_low",
+            "xdidle idle vss vddl drive_low", "xdreset reset vss vddl drive_high",
+            "rramp_idle vddc ramp_idle 1k",
+            "xbias vdda vddc vddl vss iref sleep bp bn nramp ix vrst bias",
+            "xramp vddc vddl vss ramp ramp_rst nramp ix ramp",
+            "xslice vddc vddl vss ramp0 ramp_idle ramp_idle ramp_idle idle reset reset reset "
+            "idle idle idle idle",
+            "+ pd0 pd1 pd2 pd3 vrst vdc vsc bl bp bn pre_n hit slice",
+            "xleak vddc vddl vss bl vdc vsc vrst ramp leak", "chit hit vss 10f",
+            ".csparam vdd_level={vdd}"]
+
+
+def transfer_deck(setting, steps_mv=TRANSFER_STEPS_MV):
+    """Switching level of the ramp at each pd step above vrst, then .noise at the dark level.
+
+    The selected ramp line is the held ramp plus a bench step, so the noise of
+    the ramp start is in the estimate. The photodiode is set absolutely from
+    the vrst of the operating point: tied to vrst through a controlled source,
+    it formed a loop with the reset device that let the solver land on a second
+    solution with vrst below ground. The first step is found by a coarse sweep
+    around x, the second in a wider window, and each later one in a narrow
+    window about the straight line through the two before it, which keeps the
+    DC points few.
+    """
+    if 0 not in steps_mv:
+        raise MeasureError("the transfer steps must include the dark level")
+    body = "\n".join(slice_dc_lines() + ["eramp ramp0 rampset ramp vss 1", "vstep rampset vss 0",
+                                          "vsignal pd0 vss dc 0.45 ac 1"])
+    control = ["op", "let x_level = v(ramp)", "let vrst_level = v(vrst)",
+               'echo "x_v = $&x_level"', 'echo "vrst_v = $&vrst_level"',
+               'set vrst = "$&vrst_level"', 'set x = "$&x_level"',
+               "let half = vdd_level / 2", 'set half = "$&half"']
+    for index, step in enumerate(steps_mv):
+        control += [f"let level = $vrst + {step / 1000:g}", "alter vsignal dc = $&level"]
+        if index == 0:
+            control += [f"dc vstep {COARSE_HALF_V} {-COARSE_HALF_V} -{COARSE_STEP_MV}m",
+                        f"meas dc coarse find v(ramp0) when {CMP}=$half cross=1",
+                        f"meas dc held find v(ramp) when {CMP}=$half cross=1",
+                        'set guess = "$&coarse"', 'set x = "$&held"']
+        half_window = SECOND_HALF_V if index == 1 else WINDOW_HALF_V
+        control += [f"let top = $guess - $x + {half_window}", f"let bottom = $guess - $x - {half_window}",
+                    'set top = "$&top"', 'set bottom = "$&bottom"',
+                    f"dc vstep $top $bottom -{WINDOW_STEP_MV}m"]
+        # the held ramp sags as the selected pixel's current grows, so each window
+        # is placed against the held level at the last switching point
+        control += [f"meas dc trip{index} find v(ramp0) when {CMP}=$half cross=1",
+                    f"meas dc held{index} find v(ramp) when {CMP}=$half cross=1",
+                    f'echo "trip{index} = $&trip{index}"', f'set x = "$&held{index}"']
+        if index == 0:
+            control += [f"let guess = trip{index} - 0.024"]
+        else:
+            control += [f"let guess = 2 * trip{index} - $previous"]
+        control += ['set guess = "$&guess"', f'set previous = "$&trip{index}"']
+        if step == 0:
+            control += [f'set dark = "$&trip{index}"', f'set dark_held = "$&held{index}"']
+
+    # comparator noise at the dark level, input-referred
+    control += ["alter vsignal dc = $vrst", 'set x = "$dark_held"',
+                "let top = $dark - $x + 0.002", "let bottom = $dark - $x - 0.002",
+                'set top = "$&top"', 'set bottom = "$&bottom"',
+                "dc vstep $top $bottom -0.05m",
+                f"meas dc dark_step find v(rampset) when {CMP}=$half cross=1",
+                "alter vstep dc = $&dark_step",
+                "ac dec 10 10 1e9", f"meas ac gain find vm({CMP_NODE}) at=10",
+                'set gain = "$&gain"', 'echo "noise_gain = $gain"',
+                # the integrated noise is the current plot after the analysis
+                f"noise {CMP} vsignal dec 20 10 1e9",
+                "let noise_mv = 1000 * onoise_total / $gain", 'echo "noise_mv = $&noise_mv"']
+    return setting.deck("model_transfer.sp", "model bench, DC transfer and comparator noise",
+                        SLICE + DRIVE, body, "\n".join(control))
+
+
+def read_transfer(output, steps_mv=TRANSFER_STEPS_MV):
+    names = [f"trip{index}" for index in range(len(steps_mv))]
+    found = echoed(output, ["x_v", "vrst_v", "noise_mv"] + names)
+    trips = np.array([found[name] for name in names])
+    if found["noise_mv"] <= 0:
+        raise MeasureError("the noise estimate is not positive")
+    return found, trips
+
+
+def column_lines(sel, rwl, rst, subckt="column"):
+    """Supplies, bench IREF and one column instance with the given row lines."""
+    def rows(lines, count=16):
+        return list(lines) + ["idle"] * (count - len(lines))
+    return ["vvdda vdda vss {vdd}", "vvddl vddl vss {vddl}", "vvss vss 0 0",
+            "xiref vdda iref vss bench_iref", "xdsleep sleep vss vddl drive_low",
+            "xdidle idle vss vddl drive_low", "chit hit vss 10f",
+            "xcol vdda vddl vss iref sleep ramp_rst pre_n hit ramp",
+            "+ " + " ".join(rows(sel)), "+ " + " ".join(rows(rwl)), "+ " + " ".join(rows(rst)),
+            "+ " + " ".join(f"pd{row}" for row in range(16)) + f" {subckt}"]
+
+
+def pwl(points, per_line=8):
+    pairs = [f"{time:.12g} {value:.9g}" for time, value in points]
+    lines = [" ".join(pairs[index:index + per_line]) for index in range(0, len(pairs), per_line)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def steps(initial, changes):
+    """PWL points of a level that starts at initial and steps to each (time, value) in 2 ns."""
+    points, level = [(0.0, initial)], initial
+    for time, value in changes:
+        points += [(time, level), (time + EDGE_S, value)]
+        level = value
+    return points
+
+
+def logic_line(name, points):
+    """A VDDL logic line from a 0-to-1 PWL, through 1 kOhm."""
+    return [f"v{name}unit {name}unit vss {pwl(points)}",
+            f"b{name} {name}line vss v=v(vddl)*v({name}unit)", f"r{name} {name}line {name} 1k"]
+
+
+def ramp_deck(setting, vrst):
+    """Two rows of a running column, the second an over-range pixel, for the ramp alone.
+
+    The first row crosses at mid-scale, as a row before any conversion does. The
+    over-range pixel never crosses, so its comparator loads the second ramp as
+    every pixel does before its own crossing.
+    """
+    probes = "v(hit) v(ramp_rst) v(ramp)"
+    body = column_lines(["sel0", "sel1"], ["rwl0", "rwl1"], [])
+    body += [f"xdramp ramp_rst vss vddl drive_periodic low={HOLD_S:g} period={SLOT_S:g}",
+             f"xdpre pre_n vss vddl drive_periodic_n low={HOLD_S:g} period={SLOT_S:g}"]
+    for row, slot in ((1, 0), (0, 1)):
+        begin = slot * SLOT_S
+        body += [f"xdsel{row} sel{row} vss vddl drive_pulse start={begin + SELECT_S:g} "
+                 f"width={SLOT_S - 2 * SELECT_S:g}",
+                 f"xdrwl{row} rwl{row} vss vddl drive_pulse start={begin + HOLD_S:g} "
+                 f"width={SLOT_S - HOLD_S - SELECT_S:g}"]
+    body += [f"vmid midset vss {vrst + RAMP_RUN_FIRST_V:.6f}", "rmid midset pd1 1meg",
+             f"vover overset vss {vrst + OVER_RANGE_V:.6f}", "rover overset pd0 1meg",
+             f".save {probes}"]
+    control = ("set wr_singlescale\nset wr_vecnames\n"
+               f"tran 5n {2 * SLOT_S + 0.3e-6:g} 0 50n\nwrdata model_ramp.dat {probes}")
+    return setting.deck("model_ramp.sp", "model bench, ramp of a running column",
+                        SLICE + ("spice/column.spice",) + DRIVE, "\n".join(body), control)
+
+
+def ramp_record(table, vddl, step_s=COUNT_S / 10):
+    """The second ramp from its start, on a uniform grid, to one step short of 256
+    counts, where the hold of the next slot already pulls it, and whether the
+    over-range pixel gave an edge on it (which only a faulty column does)."""
+    time = table["time"]
+    starts = crossings(time, table["v(ramp_rst)"], vddl / 2, "fall")
+    if len(starts) < 2:
+        raise MeasureError("the ramp run has fewer than two ramp starts")
+    start = starts[1]
+    if start + COUNTS * COUNT_S > time[-1]:
+        raise MeasureError("the ramp run ends before its ramp does")
+    edge = first_crossing(time, table["v(hit)"], vddl / 2, "rise", start, time[-1]) is not None
+    grid = np.arange(0, COUNTS * COUNT_S - step_s / 2, step_s)
+    return Ramp(grid, np.interp(start + grid, time, table["v(ramp)"])), edge
+
+
+def open_column(text):
+    """The column netlist with its ramp generator taken out, so a bench drives its ramp."""
+    text = re.sub(r"^\.subckt\s+column\b", ".subckt column_open", text, count=1,
+                  flags=re.MULTILINE | re.IGNORECASE)
+    lines = text.splitlines()
+    kept = [line for line in lines if not re.match(r"^\s*xramp\s", line, re.IGNORECASE)]
+    if len(kept) != len(lines) - 1 or "column_open" not in text:
+        raise MeasureError("the column netlist has no single xramp line to take out")
+    return "\n".join(kept) + "\n"
+
+
+def delay_plan(ramp, transfer, vrst, swings=DELAY_SWINGS_V):
+    """Row, slot start, ramp start, cut, slot end and photocurrent of each delay run.
+
+    A dark row on the last row line converts first and is not measured, so that
+    every measured conversion follows a crossing, as in a running column. Each
+    ramp runs until it has passed the switching level of pd at vrst plus the
+    swing, which comes after the real crossing because the reset and the row
+    select leave the photodiode below that, and then 32 counts more, but never
+    past 256 counts. At that cut it falls to the ramp's end level, where a
+    column leaves each row's ramp line when it deselects the row.
+    """
+    slots, begin = [], DELAY_FIRST_SLOT_S
+    for row, swing in [(len(swings), 0.0)] + list(enumerate(swings)):
+        level = transfer.level_v(vrst + swing)
+        counts = (ramp.start_v - level) / (ramp.slope_v_per_s * COUNT_S) + DELAY_MARGIN_COUNTS
+        start = begin + HOLD_S
+        cut = start + min(max(counts, DELAY_MARGIN_COUNTS), COUNTS) * COUNT_S
+        end = cut + DELAY_TAIL_S
+        slots.append({"row": row, "begin": begin, "start": start, "cut": cut, "end": end,
+                      "current": PD_FARADS_GUESS * swing / (start - LIGHT_BEGIN_S)})
+        begin = end
+    return slots
+
+
+def bench_ramp(ramp, slots):
+    """PWL of the bench ramp: the recorded ramp from each start to its cut, then
+    down to the recorded end level until the slot ends, and held at the start
+    level through each hold."""
+    points = [(0.0, ramp.start_v)]
+    end_level = float(ramp.level_v[-1])
+    for slot in slots:
+        start, cut, end = slot["start"], slot["cut"], slot["end"]
+        run = ramp.time_s[ramp.time_s <= cut - start]
+        run = np.concatenate([run[run < DELAY_RAMP_FINE_S], run[run >= DELAY_RAMP_FINE_S][::DELAY_RAMP_DECIMATION]])
+        points += [(start + time, float(np.interp(time, ramp.time_s, ramp.level_v))) for time in run]
+        points += [(cut + DELAY_FALL_S, end_level), (end, end_level), (end + EDGE_S, ramp.start_v)]
+    return points
+
+
+def delay_deck(setting, ramp, slots):
+    """Short conversions on a bench copy of the corner's own ramp.
+
+    Every row is reset together and then lit until its own ramp start, sized on
+    the nominal photodiode node for its swing.
+    """
+    netlist = setting.folder / "column_open.spice"
+    netlist.write_text(open_column((ROOT / "spice" / "column.spice").read_text()))
+    rows = range(len(slots))
+    body = column_lines([f"sel{row}" for row in rows], [f"rwl{row}" for row in rows],
+                        [f"rst{row}" for row in rows], subckt="column_open")
+    pre, hold = [], []
+    for slot in slots:
+        row, begin, start, end = slot["row"], slot["begin"], slot["start"], slot["end"]
+        body += [f"xdrst{row} rst{row} vss vddl drive_pulse start=0 width={RESET_S:g}",
+                 f"xdsel{row} sel{row} vss vddl drive_pulse start={begin + SELECT_S:g} "
+                 f"width={end - begin - 2 * SELECT_S:g}",
+                 f"xdrwl{row} rwl{row} vss vddl drive_pulse start={start:g} "
+                 f"width={end - start - SELECT_S:g}"]
+        current = slot["current"]
+        body.append(f"iph{row} vss pd{row} "
+                    + pwl([(0, 0), (LIGHT_BEGIN_S, 0), (LIGHT_BEGIN_S + EDGE_S, current),
+                           (start, current), (start + EDGE_S, 0)]))
+        pre += [(begin, 0.0), (start, 1.0)]
+        hold += [(begin, 1.0), (start, 0.0)]
+    stop = slots[-1]["end"] + 0.2e-6
+    body += [f"vrampset rampset vss {pwl(bench_ramp(ramp, slots))}",
+             f"rramp rampset ramp {DELAY_RAMP_OHMS:g}"]
+    body += logic_line("pre_n", steps(0.0, pre)) + logic_line("ramp_rst", steps(0.0, hold))
+    probes = "v(hit) v(ramp_rst) v(ramp) " + " ".join(f"v(pd{row})" for row in rows)
+    body.append(f".save {probes}")
+    control = f"set wr_singlescale\nset wr_vecnames\ntran 5n {stop:g} 0 50n\nwrdata model_delay.dat {probes}"
+    return setting.deck("model_delay.sp", "model bench, short conversions on a bench ramp",
+                        SLICE + (str(netlist),) + DRIVE, "\n".join(body), control)
+
+
+def delay_records(table, vddl, transfer, slots):
+    """pd at each ramp start, the edge, and the delay from the instant the ramp
+    passes the switching level of that pd to the edge."""
+    time = table["time"]
+    starts = crossings(time, table["v(ramp_rst)"], vddl / 2, "fall")
+    if len(starts) != len(slots):
+        raise MeasureError(f"the delay runs hold {len(starts)} ramp starts, expected {len(slots)}")
+    records = []
+    for start, slot in zip(starts[1:], slots[1:]):
+        row = slot["row"]
+        if value_at(time, table["v(hit)"], start) > vddl / 2:
+            raise MeasureError(f"delay run {row} has its edge before the ramp starts")
+        hit = first_crossing(time, table["v(hit)"], vddl / 2, "rise", start, slot["cut"])
+        if hit is None:
+            raise MeasureError(f"delay run {row} gives no edge")
+        pd = value_at(time, table[f"v(pd{row})"], start)
+        level = transfer.level_v(pd)
+        # the edge may come first where the switching level hardly moves with pd,
+        # and the delay is then negative
+        cross = first_crossing(time, table["v(ramp)"], level, "fall", start, slot["cut"])
+        if cross is None:
+            raise MeasureError(f"in delay run {row} the ramp never passes {level:.4f} V")
+        records.append({"pd": pd, "start": start, "hit": hit, "delay": hit - cross})
+    return records
+
+
+def pd_farads(table, slots):
+    """Photodiode node capacitance from the lit rows' charge against their rise.
+
+    Taken just before the first row select, when every row has been lit for the
+    same time and none has been kicked by its own select yet.
+    """
+    time = table["time"]
+    when = slots[0]["begin"]
+    dark = value_at(time, table["v(pd0)"], when)
+    lit = [slot for slot in slots if slot["current"] > 0]
+    rise = np.array([value_at(time, table[f"v(pd{slot['row']})"], when) - dark for slot in lit])
+    charge = np.array([slot["current"] * (when - LIGHT_BEGIN_S) for slot in lit])
+    if rise.size < 2 or np.any(rise <= 0):
+        raise MeasureError("the lit delay runs did not raise their photodiodes")
+    return float(np.polyfit(rise, charge, 1)[0])
+
+
+def spread_deck(setting, ramp_v, pd_mid_v, copies=SPREAD_COPIES):
+    """Switching point of separately drawn comparators, each with its own limiters.
+
+    Mismatch is switched on in this deck alone, and draws from the fixed seed of
+    signoff's corner header (ngspice keeps the first seed option). Every copy
+    sees the same ramp level and photodiode sweep, with its read port off and
+    its bitline held high, so each copy's pd at half-supply cmp is its own
+    switching point. The copies draw from VDDA directly: all of them conduct at
+    once here, and through the header that pulled VDDC down by tens of mV at
+    ss_cold.
+    """
+    body = ["vvdda vdda vss {vdd}", "vvddl vddl vss {vddl}", "vvss vss 0 0",
+            "xiref vdda iref vss bench_iref", "xdsleep sleep vss vddl drive_low",
+            "xdidle idle vss vddl drive_low",
+            "xbias vdda vddc vddl vss iref sleep bp bn nramp ix vrst bias",
+            f"vramp rampset vss {ramp_v:.6f}", "rramp rampset ramp 1k",
+            f"vsignal pdset vss {pd_mid_v:.6f}", "rpd pdset pd 1k", "rbl vdda bl 1k",
+            ".param MC_MM_SWITCH=1",
+            # KLU halves the time of this wide DC deck; the transients stay on the default solver
+            ".options klu"]
+    for copy in range(copies):
+        body += [f"xpixel{copy} bl ramp idle idle vrst vdc{copy} vsc{copy} pd vdda vss pixel",
+                 f"xlimiter{copy} vdda vss vdc{copy} vsc{copy} bl bp bn limiter"]
+    probes = " ".join(f"v(xpixel{copy}.cmp)" for copy in range(copies))
+    low, high = pd_mid_v - SPREAD_HALF_V, pd_mid_v + SPREAD_HALF_V
+    control = (f"dc vsignal {low:.6f} {high:.6f} {SPREAD_STEP_MV}m\n"
+               "set wr_singlescale\nset wr_vecnames\n"
+               f"wrdata model_spread.dat v(pd) {probes}")
+    return setting.deck("model_spread.sp", "model bench, switching-point spread",
+                        DRIVE, "\n".join(body), control)
+
+
+def spread_table(path, copies):
+    """The spread sweep, read as a table whose 'time' column is the swept source."""
+    columns = ["v(pd)"] + [f"v(xpixel{copy}.cmp)" for copy in range(copies)]
+    return read_table(path, columns)
+
+
+def switching_points(table, half, copies):
+    """pd at which each copy's cmp falls through half the supply."""
+    pd = table["v(pd)"]
+    points = []
+    for copy in range(copies):
+        found = crossings(pd, table[f"v(xpixel{copy}.cmp)"], half, "fall")
+        if len(found) != 1:
+            raise MeasureError(f"comparator copy {copy} crosses {len(found)} times in the sweep")
+        points.append(found[0])
+    return np.array(points)
+
+
+def column_deck(setting):
+    """The column bench's conversions, dark, mid-scale and full scale."""
+    probes = "v(hit) v(ramp_rst) " + " ".join(f"v(pd{row})" for row in range(len(COMPARED_ROWS)))
+    stop = (len(COMPARED_ROWS) + 1) * SLOT_S + 0.5e-6
+    control = f"set wr_singlescale\nset wr_vecnames\ntran 5n {stop:g} 0 50n\nwrdata model_column.dat {probes}"
+    return setting.deck("model_column.sp", "model bench, transistor conversions",
+                        SLICE + ("spice/column.spice",) + DRIVE + ("benches/column_rows.inc",),
+                        f".save {probes}", control)
+
+
+def temperature_c(environ=os.environ):
+    try:
+        return float(environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"no corner temperature: {error}") from error
+
+
+def build_model(transfer, ramp, records, found, sigma_v, farads, temperature):
+    counts = [crossing_count(ramp, transfer, record["pd"]) for record in records]
+    if any(count is None for count in counts):
+        raise MeasureError("a delay run's pd crosses past the end of the model ramp")
+    delay = Delay(np.array(counts), np.array([record["delay"] for record in records]))
+    return ColumnModel(ramp=ramp, transfer=transfer, delay=delay, dark_pd_v=records[0]["pd"],
+                       switching_sigma_v=sigma_v, noise_v=found["noise_mv"] / 1000,
+                       pd_farads=farads, temperature_c=temperature)
+
+
+def compare(model, conversions):
+    """Model code and edge time in counts against each transistor conversion.
+
+    A conversion with no edge reads full scale and one whose edge came before
+    the ramp start reads 0, on both sides, as the counter gives them.
+    """
+    rows = []
+    for record in conversions:
+        if record["high_at_start"] or record["hit"] is None:
+            measured = float(record["code"])
+        else:
+            measured = fractional_code(record["hit"], record["start"])
+        fraction = model.fraction(record["pd"])
+        rows.append({"row": record["row"], "pd": record["pd"], "code": record["code"],
+                     "model_code": model.code(record["pd"]), "fraction": measured,
+                     "model_fraction": FULL_CODE if fraction is None else min(fraction, FULL_CODE)})
+    return rows
+
+
+def figures(model, straight, comparison, records, found, points, load_edge):
+    inl = model.inl()
+    lsb = model.lsb_v()
+    result = {
+        "inl_lsb": inl["endpoint"],
+        "inl_bestfit_lsb": inl["bestfit"],
+        "error_lsb": largest_error([row["model_code"] for row in comparison],
+                                   [row["code"] for row in comparison]),
+        "error_fraction_lsb": largest_error([row["model_fraction"] for row in comparison],
+                                            [row["fraction"] for row in comparison]),
+        "inl_straight_ramp_lsb": straight.inl()["endpoint"],
+        "fpn_lsb": model.fpn_lsb(),
+        "switching_sigma_mv": 1e3 * model.switching_sigma_v,
+        "switching_copies": len(points),
+        "noise_estimate_mv": found["noise_mv"],
+        "noise_estimate_lsb": model.noise_lsb(),
+        "snr_db": model.snr_db(),
+        "snr_with_fpn_db": model.snr_db(with_fpn=True),
+        "lsb_mv": 1e3 * lsb,
+        "span_codes": 0.2 / lsb,
+        "pd_ff": 1e15 * model.pd_farads,
+        "dark_pd_v": model.dark_pd_v,
+        "vrst_v": found["vrst_v"],
+        "x_v": found["x_v"],
+        "ramp_start_v": model.ramp.start_v,
+        "ramp_slope_mv": 1e3 * model.ramp.slope_v_per_s * COUNT_S,
+        "ramp_error_mv": 1e3 * float(np.max(np.abs(model.ramp.error_v))),
+        "ramp_load_edge": int(load_edge),
+    }
+    for name, value in model.saturation_noise_v().items():
+        result[f"noise_{name}_mv"] = 1e3 * value
+    for swing, record, count in zip(DELAY_SWINGS_V, records, model.delay.count):
+        label = f"{1000 * swing:.0f}mv"
+        result[f"delay_{label}_ns"] = 1e9 * record["delay"]
+        result[f"delay_{label}_count"] = count
+    for row in comparison:
+        result[f"code_{row['row']}"] = row["code"]
+        result[f"model_code_{row['row']}"] = row["model_code"]
+        result[f"pd_{row['row']}_v"] = row["pd"]
+    return result
+
+
+def main():
+    try:
+        setting = Setting()
+        temperature = temperature_c()
+        found, trips = read_transfer(setting.run(transfer_deck(setting)))
+        vrst = found["vrst_v"]
+        transfer = Transfer(vrst + np.array(TRANSFER_STEPS_MV) / 1000, trips)
+
+        setting.run(ramp_deck(setting, vrst))
+        ramp, load_edge = ramp_record(read_table(setting.folder / "model_ramp.dat",
+                                                 ["v(hit)", "v(ramp_rst)", "v(ramp)"]), setting.vddl)
+
+        slots = delay_plan(ramp, transfer, vrst)
+        setting.run(delay_deck(setting, ramp, slots))
+        columns = ["v(hit)", "v(ramp_rst)", "v(ramp)"] + [f"v(pd{slot['row']})" for slot in slots]
+        table = read_table(setting.folder / "model_delay.dat", columns)
+        records = delay_records(table, setting.vddl, transfer, slots)
+        farads = pd_farads(table, slots)
+
+        pd_mid = records[0]["pd"] + SPREAD_MID_V
+        setting.run(spread_deck(setting, transfer.level_v(pd_mid), pd_mid))
+        points = switching_points(spread_table(setting.folder / "model_spread.dat", SPREAD_COPIES),
+                                  setting.vdd / 2, SPREAD_COPIES)
+        sigma = float(np.std(points, ddof=1))
+
+        model = build_model(transfer, ramp, records, found, sigma, farads, temperature)
+        straight = build_model(transfer, Ramp(ramp.time_s, ramp.line_v), records, found, sigma,
+                               farads, temperature)
+
+        setting.run(column_deck(setting))
+        columns = ["v(hit)", "v(ramp_rst)"] + [f"v(pd{row})" for row in range(len(COMPARED_ROWS))]
+        table = read_table(setting.folder / "model_column.dat", columns)
+        comparison = compare(model, column_post.conversions(table, setting.vddl, rows=COMPARED_ROWS))
+        result = figures(model, straight, comparison, records, found, points, load_edge)
+    except (MeasureError, ModelError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,248 @@
+import numpy as np
+import pytest
+
+import model_bench
+from column_model import COUNT_S, Ramp, Transfer
+from measure import MeasureError
+
+VDDL = 1.8
+HOLD = 8 * COUNT_S
+SLOT = 264 * COUNT_S
+START_V = 0.44
+SLOPE_V_PER_S = 1.5e-3 / COUNT_S
+STEPS_MV = (-20, 0, 20, 40)
+
+
+def transfer_log(trips=(0.42, 0.40, 0.376, 0.352), noise="0.19", extra=""):
+    lines = ["x_v = 0.44", "vrst_v = 0.45", f"noise_mv = {noise}"]
+    lines += [f"trip{index} = {trip}" for index, trip in enumerate(trips)]
+    return "\n".join(lines) + "\n" + extra
+
+
+def test_transfer_log_is_read_in_step_order():
+    found, trips = model_bench.read_transfer(transfer_log(), STEPS_MV)
+    assert list(trips) == [0.42, 0.40, 0.376, 0.352]
+    assert found["vrst_v"] == 0.45
+    assert found["noise_mv"] == 0.19
+
+
+def test_missing_or_garbled_transfer_fails():
+    with pytest.raises(MeasureError):
+        model_bench.read_transfer(transfer_log(trips=(0.42, 0.40, 0.376)), STEPS_MV)
+    with pytest.raises(MeasureError):
+        model_bench.read_transfer(transfer_log().replace("trip2 = 0.376", "trip2 = "), STEPS_MV)
+    with pytest.raises(MeasureError):
+        model_bench.read_transfer(transfer_log(noise="0"), STEPS_MV)
+    with pytest.raises(MeasureError):
+        model_bench.read_transfer(transfer_log().replace("noise_mv", "noise"), STEPS_MV)
+
+
+def spread(points, pd=np.arange(0.50, 0.5601, 0.0025)):
+    """cmp of each copy falling from 0.8 to 0 V over 10 mV about its own point."""
+    table = {"time": pd, "v(pd)": pd}
+    for copy, point in enumerate(points):
+        table[f"v(xpixel{copy}.cmp)"] = 0.8 * np.clip(0.5 - (pd - point) / 0.01, 0, 1)
+    return table
+
+
+def test_switching_points_of_known_copies():
+    points = [0.521, 0.53, 0.5437]
+    found = model_bench.switching_points(spread(points), 0.4, len(points))
+    assert found == pytest.approx(points, abs=1e-6)
+
+
+def test_copy_that_never_switches_or_switches_twice_fails():
+    table = spread([0.52, 0.61])
+    with pytest.raises(MeasureError):
+        model_bench.switching_points(table, 0.4, 2)
+    table = spread([0.52, 0.53])
+    table["v(xpixel1.cmp)"] = 0.8 * (np.cos(200 * np.pi * table["v(pd)"]) > 0)
+    with pytest.raises(MeasureError):
+        model_bench.switching_points(table, 0.4, 2)
+
+
+def ramp_table(starts=(HOLD, SLOT + HOLD), hit_at=None):
+    time = np.arange(0, 2 * SLOT + 0.3e-6, 10e-9)
+    held = np.zeros_like(time, dtype=bool)
+    for start in starts:
+        held |= (time >= start - HOLD) & (time < start)
+    ramp = np.full_like(time, START_V)
+    for start in starts:
+        running = (time >= start) & (time < start - HOLD + SLOT)
+        ramp[running] = START_V - SLOPE_V_PER_S * (time[running] - start)
+    hit = np.zeros_like(time) if hit_at is None else np.where(time > hit_at, VDDL, 0.0)
+    return {"time": time, "v(ramp_rst)": np.where(held, VDDL, 0.0), "v(ramp)": ramp, "v(hit)": hit}
+
+
+def test_ramp_record_is_the_second_ramp():
+    ramp, edge = model_bench.ramp_record(ramp_table(), VDDL)
+    assert not edge
+    assert ramp.time_s[0] == 0
+    assert ramp.time_s[-1] == pytest.approx(255.9 * COUNT_S)
+    assert ramp.slope_v_per_s == pytest.approx(SLOPE_V_PER_S, rel=1e-3)
+    assert ramp.start_v == pytest.approx(START_V, abs=1e-4)
+
+
+def test_ramp_record_reports_an_edge_of_its_load_pixel():
+    assert model_bench.ramp_record(ramp_table(hit_at=SLOT + HOLD + 30e-6), VDDL)[1]
+    assert not model_bench.ramp_record(ramp_table(hit_at=SLOT - 10e-6), VDDL)[1]
+
+
+def test_ramp_record_fails_without_two_starts():
+    with pytest.raises(MeasureError):
+        model_bench.ramp_record(ramp_table(starts=(HOLD,)), VDDL)
+
+
+COLUMN = """* column
+.subckt column vdda vddl vss ramp
+xbias vdda vddc vddl vss bias
+xramp vddc vddl vss ramp ramp_rst nramp ix ramp
+xleak vddc vddl vss ramp leak
+.ends
+"""
+
+
+def test_open_column_takes_out_the_ramp_alone():
+    text = model_bench.open_column(COLUMN)
+    assert ".subckt column_open vdda vddl vss ramp" in text
+    assert "xramp" not in text
+    assert "xbias" in text and "xleak" in text
+
+
+def test_open_column_needs_one_ramp_generator():
+    with pytest.raises(MeasureError):
+        model_bench.open_column(COLUMN.replace("xramp", "xslope"))
+
+
+def straight_ramp():
+    time = np.arange(0, 256 * COUNT_S + 1e-9, COUNT_S / 10)
+    return Ramp(time, START_V - SLOPE_V_PER_S * time)
+
+
+def transfer():
+    pd = np.array([0.40, 0.50, 0.60, 0.70, 0.80])
+    return Transfer(pd, 0.45 - 1.2 * (pd - 0.40))
+
+
+def test_delay_plan_runs_a_warm_up_row_first_and_stops_at_256_counts():
+    slots = model_bench.delay_plan(straight_ramp(), transfer(), 0.45, swings=(0.0, 0.1, 0.3))
+    assert [slot["row"] for slot in slots] == [3, 0, 1, 2]
+    assert slots[0]["current"] == 0 and slots[1]["current"] == 0
+    # pd 0.55 switches at 0.27 V, 113.3 counts after the start, cut 32 counts later
+    assert (slots[2]["cut"] - slots[2]["start"]) / COUNT_S == pytest.approx(145.33, abs=0.01)
+    assert (slots[3]["cut"] - slots[3]["start"]) / COUNT_S == pytest.approx(256)
+    for first, second in zip(slots, slots[1:]):
+        assert second["begin"] == first["end"]
+
+
+def test_bench_ramp_follows_the_record_then_falls_to_its_end():
+    ramp = straight_ramp()
+    slots = model_bench.delay_plan(ramp, transfer(), 0.45, swings=(0.0, 0.1))
+    points = model_bench.bench_ramp(ramp, slots)
+    times = np.array([point[0] for point in points])
+    assert np.all(np.diff(times) > 0)
+    slot = slots[2]
+    middle = slot["start"] + 50 * COUNT_S
+    assert np.interp(middle, times, [point[1] for point in points]) == pytest.approx(
+        START_V - SLOPE_V_PER_S * 50 * COUNT_S, abs=1e-6)
+    end_level = START_V - SLOPE_V_PER_S * 256 * COUNT_S
+    assert np.interp(slot["end"] - 1e-9, times, [point[1] for point in points]) == pytest.approx(end_level)
+
+
+def delay_table(slots, pd_levels, hits):
+    """Delay runs on the bench ramp with known photodiode levels and edges."""
+    stop = slots[-1]["end"] + 0.2e-6
+    time = np.arange(0, stop, 5e-9)
+    held = np.zeros_like(time, dtype=bool)
+    ramp = np.full_like(time, START_V)
+    hit = np.zeros_like(time)
+    for slot, when in zip(slots, hits):
+        held |= (time >= slot["begin"]) & (time < slot["start"])
+        running = (time >= slot["start"]) & (time < slot["end"])
+        ramp[running] = START_V - SLOPE_V_PER_S * (time[running] - slot["start"])
+        if when is not None:
+            hit[(time >= slot["start"] + when) & (time < slot["end"])] = VDDL
+    table = {"time": time, "v(ramp_rst)": np.where(held, VDDL, 0.0), "v(ramp)": ramp, "v(hit)": hit}
+    for slot, level in zip(slots, pd_levels):
+        table[f"v(pd{slot['row']})"] = np.full_like(time, level)
+    return table
+
+
+def test_delay_from_the_crossing_of_the_transfer_level():
+    slots = model_bench.delay_plan(straight_ramp(), transfer(), 0.45, swings=(0.0, 0.1))
+    pd_levels = [0.45, 0.45, 0.55]
+    # switching levels 0.39 and 0.27 V, crossed 33.3 and 113.3 counts after the start
+    hits = [40 * COUNT_S, 35.3333 * COUNT_S, 123.3333 * COUNT_S]
+    records = model_bench.delay_records(delay_table(slots, pd_levels, hits), VDDL, transfer(), slots)
+    assert [record["pd"] for record in records] == pytest.approx([0.45, 0.55])
+    assert [record["delay"] for record in records] == pytest.approx([2 * COUNT_S, 10 * COUNT_S], abs=10e-9)
+
+
+def test_edge_ahead_of_the_crossing_gives_a_negative_delay():
+    slots = model_bench.delay_plan(straight_ramp(), transfer(), 0.45, swings=(0.0, 0.1))
+    hits = [40 * COUNT_S, 31.3333 * COUNT_S, 123.3333 * COUNT_S]
+    records = model_bench.delay_records(delay_table(slots, [0.45, 0.45, 0.55], hits), VDDL,
+                                        transfer(), slots)
+    assert records[0]["delay"] == pytest.approx(-2 * COUNT_S, abs=10e-9)
+
+
+def test_delay_run_without_an_edge_or_with_an_early_one_fails():
+    slots = model_bench.delay_plan(straight_ramp(), transfer(), 0.45, swings=(0.0, 0.1))
+    table = delay_table(slots, [0.45, 0.45, 0.55], [40 * COUNT_S, None, 123 * COUNT_S])
+    with pytest.raises(MeasureError):
+        model_bench.delay_records(table, VDDL, transfer(), slots)
+    table = delay_table(slots, [0.45, 0.45, 0.55], [40 * COUNT_S, 36 * COUNT_S, 123 * COUNT_S])
+    table["v(hit)"][np.searchsorted(table["time"], slots[2]["start"]) - 3:] = VDDL
+    with pytest.raises(MeasureError):
+        model_bench.delay_records(table, VDDL, transfer(), slots)
+
+
+def test_photodiode_capacitance_from_charge_and_rise():
+    slots = model_bench.delay_plan(straight_ramp(), transfer(), 0.45, swings=(0.0, 0.1, 0.2))
+    when = slots[0]["begin"]
+    lit = when - model_bench.LIGHT_BEGIN_S
+    farads = 45e-15
+    levels = [0.43] + [0.43 + slot["current"] * lit / farads for slot in slots[1:]]
+    table = {"time": np.array([0.0, when, 2 * when])}
+    table["v(pd0)"] = np.full(3, 0.43)
+    for slot, level in zip(slots, levels):
+        table[f"v(pd{slot['row']})"] = np.full(3, level)
+    assert model_bench.pd_farads(table, slots) == pytest.approx(farads, rel=1e-6)
+    table["v(pd2)"] = np.full(3, 0.40)
+    with pytest.raises(MeasureError):
+        model_bench.pd_farads(table, slots)
+
+
+def test_steps_make_two_nanosecond_edges():
+    assert model_bench.steps(0.0, [(1e-6, 1.0), (3e-6, 0.0)]) == [
+        (0.0, 0.0), (1e-6, 0.0), (1e-6 + 2e-9, 1.0), (3e-6, 1.0), (3e-6 + 2e-9, 0.0)]
+
+
+def test_bench_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDL"):
+        monkeypatch.delenv(name, raising=False)
+    assert model_bench.main() == 1
+    assert "model_bench:" in capsys.readouterr().err
+
+
+class StraightModel:
+    """Edge time c = 2 * (pd - 0.4 V) in mV, past the ramp end above 0.55 V."""
+
+    def fraction(self, pd):
+        return None if pd > 0.55 else 2000 * (pd - 0.4)
+
+    def code(self, pd):
+        value = self.fraction(pd)
+        return 255 if value is None else int(value)
+
+
+def test_compare_takes_full_scale_for_a_conversion_without_an_edge():
+    conversions = [
+        {"row": "dark", "pd": 0.4201, "code": 41, "start": 0.0, "hit": 41.5 * COUNT_S, "high_at_start": False},
+        {"row": "full", "pd": 0.60, "code": 255, "start": 0.0, "hit": None, "high_at_start": False},
+    ]
+    rows = model_bench.compare(StraightModel(), conversions)
+    assert rows[0]["model_code"] == 40 and rows[0]["fraction"] == pytest.approx(41.5)
+    assert rows[0]["model_fraction"] == pytest.approx(40.2)
+    assert rows[1]["fraction"] == 255 and rows[1]["model_fraction"] == 255
+    assert rows[1]["model_code"] == 255

@@ -33,7 +33,9 @@ Every figure below comes from one whole `signoff run signoff/dashcolumn.toml` (t
 | Dark margin from the ramp start, 30 samples a corner (own row) | above 0 mV | 22.6 | 29.6 | 26.2 | met (least sample) |
 | Pixel pitch (reported) | | 12.2 x 11.2 um | | | drawn |
 | Slice delay on the extracted slice alone (slice configuration) | at most 500 ns | 702 | 970 | 557 | open |
-| INL, model agreement, logic and flow rows | | | | | not built yet |
+| Logic and flow rows | | | | | not built yet |
+
+The INL and model agreement rows come from the column model (`doc/model.md`), which has not been through a whole run yet. `signoff sim` of its bench gives an end-point INL of 0.81, 6.25 and 0.56 LSB and a model-to-transistor difference of 1, 5 and 0 codes at tt, ss_cold and ff_hot, so both rows are open at ss_cold, where a deselected row's ramp line stays low (design notes, Deselected ramp lines stay low).
 
 The switching-point sigma is the comparator's own spread with its limiters: the trip bench sets the ramp and the photodiode from the bench, so the spread of the vrst and x replicas, which the whole column shares, is not part of it. The dark margin takes that shared spread in. The crossings of the specification's ranges are run outside CI by `make crossings`, and the page Crossing runs (`doc/crossings.md`) records them.
 
@@ -61,7 +63,7 @@ The limits are the specification's, copied unchanged into `signoff/dashcolumn.li
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part not built yet, each with its reason, and CI prints it. The main ones are the delay rows on the extracted pixel, the limiter drop matching, the Python model, the conversion logic and its flow, and the datasheet. `doc/design_review.rst` gives the status of each review finding, and `doc/notes.md` records each design failure met on the way.
+`signoff/pending` lists every row that is not met yet and every part not built yet, each with its reason, and CI prints it. The main ones are the delay rows on the extracted pixel, the INL and model agreement rows at ss_cold, the limiter drop matching, the conversion logic and its flow, and the datasheet. `doc/design_review.rst` gives the status of each review finding, and `doc/notes.md` records each design failure met on the way.
 
 ## How a conversion runs
 
@@ -89,7 +91,8 @@ The main sizes and why they are what they are sit beside each device in `spice/`
 | `layout/` | the Magic script that draws the slice, its picture script, and the script that writes the simulated copies of the extracted netlists |
 | `spice/` | one block a file (pixel, limiter, sense, ramp, rowsel, bias, leak), and the slice and column levels above them |
 | `benches/` | the ngspice decks, their shared stimulus, and the measurement scripts and command benches in Python |
+| `model/` | the column model, which predicts INL, fixed-pattern noise and saturation SNR from block runs |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest tests of the measurement scripts, with their inputs and the planted faults in `tests/cases/` |
 | `crossings/` | the configuration and collector of the crossing runs, which CI does not run |
-| `doc/` | the design review table, the design notes, the crossing runs and the slice picture |
+| `doc/` | the design review table, the design notes, the crossing runs, the column model's equations and the slice picture |

@@ -207,3 +207,33 @@ With the idle ramp_r at VDDC (see Running column against a woken one) and the tw
 ## Ramp window at the fast-PMOS crossings
 
 The repeated crossing runs gave no full-scale edge at fs_cold, fs at 70 C and 0.75 V, and ff at 70 C with the MIM high. At fs the 200 mV swing takes some 215 codes, where it takes 160 at the CI corners, and the dark code of 50 to 63 left too little ramp. The x replica carried a third of the dark current in each of 24 copies, and the read port's own margin added to that, so the dark crossing came 60 to 75 mV after the ramp start. The replica is now 12 copies at about half the dark current on the same 320 nA, the dark code is 25 to 35, and the full-scale codes at those crossings are 239 to 254. The dark margin row keeps every sample positive, with 22.6 mV as the least of 30 at tt.
+
+## Deselected ramp lines stay low
+
+The model bench found that the bright-end delay at ss_cold depends on which rows were read before. A deselected row's ramp_r should return to VDDC through the row select's pull-up, a pfet_01v8 W=0.42 L=0.5 with its gate on sel and its body at VDDL. With only VDDC on its gate and its body 1.1 V above its source, it hardly conducts. In the column bench at ss_cold, ramp_r4 sat at -0.095 V after its slot and was still at +0.025 V 180 us later, and at tt the line took about 30 us to return. Until it does, that row's M3 is fully on and its comparator draws current through the limiters. With more such rows behind it, vdc sat 11 to 14 mV lower in the model's delay runs than in the column bench, and the selected comparator was slower. The model's delay runs read five rows in a row and reach 7.3 us at a 210 mV swing at ss_cold, against 4.3 us for the column bench's 184 mV row, and the model's INL there is 6.2 LSB. This is very likely the change with the idle level that the note on the delay of the extracted pixel could not isolate.
+
+The fix is not applied on this branch. A study with the pull-up as pfet_01v8_lvt W=0.42 L=0.35 in its own n-well at VDDC, run on a copy of the model bench's netlist, brought deselected lines back within 0.5 us at ss_cold and flattened the ss_cold delays of the model's runs to 2.8 to 3.4 us. The model then gave 1.02 LSB of INL and 2 LSB of disagreement at ss_cold, and 0.97 LSB and 1 LSB at tt. The delay, power and wake rows must be run again with it.
+
+## Second DC solution in the model's transfer
+
+The model bench first tied the photodiode to vrst through a controlled source, as the transfer bench does, and held the read port off. The sweep at tt then landed at every other point on a solution with vrst at -0.53 V. The source holds pd above vrst, and the reset device conducts once vrst is below ground, so the pair forms a loop that the solver can settle in. The model's transfer now sets pd absolutely from the vrst of the operating point.
+
+## Latched start of a transfer sweep
+
+With the read port on, as the transfer bench has it, the model's coarse sweep at ss_cold and ff_hot started on the latched branch and found switching levels 130 mV away from the real ones. The model's transfer holds the read port off, and what the read port adds goes into the delay.
+
+## Held ramp sags with the pixel current
+
+At ss_cold the held ramp moved by 7 mV between the dark and the brightest transfer steps, because the selected pixel's current flows through the header, and the narrow sweep windows missed the switching level. Each window is now placed against the held level at the last switching point.
+
+## Spread copies through the header
+
+The 128 comparator copies of the spread deck all conduct at once, and drawn through the header they pulled VDDC down by tens of millivolts. At ss_cold no copy switched inside the sweep, and at tt the sigma read 5.39 mV instead of 5.73 mV. The copies now draw from VDDA.
+
+## Ramp start after a crossing
+
+A ramp that follows a row without a crossing starts 1.6 to 1.8 mV lower at tt than the column bench's ramps, which each follow a crossing. The ramp run now reads a mid-scale row before the ramp it records. Across the column bench at ss_cold the ramp start still moves by 0.6 to 1.4 mV with the code of the row before, up to one code.
+
+## KLU in the transients
+
+KLU halves the time of the wide spread deck with the same result to 0.4 uV, but the column transient under KLU had not passed 0.5 us of simulated time after ten minutes. Only the spread deck uses it.

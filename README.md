@@ -33,7 +33,6 @@ Every figure below comes from one whole `signoff run signoff/dashcolumn.toml` (t
 | Dark margin from the ramp start, 30 samples a corner (own row) | above 0 mV | 22.6 | 29.6 | 26.2 | met (least sample) |
 | Pixel pitch (reported) | | 12.2 x 11.2 um | | | drawn |
 | Slice delay on the extracted slice alone (slice configuration) | at most 500 ns | 702 | 970 | 557 | open |
-| INL and model agreement rows | | | | | not built yet |
 
 The switching-point sigma is the comparator's own spread with its limiters: the trip bench sets the ramp and the photodiode from the bench, so the spread of the vrst and x replicas, which the whole column shares, is not part of it. The dark margin takes that shared spread in. The crossings of the specification's ranges are run outside CI by `make crossings`, and the page Crossing runs (`doc/crossings.md`) records them.
 
@@ -96,7 +95,8 @@ The main sizes and why they are what they are sit beside each device in `spice/`
 | `tb/` | the logic's self-checking testbench and its reset test |
 | `benches/` | the ngspice decks, their shared stimulus, and the measurement scripts and command benches in Python |
 | `flow/` | the flow script of the conversion logic, its flow settings (`config.mk`), its SDC and two small Tcl hooks |
+| `model/` | the column model, which predicts INL, fixed-pattern noise and saturation SNR from block runs |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest tests of the measurement scripts, with their inputs and the planted faults in `tests/cases/` |
 | `crossings/` | the configuration and collector of the crossing runs, which CI does not run |
-| `doc/` | the design review table, the design notes, the crossing runs and the slice picture |
+| `doc/` | the design review table, the design notes, the crossing runs, the column model's equations and the slice picture |

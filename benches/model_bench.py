@@ -498,6 +498,15 @@ def figures(model, straight, comparison, records, found, points, load_edge):
     return result
 
 
+def write_swing(path, model):
+    """The model's edge time against pd over the swing, for the datasheet's plot."""
+    pd, fractions = model.swing()
+    line = fractions[0] + (fractions[-1] - fractions[0]) * (pd - pd[0]) / (pd[-1] - pd[0])
+    rows = np.column_stack((1e3 * (pd - pd[0]), fractions, fractions - line))
+    np.savetxt(path, rows, delimiter=",", fmt="%.6g",
+               header="swing_mv,code,endpoint_error_lsb", comments="")
+
+
 def main():
     try:
         setting = Setting()
@@ -524,6 +533,7 @@ def main():
         sigma = float(np.std(points, ddof=1))
 
         model = build_model(transfer, ramp, records, found, sigma, farads, temperature)
+        write_swing(setting.folder / "model_swing.csv", model)
         straight = build_model(transfer, Ramp(ramp.time_s, ramp.line_v), records, found, sigma,
                                farads, temperature)
 

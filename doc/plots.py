@@ -9,6 +9,7 @@ import re
 import sys
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -106,6 +107,29 @@ def wake_plot(spec, run, out):
     save(figure, run, out / "wake.png")
 
 
+def transfer_plot(spec, run, out):
+    figure, (codes_axes, inl_axes) = plt.subplots(1, 2, figsize=(8.4, 3.2))
+    for corner in CORNERS:
+        path = spec / "model" / corner / "model_swing.csv"
+        if not path.is_file():
+            raise PlotError(f"no model swing {path}")
+        data = np.genfromtxt(path, delimiter=",", names=True)
+        if data.size < 3:
+            raise PlotError(f"too few points in {path}")
+        codes_axes.plot(data["swing_mv"], data["code"], color=COLOURS[corner], label=corner)
+        inl_axes.plot(data["swing_mv"], data["endpoint_error_lsb"], color=COLOURS[corner], label=corner)
+    codes_axes.set_xlabel("photodiode swing above dark (mV)")
+    codes_axes.set_ylabel("code")
+    codes_axes.legend(fontsize=8)
+    codes_axes.set_title("Transfer, column model", fontsize=9)
+    inl_axes.axhspan(-2, 2, color="#eeeeee", label="limit")
+    inl_axes.set_xlabel("photodiode swing above dark (mV)")
+    inl_axes.set_ylabel("end-point INL (LSB)")
+    inl_axes.legend(fontsize=8)
+    inl_axes.set_title("INL, column model", fontsize=9)
+    save(figure, run, out / "transfer.png")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("spec", type=pathlib.Path, help="spec folder of a whole signoff run")
@@ -113,7 +137,7 @@ def main():
     parser.add_argument("--run", required=True, help="words naming the run, printed on every plot")
     arguments = parser.parse_args()
     try:
-        for plot in (delay_plot, power_plot, wake_plot):
+        for plot in (transfer_plot, delay_plot, power_plot, wake_plot):
             plot(arguments.spec, arguments.run, arguments.out)
     except (PlotError, KeyError) as error:
         print(f"plots: {error}", file=sys.stderr)

@@ -246,3 +246,19 @@ def test_compare_takes_full_scale_for_a_conversion_without_an_edge():
     assert rows[0]["model_fraction"] == pytest.approx(40.2)
     assert rows[1]["fraction"] == 255 and rows[1]["model_fraction"] == 255
     assert rows[1]["model_code"] == 255
+
+
+def test_swing_file_of_a_bowed_ramp(tmp_path):
+    from test_column_model import model, straight_ramp, TIME
+
+    bow = -2e-3 * np.sin(np.pi * TIME / TIME[-1])
+    path = tmp_path / "swing.csv"
+    model_bench.write_swing(path, model(ramp=straight_ramp(bow)))
+    data = np.genfromtxt(path, delimiter=",", names=True)
+    assert data.dtype.names == ("swing_mv", "code", "endpoint_error_lsb")
+    assert data["swing_mv"][0] == 0 and data["swing_mv"][-1] == pytest.approx(200)
+    assert data["endpoint_error_lsb"][0] == pytest.approx(0, abs=1e-9)
+    assert data["endpoint_error_lsb"][-1] == pytest.approx(0, abs=1e-9)
+    # a ramp that sags below its line crosses early, so the codes sit below the end-point line
+    assert np.min(data["endpoint_error_lsb"]) < -0.5
+    assert np.max(data["endpoint_error_lsb"]) < 1e-6

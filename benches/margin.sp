@@ -21,7 +21,14 @@ set half = "$&half"
 set top = "$&top"
 set bottom = "$&bottom"
 set x_level = "$&x_level"
-dc vramp $top $bottom -1m
+* a 5 mV sweep finds the switching level and a 0.25 mV sweep around it reads it
+dc vramp $top $bottom -5m
+meas dc coarse find v(ramp0) when v(xslice.xpixel0.cmp)=$half cross=1
+let top = coarse + 0.006
+let bottom = coarse - 0.006
+set top = "$&top"
+set bottom = "$&bottom"
+dc vramp $top $bottom -0.25m
 meas dc trip find v(ramp0) when v(xslice.xpixel0.cmp)=$half cross=1
 let margin_mv = 1000 * ($x_level - trip)
 echo "x_v = $x_level"

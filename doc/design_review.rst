@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. A second set of cases was raised later from the plan and the specification. Each case below was worked through by hand first. The table gives the failing case, its severity, the fix or the reason for none, the bench or run that now covers it, and whether it is closed. Unless a row says otherwise, every figure comes from one whole ``signoff run signoff/dashcolumn.toml``, at the corner named, with the pixel, limiter and sense stage as extracted from the drawn slice and the other blocks as schematic.
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. A second set of cases was raised later from the plan and the specification. Each case below was worked through by hand first. The table gives the failing case, its severity, the fix or the reason for none, the bench or run that now covers it, and whether it is closed. Unless a row says otherwise, every figure comes from one whole ``signoff run signoff/dashcolumn.toml`` (``make test`` on commit c73fb11), at the corner named, with the pixel, limiter and sense stage as extracted from the drawn slice and the other blocks as schematic.
 
 Review of the plan
 ------------------
@@ -19,12 +19,12 @@ Review of the plan
      - The ramp sink's current, drawn through the MIM from x once the ramp is released, steps x by about 30 mV, and dark pixels read 0.
      - serious
      - The sink never stops. Since the ramp rework it sits on the bottom plate of the coupling capacitor and runs through the bottom-plate hold switch between ramps, and no current crosses the reset switch in either phase.
-     - Column bench prints ``ramp_step_mv``, the ramp's jump at release: 0.35 mV at tt, -0.05 mV at ss_cold and 0.83 mV at ff_hot. Dark code 25 at tt, 28 at ss_cold and 27 at ff_hot. Closed at tt and ss_cold. The ff_hot step is 0.53 LSB, just above the 0.5 LSB budget, and is the same in every row, so it moves the dark code by half a count and nothing else.
+     - Column bench prints ``ramp_step_mv``, the ramp's jump at release: 0.37 mV at tt, 0.03 mV at ss_cold and 0.86 mV at ff_hot. Dark code 19 at tt, 23 at ss_cold and 22 at ff_hot. Closed at tt and ss_cold. The ff_hot step is 0.54 LSB, just above the 0.5 LSB budget, and is the same in every row, so it moves the dark code by half a count and nothing else.
    * - 2
      - The ramp node's 128-row load pulls x down at reset, and a weak replica recovers in 4 to 6 us. The first row after wake-up differs from steady rows, which a 16-row bench hides.
      - serious
      - The replica is 12 copies of M3 on about 320 nA. The leak block puts 112 rows of row-select junctions on the ramp node. The bias block kicks its lines at release. The wake figure compares against the third row of a running column, and its reference x and vrst come from that row.
-     - Wake bench: 6.5 us at tt, 7 us at ss_cold and 6 us at ff_hot, with x within 1.6 mV of the running column. Closed.
+     - Wake bench: 9 us at tt, 8 us at ss_cold and 7 us at ff_hot, with x within 1.6 mV of the running column. Closed. The figures rose from 6.5, 7 and 6 us when the idle pull-up was fixed (L1 below), because a running column's rows now release their ramp lines and its reference code moved.
    * - 3
      - With every rst high in sleep, vrst must charge 128 photodiodes at wake-up, 12 to 44 us, and a short simulated sleep hides it.
      - serious
@@ -49,7 +49,7 @@ Review of the plan
      - The delay budget added to 400 ns at the dark end against 30 ns at the bright end, a 370 ns spread.
      - serious
      - A 50 nA dark current, a keeper of about 1 uA so that the bitline falls quickly once the read port wins, and M4 narrowed against the kick.
-     - Delay bench at five codes, on the extracted pixel: 596 ns at tt, 4086 ns at ss_cold and 474 ns at ff_hot, with spreads of 252, 3488 and 198 ns. The dark end sets tt. At ss_cold the 150 and 200 mV codes rise slowly against their own photodiode kick. The slice configuration's own delay row gives 702, 970 and 557 ns on the extracted slice alone, and its DRC (Magic and KLayout), LVS and extraction pass. Open, with the attempts in the design notes.
+     - Delay bench at five codes, on the extracted pixel: 599 ns at tt, 816 ns at ss_cold and 477 ns at ff_hot, with spreads of 270, 318 and 187 ns. The dark end sets every corner. The ss_cold figures were 4086 and 3488 ns until the idle pull-up of the row select was fixed (L1 below). The slice configuration's own delay row gives 702, 970 and 557 ns on the extracted slice alone, and its DRC (Magic and KLayout), LVS and extraction pass. Open, with the attempts in the design notes.
    * - 8
      - pfet_01v8_lvt moves by about 0.18 V at the skew corners and 0.14 V over temperature. At ff_hot M3 could conduct at zero source-gate voltage, and at the slow cold end the bright crossing would need the ramp below ground.
      - serious
@@ -64,7 +64,7 @@ Review of the plan
      - A saturated pixel draws the growing PMOS current to the end of the ramp, above the power row.
      - moderate
      - The power row holds the 200 mV swing. The saturated case is printed beside it and capped by the limiters.
-     - Power bench: 0.78 uW worst in range, and ``vdda_saturated_uw`` of 1.15 uW printed beside it at tt. Closed.
+     - Power bench: 0.71 uW worst in range, and ``vdda_saturated_uw`` of 0.99 uW printed beside it at tt. Closed.
    * - 11
      - A t_wake of 40 counts uses the whole 10 us.
      - moderate
@@ -74,12 +74,12 @@ Review of the plan
      - An unmatched limiter drop of 5 mV bows the bright end by 2 to 3 LSB of INL.
      - moderate
      - The limiter drops are to be matched within 0.9 mV at the bright end.
-     - Delay bench prints ``limiter_drop_mv``: 8.6 mV at tt, 6.2 mV at ss_cold and 9.7 mV at ff_hot. Open. The NMOS cap must stay above the PMOS cap for over-range pixels, which works against equal drops.
+     - Delay bench prints ``limiter_drop_mv``: 8.6 mV at tt, 6.9 mV at ss_cold and 9.7 mV at ff_hot. The NMOS cap must stay above the PMOS cap for over-range pixels, which works against equal drops. The INL row, which the drop feeds, is met at every corner on the model (0.89, 0.97 and 0.70 LSB end-point). Open against the 0.9 mV budget.
    * - 13
      - CI over 30 minutes.
      - moderate
      - Three corners in CI, benches of one to a few minutes.
-     - ``.ci/run`` prints CI's wall time, and each closing note records it. The dark-margin row's 90 samples and the two-pass delay bench are the longest parts of the run.
+     - ``.ci/run`` prints CI's wall time, and each closing note records it. The logic's flow (about 10 minutes on two threads), the two-pass delay bench and the model bench (about 3.3 minutes a corner, above the 2 minutes planned) are the longest parts of the run. The trip and margin benches now find the switching point with a 5 mV sweep and read it with a 0.25 mV one, a sixth of their former points.
 
 Cases raised later
 ------------------
@@ -97,7 +97,7 @@ Cases raised later
      - After a long sleep in light, the first rows are read before the reset pointer has reset them, and their codes show the sleep time. The wake bench holds pd through 1 MOhm and hides it, and a wrong vrst too.
      - serious
      - After t_wake the reset pointer runs alone for N rows before row 0 is read as valid. The 10 us row stays the analog readiness figure.
-     - The logic bench checks the rule for N of 1, 5 and 127: the reset pointer alone for N slots, row 0 read first and first valid, and every read row reset N slots before. The wake-up run on the real logic with row reset and a floating photodiode is still listed. The wake bench prints the vrst error beside its figure. Open.
+     - The logic bench checks the rule for N of 1, 5 and 127: the reset pointer alone for N slots, row 0 read first and first valid, and every read row reset N slots before. The wake-up bench with the logic (``wake_logic``: a long sleep in light, release, the RTL through d_cosim, real row resets and floating photodiodes) reads the first valid row 1.24, 1.90 and 1.41 LSB from a settled one at tt, ss_cold and ff_hot, against the project's own 1 LSB row. The cause is crosstalk through vsc (L2 below), not the sequence. Open.
    * - B
      - Mismatch makes some dark pixels cross before the ramp starts. Their hit never falls, or the latency subtraction wraps below 0.
      - serious
@@ -107,7 +107,7 @@ Cases raised later
      - Selecting a dark row while the bitline is still low from the previous crossing can latch it low through M8.
      - serious
      - rwl is a row line of its own. It rises at the ramp start, after the precharge has restored the bitline and M8.
-     - Column bench: slot 0 converts row 4, then the dark row 0 is selected with the bitline low and converts normally (dark code 25 at tt on the extracted pixel). The logic bench checks that rwl rises only in the count in which ramp_rst falls. Closed.
+     - Column bench, with the conversion logic in the loop: the full-scale row 0 fires, then the dark row 1 is selected with the bitline low and converts normally (dark code 19 at tt, 23 at ss_cold and 22 at ff_hot). The logic bench checks that rwl rises only in the count in which ramp_rst falls. Closed.
 
 Review of the first column
 --------------------------
@@ -127,22 +127,22 @@ The first whole column was read as netlists, benches and waveforms at tt, ss_col
      - No full-scale crossing at ss_cold. x sat at 0.276 V and the ramp ended at 0.036 V, while the full-scale pixel needed the ramp below ground. M3 at L=3 needs about 0.83 V of source-gate voltage there, and a short M3 conducts the dark current at no source-gate voltage when fast and hot.
      - serious
      - A study of M3's length with the DC transfer bench found no length that buys more than 80 mV at the slow end without losing linearity or gain. M3 stays W=4.5 L=3, and the ramp is now the floating top plate of a coupling MIM whose bottom plate carries the sink and an integrating MIM, so it follows the bottom plate below ground. The bottom plate is held at VDDL between ramps, and the reset switch closes about 100 ns after it, so that x is never pulled down by the last ramp's end.
-     - Column bench at every corner: span 161 (tt), 163 (ss_cold) and 169 (ff_hot) codes, no over-range edge. The bright crossing and the ramp's end print at 0.167 and 0.073 V (tt), 0.004 and -0.078 V (ss_cold), 0.338 and 0.250 V (ff_hot). Closed. The ramp has no feedback loop or self-biased node, so there is no stability or start-up run.
+     - Column bench at every corner, with the logic in the loop: span 161 (tt), 159 (ss_cold) and 167 (ff_hot) codes, no over-range edge. The bright crossing and the ramp's end print at 0.175 and 0.073 V (tt), 0.014 and -0.076 V (ss_cold), 0.347 and 0.250 V (ff_hot). Closed. The ramp has no feedback loop or self-biased node, so there is no stability or start-up run.
    * - R2
      - Wake-up took 15 us at ss_cold, because bn charged on 50 nA through some 1.2 pF of gates, and the wake bench's settled x was not the running column's.
      - serious
      - The bias block kicks nramp, bn and ix to VDDC and pg and bp to ground for about 2 us after release, from a timer of real devices, and each line settles through its own diode. The wake bench takes its reference x and vrst from the running column. The ramp rework then showed a second cause: the select kick on x carried from row to row, and a woken column converted 2 codes below a running one at every corner. x now has 12 copies of M3 on about 320 nA, and an idle ramp_r sits at VDDC, which cuts the kick to a third.
-     - Wake bench: 6.5 us (tt), 7 us (ss_cold) and 6 us (ff_hot), with x within 1.6 mV and vrst within 0.02 mV of the running column. Closed. The timer is open-loop, so no start-up run applies.
+     - Wake bench: 9 us (tt), 8 us (ss_cold) and 7 us (ff_hot), with x within 1.6 mV and vrst within 0.03 mV of the running column. Closed. The timer is open-loop, so no start-up run applies.
    * - R3
      - The bench photocurrent followed v(pd) and clamped at the target swing through an ideal sample-and-hold, which also cancelled the row-select kick.
      - moderate
      - The column and delay benches use constant currents from 1 us after the row's reset to its ramp start, and print the swing that the comparator sees beside each code.
-     - Column bench: full-scale swing 195 mV (tt), 184 mV (ss_cold) and 209 mV (ff_hot). Closed.
+     - Column bench: full-scale swing 195 mV (tt), 184 mV (ss_cold) and 207 mV (ff_hot). Closed.
    * - R4
      - The mid-scale code bowed -2.4 LSB from the end-point line at tt.
      - moderate
      - The DC transfer bench (``make transfer``) sweeps the ramp at eleven photodiode levels over 200 mV and prints the end-point and best-fit nonlinearity in LSB of the corner's own ramp. It takes the comparator's level at half supply with the precharge on, because the sensed output is bistable in DC.
-     - Transfer bench at the three corners, run by hand for this table: end-point 1.66, 2.14 and 0.78 LSB and best-fit 1.12, 1.57 and 0.50 LSB at tt, ss_cold and ff_hot. Open at ss_cold, where the end-point figure is above 2 LSB. The model bench puts the column's INL at 0.81, 6.25 and 0.56 LSB end-point (signoff sim at each corner), open at ss_cold, where deselected ramp lines stay low (design notes).
+     - Transfer bench at the three corners, run by hand: end-point 1.66, 2.14 and 0.78 LSB and best-fit 1.12, 1.57 and 0.50 LSB at tt, ss_cold and ff_hot for the slice alone. The INL row, from the column model with the ramp's own bow, gives 0.89, 0.97 and 0.70 LSB end-point, and the model matches the transistor conversions within 1, 2 and 1 codes. Closed.
    * - R5
      - The dark pixel's margin against crossing before the ramp starts was set at tt alone.
      - serious
@@ -152,9 +152,35 @@ The first whole column was read as netlists, benches and waveforms at tt, ss_col
      - The crossings of the specification's ranges had not been run.
      - serious
      - ``make crossings`` runs the column, transfer, sense block, bias, margin and read-port benches at nine crossing corners, outside CI, and the page Crossing runs records them with their commands.
-     - Crossing runs at sf_cold, fs_cold, ff_hot_low, fs_hot_low, sf_hot, ss_hot, ff_cold, ff_hot_rc_high and ss_cold_rc_low: every corner converts, with spans of 133 to 221 codes, and no over-range edge. A first round failed at fs_cold, fs_hot_low and ff_hot_rc_high and was mended (M6 at L=0.3, a smaller dark offset). Open: the slice's DC transfer is 2.69 LSB from its end-point line at ss_hot (listed).
+     - Crossing runs at sf_cold, fs_cold, ff_hot_low, fs_hot_low, sf_hot, ss_hot, ff_cold, ff_hot_rc_high and ss_cold_rc_low, repeated on commit c73fb11: every corner converts with the logic in the loop, with spans of 131 to 218 codes, and no over-range edge. The slice's DC transfer alone is 2.69 LSB from its end-point line at ss_hot, and the model bench there gives an INL of 1.00 LSB. Closed.
    * - R7
      - The second planted circuit fault was missing.
      - moderate
      - The fault integrator_size_slip types the ramp's integrating MIM as 3.7 um square instead of 37, a slip in the corner-critical ramp, aimed at the column bench.
      - The faults check: the convert row goes from met to missed (0, 28 and 0 codes). Closed.
+
+Findings of the logic and model work
+------------------------------------
+
+The logic in the loop and the column model each ran the column in ways that the earlier benches had not, and two faults came out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - L1
+     - A deselected row's ramp_r stays near the ramp's end level, because the idle pull-up (pfet_01v8, well at VDDL) sees only VDDC of gate drive against a body-raised threshold. Its comparator keeps drawing the limiter current through the next rows. At ss_cold three rows in the same light read 161, 203 and 255, and the delay bench's bright end took 4.1 us.
+     - serious
+     - The pull-up is a pfet_01v8_lvt W=0.42 L=0.5 in a VDDC well (design notes, Idle ramp_r left below ground).
+     - Wake-up bench with the logic, model bench and delay bench at every corner: the three rows read 161, 163 and 163 at ss_cold, the model's INL there fell from 6.25 to 0.97 LSB, and the ss_cold delay from 4086 to 816 ns. Closed.
+   * - L2
+     - When a read row fires, vsc rises by some 0.26 V and kicks every exposing photodiode up through its M4 gate by about 28 mV, and down again at the next precharge. The kicks differ by 1 to 2 mV, so a row's code depends on how many read rows fired in its exposure. The first row after a long sleep in light misses one such kick.
+     - moderate
+     - No fix in this design. Selecting rows in the slots of the reset pointer alone, so that the ramp saw the same select history, did not help (2.6 LSB at ss_cold) and was dropped. A clamp on vsc would take back part of what the feedback device saves.
+     - Wake-up bench with the logic: 1.24, 1.90 and 1.41 LSB at tt, ss_cold and ff_hot against 1 LSB. Open (listed).
+

@@ -65,7 +65,6 @@ def delay_plot(spec, run, out):
     axes.axhline(500, color="#777777", linestyle="--", linewidth=0.8, label="limit")
     axes.set_xlabel("code")
     axes.set_ylabel("delay (ns)")
-    axes.set_yscale("log")
     axes.legend(fontsize=8)
     axes.set_title("Ramp crossing to sensed bitline, extracted pixel", fontsize=9)
     save(figure, run, out / "delay.png")

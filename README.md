@@ -16,21 +16,24 @@ dashcolumn is one pulse-width-modulation readout column for a microwatt-class 12
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/dashcolumn.toml` (the run that `make test` and CI make) at the corners of the specification (tt: 0.80 V, 27 C; ss_cold: 0.75 V, 0 C; ff_hot: 0.85 V, 70 C). The pixel, the limiter and the sense stage are simulated as extracted from the drawn slice, and every other block as its transistor schematic. signoff labels such a mixed run as schematic.
+The datasheet (`doc/datasheet.md`) gives every row at each corner with its source, and the plots. The figures below come from one whole `signoff run` of both configurations (`make test`) on commit c73fb11, at the corners of the specification (tt: 0.80 V, 27 C; ss_cold: 0.75 V, 0 C; ff_hot: 0.85 V, 70 C). The pixel, the limiter and the sense stage are simulated as extracted from the drawn slice, and every other block as its transistor schematic; signoff labels such a mixed run as schematic. INL comes from the column model fed by block runs at the same corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Code span of the 200 mV swing | at least 128 codes | 161 | 163 | 169 | met |
-| Delay from ramp crossing to sensed bitline | at most 500 ns | 596 | 4086 | 474 | open at tt and ss_cold |
-| Spread of that delay | at most 250 ns | 252 | 3488 | 198 | open at tt and ss_cold |
+| Code span of the 200 mV swing, logic in the loop | at least 128 codes | 161 | 159 | 167 | met |
+| INL against photodiode voltage (model) | at most 2 LSB | 0.89 | 0.97 | 0.70 | met |
+| Model against transistor conversions | at most 2 LSB | 1 | 2 | 1 | met |
+| Delay from ramp crossing to sensed bitline | at most 500 ns | 599 | 816 | 477 | open at tt and ss_cold |
+| Spread of that delay | at most 250 ns | 270 | 318 | 187 | open at tt and ss_cold |
 | Switching-point sigma at mid-scale, 30 samples | at most 15 mV | 5.1 | | | met |
-| Analog power, worst of dark, mid and full scale | at most 1.2 uW | 0.78 | | | met |
-| Analog power, over-range pixel (reported) | | 1.15 uW | | | reported |
-| Logic power (reported) | | 0.052 uW | | | reported |
+| Analog power, worst of dark, mid and full scale | at most 1.2 uW | 0.71 | | | met |
 | Power-down current from VDDA | at most 5 nA | | | 0.024 | met |
-| Wake-up to a conversion within 1 LSB | at most 10 us | 6.5 | 7 | 6 | met |
+| Wake-up to a conversion within 1 LSB | at most 10 us | 9 | 8 | 7 | met |
+| First valid row after a long sleep in light (own row) | at most 1 LSB | 1.24 | 1.90 | 1.41 | open |
 | Comparator input-referred noise, an estimate from .noise | at most 1 mV (stretch) | 0.22 | 0.21 | 0.23 | met |
-| Dark margin from the ramp start, 30 samples a corner (own row) | above 0 mV | 22.6 | 29.6 | 26.2 | met (least sample) |
+| Dark margin from the ramp start, least of 30 samples (own row) | above 0 mV | 22.6 | 29.6 | 26.2 | met |
+| Logic testbench failures and unknown outputs after reset | 0 | 0 and 0 | | | met |
+| Logic flow: violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 193.0, 0.107 | | | met |
 | Pixel pitch (reported) | | 12.2 x 11.2 um | | | drawn |
 | Slice delay on the extracted slice alone (slice configuration) | at most 500 ns | 702 | 970 | 557 | open |
 
@@ -40,12 +43,14 @@ The switching-point sigma is the comparator's own spread with its limiters: the 
 
 | Command | What it does |
 |---|---|
-| `make` | converts four rows (dark, mid-scale, full scale, over-range) on the whole column at tt and prints their codes (`make CORNER=ff_hot` for another corner) |
+| `make` | converts four rows (full scale, dark, mid-scale, over-range) on the whole column at tt, with the conversion logic in the loop through d_cosim, and prints their codes (`make CORNER=ff_hot` for another corner) |
+| `make cosim` | compiles the conversion logic with Verilator for d_cosim into `build/cosim/` (the column benches need it) |
 | `make test` | what CI runs: `signoff run` on each configuration in `signoff/`, whole, then the pytest suite of the measurement scripts |
 | `make sim BENCH=delay CORNER=ss_cold` | one bench at one corner |
 | `make layout` | draws the slice and its leaf cells from `layout/slice.tcl` into `build/layout/`, and writes the copies of the extracted pixel, limiter and slice that the benches simulate (the photodiode's rs_int=0 restored and parallel units merged, by `layout/extracted.py`) |
 | `make transfer` | the slice's DC switching level against pd at tt, ss_cold and ff_hot, with its nonlinearity in LSB of each corner's ramp |
 | `make picture` | redraws `doc/slice.png` from the slice GDS |
+| `make plots RUN="..."` | redraws the datasheet's plots from the logs of the last whole run in `build/signoff/`, naming that run on each (needs matplotlib) |
 | `make blocks` | the block benches of the comparator, the sense stage, the ramp with its bias, and the bias block's reference currents |
 | `make logic` | the conversion logic's self-checking testbench and reset test in Icarus Verilog (page Conversion logic, `doc/logic.md`) |
 | `make flow` | takes the conversion logic (`rtl/`) through the stock OpenROAD flow on sky130_fd_sc_hd to a routed GDS in `build/flow/`, and prints its worst slack at the slow and fast corners and its antenna violations |
@@ -57,18 +62,18 @@ The switching-point sigma is the comparator's own spread with its limiters: the 
 - Magic with the kit's sky130A tech file, which draws the slice (`make layout`), and KLayout's Python module (`$PYTHON_EXE`) for the slice picture.
 - The OpenROAD flow scripts under `$FLOW_HOME`, with OpenROAD, Yosys (its built-in read_slang reads the SystemVerilog) and KLayout, for the logic's flow (`make flow`).
 - `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the corners, holds each figure to the specification's limits, and prints the open items. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
-- Icarus Verilog 13 (`iverilog` and `vvp`) for the logic's testbenches.
-- Python 3 with NumPy and pytest for the measurement scripts and command benches in `benches/`. `.ci/run` installs them in a virtual environment.
+- Icarus Verilog 13 (`iverilog` and `vvp`) for the logic's testbenches, and Verilator 5 with g++ for the logic in the column benches (ngspice's d_cosim, through its vlnggen script).
+- Python 3 with NumPy and pytest for the measurement scripts, the command benches in `benches/` and the model in `model/`. `.ci/run` installs them in a virtual environment. matplotlib draws the datasheet's plots (`make plots`), outside CI.
 
 The limits are the specification's, copied unchanged into `signoff/dashcolumn.limits.toml` and `signoff/slice.limits.toml`. `signoff/dashcolumn.toml` adds the blocks and the benches, and `signoff/slice.toml` judges the drawn slice alone (DRC in Magic and KLayout, LVS in netgen, extraction and the slice delay).
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part not built yet, each with its reason, and CI prints it. The main ones are the delay rows on the extracted pixel, the limiter drop matching, the Python model, the logic's flow and its cosimulation in the column, and the datasheet. `doc/design_review.rst` gives the status of each review finding, and `doc/notes.md` records each design failure met on the way.
+`signoff/pending` lists every row that is not met yet, each with its reason, and CI prints it: the delay rows on the extracted pixel and the slice, the first valid row after a long sleep in light, and the limiter drop matching. `doc/design_review.rst` gives the status of each review finding, and `doc/notes.md` records each design failure met on the way.
 
 ## How a conversion runs
 
-A row takes 264 counts (66 us). In the first 8 counts the row is selected (sel high), the bitline is precharged (pre_n low) and the ramp is held: the bottom plate of its coupling capacitor goes back to VDDL, and a reset switch ties the top plate, which is the ramp, to x. At the ramp start both let go, and the always-on sink pulls the bottom plate down, so the floating top plate falls for 256 counts at about 1.45 mV a count (1.33 at ss_cold, 1.57 at ff_hot). It can go below ground, which the slow PMOS needs at 0 C. rwl rises at the ramp start, so the read port only reaches the bitline once the precharge has restored it. A dark pixel (pd at vrst) crosses some 40 mV of ramp after the start, near code 25 at tt, and a pixel 200 mV brighter near code 186. A pixel whose bitline is already low at the ramp start reads 0, and one that never crosses reads 255.
+A row takes 264 counts (66 us). In the first 8 counts the row is selected (sel high), the bitline is precharged (pre_n low) and the ramp is held: the bottom plate of its coupling capacitor goes back to VDDL, and a reset switch ties the top plate, which is the ramp, to x. At the ramp start both let go, and the always-on sink pulls the bottom plate down, so the floating top plate falls for 256 counts at about 1.45 mV a count (1.33 at ss_cold, 1.57 at ff_hot). It can go below ground, which the slow PMOS needs at 0 C. rwl rises at the ramp start, so the read port only reaches the bitline once the precharge has restored it. A dark pixel (pd at vrst) crosses some 40 mV of ramp after the start, near code 20 at tt, and a pixel 200 mV brighter near code 185. The conversion logic (`rtl/`) drives every row line, pre_n and ramp_rst, and counts the code. A pixel whose bitline is already low at the ramp start reads 0, and one that never crosses reads 255.
 
 | Signal | Level | Function |
 |---|---|---|
@@ -99,4 +104,4 @@ The main sizes and why they are what they are sit beside each device in `spice/`
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest tests of the measurement scripts, with their inputs and the planted faults in `tests/cases/` |
 | `crossings/` | the configuration and collector of the crossing runs, which CI does not run |
-| `doc/` | the design review table, the design notes, the crossing runs, the column model's equations and the slice picture |
+| `doc/` | the datasheet and its plots with their script, the design review table, the design notes, the crossing runs, the logic and column model pages, and the slice picture |

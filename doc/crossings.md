@@ -2,7 +2,7 @@
 
 The column has to work anywhere in the specification's ranges: VDDA from 0.75 to 0.85 V, VDDL from 1.71 to 1.89 V, 0 to 70 C, and every process corner of the kit. CI runs three corners only (tt, ss_cold and ff_hot), which put slow with cold and fast with hot. The comparator weighs a pfet_01v8_lvt against an nfet_01v8_lvt, so the cases that hurt it most are those where the two devices move apart, or where temperature moves against process. We therefore run each block's shortest bench once at the crossings of the ranges, outside CI. Note that the kit's sf is fast NMOS with slow PMOS, and fs the reverse.
 
-Every figure on this page comes from `make crossings` (with `make -j8 crossing-runs` for the runs), on the tree of commit daadb2a with M3 at W=4.5 L=3, the floating ramp, twelve x replicas and the read port at L=0.3, on the extracted pixel, limiter and sense stage. The 54 runs took about 9 minutes, two at a time. None of them is part of CI, and crossings/crossings.toml sits outside signoff/ for that reason.
+Every figure on this page comes from `make crossings` (with `make -j3 crossing-runs` for the runs), on the tree of commit c73fb11: M3 at W=4.5 L=3, the floating ramp, twelve x replicas, the read port at L=0.3, the idle pull-up of the row select as a pfet_01v8_lvt in a VDDC well, and the column bench with the conversion logic in the loop, on the extracted pixel, limiter and sense stage. The 54 runs took about 20 minutes, three at a time. None of them is part of CI, and crossings/crossings.toml sits outside signoff/ for that reason.
 
 ## Crossing corners
 
@@ -41,21 +41,19 @@ builds the layout and the extracted leaves (`make layout`), then runs every benc
 
 ## Results
 
-The tables below were written by crossings/collect.py from the logs. Codes are counts of the 4 MHz clock, 255 means no edge, and every figure is on the extracted pixel, limiter and sense stage with the rest of the column as schematic. An earlier round, with M6 at L=0.15 and a third of the dark current in each x replica, gave no edge at fs_cold, fs at 70 C and 0.75 V and ff at 70 C with the MIM high. Both were changed (design notes, Read port at L=0.15 and Ramp window at the fast-PMOS crossings), and every corner now converts.
-
 ### column
 
 | Corner | dark | mid | full | over | span | full swing (mV) | x (V) | bright ramp (V) | ramp end (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| sf_cold | 27 | 103 | 174 | 255 | 147 | 183.5 | 0.204 | -0.0547 | -0.145 |
-| fs_cold | 27 | 126 | 241 | 255 | 214 | 207.4 | 0.478 | 0.125 | 0.104 |
-| ff_hot_low | 29 | 114 | 196 | 255 | 167 | 202.1 | 0.552 | 0.243 | 0.155 |
-| fs_hot_low | 33 | 136 | 254 | 255 | 221 | 200.7 | 0.607 | 0.252 | 0.249 |
-| sf_hot | 30 | 110 | 182 | 255 | 152 | 184.3 | 0.434 | 0.174 | 0.075 |
-| ss_hot | 33 | 117 | 193 | 255 | 160 | 178.3 | 0.388 | 0.136 | 0.0591 |
-| ff_cold | 23 | 107 | 190 | 255 | 167 | 212.3 | 0.518 | 0.209 | 0.111 |
-| ff_hot_rc_high | 35 | 140 | 239 | 255 | 204 | 206.9 | 0.649 | 0.336 | 0.317 |
-| ss_cold_rc_low | 24 | 93 | 157 | 255 | 133 | 183.1 | 0.257 | 0.00306 | -0.14 |
+| sf_cold | 20 | 94 | 165 | 255 | 145 | 185.0 | 0.204 | -0.0393 | -0.141 |
+| fs_cold | 22 | 118 | 231 | 255 | 209 | 207.0 | 0.478 | 0.137 | 0.104 |
+| ff_hot_low | 23 | 107 | 189 | 255 | 166 | 201.3 | 0.552 | 0.253 | 0.155 |
+| fs_hot_low | 30 | 132 | 248 | 255 | 218 | 200.8 | 0.607 | 0.258 | 0.25 |
+| sf_hot | 25 | 105 | 177 | 255 | 152 | 184.2 | 0.434 | 0.18 | 0.0751 |
+| ss_hot | 28 | 112 | 188 | 255 | 160 | 178.3 | 0.388 | 0.142 | 0.0593 |
+| ff_cold | 17 | 97 | 183 | 255 | 166 | 211.4 | 0.518 | 0.22 | 0.112 |
+| ff_hot_rc_high | 27 | 132 | 231 | 255 | 204 | 206.9 | 0.649 | 0.346 | 0.317 |
+| ss_cold_rc_low | 19 | 86 | 150 | 255 | 131 | 184.3 | 0.257 | 0.0135 | -0.139 |
 
 ### transfer
 
@@ -129,7 +127,7 @@ The tables below were written by crossings/collect.py from the logs. Codes are c
 
 ## Failures
 
-- At ss_hot the slice's end-point nonlinearity is 2.69 LSB, above 2 LSB.
+- At ss_hot the slice's DC transfer alone is 2.69 LSB from its end-point line, above 2 LSB. The column's INL takes the ramp's own bow in as well, and the model bench at ss_hot (`signoff sim crossings/crossings.toml model --corner ss_hot`, run once by hand on the same tree) gives 1.00 LSB end-point and 0.80 LSB best-fit, with the model within 1 code of the transistor conversions. The INL row is met there, so this is recorded and not listed.
 
 ## Commands
 

@@ -1,6 +1,6 @@
 # dashcolumn datasheet
 
-dashcolumn is one pulse-width-modulation readout column for a 128-row image sensor on SKY130. It converts a 200 mV photodiode swing to an 8-bit code on 0.75 to 0.85 V of analog supply, draws under 1.2 uW while it converts, and sleeps between frames at a few picoamperes. Every pixel compares its photodiode with a falling ramp in a two-transistor subthreshold comparator, and the time of the comparator's flip, counted on a 4 MHz clock, is the code. The column contains 16 pixels as transistors, the load of the other 112 rows, the limiters, the bitline sense stage with its level shifter to 1.8 V, the ramp, the bias with its power-down header, and the conversion logic in SystemVerilog.
+dashcolumn is one pulse-width-modulation readout column for a 128-row image sensor on SKY130. It converts a 200 mV photodiode swing to an 8-bit code on 0.75 to 0.85 V of analog supply, draws 0.71 uW from the analog supply while it converts at full scale, and sleeps between frames at some 24 pA. Every pixel compares its photodiode with a falling ramp in a two-transistor subthreshold comparator, and the time of the comparator's flip, counted on a 4 MHz clock, is the code. The column contains 16 pixels as transistors, the load of the other 112 rows, the limiters, the bitline sense stage with its level shifter to 1.8 V, the ramp, the bias with its power-down header, and the conversion logic in SystemVerilog.
 
 ## Block diagram
 
@@ -70,3 +70,92 @@ Inside the column the logic drives sel[r], rwl[r] and rst[r] for every row, pre_
 | Reference current | 50 nA |
 | Photodiode swing for full scale | 200 mV above the dark level |
 | Devices | nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt (L of 0.35 um or more), cap_mim_m3_1, diode_pd2nw_05v5 |
+
+## Results
+
+Every figure below comes from one whole `signoff run` of `signoff/dashcolumn.toml` and `signoff/slice.toml` (`make test`) on commit c73fb11, at the corners tt (0.80 V, 27 C), ss_cold (0.75 V, 0 C, high passives, VDDL 1.89 V) and ff_hot (0.85 V, 70 C, low passives, VDDL 1.71 V). The pixel, the limiter and the sense stage are simulated as extracted from the drawn slice, with every other block as its transistor schematic, and signoff labels such a mixed run as schematic. The model rows come from the column model fed by block runs at the same corner (see Column model, `doc/model.md`). The logic rows come from RTL simulation in Icarus and from the stock OpenROAD flow. The plots below are drawn by `doc/plots.py` (`make plots`) from the logs of the same run, which each plot names.
+
+| Row | Source | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| Code span of the 200 mV swing, logic in the loop | schematic, extracted leaves | at least 128 codes | 161 | 159 | 167 | met |
+| INL against photodiode voltage, end-point | model | at most 2 LSB | 0.89 | 0.97 | 0.70 | met |
+| Model code against transistor conversions | model and schematic | at most 2 LSB | 1 | 2 | 1 | met |
+| Delay from ramp crossing to sensed bitline | schematic, extracted leaves | at most 500 ns | 599 | 816 | 477 | open at tt and ss_cold |
+| Spread of that delay across the codes | schematic, extracted leaves | at most 250 ns | 270 | 318 | 187 | open at tt and ss_cold |
+| Delay on the slice alone | extracted slice | at most 500 ns | 702 | 970 | 557 | open |
+| Switching-point sigma at mid-scale, 30 samples | schematic, extracted leaves | at most 15 mV | 5.1 | | | met |
+| Analog power, worst of dark, mid and full scale | schematic, extracted leaves | at most 1.2 uW | 0.71 | | | met |
+| Logic-supply power of the bench drivers (reported) | schematic | | 0.061 uW | | | reported |
+| Power-down current from VDDA | schematic, extracted leaves | at most 5 nA | | | 0.024 | met |
+| Release to a conversion within 1 LSB | schematic, extracted leaves | at most 10 us | 9 | 8 | 7 | met |
+| First valid row after a long sleep in light, logic in the loop (own row) | schematic, extracted leaves | at most 1 LSB | 1.24 | 1.90 | 1.41 | open |
+| Comparator input-referred noise, an estimate from .noise | schematic, extracted leaves | at most 1 mV (stretch) | 0.22 | 0.21 | 0.23 | met |
+| Dark margin from the ramp start, least of 30 samples (own row) | schematic, extracted leaves | above 0 mV | 22.6 | 29.6 | 26.2 | met |
+| Logic testbench failures | RTL, Icarus | 0 | 0 | | | met |
+| Unknown outputs after reset | RTL, Icarus | 0 | 0 | | | met |
+| Routing and antenna violations of the logic | OpenROAD flow | 0 | 0 | | | met |
+| Worst setup slack, slow and fast, 5 % derate | OpenROAD flow | at least 0 ns | 193.0 | | | met |
+| Worst hold slack, slow and fast, 5 % derate | OpenROAD flow | at least 0 ns | 0.107 | | | met |
+| Pixel pitch (reported) | layout | | 12.2 x 11.2 um | | | drawn |
+
+The column model also gives these figures for the 128-row column at each corner.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| LSB on the photodiode (mV) | 1.20 | 1.15 | 1.24 |
+| INL, best fit (LSB) | 0.78 | 0.95 | 0.55 |
+| Switching-point sigma over 128 separately drawn pixels (mV) | 5.72 | 5.78 | 5.72 |
+| Fixed-pattern noise before any correction (LSB) | 4.8 | 5.0 | 4.6 |
+| Comparator noise, an estimate from .noise (mV) | 0.19 | 0.18 | 0.21 |
+| Saturation SNR, temporal noise only (dB) | 45.4 | 45.8 | 45.1 |
+| Saturation SNR with the fixed-pattern noise (dB) | 30.7 | 30.7 | 30.7 |
+| Ramp slope (mV a count) | 1.45 | 1.32 | 1.58 |
+| Photodiode node (fF) | 36.7 | 38.9 | 34.4 |
+
+The fixed-pattern noise is the comparator's own switching-point spread and is meant to be removed by a dark-frame correction off the column. The saturation SNR is set by the photocharge's shot noise on the 37 fF node.
+
+## Transfer and INL
+
+![Transfer and INL of the column model](transfer.png)
+
+The code rises by about 0.83 codes a millivolt of photodiode swing, and a dark pixel reads some 20 codes above 0, so that mismatch never puts a dark pixel before the ramp start. The DC transfer of the comparator alone curves by up to 2.7 LSB at ss_hot, and the ramp's own bow takes much of that back. Without the ramp's bow the model's INL would be 1.68, 2.64 and 0.95 LSB at tt, ss_cold and ff_hot.
+
+## Delay against code
+
+![Delay against code](delay.png)
+
+The delay runs from the instant the ramp passes a pixel's DC switching level to the sensed bitline edge. It is longest at the dark end, where the comparator's current is smallest, and at every code it includes the kick that the comparator's output gives its own floating photodiode through M4. The delay adds a nearly constant offset to every code, and its spread across the codes enters the INL, which the model takes in.
+
+## Power against light
+
+![Analog power against light](power.png)
+
+The analog supply current is set by the bias (IREF of 50 nA and its mirrors), the ramp sink and the comparator of the selected row. A brighter pixel crosses later and at a higher current, which grows exponentially with the photodiode voltage, so the power rises with light. Once the pixel has fired, the feedback device cuts its current, and the limiters cap it in every case. An over-range pixel (400 mV) draws 0.99 uW. In power-down the header and the IREF input are open, and the column draws 24 pA at ff_hot.
+
+## Wake-up
+
+![Code error of the first conversion after a long sleep](wake.png)
+
+After a long sleep VDDC, vrst and x start from 0 V. The bias kicks its lines for about 2 us after the release, and the first conversion is within 1 LSB of a running column's when its ramp starts 9 us (tt), 8 us (ss_cold) and 7 us (ff_hot) after the release. The logic's first ramp starts 9.0 to 9.25 us after the release. The first valid row then comes one slot later, after the reset pointer's lead. With the logic in the loop and light on the photodiodes through the sleep, that first valid row reads 1.2 to 1.9 LSB below a settled one. When a read row fires, the shared vsc node rises and kicks every exposing photodiode through its M4 gate, and the kicks up and down do not quite cancel. The first row's exposure lacks one such kick (see Open items).
+
+## Conversion logic
+
+The control and the counter are synthesisable SystemVerilog in `rtl/` (ports and operation in Conversion logic, `doc/logic.md`). A self-checking testbench runs them against a model of the column's hit timing and checks the codes and every sequencing rule. In the column benches the same RTL is compiled by Verilator and runs inside ngspice through d_cosim, and its row lines reach the column through the kit's sky130_fd_sc_hd buffers at VDDL. There the logic's codes equal the codes taken from the sensed edge times at every corner. Through the stock OpenROAD flow on sky130_fd_sc_hd the logic is 1331 cells after synthesis (465 flip-flops, mostly the registered row decoders of 128 rows) on a die of 202 x 202 um.
+
+## Layout
+
+![Four-pixel slice](slice.png)
+
+The drawn slice holds four pixels, the limiter pair with its feedback device and the bitline sense stage. It is clean in Magic DRC and KLayout DRC, matches its schematic in netgen LVS, and is simulated after extraction. The pixel pitch is 12.2 x 11.2 um, set mostly by the 6.5 um photodiode and M3 (W=4.5 L=3).
+
+## Open items
+
+| Item | State |
+|---|---|
+| Delay at tt and ss_cold | 599 and 816 ns against 500 ns, set by the dark end, where the comparator's current is smallest. Seven recorded attempts are in the design notes. |
+| Delay spread at tt and ss_cold | 270 and 318 ns against 250 ns, for the same cause |
+| Delay on the slice alone | 702, 970 and 557 ns on its fixed bench ramp |
+| First valid row after a long sleep in light | 1.2 to 1.9 LSB from a settled row, from the crosstalk through vsc |
+| Limiter drop matching | 6 to 10 mV at the bright end against a 0.9 mV budget; the model's INL, which takes it in, is met |
+
+These are the rows of `signoff/pending`, which CI prints.

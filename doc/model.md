@@ -53,22 +53,22 @@ The model's codes are compared with a column transient that converts the column 
 
 ## Results
 
-Model figures from `signoff sim signoff/dashcolumn.toml model` at each corner, fed by the extracted pixel and limiter with every other block as its schematic.
+Model figures from the whole `signoff run` of commit c73fb11 (`make test`), fed at each corner by the extracted pixel and limiter with every other block as its schematic.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| INL, end-point (LSB) | at most 2 | 0.81 | 6.25 | 0.56 |
-| INL, best fit (LSB) | | 0.68 | 5.49 | 0.46 |
-| INL with a straight ramp (LSB) | | 2.04 | 5.00 | 0.91 |
-| Model against transistor codes (LSB) | at most 2 | 1 | 5 | 0 |
+| INL, end-point (LSB) | at most 2 | 0.89 | 0.97 | 0.70 |
+| INL, best fit (LSB) | | 0.78 | 0.95 | 0.55 |
+| INL with a straight ramp (LSB) | | 1.68 | 2.64 | 0.95 |
+| Model against transistor codes (LSB) | at most 2 | 1 | 2 | 1 |
 | Switching-point sigma, 128 pixels (mV) | | 5.72 | 5.78 | 5.72 |
-| Fixed-pattern noise (LSB) | | 4.76 | 5.42 | 4.62 |
+| Fixed-pattern noise (LSB) | | 4.76 | 5.03 | 4.62 |
 | Comparator noise, an estimate (mV) | | 0.19 | 0.18 | 0.21 |
 | Saturation SNR (dB) | | 45.4 | 45.8 | 45.1 |
 | Saturation SNR with FPN (dB) | | 30.7 | 30.7 | 30.7 |
-| LSB on the photodiode (mV) | | 1.20 | 1.07 | 1.24 |
+| LSB on the photodiode (mV) | | 1.20 | 1.15 | 1.24 |
 | Ramp slope (mV a count) | | 1.45 | 1.32 | 1.58 |
-| Ramp error against a straight line, largest (mV) | | 3.56 | 4.09 | 3.84 |
+| Ramp error against a straight line, largest (mV) | | 3.55 | 4.07 | 3.84 |
 | Photodiode node (fF) | | 36.7 | 38.9 | 34.4 |
 
-At ss_cold the INL and agreement rows are open. A deselected row's ramp line stays near the ramp's end level for hundreds of microseconds there, so the rows read before keep conducting through the limiters and the bright-end delay depends on which rows those were (design notes, Deselected ramp lines stay low). The delay runs read five rows in a row and reach 7.3 us at the 210 mV swing, where the column bench's full-scale row takes 4.3 us at 184 mV. With a stronger pull-up, in a study on the bench's netlist, the ss_cold figures were 1.02 LSB of INL and 2 LSB of disagreement.
+Both rows are met at every corner. The first model runs gave 6.25 LSB of INL and 5 codes of disagreement at ss_cold, where a deselected row's ramp line stayed low and the rows read before kept drawing through the limiters (design notes, Deselected ramp lines stay low). The row select's pull-up was fixed, and the model bench at the crossing corner ss_hot gives 1.00 LSB (see Crossing runs). The bench takes about 3.3 minutes a corner in the whole run, above the 2 minutes that the plan budgets for it.

@@ -18,8 +18,8 @@ CODE_BITS = 8
 def conversions(table, vddl, rows=ROWS):
     """One record a converted row, in read order.
 
-    The first ramp runs while the reset pointer runs alone after wake-up, so the
-    read slots are the ramp starts after it.
+    The first ramp of a record reads none of its rows (with the logic, the reset
+    pointer runs alone in that slot), so the read slots are the ramp starts after it.
     """
     time = table["time"]
     records = []

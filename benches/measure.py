@@ -70,6 +70,16 @@ def fractional_code(t_hit, t_start, count=COUNT_S):
     return (t_hit - t_start) / count
 
 
+def edge_fraction(edge, counts=256):
+    """Edge time of one conversion in counts after its ramp start: 0 for a bitline
+    already low at the start, and the last count for a conversion with no edge."""
+    if edge["high_at_start"]:
+        return 0.0
+    if edge["hit"] is None:
+        return float(counts - 1)
+    return fractional_code(edge["hit"], edge["start"])
+
+
 def code(t_hit, t_start, count=COUNT_S, counts=256, high_at_start=False):
     """The counter's code for one conversion.
 

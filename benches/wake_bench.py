@@ -10,7 +10,7 @@ beside it.
 
 import sys
 
-from measure import COUNT_S, MeasureError, conversion_edges, fractional_code, read_table, value_at
+from measure import COUNT_S, MeasureError, conversion_edges, edge_fraction, read_table, value_at
 from spicerun import Setting, echoed
 
 COUNTS = 256
@@ -116,16 +116,8 @@ def wake_deck(setting, pd_volts, wait_us, name):
 
 def fractional_codes(table, vddl):
     """Fractional code of every conversion: the edge time in counts after the ramp start."""
-    codes = []
     edges = conversion_edges(table, vddl, counts=COUNTS)
-    for edge in edges:
-        if edge["high_at_start"]:
-            codes.append(0.0)
-        elif edge["hit"] is None:
-            codes.append(float(COUNTS - 1))
-        else:
-            codes.append(fractional_code(edge["hit"], edge["start"]))
-    return codes, [edge["start"] for edge in edges]
+    return [edge_fraction(edge, COUNTS) for edge in edges], [edge["start"] for edge in edges]
 
 
 def least_wait(passes):

@@ -4,19 +4,10 @@ import os
 import sys
 
 from column_post import logic_codes
-from measure import (COUNT_S, MeasureError, code, conversion_edges, crossings, fractional_code,
-                     read_table)
+from measure import MeasureError, code, conversion_edges, crossings, edge_fraction, read_table
 
 ROWS = ("first", "second", "settled")
 COUNTS = 256
-
-
-def fractional(edge):
-    if edge["high_at_start"]:
-        return 0.0
-    if edge["hit"] is None:
-        return float(COUNTS - 1)
-    return fractional_code(edge["hit"], edge["start"])
 
 
 def figures(table, vddl):
@@ -36,7 +27,7 @@ def figures(table, vddl):
     for name, edge in zip(ROWS, edges):
         result[f"code_{name}"] = code(edge["hit"], edge["start"], counts=COUNTS,
                                       high_at_start=edge["high_at_start"])
-        fractions[name] = fractional(edge)
+        fractions[name] = edge_fraction(edge, COUNTS)
     result["first_valid_us"] = 1e6 * (edges[0]["start"] - releases[0])
     result["first_row_error_lsb"] = abs(fractions["first"] - fractions["settled"])
 

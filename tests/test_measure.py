@@ -128,3 +128,12 @@ def test_conversion_edges_skip_and_count():
 def test_conversion_edges_fail_on_a_short_record():
     with pytest.raises(MeasureError):
         conversion_edges(edge_record([5.5, 20.5], slots=2), 1.8, skip=1, count=2)
+
+
+def test_edge_fraction_of_each_kind_of_conversion():
+    from measure import edge_fraction
+
+    start = 10e-6
+    assert edge_fraction({"start": start, "hit": start + 20.5 * 250e-9, "high_at_start": False}) == pytest.approx(20.5)
+    assert edge_fraction({"start": start, "hit": start + 3 * 250e-9, "high_at_start": True}) == 0.0
+    assert edge_fraction({"start": start, "hit": None, "high_at_start": False}, counts=256) == 255.0

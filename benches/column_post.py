@@ -1,11 +1,10 @@
 """Codes of the column bench, from the time of each sensed bitline edge."""
 
-import os
 import sys
 
 import numpy as np
 
-from measure import (COUNT_S, MeasureError, code, conversion_edges, crossings, read_table,
+from measure import (COUNT_S, MeasureError, code, conversion_edges, crossings, post_main,
                      span_codes, value_at)
 
 # rows in read order: the bright row first, so the dark row is selected right
@@ -105,24 +104,10 @@ def figures(table, vddl, rows=ROWS):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vddl = float(os.environ["SIGNOFF_VDDL"])
-    except (KeyError, ValueError):
-        print("column_post: SIGNOFF_VDDL is not set", file=sys.stderr)
-        return 1
     columns = ["v(hit)", "v(ramp_rst)", "v(ramp)", "v(xcol.xramp.x)", "v(valid)", "v(others)"]
     columns += [f"v(pd{index})" for index in range(len(ROWS))]
     columns += [f"v(code{bit})" for bit in range(CODE_BITS)]
-    try:
-        table = read_table(os.path.join(folder, "column.dat"), columns)
-        result = figures(table, vddl)
-    except MeasureError as error:
-        print(f"column_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return post_main("column_post", "column.dat", columns, figures)
 
 
 if __name__ == "__main__":

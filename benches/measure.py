@@ -1,6 +1,8 @@
 """Waveform measurements shared by the column benches."""
 
 import math
+import os
+import sys
 
 import numpy as np
 
@@ -158,3 +160,23 @@ def conversion_edges(table, vddl, skip=0, count=None, counts=256):
             "high_at_start": value_at(time, hit, start) > vddl / 2,
         })
     return edges
+
+
+def post_main(script, data_file, columns, figures):
+    """One run of a post script: figures(table, vddl) of the deck's data file in
+    SIGNOFF_DIR, printed as name = value. Returns 1 when anything is missing."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vddl = float(os.environ["SIGNOFF_VDDL"])
+    except (KeyError, ValueError):
+        print(f"{script}: SIGNOFF_VDDL is not set", file=sys.stderr)
+        return 1
+    try:
+        table = read_table(os.path.join(folder, data_file), columns)
+        result = figures(table, vddl)
+    except MeasureError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0

@@ -1,10 +1,9 @@
 """First valid row after a long sleep against a settled row, with the logic in the loop."""
 
-import os
 import sys
 
-from column_post import logic_codes
-from measure import MeasureError, code, conversion_edges, crossings, edge_fraction, read_table
+from column_post import CODE_BITS, logic_codes
+from measure import MeasureError, code, conversion_edges, crossings, edge_fraction, post_main
 
 ROWS = ("first", "second", "settled")
 COUNTS = 256
@@ -40,23 +39,9 @@ def figures(table, vddl):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vddl = float(os.environ["SIGNOFF_VDDL"])
-    except (KeyError, ValueError):
-        print("wake_logic_post: SIGNOFF_VDDL is not set", file=sys.stderr)
-        return 1
     columns = ["v(hit)", "v(ramp_rst)", "v(sleep)", "v(valid)", "v(others)"]
-    columns += [f"v(code{bit})" for bit in range(8)]
-    try:
-        table = read_table(os.path.join(folder, "wake_logic.dat"), columns)
-        result = figures(table, vddl)
-    except MeasureError as error:
-        print(f"wake_logic_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    columns += [f"v(code{bit})" for bit in range(CODE_BITS)]
+    return post_main("wake_logic_post", "wake_logic.dat", columns, figures)
 
 
 if __name__ == "__main__":

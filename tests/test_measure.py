@@ -137,3 +137,31 @@ def test_edge_fraction_of_each_kind_of_conversion():
     assert edge_fraction({"start": start, "hit": start + 20.5 * 250e-9, "high_at_start": False}) == pytest.approx(20.5)
     assert edge_fraction({"start": start, "hit": start + 3 * 250e-9, "high_at_start": True}) == 0.0
     assert edge_fraction({"start": start, "hit": None, "high_at_start": False}, counts=256) == 255.0
+
+
+def test_post_main_prints_the_figures_of_the_data_file(tmp_path, monkeypatch, capsys):
+    from measure import post_main
+
+    (tmp_path / "run.dat").write_text("time v(a)\n0 0.5\n1e-6 1.5\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.8")
+    status = post_main("test_post", "run.dat", ["v(a)"],
+                       lambda table, vddl: {"top_v": float(table["v(a)"].max()), "count": 2, "vddl_v": vddl})
+    assert status == 0
+    assert capsys.readouterr().out.splitlines() == ["top_v = 1.5", "count = 2", "vddl_v = 1.8"]
+
+
+def test_post_main_fails_without_vddl_or_on_a_measure_error(tmp_path, monkeypatch, capsys):
+    from measure import post_main
+
+    def broken(table, vddl):
+        raise MeasureError("no edge")
+
+    (tmp_path / "run.dat").write_text("time v(a)\n0 0.5\n1e-6 1.5\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDDL", raising=False)
+    assert post_main("test_post", "run.dat", ["v(a)"], lambda table, vddl: {}) == 1
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.8")
+    assert post_main("test_post", "run.dat", ["v(a)"], broken) == 1
+    assert post_main("test_post", "missing.dat", ["v(a)"], lambda table, vddl: {}) == 1
+    assert capsys.readouterr().out == ""

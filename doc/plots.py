@@ -14,9 +14,11 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+from spicerun import echoed  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "#1f4e9c", "ss_cold": "#2a9d8f", "ff_hot": "#c0392b"}
-FIGURE = re.compile(r"^([A-Za-z_][\w]*) = (-?[\d.]+(?:e[-+]?\d+)?)\s*$")
 
 
 class PlotError(Exception):
@@ -27,11 +29,7 @@ def figures(path):
     """name = number lines of one run's log."""
     if not path.is_file():
         raise PlotError(f"no log {path}")
-    found = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
+    found = echoed(path.read_text(), [])
     if not found:
         raise PlotError(f"no figures in {path}")
     return found

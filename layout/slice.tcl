@@ -13,7 +13,10 @@ set M8_W 8 ;     set M8_L 0.15 ; set M8_FINGERS 4
 set M9_W 1 ;     set M9_L 1 ;    set M9_UNITS 200
 set UNITS_PER_ROW 6
 set MPRE  {pmoslvt 1    0.35}
-set MKEEP {pmoslvt 0.42 1}
+set MGATE {pmoslvt 1    0.35}
+set MLOAD {pmoslvt 1    1} ;   set LOAD_UNITS 12
+set MCAS  {nmoslvt 1    0.5}
+set MBIAS {nmoslvt 1    1} ;   set BIAS_UNITS 2
 set MSP   {pmoslvt 0.84 1}
 set MSN   {nmoslvt 0.42 1}
 set MCP   {pmoslvt 0.42 1}
@@ -34,6 +37,11 @@ set X_BL 10.0
 set X_VSC 10.635
 set X_VRST 11.135
 set X_VDC 11.635
+# lines of the limiter and sense cells only: the feedback gate and the bias lines
+set X_FB 9.3
+set X_BN 2.98
+set X_BP 3.645
+set X_BN_SENSE 1.5
 set LINE 0.3
 
 set SD 0.29
@@ -455,12 +463,12 @@ set bars9 [wire_rows $rows9 $X_VSS $X_TAIL]
 set top9 [lindex $rows9 end 2]
 tap_column p 0.25 0.59 [expr {[lindex $bars9 0] - 0.17}] [expr {[lindex $bars9 end] + 0.17}] $bars9
 set gate9 [lindex $rows9 0 3]
-column_line $gate9 [lindex $rows9 0 4] [lindex $rows9 end 4]
+column_line $gate9 0 [lindex $rows9 end 4]
 
-# M8 from vsc to tail, its gate pad under the bitline
+# M8 from vsc to tail, its gate pad on the fb line from the sense stage
 set fingers8 [expr {$M8_W / double($M8_FINGERS)}]
 set y8 [expr {$top9 + 1.8}]
-set row8 [unit_row nmoslvt [expr {$X_BL - $SD / 2.0}] $y8 $fingers8 $M8_L $M8_FINGERS 0]
+set row8 [unit_row nmoslvt [expr {$X_FB - $SD / 2.0}] $y8 $fingers8 $M8_L $M8_FINGERS 0]
 lassign $row8 columns8 sbar8 dbar8 gate8_x gate8_y
 bar $sbar8 [expr {$X_TAIL - 0.18}] [expr {[lindex $columns8 end] + 0.115}]
 bar $dbar8 [expr {[lindex $columns8 1] - 0.115}] [expr {max([lindex $columns8 end-1] + 0.115, $X_VSC + 0.18)}]
@@ -468,6 +476,7 @@ via1 $X_TAIL $sbar8
 via1 $X_VSC $dbar8
 via1 $gate8_x $gate8_y
 column_line $X_TAIL [lindex $bars9 0] $sbar8
+column_line $X_FB 0 $gate8_y
 
 # M7 units from vdd to vdc, in their own n-well
 set y7 [expr {$y8 + $fingers8 + 2.4}]
@@ -478,7 +487,10 @@ set top7 [expr {[lindex $last7 2] - 0.85}]
 tap_column n 0.25 0.59 [expr {[lindex $bars7 0] - 0.17}] [expr {[lindex $bars7 end] + 0.17}] $bars7
 r nwell 0.07 [expr {[lindex $bars7 0] - 0.35}] [expr {$array_x + ($UNITS_PER_ROW + 2) * ($M7_L + $SD) + $SD + 0.18}] [expr {$top7 + 0.4}]
 set gate7 [lindex $rows7 0 3]
-column_line $gate7 [lindex $rows7 0 4] [lindex $rows7 end 4]
+set bp_jog [expr {$y8 + $fingers8 + 1.4}]
+column_line $gate7 $bp_jog [lindex $rows7 end 4]
+r m2 [expr {$gate7 - $LINE / 2.0}] [expr {$bp_jog - 0.15}] [expr {$X_BP + $LINE / 2.0}] [expr {$bp_jog + 0.15}]
+column_line $X_BP 0 $bp_jog
 
 set LIMITER_H [expr {$top7 + 1.3}]
 foreach x [list $X_VDD $X_VSS $X_BL] {
@@ -494,6 +506,7 @@ port_label vsc m2 $X_VSC [expr {$LIMITER_H - 0.5}]
 port_label bl m2 $X_BL [expr {$LIMITER_H - 0.5}]
 port_label bp m2 $gate7 [lindex $rows7 0 4]
 port_label bn m2 $gate9 [lindex $rows9 0 4]
+port_label fb m2 $X_FB [expr {$gate8_y - 0.5}]
 write_cell limiter
 
 # sense
@@ -535,61 +548,94 @@ drop [lindex $on 0] [lindex $on 2] $y_shiftn
 drop [lindex $on 1] $ym $y_hit
 r m1 [expr {[lindex $on 0] - 0.115}] [expr {$ym + [lindex $MON 1]}] [expr {[lindex $on 0] + 0.115}] $vss_y
 
-# inverters and level-shifter pull-downs at VDDC, facing up into the upper channel
+# bias pair, cascode, inverters and level-shifter pull-downs at VDDC, facing up into
+# the upper channel. The cascode sits higher and faces down, so both its terminals can
+# rise to the channel, and its gate leaves on metal3 from the pad below it.
 set yn [expr {$vss_y + 0.5}]
+set bias [unit_row [lindex $MBIAS 0] [expr {$X_BN_SENSE - $SD / 2.0}] $yn [lindex $MBIAS 1] [lindex $MBIAS 2] $BIAS_UNITS 0]
+lassign $bias bias_columns - - bias_gate_x bias_gate_y
+set cas [mos [lindex $MCAS 0] 5.0 [expr {$yn + 0.9}] [lindex $MCAS 1] [lindex $MCAS 2] down]
 set sn [mos [lindex $MSN 0] 7.2 $yn [lindex $MSN 1] [lindex $MSN 2] up]
 set cn [mos [lindex $MCN 0] 9.1 $yn [lindex $MCN 1] [lindex $MCN 2] up]
 set ln1 [mos [lindex $MLN1 0] 10.15 $yn [lindex $MLN1 1] [lindex $MLN1 2] up]
 set ln2 [mos [lindex $MLN2 0] 11.2 $yn [lindex $MLN2 1] [lindex $MLN2 2] up]
-tap_strip p 7.1 12.0 $vss_y
-bar $vss_y 7.1 12.0
+tap_strip p 0.3 12.0 $vss_y
+bar $vss_y 0.3 12.0
 foreach device [list $sn $cn $ln1 $ln2] {
     set x [lindex $device 0]
     r m1 [expr {$x - 0.115}] $vss_y [expr {$x + 0.115}] $yn
 }
 
-# upper channel: bl, sense, sense_n, shift_n, shift
-set top_n [expr {$yn + max([lindex $MSN 1], [lindex $MCN 1], [lindex $MLN1 1], [lindex $MLN2 1]) + 0.495}]
-set y_shift_a [expr {$top_n + 0.4}]
+# upper channel: bl, shift, shift_n, fb, sense, s, the cascode gate
+set top_n [expr {$yn + max([lindex $MCAS 1] + 0.9, [lindex $MBIAS 1] + 1.0, [lindex $MSN 1], [lindex $MCN 1], [lindex $MLN1 1], [lindex $MLN2 1]) + 0.495}]
+set y_bl [expr {$top_n + 0.4}]
+set y_shift_a [expr {$y_bl + 0.7}]
 set y_shiftn_a [expr {$y_shift_a + 0.7}]
-set y_sensen [expr {$y_shiftn_a + 0.7}]
-set y_sense [expr {$y_sensen + 0.7}]
-set y_bl [expr {$y_sense + 0.7}]
+set y_fb [expr {$y_shiftn_a + 0.7}]
+set y_sense [expr {$y_fb + 0.7}]
+set y_s [expr {$y_sense + 0.7}]
+set y_gate [expr {$y_s + 0.7}]
 
-# precharge, keeper, inverter and complement PMOS at VDDC, facing down
-set yp [expr {$y_bl + 0.9 + max([lindex $MPRE 1], [lindex $MKEEP 1], [lindex $MSP 1], [lindex $MCP 1])}]
+# precharge, load switch, inverter and complement PMOS at VDDC, facing down
+set pmax [expr {max([lindex $MPRE 1], [lindex $MGATE 1], [lindex $MSP 1], [lindex $MCP 1])}]
+set yp [expr {$y_gate + 0.9 + $pmax}]
 set pre [mos [lindex $MPRE 0] 0.3 [expr {$yp - [lindex $MPRE 1]}] [lindex $MPRE 1] [lindex $MPRE 2] down]
-set keep [mos [lindex $MKEEP 0] 1.53 [expr {$yp - [lindex $MKEEP 1]}] [lindex $MKEEP 1] [lindex $MKEEP 2] down]
+set gate [mos [lindex $MGATE 0] 1.53 [expr {$yp - [lindex $MGATE 1]}] [lindex $MGATE 1] [lindex $MGATE 2] down]
 set sp [mos [lindex $MSP 0] 3.41 [expr {$yp - [lindex $MSP 1]}] [lindex $MSP 1] [lindex $MSP 2] down]
 set cp [mos [lindex $MCP 0] 5.29 [expr {$yp - [lindex $MCP 1]}] [lindex $MCP 1] [lindex $MCP 2] down]
 set vdd_y [expr {$yp + 0.47}]
 tap_strip n 0.3 6.9 $vdd_y
 bar $vdd_y 0.3 [expr {$X_VDD + 0.18}]
-foreach device [list $pre $keep $sp $cp] {
+foreach device [list $pre $gate $sp $cp] {
     set x [lindex $device 0]
     r m1 [expr {$x - 0.115}] $yp [expr {$x + 0.115}] $vdd_y
 }
-r nwell 0.1 [expr {$yp - max([lindex $MPRE 1], [lindex $MKEEP 1], [lindex $MSP 1], [lindex $MCP 1]) - 0.18}] 7.1 [expr {$vdd_y + 0.35}]
 
-drop [lindex $pre 1] [expr {$yp - [lindex $MPRE 1]}] $y_bl
-drop [lindex $keep 0] [lindex $keep 2] $y_sense
-drop [lindex $keep 1] [expr {$yp - [lindex $MKEEP 1]}] $y_bl
-drop [lindex $sp 0] [lindex $sp 2] $y_bl
+# load: LOAD_UNITS units on bp in rows of six above the vdd rail, sources on the switch
+# drain (load), drains on s, in the n-well of the PMOS row
+set load_x 3.5
+set x_load [lindex $gate 1]
+set x_s 6.3
+set load_rows {}
+set yb [expr {$vdd_y + 1.45}]
+for {set left $LOAD_UNITS} {$left > 0} {incr left -6} {
+    set row [unit_row [lindex $MLOAD 0] $load_x $yb [lindex $MLOAD 1] [lindex $MLOAD 2] [expr {min($left, 6)}] 0]
+    lassign $row columns sbar dbar gate_x gate_y
+    bar $sbar [expr {$x_load - 0.18}] [expr {[lindex $columns end] + 0.115}]
+    bar $dbar [expr {[lindex $columns 1] - 0.115}] [expr {[lindex $columns end-1] + 0.115}]
+    via1 $x_load $sbar
+    via1 $x_s $dbar
+    via1 $gate_x $gate_y
+    lappend load_rows $row
+    set yb [expr {$yb + [lindex $MLOAD 1] + 1.8}]
+}
+set load_top [expr {[lindex $load_rows end 2] + 0.15}]
+r nwell 0.1 [expr {$yp - $pmax - 0.18}] [expr {[lindex $load_rows 0 0 end] + 0.4}] [expr {$load_top + 0.35}]
+
+# device terminals to the channel
+drop [lindex $pre 1] [expr {$yp - [lindex $MPRE 1]}] $y_s
+drop [lindex $gate 0] [lindex $gate 2] $y_sense
+drop [lindex $sp 0] [lindex $sp 2] $y_s
 drop [lindex $sp 1] [expr {$yp - [lindex $MSP 1]}] $y_sense
 drop [lindex $cp 0] [lindex $cp 2] $y_sense
-drop [lindex $cp 1] [expr {$yp - [lindex $MCP 1]}] $y_sensen
-drop [lindex $sn 0] [lindex $sn 2] $y_bl
+drop [lindex $cp 1] [expr {$yp - [lindex $MCP 1]}] $y_fb
+drop [lindex $bias_columns 1] [expr {$yn + [lindex $MBIAS 1]}] $y_bl
+drop [lindex $cas 0] [expr {$yn + 0.9 + [lindex $MCAS 1]}] $y_bl
+drop [lindex $cas 1] [expr {$yn + 0.9 + [lindex $MCAS 1]}] $y_s
+drop [lindex $sn 0] [lindex $sn 2] $y_s
 drop [lindex $sn 1] [expr {$yn + [lindex $MSN 1]}] $y_sense
 drop [lindex $cn 0] [lindex $cn 2] $y_sense
-drop [lindex $cn 1] [expr {$yn + [lindex $MCN 1]}] $y_sensen
+drop [lindex $cn 1] [expr {$yn + [lindex $MCN 1]}] $y_fb
 drop [lindex $ln1 0] [lindex $ln1 2] $y_sense
 drop [lindex $ln1 1] [expr {$yn + [lindex $MLN1 1]}] $y_shiftn_a
-drop [lindex $ln2 0] [lindex $ln2 2] $y_sensen
+drop [lindex $ln2 0] [lindex $ln2 2] $y_fb
 drop [lindex $ln2 1] [expr {$yn + [lindex $MLN2 1]}] $y_shift_a
 
-track $y_bl [lindex $pre 1] $X_BL
-track $y_sense [lindex $keep 0] [lindex $ln1 0]
-track $y_sensen [lindex $cp 1] [lindex $ln2 0]
+track $y_bl [lindex $bias_columns 1] $X_BL
+track $y_s [lindex $pre 1] [lindex $sn 0]
+track $y_gate [lindex $cas 0] $X_VDD
+track $y_sense [lindex $gate 0] [lindex $ln1 0]
+track $y_fb [lindex $cp 1] [lindex $ln2 0]
 track $y_shiftn_a [lindex $ln1 1] [lindex $ln1 1]
 track $y_shift_a [lindex $ln2 1] [lindex $ln2 1]
 track $y_shiftn [lindex $lp1 1] [lindex $ln1 1]
@@ -603,29 +649,62 @@ foreach {x upper lower} [list [lindex $ln1 1] $y_shiftn_a $y_shiftn [lindex $ln2
     r m3 [expr {$x - 0.15}] $lower [expr {$x + 0.15}] $upper
 }
 
-# column lines from the limiter: bl to its track, vdd to the rail, vss over the channel on metal3
-set SENSE_H [expr {$vdd_y + 0.75}]
-column_line $X_BL $y_bl $SENSE_H
+# lines from above reach their tracks on metal3, over the channel
+proc hop {x from to} {
+    via2 $x $from
+    via2 $x $to
+    r m3 [expr {$x - 0.15}] [expr {min($from, $to)}] [expr {$x + 0.15}] [expr {max($from, $to)}]
+}
+set SENSE_H [expr {$load_top + 0.8}]
+set y_hop [expr {$y_gate + 0.72}]
+column_line $X_BL $y_hop $SENSE_H
+hop $X_BL $y_hop $y_bl
+column_line $X_FB $y_hop $SENSE_H
+hop $X_FB $y_hop $y_fb
+column_line $x_s $y_hop [lindex $load_rows end 2]
+hop $x_s $y_hop $y_s
+column_line $x_load [lindex $load_rows end 1] [expr {$yp - 0.5}]
+via1 $x_load [expr {$yp - 0.5}]
+column_line $X_BP [lindex $load_rows 0 4] $SENSE_H
+
+# bn steps left off the load array at the top, then down to the bias gates
+set bn_jog [expr {$SENSE_H - 0.4}]
+column_line $X_BN $bn_jog $SENSE_H
+r m2 [expr {$X_BN_SENSE - $LINE / 2.0}] [expr {$bn_jog - 0.15}] [expr {$X_BN + $LINE / 2.0}] [expr {$bn_jog + 0.15}]
+column_line $X_BN_SENSE $y_hop $bn_jog
+via1 $bias_gate_x $bias_gate_y
+hop $X_BN_SENSE $y_hop $bias_gate_y
+
+# the cascode gate from its pad up to the gate track, which the vdd rail feeds on metal3
+set cas_pad [lindex $cas 2]
+via1 [lindex $cas 0] $cas_pad
+hop [lindex $cas 0] $cas_pad $y_gate
 column_line $X_VDD $vdd_y $SENSE_H
 via1 $X_VDD $vdd_y
-set vss_jump [expr {$y_bl + 0.6}]
-column_line $X_VSS $vss_jump $SENSE_H
-via2 $X_VSS $vss_jump
-via2 $X_VSS $vss_y
-via1 $X_VSS $vss_y
-r m3 [expr {$X_VSS - 0.15}] $vss_y [expr {$X_VSS + 0.15}] $vss_jump
+hop $X_VDD [expr {$vdd_y + 0.6}] $y_gate
 
-# pre_n pad
+# vss steps right of the fb hop at the top of the PMOS row, then down over the channel
+set vss_x 8.45
+set vss_jog [expr {$vdd_y + 0.9}]
+column_line $X_VSS $vss_jog $SENSE_H
+r m2 [expr {$vss_x - $LINE / 2.0}] [expr {$vss_jog - 0.15}] [expr {$X_VSS + $LINE / 2.0}] [expr {$vss_jog + 0.15}]
+column_line $vss_x $y_hop $vss_jog
+hop $vss_x $y_hop $vss_y
+via1 $vss_x $vss_y
+
+# pre_n on its gate pad, clear of the bitline's climb below it
 set pre_x [lindex $pre 0]
 set pre_y [lindex $pre 2]
-r m1 [expr {$pre_x - 0.115}] [expr {$pre_y - 0.6}] [expr {$pre_x + 0.115}] $pre_y
 
 port_label vdd m2 $X_VDD [expr {$SENSE_H - 0.3}]
 port_label vddl m1 3.0 $vddl_y
 port_label vss m2 $X_VSS [expr {$SENSE_H - 0.3}]
 port_label bl m2 $X_BL [expr {$SENSE_H - 0.3}]
-port_label pre_n m1 $pre_x [expr {$pre_y - 0.45}]
+port_label pre_n m1 $pre_x $pre_y
 port_label hit m2 [expr {[lindex $on 1] - 0.6}] $y_hit
+port_label bp m2 $X_BP [expr {$SENSE_H - 0.3}]
+port_label bn m2 $X_BN [expr {$SENSE_H - 0.2}]
+port_label fb m2 $X_FB [expr {$SENSE_H - 0.3}]
 write_cell sense
 
 # slice: sense at the foot of the bitline, the limiter above it, four pixels at the pixel pitch
@@ -652,7 +731,7 @@ pin vsc m2 $X_VSC [expr {$pixel0 + 6.0}]
 pin bp m2 $gate7 [expr {$SENSE_H + [lindex $rows7 0 4]}]
 pin bn m2 $gate9 [expr {$SENSE_H + [lindex $rows9 0 4]}]
 pin vddl m1 3.0 $vddl_y
-pin pre_n m1 $pre_x [expr {$pre_y - 0.45}]
+pin pre_n m1 $pre_x $pre_y
 pin hit m2 [expr {[lindex $on 1] - 0.6}] $y_hit
 write_cell slice
 puts [format "pixel pitch %.2f x %.2f um, slice %.2f x %.2f um" $PIXEL_W $PIXEL_H $PIXEL_W [expr {$pixel0 + 4 * $PIXEL_H}]]

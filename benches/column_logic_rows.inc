@@ -7,15 +7,23 @@
 .param first={125n+30*count}
 .param cpd=37f window={slot+hold-32*count-1u}
 
-* photocurrents: each flows from 1 us after its row's reset to the ramp start of
-* the row's read slot, sized on the nominal photodiode capacitance for swings of
-* 0.2, 0, 0.1 and 0.4 V plus about 5 mV of row-select kick. Row 0 crosses, so the
-* dark row 1 is selected right after a crossing has pulled the bitline low.
-.param kick=5m
+* photocurrents
+* The light is on for the whole exposure, conversion included. A bench can't run the
+* lead of 16 slots, so each photodiode gets its swing (plus about 5 mV of row-select
+* kick) from a larger current between its reset and its ramp start, a compressed early
+* exposure. From the ramp start to the end of the read slot the current drops to the
+* rate of that swing spread over the lead. Both are sized on the nominal photodiode node.
+* Row 0 crosses, so the dark row 1 is selected right after a crossing has pulled the
+* bitline low.
+.param lead=16 kick=5m
 .param iph0={cpd*(0.2+kick)/window} iph2={cpd*(0.1+kick)/window} iph3={cpd*(0.4+kick)/window}
-iph0 vss pd0 pwl(0 0 {first+32*count+1u} 0 {first+32*count+1.002u} {iph0} {first+slot+hold} {iph0} {first+slot+hold+2n} 0)
-iph2 vss pd2 pwl(0 0 {first+2*slot+32*count+1u} 0 {first+2*slot+32*count+1.002u} {iph2} {first+3*slot+hold} {iph2} {first+3*slot+hold+2n} 0)
-iph3 vss pd3 pwl(0 0 {first+3*slot+32*count+1u} 0 {first+3*slot+32*count+1.002u} {iph3} {first+4*slot+hold} {iph3} {first+4*slot+hold+2n} 0)
+.param rate0={cpd*0.2/(lead*slot)} rate2={cpd*0.1/(lead*slot)} rate3={cpd*0.4/(lead*slot)}
+iph0 vss pd0 pwl(0 0 {first+32*count+1u} 0 {first+32*count+1.002u} {iph0} {first+slot+hold} {iph0}
++ {first+slot+hold+2n} {rate0} {first+2*slot} {rate0} {first+2*slot+2n} 0)
+iph2 vss pd2 pwl(0 0 {first+2*slot+32*count+1u} 0 {first+2*slot+32*count+1.002u} {iph2} {first+3*slot+hold} {iph2}
++ {first+3*slot+hold+2n} {rate2} {first+4*slot} {rate2} {first+4*slot+2n} 0)
+iph3 vss pd3 pwl(0 0 {first+3*slot+32*count+1u} 0 {first+3*slot+32*count+1.002u} {iph3} {first+4*slot+hold} {iph3}
++ {first+4*slot+hold+2n} {rate3} {first+5*slot} {rate3} {first+5*slot+2n} 0)
 
 * supplies, reference and system lines
 vvdda vdda vss {vdd}

@@ -12,6 +12,9 @@ from measure import (COUNT_S, MeasureError, code, conversion_edges, crossings, p
 ROWS = ("full", "dark", "mid", "over")
 COUNTS = 256
 CODE_BITS = 8
+# pd at the crossing is read this long before the sensed edge, about the longest
+# delay at any corner
+PRE_EDGE_S = 1e-6
 
 
 def conversions(table, vddl, rows=ROWS):
@@ -19,6 +22,8 @@ def conversions(table, vddl, rows=ROWS):
 
     The first ramp of a record reads none of its rows (with the logic, the reset
     pointer runs alone in that slot), so the read slots are the ramp starts after it.
+    pd is the photodiode at the ramp start and pd_cross at the crossing. A row
+    with no edge takes pd_cross at the end of its ramp.
     """
     time = table["time"]
     records = []
@@ -32,8 +37,18 @@ def conversions(table, vddl, rows=ROWS):
             "high_at_start": high,
             "code": code(hit, start, counts=COUNTS, high_at_start=high),
             "pd": value_at(time, table[f"v(pd{index})"], start),
+            "pd_cross": crossing_pd(time, table[f"v(pd{index})"], edge),
         })
     return records
+
+
+def crossing_pd(time, pd, edge, counts=COUNTS):
+    """Photodiode a microsecond before the sensed edge, but not before the ramp start."""
+    if edge["high_at_start"]:
+        return value_at(time, pd, edge["start"])
+    if edge["hit"] is None:
+        return value_at(time, pd, edge["start"] + counts * COUNT_S)
+    return value_at(time, pd, max(edge["start"], edge["hit"] - PRE_EDGE_S))
 
 
 def ramp_step(time, ramp, start):
@@ -74,6 +89,7 @@ def figures(table, vddl, rows=ROWS):
     for record in records:
         result[f"code_{record['row']}"] = record["code"]
         result[f"pd_{record['row']}_v"] = record["pd"]
+        result[f"pd_{record['row']}_cross_v"] = record["pd_cross"]
     over_edge = over["hit"] is not None or over["high_at_start"]
     in_range = [named[row]["code"] for row in ("dark", "mid", "full")]
     result["span_codes"] = span_codes(in_range, over_edge)

@@ -3,15 +3,22 @@
 .param count=250n slot={264*count} hold={8*count}
 .param cpd=37f window={slot+hold-32*count-1u}
 
-* photocurrents: each flows from 1 us after its row's reset to the ramp start of
-* the row's read slot, sized on the nominal photodiode capacitance for swings of
-* 0, 0.1, 0.2 and 0.4 V plus about 5 mV of row-select kick. The swing that the
-* comparator sees is whatever the corner makes of it, and the post script prints it.
-.param kick=5m
+* photocurrents
+* The light is on for the whole exposure, conversion included. A bench can't run the
+* lead of 16 slots, so each photodiode gets its swing (plus about 5 mV of row-select
+* kick) from a larger current between its reset and its ramp start, a compressed early
+* exposure. From the ramp start to the end of the read slot the current drops to the
+* rate of that swing spread over the lead. Both are sized on the nominal photodiode
+* node, and the post script prints what the corner makes of them.
+.param lead=16 kick=5m
 .param iph1={cpd*(0.1+kick)/window} iph2={cpd*(0.2+kick)/window} iph3={cpd*(0.4+kick)/window}
-iph1 vss pd1 pwl(0 0 {slot+32*count+1u} 0 {slot+32*count+1.002u} {iph1} {2*slot+hold} {iph1} {2*slot+hold+2n} 0)
-iph2 vss pd2 pwl(0 0 {2*slot+32*count+1u} 0 {2*slot+32*count+1.002u} {iph2} {3*slot+hold} {iph2} {3*slot+hold+2n} 0)
-iph3 vss pd3 pwl(0 0 {3*slot+32*count+1u} 0 {3*slot+32*count+1.002u} {iph3} {4*slot+hold} {iph3} {4*slot+hold+2n} 0)
+.param rate1={cpd*0.1/(lead*slot)} rate2={cpd*0.2/(lead*slot)} rate3={cpd*0.4/(lead*slot)}
+iph1 vss pd1 pwl(0 0 {slot+32*count+1u} 0 {slot+32*count+1.002u} {iph1} {2*slot+hold} {iph1}
++ {2*slot+hold+2n} {rate1} {3*slot} {rate1} {3*slot+2n} 0)
+iph2 vss pd2 pwl(0 0 {2*slot+32*count+1u} 0 {2*slot+32*count+1.002u} {iph2} {3*slot+hold} {iph2}
++ {3*slot+hold+2n} {rate2} {4*slot} {rate2} {4*slot+2n} 0)
+iph3 vss pd3 pwl(0 0 {3*slot+32*count+1u} 0 {3*slot+32*count+1.002u} {iph3} {4*slot+hold} {iph3}
++ {4*slot+hold+2n} {rate3} {5*slot} {rate3} {5*slot+2n} 0)
 
 * reset pointer one row ahead of the read pointer
 xdrst0 rst0 vss vddl drive_pulse start=0 width={32*count}

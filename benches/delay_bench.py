@@ -21,7 +21,8 @@ INCLUDES = ("spice/slice.spice", "spice/column.spice", "benches/column_drive.inc
 
 
 def conversions(table, vddl, rows=ROWS, ramp="v(ramp)"):
-    """Ramp start, edge time and pre-crossing photodiode voltage of each conversion.
+    """Ramp start, edge time and photodiode voltage of each conversion, at the
+    ramp start (pd_start) and before the crossing (pd).
 
     ramp names the ramp's column, with {row} for a ramp line of each row.
     """
@@ -35,8 +36,9 @@ def conversions(table, vddl, rows=ROWS, ramp="v(ramp)"):
         if hit is None:
             raise MeasureError(f"conversion {index} gives no edge")
         before = max(start, hit - PRE_CROSSING_S)
+        pd = table[f"v(pd{row})"]
         result.append({"row": row, "start": start, "hit": hit,
-                       "pd": value_at(time, table[f"v(pd{row})"], before),
+                       "pd_start": value_at(time, pd, start), "pd": value_at(time, pd, before),
                        "ramp_at_hit": value_at(time, table[ramp.format(row=row)], hit)})
     return result
 
@@ -169,6 +171,8 @@ def main():
     for index, (record, delay) in enumerate(zip(records, values)):
         print(f"delay_{SWINGS_MV[index]}mv_ns = {1e9 * delay:.1f}")
         print(f"code_{SWINGS_MV[index]}mv = {int((record['hit'] - record['start']) // COUNT_S)}")
+        print(f"pd_{SWINGS_MV[index]}mv_start_v = {record['pd_start']:.5f}")
+        print(f"pd_{SWINGS_MV[index]}mv_cross_v = {record['pd']:.5f}")
     print(f"delay_first_pass_max_ns = {1e9 * max(first):.1f}")
     print(f"delay_max_ns = {1e9 * max(values):.1f}")
     print(f"delay_spread_ns = {1e9 * spread(values):.1f}")

@@ -3,19 +3,23 @@
 .param count=250n slot={264*count} hold={8*count}
 .param cpd=37f window={slot+hold-32*count-1u}
 
-* photocurrents, each from 1 us after its row's reset to the ramp start of its read
-* slot, for swings of 0.05, 0.1, 0.15 and, on row 0's second read, 0.2 V plus about
-* 5 mV of row-select kick; the first read of row 0 is dark
-.param kick=5m
-.param iph_unit={cpd/window}
+* photocurrents, for swings of 0.05, 0.1, 0.15 and, on row 0's second read, 0.2 V;
+* the first read of row 0 is dark
+* The light is on for the whole exposure, conversion included. A bench can't run the
+* lead of 16 slots, so each photodiode gets its swing (plus about 5 mV of row-select
+* kick) from a larger current between its reset and its ramp start, a compressed early
+* exposure. From the ramp start to the end of the read slot the current drops to the
+* rate of that swing spread over the lead. Both are sized on the nominal photodiode node.
+.param lead=16 kick=5m
+.param iph_unit={cpd/window} rate_unit={cpd/(lead*slot)}
 iph0 vss pd0 pwl(0 0 {4*slot+32*count+1u} 0 {4*slot+32*count+1.002u} {iph_unit*(0.2+kick)}
-+ {5*slot+hold} {iph_unit*(0.2+kick)} {5*slot+hold+2n} 0)
++ {5*slot+hold} {iph_unit*(0.2+kick)} {5*slot+hold+2n} {rate_unit*0.2} {6*slot} {rate_unit*0.2} {6*slot+2n} 0)
 iph1 vss pd1 pwl(0 0 {slot+32*count+1u} 0 {slot+32*count+1.002u} {iph_unit*(0.05+kick)}
-+ {2*slot+hold} {iph_unit*(0.05+kick)} {2*slot+hold+2n} 0)
++ {2*slot+hold} {iph_unit*(0.05+kick)} {2*slot+hold+2n} {rate_unit*0.05} {3*slot} {rate_unit*0.05} {3*slot+2n} 0)
 iph2 vss pd2 pwl(0 0 {2*slot+32*count+1u} 0 {2*slot+32*count+1.002u} {iph_unit*(0.1+kick)}
-+ {3*slot+hold} {iph_unit*(0.1+kick)} {3*slot+hold+2n} 0)
++ {3*slot+hold} {iph_unit*(0.1+kick)} {3*slot+hold+2n} {rate_unit*0.1} {4*slot} {rate_unit*0.1} {4*slot+2n} 0)
 iph3 vss pd3 pwl(0 0 {3*slot+32*count+1u} 0 {3*slot+32*count+1.002u} {iph_unit*(0.15+kick)}
-+ {4*slot+hold} {iph_unit*(0.15+kick)} {4*slot+hold+2n} 0)
++ {4*slot+hold} {iph_unit*(0.15+kick)} {4*slot+hold+2n} {rate_unit*0.15} {5*slot} {rate_unit*0.15} {5*slot+2n} 0)
 
 * reset pointer one row ahead of the read pointer
 xdrst0 rst0 vss vddl drive_pulse2 start=0 width={32*count} again={4*slot}

@@ -130,3 +130,15 @@ def test_a_raised_unwired_row_fails():
     table["v(others)"][100] = VDDL
     with pytest.raises(MeasureError):
         figures(table, VDDL)
+
+
+def test_photodiode_at_the_ramp_start_and_at_the_crossing():
+    table = record([196.7, 20.5, 108.2, None], swings=(0.2, 0.0, 0.1, 0.4))
+    table["v(pd2)"] = table["v(pd2)"] + 180.0 * table["time"]
+    result = figures(table, VDDL)
+    start = 3 * SLOT + HOLD
+    assert result["pd_mid_v"] == pytest.approx(0.45 + 180.0 * start, abs=1e-6)
+    assert result["pd_mid_cross_v"] == pytest.approx(0.45 + 180.0 * (start + 108.2 * COUNT - 1e-6), abs=1e-5)
+    assert result["pd_full_cross_v"] == pytest.approx(0.55)
+    # no edge: the photodiode at the end of the ramp
+    assert result["pd_over_cross_v"] == pytest.approx(0.75)

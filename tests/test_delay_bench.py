@@ -70,3 +70,14 @@ def test_refined_takes_the_photodiode_just_before_the_crossing():
     assert records[0]["pd"] == 0.0
     with pytest.raises(ValueError):
         refined(table, records, [2e-6, 1e-6])
+
+
+def test_photodiode_at_the_ramp_start_and_before_the_edge():
+    table = record([20.0, 60.0, 100.0, 140.0, 180.0])
+    table["v(pd2)"] = 0.40 + 200.0 * table["time"]
+    records = conversions(table, VDDL)
+    mid = records[2]
+    assert mid["row"] == 2
+    assert mid["pd_start"] == pytest.approx(0.40 + 200.0 * (3 * SLOT + HOLD), abs=1e-6)
+    assert mid["pd"] == pytest.approx(0.40 + 200.0 * (3 * SLOT + HOLD + 96 * COUNT), abs=3e-6)
+    assert mid["pd"] - mid["pd_start"] == pytest.approx(200.0 * 96 * COUNT, abs=3e-6)

@@ -47,6 +47,8 @@ DELAY_RAMP_DECIMATION = 40
 DELAY_FALL_S = 1e-6
 DELAY_TAIL_S = 1.5e-6
 PD_FARADS_GUESS = 37e-15
+# exposure in slots, which sets the light that stays on through each conversion
+LEAD = 16
 
 # spread: one comparator a row of the column, each drawn separately; 5 mV steps
 # moved the sigma by 0.1 % against 0.5 mV ones
@@ -242,26 +244,71 @@ def open_column(text):
     return "\n".join(kept) + "\n"
 
 
-def delay_plan(ramp, transfer, vrst, swings=DELAY_SWINGS_V):
-    """Row, slot start, ramp start, cut, slot end and photocurrent of each delay run.
+def lit_crossing(time, ramp, pd, transfer, start, stop, edge=None):
+    """Instant and photodiode voltage at which the ramp first falls through the
+    switching level of pd as it stands then, between start and stop, or None.
+
+    The light keeps raising pd through the conversion, so the crossing is where
+    the ramp meets the moving level. After the edge, pd is held at its value
+    there, because the comparator's own kick moves it from then on.
+    """
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError("too few samples to find a crossing")
+    moment, level, light = time[window], ramp[window], pd[window]
+    if edge is not None:
+        light = np.where(moment > edge, value_at(time, pd, edge), light)
+    if light.min() < transfer.pd_v[0] or light.max() > transfer.pd_v[-1]:
+        raise MeasureError(f"pd leaves the transfer ({light.min():.4f} to {light.max():.4f} V)")
+    gap = level - np.interp(light, transfer.pd_v, transfer.switching_v)
+    found = np.nonzero((gap[:-1] > 0) & (gap[1:] <= 0))[0]
+    if found.size == 0:
+        return None
+    index = found[0]
+    share = gap[index] / (gap[index] - gap[index + 1])
+    return (float(moment[index] + share * (moment[index + 1] - moment[index])),
+            float(light[index] + share * (light[index + 1] - light[index])))
+
+
+def planned_count(ramp, transfer, pd_start, rate_v_per_s):
+    """Counts from the ramp start to the crossing of a photodiode that starts at
+    pd_start and rises at the given rate: 0 if it has switched in the hold, None
+    if the ramp ends first."""
+    pd = pd_start + rate_v_per_s * ramp.time_s
+    gap = ramp.level_v - np.array([transfer.level_v(level) for level in pd])
+    if gap[0] <= 0:
+        return 0.0
+    below = np.nonzero(gap <= 0)[0]
+    return None if below.size == 0 else float(ramp.time_s[below[0]] / COUNT_S)
+
+
+def delay_plan(ramp, transfer, vrst, swings=DELAY_SWINGS_V, lead=LEAD):
+    """Row, slot start, ramp start, cut, slot end and photocurrents of each delay run.
 
     A dark row on the last row line converts first and is not measured, so that
     every measured conversion follows a crossing, as in a running column. Each
-    ramp runs until it has passed the switching level of pd at vrst plus the
-    swing, which comes after the real crossing because the reset and the row
-    select leave the photodiode below that, and then 32 counts more, but never
-    past 256 counts. At that cut it falls to the ramp's end level, where a
-    column leaves each row's ramp line when it deselects the row.
+    ramp runs until it has passed the switching level of a photodiode that
+    starts at vrst plus the swing and keeps rising with the light, which comes
+    after the real crossing because the reset and the row select leave the
+    photodiode below that, and then 32 counts more, but never past 256 counts.
+    At that cut it falls to the ramp's end level, where a column leaves each
+    row's ramp line when it deselects the row.
+
+    current reaches the swing at the ramp start, a compressed early exposure,
+    and late is the swing's rate over the lead, which flows from the ramp start
+    to the end of the slot.
     """
     slots, begin = [], DELAY_FIRST_SLOT_S
     for row, swing in [(len(swings), 0.0)] + list(enumerate(swings)):
-        level = transfer.level_v(vrst + swing)
-        counts = (ramp.start_v - level) / (ramp.slope_v_per_s * COUNT_S) + DELAY_MARGIN_COUNTS
+        rate = swing / (lead * SLOT_S)
+        crossing = planned_count(ramp, transfer, vrst + swing, rate)
+        counts = COUNTS if crossing is None else crossing + DELAY_MARGIN_COUNTS
         start = begin + HOLD_S
         cut = start + min(max(counts, DELAY_MARGIN_COUNTS), COUNTS) * COUNT_S
         end = cut + DELAY_TAIL_S
         slots.append({"row": row, "begin": begin, "start": start, "cut": cut, "end": end,
-                      "current": PD_FARADS_GUESS * swing / (start - LIGHT_BEGIN_S)})
+                      "current": PD_FARADS_GUESS * swing / (start - LIGHT_BEGIN_S),
+                      "late": PD_FARADS_GUESS * rate})
         begin = end
     return slots
 
@@ -284,8 +331,8 @@ def bench_ramp(ramp, slots):
 def delay_deck(setting, ramp, slots):
     """Short conversions on a bench copy of the corner's own ramp.
 
-    Every row is reset together and then lit until its own ramp start, sized on
-    the nominal photodiode node for its swing.
+    Every row is reset together and then lit through its own conversion, sized
+    on the nominal photodiode node for its swing (delay_plan).
     """
     netlist = setting.folder / "column_open.spice"
     netlist.write_text(open_column((ROOT / "spice" / "column.spice").read_text()))
@@ -300,10 +347,10 @@ def delay_deck(setting, ramp, slots):
                  f"width={end - begin - 2 * SELECT_S:g}",
                  f"xdrwl{row} rwl{row} vss vddl drive_pulse start={start:g} "
                  f"width={end - start - SELECT_S:g}"]
-        current = slot["current"]
+        current, late = slot["current"], slot["late"]
         body.append(f"iph{row} vss pd{row} "
                     + pwl([(0, 0), (LIGHT_BEGIN_S, 0), (LIGHT_BEGIN_S + EDGE_S, current),
-                           (start, current), (start + EDGE_S, 0)]))
+                           (start, current), (start + EDGE_S, late), (end, late), (end + EDGE_S, 0)]))
         pre += [(begin, 0.0), (start, 1.0)]
         hold += [(begin, 1.0), (start, 0.0)]
     stop = slots[-1]["end"] + 0.2e-6
@@ -318,8 +365,8 @@ def delay_deck(setting, ramp, slots):
 
 
 def delay_records(table, vddl, transfer, slots):
-    """pd at each ramp start, the edge, and the delay from the instant the ramp
-    passes the switching level of that pd to the edge."""
+    """pd at each ramp start and at the crossing, the edge, and the delay from
+    the crossing (lit_crossing) to the edge."""
     time = table["time"]
     starts = crossings(time, table["v(ramp_rst)"], vddl / 2, "fall")
     if len(starts) != len(slots):
@@ -332,14 +379,15 @@ def delay_records(table, vddl, transfer, slots):
         hit = first_crossing(time, table["v(hit)"], vddl / 2, "rise", start, slot["cut"])
         if hit is None:
             raise MeasureError(f"delay run {row} gives no edge")
-        pd = value_at(time, table[f"v(pd{row})"], start)
-        level = transfer.level_v(pd)
+        pd = table[f"v(pd{row})"]
         # the edge may come first where the switching level hardly moves with pd,
         # and the delay is then negative
-        cross = first_crossing(time, table["v(ramp)"], level, "fall", start, slot["cut"])
-        if cross is None:
-            raise MeasureError(f"in delay run {row} the ramp never passes {level:.4f} V")
-        records.append({"pd": pd, "start": start, "hit": hit, "delay": hit - cross})
+        found = lit_crossing(time, table["v(ramp)"], pd, transfer, start, slot["cut"], edge=hit)
+        if found is None:
+            raise MeasureError(f"in delay run {row} the ramp never passes the switching level")
+        cross, pd_cross = found
+        records.append({"pd": pd_cross, "pd_start": value_at(time, pd, start), "start": start,
+                        "hit": hit, "delay": hit - cross})
     return records
 
 
@@ -412,7 +460,7 @@ def switching_points(table, half, copies):
 
 def column_deck(setting):
     """The column bench's conversions, dark, mid-scale and full scale."""
-    probes = "v(hit) v(ramp_rst) " + " ".join(f"v(pd{row})" for row in range(len(COMPARED_ROWS)))
+    probes = "v(hit) v(ramp_rst) v(ramp) " + " ".join(f"v(pd{row})" for row in range(len(COMPARED_ROWS)))
     stop = (len(COMPARED_ROWS) + 1) * SLOT_S + 0.5e-6
     control = f"set wr_singlescale\nset wr_vecnames\ntran 5n {stop:g} 0 50n\nwrdata model_column.dat {probes}"
     return setting.deck("model_column.sp", "model bench, transistor conversions",
@@ -437,8 +485,28 @@ def build_model(transfer, ramp, records, found, sigma_v, farads, temperature):
                        pd_farads=farads, temperature_c=temperature)
 
 
+def crossing_pds(table, transfer, conversions):
+    """The conversions again, each with pd at its crossing (lit_crossing) in pd_cross.
+
+    A row with its edge ahead of the crossing takes pd at the edge, and a row
+    with no edge or one before the ramp start keeps the column bench's reading.
+    """
+    time = table["time"]
+    result = []
+    for index, record in enumerate(conversions):
+        pd_cross = record["pd_cross"]
+        if not record["high_at_start"] and record["hit"] is not None:
+            pd = table[f"v(pd{index})"]
+            found = lit_crossing(time, table["v(ramp)"], pd, transfer, record["start"], record["hit"],
+                                 edge=record["hit"])
+            pd_cross = value_at(time, pd, record["hit"]) if found is None else found[1]
+        result.append({**record, "pd_cross": pd_cross})
+    return result
+
+
 def compare(model, conversions):
-    """Model code and edge time in counts against each transistor conversion.
+    """Model code and edge time in counts against each transistor conversion,
+    the model fed with pd at the crossing.
 
     A conversion with no edge reads full scale and one whose edge came before
     the ramp start reads 0, on both sides, as the counter gives them.
@@ -449,9 +517,10 @@ def compare(model, conversions):
             measured = float(record["code"])
         else:
             measured = fractional_code(record["hit"], record["start"])
-        fraction = model.fraction(record["pd"])
-        rows.append({"row": record["row"], "pd": record["pd"], "code": record["code"],
-                     "model_code": model.code(record["pd"]), "fraction": measured,
+        pd = record["pd_cross"]
+        fraction = model.fraction(pd)
+        rows.append({"row": record["row"], "pd": record["pd"], "pd_cross": pd, "code": record["code"],
+                     "model_code": model.code(pd), "fraction": measured,
                      "model_fraction": FULL_CODE if fraction is None else min(fraction, FULL_CODE)})
     return rows
 
@@ -495,6 +564,7 @@ def figures(model, straight, comparison, records, found, points, load_edge):
         result[f"code_{row['row']}"] = row["code"]
         result[f"model_code_{row['row']}"] = row["model_code"]
         result[f"pd_{row['row']}_v"] = row["pd"]
+        result[f"pd_{row['row']}_cross_v"] = row["pd_cross"]
     return result
 
 
@@ -538,9 +608,10 @@ def main():
                                farads, temperature)
 
         setting.run(column_deck(setting))
-        columns = ["v(hit)", "v(ramp_rst)"] + [f"v(pd{row})" for row in range(len(COMPARED_ROWS))]
+        columns = ["v(hit)", "v(ramp_rst)", "v(ramp)"] + [f"v(pd{row})" for row in range(len(COMPARED_ROWS))]
         table = read_table(setting.folder / "model_column.dat", columns)
-        comparison = compare(model, column_post.conversions(table, setting.vddl, rows=COMPARED_ROWS))
+        conversions = column_post.conversions(table, setting.vddl, rows=COMPARED_ROWS)
+        comparison = compare(model, crossing_pds(table, transfer, conversions))
         result = figures(model, straight, comparison, records, found, points, load_edge)
     except (MeasureError, ModelError) as error:
         print(f"model_bench: {error}", file=sys.stderr)

@@ -127,12 +127,74 @@ def transfer():
 def test_delay_plan_runs_a_warm_up_row_first_and_stops_at_256_counts():
     slots = model_bench.delay_plan(straight_ramp(), transfer(), 0.45, swings=(0.0, 0.1, 0.3))
     assert [slot["row"] for slot in slots] == [3, 0, 1, 2]
-    assert slots[0]["current"] == 0 and slots[1]["current"] == 0
-    # pd 0.55 switches at 0.27 V, 113.3 counts after the start, cut 32 counts later
-    assert (slots[2]["cut"] - slots[2]["start"]) / COUNT_S == pytest.approx(145.33, abs=0.01)
+    assert slots[0]["current"] == 0 and slots[1]["current"] == 0 and slots[1]["late"] == 0
+    # pd 0.55 rising at 0.1 V over the lead meets the ramp where
+    # 0.44 - S t = 0.27 - 1.2 r t, 115.5 counts after the start, cut 32 counts later
+    rate = 0.1 / (model_bench.LEAD * SLOT)
+    crossing = 0.17 / (SLOPE_V_PER_S - 1.2 * rate) / COUNT_S
+    assert (slots[2]["cut"] - slots[2]["start"]) / COUNT_S == pytest.approx(crossing + 32, abs=0.11)
     assert (slots[3]["cut"] - slots[3]["start"]) / COUNT_S == pytest.approx(256)
     for first, second in zip(slots, slots[1:]):
         assert second["begin"] == first["end"]
+
+
+def test_delay_plan_lights_each_row_through_its_conversion():
+    slots = model_bench.delay_plan(straight_ramp(), transfer(), 0.45, swings=(0.0, 0.1, 0.2))
+    for slot, swing in zip(slots[1:], (0.0, 0.1, 0.2)):
+        early = slot["current"] * (slot["start"] - model_bench.LIGHT_BEGIN_S)
+        assert early / model_bench.PD_FARADS_GUESS == pytest.approx(swing)
+        assert slot["late"] * model_bench.LEAD * SLOT / model_bench.PD_FARADS_GUESS == pytest.approx(swing)
+    assert slots[3]["late"] == pytest.approx(2 * slots[2]["late"])
+
+
+def test_planned_count_with_and_without_light():
+    # pd 0.55 still: 0.44 - S t = 0.27, 113.3 counts
+    assert model_bench.planned_count(straight_ramp(), transfer(), 0.55, 0.0) == pytest.approx(113.33, abs=0.1)
+    assert model_bench.planned_count(straight_ramp(), transfer(), 0.55, 200.0) == pytest.approx(
+        0.17 / (SLOPE_V_PER_S - 240.0) / COUNT_S, abs=0.1)
+    # above the start level it has switched in the hold, and past the end it never crosses
+    assert model_bench.planned_count(straight_ramp(), transfer(), 0.40, 0.0) == 0
+    assert model_bench.planned_count(straight_ramp(), transfer(), 0.75, 0.0) is None
+    with pytest.raises(Exception):
+        model_bench.planned_count(straight_ramp(), transfer(), 0.79, 1000.0)
+
+
+def lit_table(rate, start_pd=0.55, edge=None, kick=0.0):
+    time = np.arange(0, 60e-6, 10e-9)
+    pd = start_pd + rate * time
+    if edge is not None:
+        pd = np.where(time > edge, pd + kick, pd)
+    return time, START_V - SLOPE_V_PER_S * time, pd
+
+
+def test_lit_crossing_meets_the_moving_level():
+    time, ramp, pd = lit_table(200.0)
+    when, level = model_bench.lit_crossing(time, ramp, pd, transfer(), 0.0, time[-1])
+    expected = 0.17 / (SLOPE_V_PER_S - 240.0)
+    assert when == pytest.approx(expected, abs=1e-9)
+    assert level == pytest.approx(0.55 + 200.0 * expected, abs=1e-6)
+    # a still photodiode crosses earlier, at 113.3 counts
+    time, ramp, pd = lit_table(0.0)
+    when, level = model_bench.lit_crossing(time, ramp, pd, transfer(), 0.0, time[-1])
+    assert when / COUNT_S == pytest.approx(113.33, abs=0.01) and level == pytest.approx(0.55)
+
+
+def test_lit_crossing_holds_pd_after_the_edge():
+    # an edge at 20 us kicks pd by 50 mV; held at the edge, the crossing stays where the light puts it
+    time, ramp, pd = lit_table(200.0, edge=20e-6, kick=0.05)
+    when, level = model_bench.lit_crossing(time, ramp, pd, transfer(), 0.0, time[-1], edge=20e-6)
+    assert level == pytest.approx(0.55 + 200.0 * 20e-6, abs=1e-5)
+    assert when == pytest.approx((0.17 + 1.2 * 200.0 * 20e-6) / SLOPE_V_PER_S, abs=1e-8)
+
+
+def test_lit_crossing_none_or_out_of_the_transfer():
+    time, ramp, pd = lit_table(0.0, start_pd=0.75)
+    assert model_bench.lit_crossing(time, ramp, pd, transfer(), 0.0, time[-1]) is None
+    time, ramp, pd = lit_table(2000.0, start_pd=0.75)
+    with pytest.raises(MeasureError):
+        model_bench.lit_crossing(time, ramp, pd, transfer(), 0.0, time[-1])
+    with pytest.raises(MeasureError):
+        model_bench.lit_crossing(time, ramp, pd, transfer(), 70e-6, 80e-6)
 
 
 def test_bench_ramp_follows_the_record_then_falls_to_its_end():
@@ -225,6 +287,20 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
     assert "model_bench:" in capsys.readouterr().err
 
 
+def test_crossing_pds_follow_the_light():
+    time, ramp, pd = lit_table(200.0)
+    table = {"time": time, "v(ramp)": ramp, "v(pd0)": pd, "v(pd1)": pd + 0.3}
+    crossing = 0.17 / (SLOPE_V_PER_S - 240.0)
+    conversions = [{"row": "mid", "start": 0.0, "hit": crossing + 0.3e-6, "high_at_start": False,
+                    "pd": 0.55, "pd_cross": 0.0},
+                   {"row": "over", "start": 0.0, "hit": None, "high_at_start": False,
+                    "pd": 0.85, "pd_cross": 0.86}]
+    found = model_bench.crossing_pds(table, transfer(), conversions)
+    assert found[0]["pd_cross"] == pytest.approx(0.55 + 200.0 * crossing, abs=1e-6)
+    assert found[1]["pd_cross"] == 0.86
+    assert conversions[0]["pd_cross"] == 0.0
+
+
 class StraightModel:
     """Edge time c = 2 * (pd - 0.4 V) in mV, past the ramp end above 0.55 V."""
 
@@ -238,11 +314,14 @@ class StraightModel:
 
 def test_compare_takes_full_scale_for_a_conversion_without_an_edge():
     conversions = [
-        {"row": "dark", "pd": 0.4201, "code": 41, "start": 0.0, "hit": 41.5 * COUNT_S, "high_at_start": False},
-        {"row": "full", "pd": 0.60, "code": 255, "start": 0.0, "hit": None, "high_at_start": False},
+        {"row": "dark", "pd": 0.4101, "pd_cross": 0.4201, "code": 41, "start": 0.0, "hit": 41.5 * COUNT_S,
+         "high_at_start": False},
+        {"row": "full", "pd": 0.60, "pd_cross": 0.60, "code": 255, "start": 0.0, "hit": None,
+         "high_at_start": False},
     ]
     rows = model_bench.compare(StraightModel(), conversions)
     assert rows[0]["model_code"] == 40 and rows[0]["fraction"] == pytest.approx(41.5)
+    assert rows[0]["pd"] == 0.4101 and rows[0]["pd_cross"] == 0.4201
     assert rows[0]["model_fraction"] == pytest.approx(40.2)
     assert rows[1]["fraction"] == 255 and rows[1]["model_fraction"] == 255
     assert rows[1]["model_code"] == 255

@@ -1,4 +1,4 @@
-* Bench around the drawn slice: bias mirrors, ramp start replica and column loads
+* Bench around the drawn slice: bias mirrors and column loads
 
 * bias lines from IREF, as the column's bias block makes them: IREF into the nramp
 * diode, a PMOS master line pg for bn, vrst and ix, and bp from a long copy of nramp
@@ -14,12 +14,6 @@ xpr vrst pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=4 ad=0.58 as=0.58 pd=4
 xnr vrst vrst vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpi ix pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xni ix ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends
-
-* ramp start level: 12 copies of M3 carrying the x sink's 320 nA, as in the ramp block
-.subckt start_replica x vdd vss ix w3=4.5 l3=3
-xmx x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w3} l={l3} m=12 ad={0.29*w3} as={0.29*w3} pd={2*w3+0.58} ps={2*w3+0.58}
-xmi x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
 * the rest of the column on the slice's shared lines: wire of the other twelve transistor

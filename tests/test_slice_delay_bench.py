@@ -2,11 +2,13 @@ import numpy as np
 import pytest
 
 from measure import MeasureError, read_table
-from slice_delay_bench import (COUNT_S, HOLD_S, PD_FARADS, ROWS, SLOPE_V_PER_S, SLOT_S,
-                               conversions, delays, m3_size, photo_points, ramp_points)
+from slice_delay_bench import (COUNT_S, HOLD_S, LEAD, PD_FARADS, ROWS, SLOT_S, conversions, delays,
+                               m3_size, photo_points, ramp_line, ramp_points)
 
 VDDL = 1.8
 X = 0.7
+SLOPE_V_PER_S = 1.4e-3 / COUNT_S
+RAMP = {"held": X, "start": X, "slope": SLOPE_V_PER_S}
 CODES = (30.0, 70.0, 110.0, 150.0, 190.0)
 
 
@@ -16,7 +18,7 @@ def record(codes=CODES, edge="rise"):
     table = {"time": time, "v(ramp_rst)": np.where(phase < HOLD_S, VDDL, 0.0)}
     for row in range(4):
         slots = [index + 1 for index, each in enumerate(ROWS) if each == row]
-        points = np.array(ramp_points(X, VDDL, slots))
+        points = np.array(ramp_points(RAMP, VDDL, slots))
         table[f"v(ramp{row})"] = np.interp(time, points[:, 0], points[:, 1])
         table[f"v(pd{row})"] = np.full_like(time, 0.3 + 0.05 * row)
     hit = np.zeros_like(time)
@@ -62,20 +64,49 @@ def test_falling_hit_gives_no_edge():
         conversions(record(edge="fall"), VDDL)
 
 
-def test_ramp_falls_at_the_column_slope():
-    points = ramp_points(X, VDDL, [1])
+def test_ramp_follows_the_given_line():
+    ramp = {"held": 0.52, "start": 0.515, "slope": 1.32e-3 / COUNT_S}
+    points = np.array(ramp_points(ramp, VDDL, [1]))
     start = SLOT_S + HOLD_S
-    end_time, end_level = points[-2]
-    assert points[3] == (start, X)
-    assert (X - end_level) / (end_time - start) == pytest.approx(1.5e-3 / COUNT_S)
+    assert np.interp(start - 1e-9, points[:, 0], points[:, 1]) == pytest.approx(0.52)
+    level = np.interp(start + 100 * COUNT_S, points[:, 0], points[:, 1])
+    assert level == pytest.approx(0.515 - 0.132, abs=1e-6)
     assert points[-1][1] == VDDL
 
 
-def test_photocurrent_gives_the_swing():
+def ramp_record(held=0.52, start_v=0.515, slope=1.32e-3 / COUNT_S, starts=2):
+    time = np.arange(0, 2 * SLOT_S + 0.2e-6, 10e-9)
+    phase = np.mod(time, SLOT_S)
+    hold = (phase < HOLD_S) & (time < starts * SLOT_S)
+    level = np.where(hold, held, start_v - slope * (phase - HOLD_S))
+    return {"time": time, "v(ramp_rst)": np.where(hold, VDDL, 0.0), "v(ramp_r0)": level}
+
+
+def test_ramp_line_of_a_known_ramp():
+    line = ramp_line(ramp_record(), VDDL)
+    assert line["held"] == pytest.approx(0.52, abs=1e-6)
+    assert line["start"] == pytest.approx(0.515, abs=1e-4)
+    assert line["slope"] * COUNT_S == pytest.approx(1.32e-3, rel=1e-4)
+
+
+def test_ramp_line_needs_two_falling_ramps():
+    with pytest.raises(MeasureError):
+        ramp_line(ramp_record(starts=1), VDDL)
+    with pytest.raises(MeasureError):
+        ramp_line(ramp_record(slope=-1.32e-3 / COUNT_S), VDDL)
+
+
+def test_photocurrent_gives_the_swing_then_the_rate_of_the_lead():
     points = photo_points(3)
-    (begin, _), (_, current), (end, _) = points[1], points[2], points[3]
-    assert current * (end - begin) / PD_FARADS == pytest.approx(0.150)
+    (begin, _), (_, early), (start, _), (_, late), (end, _) = points[1:6]
+    assert early * (start - begin) / PD_FARADS == pytest.approx(0.150)
+    assert late * LEAD * SLOT_S / PD_FARADS == pytest.approx(0.150)
+    assert start == pytest.approx(4 * SLOT_S + HOLD_S)
+    assert end == pytest.approx(5 * SLOT_S)
+    assert points[-1][1] == 0
     assert photo_points(0)[2][1] == 0
+    times = [time for time, _ in photo_points(0)]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
 
 
 def test_m3_size_read_and_missing():

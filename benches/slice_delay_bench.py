@@ -56,17 +56,17 @@ def read_slots(row, rows=ROWS):
     return [index + 1 for index, each in enumerate(rows) if each == row]
 
 
-def ramp_points(ramp, vddl, slots):
-    """PWL of one row's ramp line: VDDL while idle, the held level in the hold,
+def ramp_points(ramp, idle, slots):
+    """PWL of one row's ramp line: the idle level, the held level in the hold,
     then the ramp block's straight line."""
-    points = [(0.0, vddl)]
+    points = [(0.0, idle)]
     for slot in slots:
         begin = slot * SLOT_S + SELECT_S
         start = slot * SLOT_S + HOLD_S
         end = (slot + 1) * SLOT_S - SELECT_S
-        points += [(begin, vddl), (begin + EDGE_S, ramp["held"]), (start, ramp["held"]),
+        points += [(begin, idle), (begin + EDGE_S, ramp["held"]), (start, ramp["held"]),
                    (start + EDGE_S, ramp["start"] - ramp["slope"] * EDGE_S),
-                   (end, ramp["start"] - ramp["slope"] * (end - start)), (end + EDGE_S, vddl)]
+                   (end, ramp["start"] - ramp["slope"] * (end - start)), (end + EDGE_S, idle)]
     return points
 
 
@@ -176,7 +176,8 @@ def tran_deck(setting, ramp):
                 "xdpre pre_n vss vddl drive_periodic_n low={8*250n} period={264*250n}"]
     for row in range(4):
         slots = read_slots(row)
-        stimulus.append(f"vramp{row} rampset{row} vss {pwl(ramp_points(ramp, setting.vddl, slots))}")
+        # idle lines at the supply, where the row select's pull-up leaves them
+        stimulus.append(f"vramp{row} rampset{row} vss {pwl(ramp_points(ramp, setting.vdd, slots))}")
         stimulus.append(f"iph{row} vss pd{row} {pwl(photo_points(row))}")
         resets = [slot - 1 for slot in slots]
         rst = [(0.0, 0.0)]
@@ -227,7 +228,7 @@ def delays(table, records, trips):
 def dc_deck(setting, records, name="slice_dc.sp"):
     stimulus = ["xdpre pre_n vss vddl drive_high"]
     for row in range(4):
-        stimulus += [f"vramp{row} rampset{row} vss {{vddl}}", f"xdrst{row} rst{row} vss vddl drive_low",
+        stimulus += [f"vramp{row} rampset{row} vss {{vdd}}", f"xdrst{row} rst{row} vss vddl drive_low",
                      f"vrwl{row} rwlset{row} vss 0", f"rrwl{row} rwlset{row} rwl{row} 1k",
                      f"vpd{row} pd{row} vss 0.5"]
     stimulus.append(".nodeset v(bl)={vdd} v(hit)=0")
@@ -238,7 +239,7 @@ def dc_deck(setting, records, name="slice_dc.sp"):
         for row in range(4):
             selected = row == record["row"]
             setup += [f"alter vrwl{row} dc = {setting.vddl if selected else 0}",
-                      f"alter vramp{row} dc = {setting.vddl}"]
+                      f"alter vramp{row} dc = {setting.vdd}"]
         setup.append(f"alter vpd{record['row']} dc = {record['pd']:.6f}")
         control += trip_search(setup, f"vramp{record['row']}", record["ramp_at_hit"], half, index)
         control.append(f'echo "trip{index} = $&trip{index}"')

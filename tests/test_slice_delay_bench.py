@@ -18,7 +18,7 @@ def record(codes=CODES, edge="rise"):
     table = {"time": time, "v(ramp_rst)": np.where(phase < HOLD_S, VDDL, 0.0)}
     for row in range(4):
         slots = [index + 1 for index, each in enumerate(ROWS) if each == row]
-        points = np.array(ramp_points(RAMP, VDDL, slots))
+        points = np.array(ramp_points(RAMP, 0.8, slots))
         table[f"v(ramp{row})"] = np.interp(time, points[:, 0], points[:, 1])
         table[f"v(pd{row})"] = np.full_like(time, 0.3 + 0.05 * row)
     hit = np.zeros_like(time)
@@ -66,12 +66,12 @@ def test_falling_hit_gives_no_edge():
 
 def test_ramp_follows_the_given_line():
     ramp = {"held": 0.52, "start": 0.515, "slope": 1.32e-3 / COUNT_S}
-    points = np.array(ramp_points(ramp, VDDL, [1]))
+    points = np.array(ramp_points(ramp, 0.8, [1]))
     start = SLOT_S + HOLD_S
     assert np.interp(start - 1e-9, points[:, 0], points[:, 1]) == pytest.approx(0.52)
     level = np.interp(start + 100 * COUNT_S, points[:, 0], points[:, 1])
     assert level == pytest.approx(0.515 - 0.132, abs=1e-6)
-    assert points[-1][1] == VDDL
+    assert points[-1][1] == 0.8
 
 
 def ramp_record(held=0.52, start_v=0.515, slope=1.32e-3 / COUNT_S, starts=2):

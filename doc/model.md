@@ -39,17 +39,19 @@ The bench also prints the SNR with sigma_sw added, and the INL of the same colum
 |---|---|---|
 | V_sw(pd) | the slice at DC with the bias, ramp and leak blocks, row 0 selected, read port off, precharge on | ramp level at which cmp crosses VDDC/2, with pd from vrst - 40 mV to vrst + 280 mV in 20 mV steps, linear between steps |
 | V_0, S, e(t) | the column converting a mid-scale row and then an over-range row | the second ramp from its release, sampled every 25 ns |
-| d(n_x) | the column with its ramp generator taken out and a copy of the recorded ramp driven in through 10 kOhm; a dark row to start, then swings of 0, 60, 120, 180 and 240 mV on floating photodiodes after a real reset | edge time less the instant the ramp passes V_sw(pd), with pd taken at the ramp start; linear in n_x between runs and held beyond them |
-| p_0 | the dark delay run | pd at its ramp start |
+| d(n_x) | the column with its ramp generator taken out and a copy of the recorded ramp driven in through 10 kOhm; a dark row to start, then swings of 0, 60, 120, 180 and 240 mV on floating photodiodes after a real reset, lit through the conversion | edge time less the crossing, the first instant at which the ramp passes V_sw(pd) of the photodiode as it stands then; linear in n_x between runs and held beyond them |
+| p_0 | the dark delay run | pd at its crossing |
 | C_pd | the delay runs | photocharge of the lit rows against their rise, just before the first row select |
 | sigma_sw | 128 separately drawn pixels, each with its own limiters, mismatch on, the seed of the corner header | standard deviation of the pd at which cmp crosses VDDC/2, with the ramp at the mid-scale switching level |
 | v_n | the transfer deck | .noise at cmp from the pd source, 10 Hz to 1 GHz, over the gain at 10 Hz, with the held ramp's own noise included |
 
-Each delay run's ramp falls to the recorded ramp's end level before its row is deselected, because that is where a column leaves the ramp line of a row it has just read. The model's delay does not come from the conversions it is compared with: only the dark row is common to a delay run and the comparison.
+Each delay run's ramp falls to the recorded ramp's end level before its row is deselected, because that is where a column leaves the ramp line of a row it has just read.
+
+The light stays on through every conversion, so pd keeps rising after the ramp start. The benches give each row its swing by the ramp start with a larger current (a compressed early exposure), then keep the rate that the swing gives over a lead of 16 slots (swing / (16 x 66 us)) to the end of the read slot. For the 200 mV row that adds about 9 mV by a crossing near code 190. The comparator also lifts its own photodiode through M4 as cmp starts to rise before the crossing. The model's pd is therefore the photodiode at the crossing, which is what the comparator compares, and the INL is read against it. Taking pd at the ramp start instead puts the light's rise into d(n_x), and the delay runs then read 2.6 to 6.8 us at tt. The model's delay does not come from the conversions it is compared with: only the dark row is common to a delay run and the comparison.
 
 ## Agreement with the transistors
 
-The model's codes are compared with a column transient that converts the column bench's dark, mid-scale and full-scale rows on floating photodiodes, codes from the sensed edge. The model is fed with each row's pd at its ramp start, and error_lsb is the largest difference of the codes.
+The model's codes are compared with a column transient that converts the column bench's dark, mid-scale and full-scale rows on floating photodiodes, codes from the sensed edge. The column's rows are lit through the conversion as in the delay runs. The model is fed with each row's pd at its crossing, found on the column's own ramp as for the delay runs, and error_lsb is the largest difference of the codes.
 
 ## Results
 

@@ -253,3 +253,29 @@ A ramp that follows a row without a crossing starts 1.6 to 1.8 mV lower at tt th
 ## KLU in the transients
 
 KLU halves the time of the wide spread deck with the same result to 0.4 uV, but the column transient under KLU had not passed 0.5 us of simulated time after ten minutes. Only the spread deck uses it.
+
+## Light through the conversion
+
+The pixel has no shutter, so light keeps charging the photodiode through the 64 us ramp of its read slot. The column, delay, slice and model benches used to end each photocurrent at its row's ramp start. They now keep it on to the end of the read slot at the rate that the row's swing gives over a lead of 16 slots (swing / (16 x 66 us)). A bench can't run 16 slots of exposure, so each row still reaches its swing at the ramp start from a larger current (a compressed early exposure). We chose 16 because the 200 mV pixel then gains about 9 mV by its crossing near code 190, and it still crosses inside the ramp at every CI corner. With a lead of 1 it would never cross.
+
+Every bench now prints pd at the ramp start and at the crossing beside each code. The column bench reads the crossing a microsecond before the sensed edge, and the delay and slice benches 100 ns before the DC crossing. Between the two the photodiode rises by the light and by the comparator's own kick through M4, which starts before the crossing (5 mV for the dark row, 20 mV for the 200 mV row at tt).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Column codes, dark / mid / full | 19 / 102 / 187 | 23 / 109 / 189 | 22 / 110 / 196 |
+| Column span (codes) | 168 | 166 | 174 |
+| Column full-scale pd, ramp start / crossing (V) | 0.623 / 0.643 | 0.657 / 0.672 | 0.587 / 0.615 |
+| Delay, largest / spread (ns) | 599 / 257 | 816 / 281 | 477 / 180 |
+| Slice delay, largest / spread (ns) | 671 / 368 | 900 / 366 | 490 / 222 |
+| Model INL (LSB) | 1.08 | 1.54 | 1.35 |
+| Model against transistors (LSB) | 1 | 2 | 0 |
+
+The model reads its delay runs and its comparison rows at the crossing, the first instant at which the ramp passes the switching level of the photodiode as it stands then, and its INL is against that pd. Read at the ramp start, the light's rise would count as delay, and the delay runs would read 2.6 to 6.8 us at tt. With the light off the model's INL was 0.89, 0.97 and 0.70 LSB. The delay across the codes now bows by about 2.5 counts between the middle and the ends of the swing (ss_cold), and we have not yet worked out how much of the rise comes from that bow and how much from the light itself.
+
+## Slice bench ramp from the ramp block
+
+The slice bench's ramp fell at a fixed 1.5 mV a count from the start level of a replica in the bench. It now runs the column's bias and ramp blocks first, with the leak block, sixteen row selects and an M3 gate on the ramp line, and drives each row's ramp line along the least-squares line of the second ramp. The line starts at 0.438 V (tt), 0.256 V (ss_cold) and 0.648 V (ff_hot), and falls at 1.445, 1.317 and 1.573 mV a count. The column's own ramp in the delay bench starts at 0.4385 V and falls at 1.444 mV a count at tt, so the two benches now share the ramp.
+
+The slice bench also held its idle ramp lines at VDDL, where the column's row select pulls them to VDDC. The 1.4 V select step then pulled the dark photodiode 6 mV below the column's by the ramp start, and the dark pixel read code 16 against the column's 24. With the idle lines at the supply the dark code is 23 and the dark pd at the ramp start agrees with the column's to 1 mV.
+
+The delay figures still differ. At tt the slice is 72 ns slower at the dark end (671 against 599 ns) and 69 ns faster at full scale (303 against 372 ns). The likely causes are what the slice bench leaves out or adds. The other 12 transistor rows and the 112 leakage rows load bl, vdc and vsc as bare capacitors in the slice bench, while in the column their idle comparators conduct and the limiters carry them. The slice's bias lines come from a bench copy of the mirrors on VDDA, not from the bias block behind the header. The ramp reaches the pixel through 10 kOhm and 0.35 pF instead of through the row select, and it is straight where the column's bows by up to 3.5 mV. The slice wiring is extracted in the slice bench and schematic in the column. We have not yet separated these causes.

@@ -4,45 +4,76 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all test signoff pytest sim blocks logic transfer lock layout picture plots cosim flow crossings crossing-runs crossings-clean
+.PHONY: all test signoff pytest sim blocks logic transfer lock layout venv picture plots cosim flow crossings crossing-runs crossings-clean
+
+# A failed recipe leaves no target behind that a second make would take as done.
+.DELETE_ON_ERROR:
+
+# The Python environment of the measurement scripts, the command benches and the model,
+# made from the system's Python 3 (python3-venv). Every signoff call runs with it first
+# on PATH, so that the benches' python3 finds numpy; pytest is installed for make test only.
+VENV := build/venv
+VENV_BASE ?= /usr/bin/python3
+SIGNOFF := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 
 # main job: the whole column converts at one corner, with the logic in the loop, and prints its codes
-all: cosim
-	signoff sim signoff/dashcolumn.toml column --corner $(CORNER)
+all: layout cosim venv
+	$(SIGNOFF) sim signoff/dashcolumn.toml column --corner $(CORNER)
 
 # one bench at one corner while designing, e.g. make sim BENCH=trip CORNER=ff_hot
-sim: cosim
-	signoff sim signoff/dashcolumn.toml $(BENCH) --corner $(CORNER)
+sim: layout cosim venv
+	$(SIGNOFF) sim signoff/dashcolumn.toml $(BENCH) --corner $(CORNER)
 
 # the block benches of the pixel and limiter, the sense stage, the ramp and the bias
-blocks:
+blocks: layout venv
 	@set -e; for bench in comparator sense_block ramp_block bias_dc; do \
-	  signoff sim signoff/dashcolumn.toml $$bench --corner $(CORNER); done
+	  $(SIGNOFF) sim signoff/dashcolumn.toml $$bench --corner $(CORNER); done
 
 # the conversion logic's self-checking testbench and reset test in Icarus
-logic:
-	signoff sim signoff/dashcolumn.toml logic --corner tt
+logic: venv
+	$(SIGNOFF) sim signoff/dashcolumn.toml logic --corner tt
 
 # the slice's DC transfer at every CI corner, with its nonlinearity in LSB
-transfer: layout
+transfer: layout venv
 	@set -e; for corner in tt ss_cold ff_hot; do \
-	  signoff sim signoff/dashcolumn.toml transfer --corner $$corner; done
+	  $(SIGNOFF) sim signoff/dashcolumn.toml transfer --corner $$corner; done
 
 # what CI runs: every configuration whole, then the measurement tests
 test: signoff pytest
 
-signoff: layout cosim
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+signoff: layout cosim venv
+	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
-pytest:
-	$(PYTHON) -m pytest -q tests
+pytest: $(VENV)/pytest.stamp
+	$(VENV)/bin/python -m pytest -q tests
+
+venv: $(VENV)/numpy.stamp
+
+$(VENV)/pyvenv.cfg:
+	rm -rf $(VENV)
+	$(VENV_BASE) -m venv $(VENV)
+
+$(VENV)/numpy.stamp: $(VENV)/pyvenv.cfg
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy
+	touch $@
+
+$(VENV)/pytest.stamp: $(VENV)/numpy.stamp
+	$(VENV)/bin/pip install -q --disable-pip-version-check pytest
+	touch $@
 
 lock:
 	signoff lock
 
 # the drawn slice and its leaf cells, GDS in build/layout, and the copies of their
-# extracted netlists that the benches simulate (layout/extracted.py)
-layout:
+# extracted netlists that the benches simulate (layout/extracted.py); redone when the
+# drawing script, the schematics it is matched against or the configurations change
+LAYOUT_FILES := $(addprefix build/layout/,slice.gds pixel.gds limiter.gds sense.gds slice.spice pixel.spice limiter.spice)
+LAYOUT_SOURCES := layout/slice.tcl layout/extracted.py $(addprefix spice/,slice.spice pixel.spice limiter.spice sense.spice) \
+  signoff/slice.toml signoff/slice.limits.toml signoff/dashcolumn.toml signoff/dashcolumn.limits.toml
+
+layout: $(LAYOUT_FILES)
+
+$(LAYOUT_FILES) &: $(LAYOUT_SOURCES)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/slice.tcl
 	signoff extract signoff/slice.toml slice -D netlist=
 	signoff extract signoff/dashcolumn.toml pixel limiter -D pixel_netlist= -D limiter_netlist=
@@ -86,7 +117,7 @@ CROSSINGS := sf_cold fs_cold ff_hot_low fs_hot_low sf_hot ss_hot ff_cold ff_hot_
 CROSSING_BENCHES := column transfer sense_block bias_dc margin read_port
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)-$(corner).log))
 
-crossings: layout cosim
+crossings: layout cosim venv
 	$(MAKE) -j2 crossing-runs
 	$(PYTHON) crossings/collect.py --corners "$(CROSSINGS)" --benches "$(CROSSING_BENCHES)" build/crossings > build/crossings/table.md
 
@@ -97,7 +128,7 @@ build/crossings/%.log:
 	@mkdir -p build/crossings
 	@command="signoff sim -j 1 crossings/crossings.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --samples 0 --out build/crossings/$*"; \
 	echo "$$command"; \
-	{ echo "command: $$command"; $$command 2>&1; echo "status: $$?"; } > $@.part; \
+	{ echo "command: $$command"; PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $$command 2>&1; echo "status: $$?"; } > $@.part; \
 	mv $@.part $@
 
 crossings-clean:

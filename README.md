@@ -43,15 +43,16 @@ The switching-point sigma is the comparator's own spread with its limiters: the 
 
 | Command | What it does |
 |---|---|
-| `make` | converts four rows (full scale, dark, mid-scale, over-range) on the whole column at tt, with the conversion logic in the loop through d_cosim, and prints their codes (`make CORNER=ff_hot` for another corner) |
+| `make` | converts four rows (full scale, dark, mid-scale, over-range) on the whole column at tt, with the conversion logic in the loop through d_cosim, and prints their codes (`make CORNER=ff_hot` for another corner); first builds what is missing or out of date: the layout, the d_cosim library and the Python environment |
 | `make cosim` | compiles the conversion logic with Verilator for d_cosim into `build/cosim/` (the column benches need it) |
-| `make test` | what CI runs: `signoff run` on each configuration in `signoff/`, whole, then the pytest suite of the measurement scripts |
-| `make sim BENCH=delay CORNER=ss_cold` | one bench at one corner |
+| `make test` | `signoff run` on each configuration in `signoff/`, whole, then the pytest suite of the measurement scripts; CI runs it and then `make` |
+| `make sim BENCH=delay CORNER=ss_cold` | one bench at one corner, after the same builds as `make` |
 | `make layout` | draws the slice and its leaf cells from `layout/slice.tcl` into `build/layout/`, and writes the copies of the extracted pixel, limiter and slice that the benches simulate (the photodiode's rs_int=0 restored and parallel units merged, by `layout/extracted.py`) |
 | `make transfer` | the slice's DC switching level against pd at tt, ss_cold and ff_hot, with its nonlinearity in LSB of each corner's ramp |
 | `make picture` | redraws `doc/slice.png` from the slice GDS |
 | `make plots RUN="..."` | redraws the datasheet's plots from the logs of the last whole run in `build/signoff/`, naming that run on each (needs matplotlib) |
-| `make blocks` | the block benches of the comparator, the sense stage, the ramp with its bias, and the bias block's reference currents |
+| `make blocks` | the block benches of the comparator, the sense stage, the ramp with its bias, and the bias block's reference currents, after the layout and the Python environment |
+| `make venv` | makes the Python environment `build/venv` with NumPy from the system's Python 3; every `signoff` call of the Makefile runs with it first on PATH, so that the benches' `python3` finds NumPy (`make test` adds pytest) |
 | `make logic` | the conversion logic's self-checking testbench and reset test in Icarus Verilog (page Conversion logic, `doc/logic.md`) |
 | `make flow` | takes the conversion logic (`rtl/`) through the stock OpenROAD flow on sky130_fd_sc_hd to a routed GDS in `build/flow/`, and prints its worst slack at the slow and fast corners and its antenna violations |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI, into `build/crossings/` (results in `doc/crossings.md`) |
@@ -63,7 +64,7 @@ The switching-point sigma is the comparator's own spread with its limiters: the 
 - The OpenROAD flow scripts under `$FLOW_HOME`, with OpenROAD, Yosys (its built-in read_slang reads the SystemVerilog) and KLayout, for the logic's flow (`make flow`).
 - `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the corners, holds each figure to the specification's limits, and prints the open items. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - Icarus Verilog 13 (`iverilog` and `vvp`) for the logic's testbenches, and Verilator 5 with g++ for the logic in the column benches (ngspice's d_cosim, through its vlnggen script).
-- Python 3 with NumPy and pytest for the measurement scripts, the command benches in `benches/` and the model in `model/`. `.ci/run` installs them in a virtual environment. matplotlib draws the datasheet's plots (`make plots`), outside CI.
+- Python 3 with NumPy and pytest for the measurement scripts, the command benches in `benches/` and the model in `model/`. The Makefile installs them in the virtual environment `build/venv` (`make venv`; pytest only for `make test`). matplotlib draws the datasheet's plots (`make plots`), outside CI.
 
 The limits are the specification's, copied unchanged into `signoff/dashcolumn.limits.toml` and `signoff/slice.limits.toml`. `signoff/dashcolumn.toml` adds the blocks and the benches, and `signoff/slice.toml` judges the drawn slice alone (DRC in Magic and KLayout, LVS in netgen, extraction and the slice delay).
 

@@ -32,7 +32,8 @@ xlimiter vddc 0 vdc vsc bl bp bn limiter
 vbl bl_src 0 {vdd}
 rbl bl_src bl 1k
 
-* row selects, each ramp_r loaded by an M3 gate and 10 um of wire (1.5 fF)
+* row selects; rows 0 and 1, which are selected, load their ramp_r with the pixel's M3
+* and 10 um of wire (1.5 fF)
 xrowsel0 vddc vddl 0 ramp ramp_r0 sel0 rowsel
 xrowsel1 vddc vddl 0 ramp ramp_r1 sel1 rowsel
 xrowsel2 vddc vddl 0 ramp ramp_r2 sel_idle rowsel
@@ -49,8 +50,11 @@ xrowsel12 vddc vddl 0 ramp ramp_r12 sel_idle rowsel
 xrowsel13 vddc vddl 0 ramp ramp_r13 sel_idle rowsel
 xrowsel14 vddc vddl 0 ramp ramp_r14 sel_idle rowsel
 xrowsel15 vddc vddl 0 ramp ramp_r15 sel_idle rowsel
-xm3_0 vdc ramp_r0 vdc vddc sky130_fd_pr__pfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3_1 vdc ramp_r1 vdc vddc sky130_fd_pr__pfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* M3 as in spice/pixel.spice (W=4.5 L=3 and its junctions), so that the select kick on x
+* and the ramp comes from the pixel's whole gate; its drain sits on vdc, as the bench has
+* no comparator node
+xm3_0 vdc ramp_r0 vdc vddc sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+xm3_1 vdc ramp_r1 vdc vddc sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
 cwire_r0 ramp_r0 0 1.5f
 cwire_r1 ramp_r1 0 1.5f
 

@@ -27,11 +27,11 @@ Vramp_a ramp_a_drive 0 {vdd}
 Rramp_a ramp_a_drive ramp_a 2k
 Cramp_a ramp_a 0 0.2p
 Rrst_a rst_a 0 1k
-* bitline held by 1 kohm so that M8 stays on through the sweep
+* bitline held by 1 kohm, and the feedback gate at VDDC, so that M8 stays on through the sweep
 Rpre_a vddc bl_a 1k
 Cbl_a bl_a 0 0.2p
 Vstack_a vddc lim_a 0
-Xlim_a lim_a 0 vdc_a vsc_a bl_a bp bn limiter
+Xlim_a lim_a 0 vdc_a vsc_a bl_a bp bn vddc limiter
 Xpix_a bl_a ramp_a rst_a rwl vrst vdc_a vsc_a pd_a vddc 0 pixel
 
 * copy B: dark pixel, floating after a real reset
@@ -47,7 +47,7 @@ Rpre_b pre_drive pre_b 1k
 * pixel latches with M8 off and cmp never returns low.
 XMpre_b bl_b pre_b vddc vddc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cbl_b bl_b 0 0.2p
-Xlim_b vddc 0 vdc_b vsc_b bl_b bp bn limiter
+Xlim_b vddc 0 vdc_b vsc_b bl_b bp bn vddc limiter
 Xpix_b bl_b ramp_b rst_b rwl vrst vdc_b vsc_b pd_b vddc 0 pixel
 
 * copy C: bright pixel, reset to vrst + 0.2 V and floating
@@ -64,7 +64,7 @@ Rrst_c rst_b_drive rst_c 1k
 Rpre_c pre_drive pre_c 1k
 XMpre_c bl_c pre_c vddc vddc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cbl_c bl_c 0 0.2p
-Xlim_c vddc 0 vdc_c vsc_c bl_c bp bn limiter
+Xlim_c vddc 0 vdc_c vsc_c bl_c bp bn vddc limiter
 Xpix_c bl_c ramp_c rst_c rwl vrst_bright vdc_c vsc_c pd_c vddc 0 pixel
 
 .control

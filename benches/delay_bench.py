@@ -17,6 +17,8 @@ SWINGS_MV = (0, 50, 100, 150, 200)
 COUNTS = 256
 PRE_CROSSING_S = 1e-6
 PRE_TRIP_S = 100e-9
+TRIP_ABOVE_V = 0.04
+TRIP_BELOW_V = 0.01
 INCLUDES = ("spice/slice.spice", "spice/column.spice", "benches/column_drive.inc")
 
 
@@ -77,30 +79,86 @@ def spread(values):
     return max(values) - min(values)
 
 
-def trip_search(setup, source, ramp_at_hit, half, index):
-    """Control lines that find trip{index}, the ramp level at which hit rises.
+def trip_search(setup, source, ramp_at_hit, half, index, steps=14):
+    """Control lines that print trip{index}, the ramp level at which hit rises.
 
-    Past the trip the bitline feedback holds the slice latched, and a sweep
-    started from that state stays latched, so each sweep begins after a reset.
-    Above the trip the solver still lands on the latched branch at some points
-    when it falls back on gmin stepping, so the trip is hit's last rise: below
-    the fold of the unlatched branch only the latched one is left.
+    Past the trip the bitline feedback holds the column latched, and that state
+    is a DC solution at every ramp level. Each level is therefore an operating
+    point of its own, started from a nodeset of the whole unlatched state, and
+    the trip is bisected between a level above it and one below. Nothing is
+    printed when the window does not bracket the flip. The level is also left in
+    the variable trip. Every op starts a new plot, so the search keeps its state
+    in variables.
     """
-    top = ramp_at_hit + 0.04
-    bottom = ramp_at_hit - 0.01
-    return (["reset", *setup, f"dc {source} {top:.5f} {bottom:.5f} -1m",
-             f"meas dc coarse{index} when v(hit)={half} rise=last",
-             f"let fine_top = coarse{index} + 2m", f"let fine_bottom = coarse{index} - 1m",
-             'set fine_top = "$&fine_top"', 'set fine_bottom = "$&fine_bottom"',
-             "reset", *setup, f"dc {source} $fine_top $fine_bottom -0.02m",
-             f"meas dc trip{index} when v(hit)={half} rise=last"])
+    top = ramp_at_hit + TRIP_ABOVE_V
+    bottom = ramp_at_hit - TRIP_BELOW_V
+
+    def point(level):
+        return ["reset", *setup, f"alter {source} dc = {level}", "op"]
+
+    return [*point(f"{top:.5f}"), "let hit_level = v(hit)", 'set hit_top = "$&hit_level"',
+            *point(f"{bottom:.5f}"), "let hit_level = v(hit)", 'set hit_bottom = "$&hit_level"',
+            f"set high = {top:.5f}", f"set low = {bottom:.5f}",
+            f"repeat {steps}", "let middle = ($high + $low) / 2", 'set middle = "$&middle"',
+            *point("$middle"),
+            f"if v(hit) > {half}", "set low = $middle", "else", "set high = $middle", "end",
+            "end",
+            "let level = ($high + $low) / 2", 'set trip = "$&level"',
+            f"if $hit_top < {half}", f"if $hit_bottom > {half}",
+            f'echo "trip{index} = $trip"', "end", "end"]
 
 
-def dc_deck(setting, records, name="delay_dc.sp"):
-    rows = sorted(set(record["row"] for record in records))
+def seed_control(setup, source, ramp_at_hit, index):
+    """Control lines that write the unlatched operating point of one record,
+    with the precharge on and the ramp at the top of the search window."""
+    return ["reset", *setup, "alter vpre dc = 0",
+            f"alter {source} dc = {ramp_at_hit + TRIP_ABOVE_V:.5f}", "op",
+            f"wrnodev seed{index}.ic"]
+
+
+def nodeset(path):
+    """The .nodeset lines of a state that ngspice's wrnodev wrote as .ic lines."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    found = [".nodeset " + line[len(".ic "):] for line in lines if line.startswith(".ic ")]
+    if not found:
+        raise MeasureError(f"{path} holds no node voltages")
+    return found
+
+
+def find_trips(setting, title, stem, body, includes, sources, records, setups, after=()):
+    """DC trip level of each record, and what the after lines print at it.
+
+    sources names each record's ramp source. One deck writes every record's
+    unlatched state with the precharge (vpre) on. Each record then gets a deck
+    of its own that starts its operating points from that state with the
+    precharge off.
+    """
+    seeds = []
+    for index, (record, setup, source) in enumerate(zip(records, setups, sources, strict=True)):
+        seeds += seed_control(setup, source, record["ramp_at_hit"], index)
+    setting.run(setting.deck(f"{stem}_seed.sp", f"{title}, unlatched states", includes,
+                             "\n".join(body), "\n".join(seeds)))
+    half = setting.vddl / 2
+    outputs = []
+    for index, (record, setup, source) in enumerate(zip(records, setups, sources)):
+        control = trip_search(setup, source, record["ramp_at_hit"], half, index)
+        for line in after:
+            control += setup if line == "{setup}" else [line.replace("{index}", str(index))]
+        states = nodeset(setting.folder / f"seed{index}.ic")
+        deck = setting.deck(f"{stem}_{index}.sp", f"{title}, DC trip of record {index}", includes,
+                            "\n".join([*body, *states]), "\n".join(control))
+        outputs.append(setting.run(deck))
+    return "\n".join(outputs)
+
+
+def dc_body(rows):
+    """Column with the precharge on a source of its own, for the DC trip decks."""
     body = ["vvdda vdda vss {vdd}", "vvddl vddl vss {vddl}", "vvss vss 0 0",
             "xiref vdda iref vss bench_iref", "xdsleep sleep vss vddl drive_low",
-            "xdramp ramp_rst vss vddl drive_low", "xdpre pre_n vss vddl drive_high",
+            "xdramp ramp_rst vss vddl drive_low", "vpre preset vss {vddl}", "rpre preset pre_n 1k",
             "xdidle idle vss vddl drive_low", "vforce ramp vss 0.3", "chit hit vss 10f"]
     lines = {"sel": [], "rwl": [], "rst": [], "pd": []}
     for row in range(16):
@@ -117,26 +175,26 @@ def dc_deck(setting, records, name="delay_dc.sp"):
         lines["pd"].append(f"pd{row}")
     body.append("xcol vdda vddl vss iref sleep ramp_rst pre_n hit ramp")
     body += ["+ " + " ".join(lines[key]) for key in ("sel", "rwl", "rst", "pd")] + ["+ column"]
-    body.append(".nodeset v(xcol.bl)={vdd} v(hit)=0")
+    return body
 
-    half = setting.vddl / 2
-    control = []
-    for index, record in enumerate(records):
+
+def dc_trips(setting, records, stem="delay_dc"):
+    """Trip level and limiter drop of each record."""
+    rows = sorted(set(record["row"] for record in records))
+    setups = []
+    for record in records:
         setup = []
         for row in rows:
             level = setting.vddl if row == record["row"] else 0
             setup += [f"alter vsel{row} dc = {level}", f"alter vrwl{row} dc = {level}"]
         setup.append(f"alter vpd{record['row']} dc = {record['pd']:.6f}")
-        control += trip_search(setup, "vforce", record["ramp_at_hit"], half, index)
-        control.append(f"let before = trip{index} + 0.2m")
-        control.append(f"meas dc vddc{index} find v(xcol.vddc) at=$&before")
-        control.append(f"meas dc vdc{index} find v(xcol.vdc) at=$&before")
-        control.append(f"meas dc vsc{index} find v(xcol.vsc) at=$&before")
-        control.append(f'echo "trip{index} = $&trip{index}"')
-        control.append(f"let drop{index} = 1000 * (vddc{index} - vdc{index} - vsc{index})")
-        control.append(f'echo "drop{index} = $&drop{index}"')
-    return setting.deck(name, "delay bench, DC trip levels", INCLUDES,
-                        "\n".join(body), "\n".join(control))
+        setups.append(setup)
+    after = ["let before = $trip + 0.2m", 'set before = "$&before"', "reset", "{setup}",
+             "alter vforce dc = $before", "op",
+             "let drop{index} = 1000 * (v(xcol.vddc) - v(xcol.vdc) - v(xcol.vsc))",
+             'echo "drop{index} = $&drop{index}"']
+    return find_trips(setting, "delay bench, DC trip levels", stem, dc_body(rows), INCLUDES,
+                      ["vforce"] * len(records), records, setups, after)
 
 
 def tran_deck(setting):
@@ -160,10 +218,10 @@ def main():
         records = conversions(table, setting.vddl)
         names = [f"trip{index}" for index in range(len(records))]
         drops = [f"drop{index}" for index in range(len(records))]
-        found = echoed(setting.run(dc_deck(setting, records)), names + drops)
+        found = echoed(dc_trips(setting, records), names + drops)
         first = delays(table, records, [found[name] for name in names])
         records = refined(table, records, first)
-        found = echoed(setting.run(dc_deck(setting, records, "delay_dc2.sp")), names + drops)
+        found = echoed(dc_trips(setting, records, "delay_dc2"), names + drops)
         values = delays(table, records, [found[name] for name in names])
     except MeasureError as error:
         print(f"delay_bench: {error}", file=sys.stderr)

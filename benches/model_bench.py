@@ -430,7 +430,7 @@ def spread_deck(setting, ramp_v, pd_mid_v, copies=SPREAD_COPIES):
             ".options klu"]
     for copy in range(copies):
         body += [f"xpixel{copy} bl ramp idle idle vrst vdc{copy} vsc{copy} pd vdda vss pixel",
-                 f"xlimiter{copy} vdda vss vdc{copy} vsc{copy} bl bp bn limiter"]
+                 f"xlimiter{copy} vdda vss vdc{copy} vsc{copy} bl bp bn vdda limiter"]
     probes = " ".join(f"v(xpixel{copy}.cmp)" for copy in range(copies))
     low, high = pd_mid_v - SPREAD_HALF_V, pd_mid_v + SPREAD_HALF_V
     control = (f"dc vsignal {low:.6f} {high:.6f} {SPREAD_STEP_MV}m\n"

@@ -28,7 +28,7 @@ xramp vddc vddl 0 ramp ramp_rst nramp ix ramp
 xleak vddc vddl 0 bl vdc vsc vrst ramp leak
 
 * next stage of bp and bn
-xlimiter vddc 0 vdc vsc bl bp bn limiter
+xlimiter vddc 0 vdc vsc bl bp bn vddc limiter
 vbl bl_src 0 {vdd}
 rbl bl_src bl 1k
 
@@ -50,11 +50,11 @@ xrowsel12 vddc vddl 0 ramp ramp_r12 sel_idle rowsel
 xrowsel13 vddc vddl 0 ramp ramp_r13 sel_idle rowsel
 xrowsel14 vddc vddl 0 ramp ramp_r14 sel_idle rowsel
 xrowsel15 vddc vddl 0 ramp ramp_r15 sel_idle rowsel
-* M3 as in spice/pixel.spice (W=4.5 L=3 and its junctions), so that the select kick on x
+* M3 as in spice/pixel.spice (W=2.25 L=1.5 and its junctions), so that the select kick on x
 * and the ramp comes from the pixel's whole gate; its drain sits on vdc, as the bench has
 * no comparator node
-xm3_0 vdc ramp_r0 vdc vddc sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
-xm3_1 vdc ramp_r1 vdc vddc sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+xm3_0 vdc ramp_r0 vdc vddc sky130_fd_pr__pfet_01v8_lvt w=2.25 l=1.5 ad=0.65 as=0.65 pd=5.08 ps=5.08
+xm3_1 vdc ramp_r1 vdc vddc sky130_fd_pr__pfet_01v8_lvt w=2.25 l=1.5 ad=0.65 as=0.65 pd=5.08 ps=5.08
 cwire_r0 ramp_r0 0 1.5f
 cwire_r1 ramp_r1 0 1.5f
 

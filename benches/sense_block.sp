@@ -1,27 +1,31 @@
-* dashcolumn sense block bench: bitline hit delay, bitline hold, keeper margin and idle currents
+* dashcolumn sense block bench: hit delay, bitline hold, trip current against port leakage, idle currents
 
 * supplies
 vvddc vddc 0 {vdd}
 vvddl vddl 0 {vddl}
 
-* device under test, hit loaded by logic inputs and wire
-xsense vddc vddl 0 bl pre_n hit sense
-chit hit 0 10f
+* bp and bn at 25 nA a unit, as the bias block makes them
+ibp bp 0 50n
+xbp bp bp vddc vddc sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ibn vddc bn 50n
+xbn bn bn 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bitline wire, 1.3 mm
-cwire bl 0 0.2p
+* device under test, hit loaded by logic inputs and wire, fb by the limiter's M8 gate
+xsense vddc vddl 0 bl pre_n hit bp bn fb sense
+chit hit 0 10f
+cfb fb 0 10f
+
+* bitline wire of 128 drawn rows
+cwire bl 0 0.26p
 
 * read ports, measured through vport
 vport bl ports 0
 * selected row
 xm5sel ports rwl sel_mid 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.12 as=0.06 pd=1.42 ps=0.71
 xm6sel sel_mid cmp 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.06 as=0.12 pd=0.71 ps=1.42
-* the other 15 pixel rows
-xm5pix ports 0 pix_mid 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.12 as=0.06 pd=1.42 ps=0.71 m=15
-xm6pix pix_mid 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.06 as=0.12 pd=0.71 ps=1.42 m=15
-* the 112 rows of the leak block
-xm5leak ports 0 leak_mid 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.12 as=0.06 pd=1.42 ps=0.71 m=112
-xm6leak leak_mid 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.06 as=0.12 pd=0.71 ps=1.42 m=112
+* the other 127 rows
+xm5pix ports 0 pix_mid 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.12 as=0.06 pd=1.42 ps=0.71 m=127
+xm6pix pix_mid 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.06 as=0.12 pd=0.71 ps=1.42 m=127
 
 * controls
 * Precharge 0-2 us, hit at 3 us, precharge again 6-8 us, then hold for a whole row.
@@ -32,47 +36,43 @@ rrwl rwl_src rwl 2k
 vcmp cmp_src 0 pwl(0 0 3u 0 3.1u {vdd} 5.6u {vdd} 5.7u 0)
 rcmp cmp_src cmp 5k
 
-* keeper probe
-* A second copy with its bitline held 100 mV below VDDC gives the keeper's pull-up current.
-vprobe_dd probe_dd 0 {vdd}
-vprobe_ddl probe_ddl 0 {vddl}
-vprobe_bl probe_src 0 {vdd-0.1}
-rprobe_bl probe_src probe_bl 1k
-rprobe_pre probe_ddl probe_pre 1k
-xprobe probe_dd probe_ddl 0 probe_bl probe_pre probe_hit sense
+* trip current probe
+* A second copy whose bitline is pulled by a current source stands in for the read
+* port. Its sweep gives the current at which hit rises.
+iprobe probe_bl 0 0
+xprobe vddc vddl 0 probe_bl probe_pre probe_hit bp bn probe_fb sense
+vprobe_pre probe_pre 0 {vddl}
 cprobe_hit probe_hit 0 10f
+.nodeset v(xprobe.s)=0.8 v(xprobe.load)=0.8 v(xprobe.sense)=0 v(probe_hit)=0
 
 .tran 1n 74u
-.save v(bl) v(hit) v(cmp) i(vvddc) i(vvddl) i(vport) i(vprobe_bl)
+.save v(bl) v(hit) v(cmp) v(fb) i(vvddc) i(vvddl) i(vport) v(probe_hit) v(vddl)
 
 * hit delay
 .meas tran t_hit trig v(cmp) val={vdd/2} rise=1 targ v(hit) val={vddl/2} rise=1
-.meas tran t_bitline trig v(cmp) val={vdd/2} rise=1 targ v(bl) val={vdd/2} fall=1
 .meas tran t_hit_ns param='t_hit*1e9'
-.meas tran t_bitline_ns param='t_bitline*1e9'
-.meas tran bl_trip find v(bl) when v(hit)={vddl/2} rise=1
-.meas tran bl_trip_mv param='1000*bl_trip'
+.meas tran t_fb trig v(cmp) val={vdd/2} rise=1 targ v(fb) val={vdd/2} fall=1
+.meas tran t_fb_ns param='t_fb*1e9'
 .meas tran hit_high avg v(hit) from=4u to=5.5u
 .meas tran hit_high_mv param='1000*hit_high'
 
-* recharge after a hit
+* bitline level with the port off, and its rise after a hit by the end of the precharge
+.meas tran bl_idle find v(bl) at=2.9u
+.meas tran bl_idle_mv param='1000*bl_idle'
 .meas tran bl_recharged find v(bl) at=7.99u
-.meas tran recharge_short_mv param='1000*(vdd-bl_recharged)'
+.meas tran recharge_short_mv param='1000*(bl_idle-bl_recharged)'
 
 * bitline hold over a whole row with every cmp low
 .meas tran hit_max max v(hit) from=8.1u to=74u
-.meas tran bl_min min v(bl) from=8.1u to=74u
 .meas tran hold_ok param='hit_max < vddl/2 ? 1 : 0'
-.meas tran droop_mv param='1000*(vdd-bl_min)'
+.meas tran bl_min min v(bl) from=8.1u to=74u
+.meas tran droop_mv param='1000*(bl_idle-bl_min)'
 
-* keeper against the read-port leakage at VDDC
-.meas tran keeper avg i(vprobe_bl) from=20u to=74u
+* leakage of the 127 unselected ports at the idle bitline
 .meas tran leak avg i(vport) from=20u to=74u
-.meas tran keeper_na param='keeper*1e9'
 .meas tran leak_na param='leak*1e9'
-.meas tran keeper_margin param='keeper/leak'
 
-* idle supply currents, bitline high and after a hit
+* idle supply currents, bitline idle and after a hit
 .meas tran vddc_idle avg i(vvddc) from=20u to=74u
 .meas tran vddl_idle avg i(vvddl) from=20u to=74u
 .meas tran vddc_hit avg i(vvddc) from=4u to=5.5u
@@ -81,5 +81,15 @@ cprobe_hit probe_hit 0 10f
 .meas tran i_vddl_idle_na param='-vddl_idle*1e9'
 .meas tran i_vddc_hit_na param='-vddc_hit*1e9'
 .meas tran i_vddl_hit_na param='-vddl_hit*1e9'
+
+.control
+run
+dc iprobe 0 600n 2n
+let halfv = mean(v(vddl)) / 2
+set halfv = "$&halfv"
+meas dc trip when v(probe_hit)=$halfv rise=1
+let trip_na = 1e9 * trip
+echo "trip_na = $&trip_na"
+.endc
 
 .end

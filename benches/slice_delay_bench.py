@@ -11,7 +11,7 @@ import re
 import sys
 
 import delay_bench
-from delay_bench import ROWS, SWINGS_MV, refined, spread, trip_search
+from delay_bench import ROWS, SWINGS_MV, find_trips, refined, spread
 import numpy as np
 
 from measure import COUNT_S, MeasureError, crossings, read_table, value_at
@@ -225,26 +225,25 @@ def delays(table, records, trips):
     return delay_bench.delays(table, records, trips, ramp=RAMP)
 
 
-def dc_deck(setting, records, name="slice_dc.sp"):
-    stimulus = ["xdpre pre_n vss vddl drive_high"]
+def dc_trips(setting, records, stem="slice_dc"):
+    """Trip level of each record on its own row's ramp line."""
+    stimulus = ["vpre preset vss {vddl}", "rpre preset pre_n 1k"]
     for row in range(4):
         stimulus += [f"vramp{row} rampset{row} vss {{vdd}}", f"xdrst{row} rst{row} vss vddl drive_low",
                      f"vrwl{row} rwlset{row} vss 0", f"rrwl{row} rwlset{row} rwl{row} 1k",
                      f"vpd{row} pd{row} vss 0.5"]
-    stimulus.append(".nodeset v(bl)={vdd} v(hit)=0")
-    half = setting.vddl / 2
-    control = []
-    for index, record in enumerate(records):
+    setups = []
+    for record in records:
         setup = []
         for row in range(4):
             selected = row == record["row"]
             setup += [f"alter vrwl{row} dc = {setting.vddl if selected else 0}",
                       f"alter vramp{row} dc = {setting.vdd}"]
         setup.append(f"alter vpd{record['row']} dc = {record['pd']:.6f}")
-        control += trip_search(setup, f"vramp{record['row']}", record["ramp_at_hit"], half, index)
-        control.append(f'echo "trip{index} = $&trip{index}"')
-    return setting.deck(name, "slice delay bench, DC trip levels", INCLUDES,
-                        body(stimulus), "\n".join(control))
+        setups.append(setup)
+    sources = [f"vramp{record['row']}" for record in records]
+    return find_trips(setting, "slice delay bench, DC trip levels", stem, body(stimulus).splitlines(),
+                      INCLUDES, sources, records, setups)
 
 
 def main():
@@ -259,10 +258,10 @@ def main():
         table = read_table(setting.folder / "slice_delay.dat", columns)
         records = conversions(table, setting.vddl)
         names = [f"trip{index}" for index in range(len(records))]
-        found = echoed(setting.run(dc_deck(setting, records)), names)
+        found = echoed(dc_trips(setting, records), names)
         first = delays(table, records, [found[name] for name in names])
         records = refined(table, records, first)
-        found = echoed(setting.run(dc_deck(setting, records, "slice_dc2.sp")), names)
+        found = echoed(dc_trips(setting, records, "slice_dc2"), names)
         values = delays(table, records, [found[name] for name in names])
     except MeasureError as error:
         print(f"slice_delay_bench: {error}", file=sys.stderr)

@@ -4,7 +4,7 @@
 # device sizes (um), as in spice/pixel.spice, spice/limiter.spice and spice/sense.spice
 set M1_W 0.42 ;  set M1_L 0.5
 set PD_SIDE 6.5
-set M3_W 4.5 ;   set M3_L 3
+set M3_W 2.25 ;  set M3_L 1.5
 set M4_W 0.5 ;   set M4_L 2
 set M5_W 0.42 ;  set M5_L 0.3
 set M6_W 0.42 ;  set M6_L 0.3
@@ -16,7 +16,7 @@ set MPRE  {pmoslvt 1    0.35}
 set MGATE {pmoslvt 1    0.35}
 set MLOAD {pmoslvt 1    1} ;   set LOAD_UNITS 12
 set MCAS  {nmoslvt 1    0.5}
-set MBIAS {nmoslvt 1    1} ;   set BIAS_UNITS 2
+set MBIAS {nmoslvt 2    1} ;   set BIAS_UNITS 2
 set MSP   {pmoslvt 0.84 1}
 set MSN   {nmoslvt 0.42 1}
 set MCP   {pmoslvt 0.42 1}

@@ -12,10 +12,11 @@ XM1 vrst rst pd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 p
 XD1 pd vdd sky130_fd_pr__diode_pd2nw_05v5 area=42.25 perim=26 rs_int=0
 
 * comparator
-* M3 several times M4 in W/L, so both leave weak inversion together and the ramp stays
-* linear in pd up to the bright end. L=3 halves the DIBL of L=1.5, which sets the
-* comparator gain and with it the lag behind the ramp.
-XM3 cmp ramp vdc vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.3 as=1.3 pd=9.58 ps=9.58
+* M3 six times M4 in W/L, so both leave weak inversion together and the ramp stays
+* linear in pd up to the bright end. W=2.25 L=1.5 rather than 4.5/3: cmp lags the ramp
+* by its capacitance over the output conductance, and the smaller M3 cuts the first
+* (its junction and overlap are a third of cmp) and raises the second.
+XM3 cmp ramp vdc vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=1.5 ad=0.65 as=0.65 pd=5.08 ps=5.08
 * M4 W*L=1 um^2 for the sigma. W=0.5 halves the gate-drain kick onto pd, which otherwise
 * cancels a third of the ramp's drive near the crossing, and L=2 cuts its DIBL.
 XM4 cmp pd vsc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58

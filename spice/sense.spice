@@ -7,13 +7,15 @@
 * n*vT*ln(I) as the read-port current grows. The charge that decides the edge goes
 * onto the small node s instead of the bitline.
 XMCAS s vdd bl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* standing current through the cascode, 2 units of the bn reference (50 nA), so the
-* bitline only steps by n*vT*ln(7) to the trip instead of from the leakage level
-XMBIAS bl bn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* standing current through the cascode, two W=2 fingers on the bn reference (about
+* 100 nA), so that the bitline steps only by n*vT*ln(3) to the trip instead of from the
+* leakage level, and follows the read port quickly
+XMBIAS bl bn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * comparison current and precharge
 * 12 units of the bp reference (300 nA): the read port trips s once it carries about
-* 250 nA, 250 times the leakage of the 127 unselected ports at sf_hot
+* 200 nA, which cmp reaches well below VDDC even at ss_cold, against under 1 nA of
+* leakage from the 127 unselected ports at sf_hot
 XMLOAD s bp load vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cuts the load once the pixel has fired, so no current flows for the rest of the slot
 XMGATE load sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

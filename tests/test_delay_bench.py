@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from delay_bench import conversions, delays, spread
+from delay_bench import conversions, delays, nodeset, spread, trip_search
 from measure import MeasureError
 
 COUNT = 250e-9
@@ -81,3 +81,30 @@ def test_photodiode_at_the_ramp_start_and_before_the_edge():
     assert mid["pd_start"] == pytest.approx(0.40 + 200.0 * (3 * SLOT + HOLD), abs=1e-6)
     assert mid["pd"] == pytest.approx(0.40 + 200.0 * (3 * SLOT + HOLD + 96 * COUNT), abs=3e-6)
     assert mid["pd"] - mid["pd_start"] == pytest.approx(200.0 * 96 * COUNT, abs=3e-6)
+
+
+def test_nodeset_from_the_written_state(tmp_path):
+    state = tmp_path / "seed0.ic"
+    state.write_text("* Intermediate Transient Solution\n.ic v(hit) = 3.2e-10\n"
+                     ".ic v(xcol.xslice.xsense.s) = 0.7988\n")
+    assert nodeset(state) == [".nodeset v(hit) = 3.2e-10", ".nodeset v(xcol.xslice.xsense.s) = 0.7988"]
+
+
+def test_nodeset_of_a_missing_or_empty_state_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        nodeset(tmp_path / "absent.ic")
+    empty = tmp_path / "empty.ic"
+    empty.write_text("* Intermediate Transient Solution\n")
+    with pytest.raises(MeasureError):
+        nodeset(empty)
+
+
+def test_trip_search_brackets_the_window_and_prints_only_inside_it():
+    lines = trip_search(["alter vpd0 dc = 0.45"], "vforce", 0.30, 0.9, 3, steps=4)
+    levels = [line for line in lines if line.startswith("alter vforce")]
+    assert levels[:2] == ["alter vforce dc = 0.34000", "alter vforce dc = 0.29000"]
+    assert lines.count("let middle = ($high + $low) / 2") == 1
+    assert lines[lines.index("repeat 4") + 1] == "let middle = ($high + $low) / 2"
+    echo = lines.index('echo "trip3 = $trip"')
+    assert lines[echo - 2:echo] == ["if $hit_top < 0.9", "if $hit_bottom > 0.9"]
+    assert "set low = $middle" in lines[lines.index("if v(hit) > 0.9"):]

@@ -45,7 +45,6 @@ vprobe_pre probe_pre 0 {vddl}
 cprobe_hit probe_hit 0 10f
 .nodeset v(xprobe.s)=0.8 v(xprobe.load)=0.8 v(xprobe.sense)=0 v(probe_hit)=0
 
-.tran 1n 74u
 .save v(bl) v(hit) v(cmp) v(fb) i(vvddc) i(vvddl) i(vport) v(probe_hit) v(vddl)
 
 * hit delay
@@ -82,8 +81,10 @@ cprobe_hit probe_hit 0 10f
 .meas tran i_vddc_hit_na param='-vddc_hit*1e9'
 .meas tran i_vddl_hit_na param='-vddl_hit*1e9'
 
+* The transient runs from the control block, because batch mode would otherwise run a
+* .tran line once more after it and fail every param measure the second time.
 .control
-run
+tran 1n 74u
 dc iprobe 0 600n 2n
 let halfv = mean(v(vddl)) / 2
 set halfv = "$&halfv"

@@ -19,9 +19,9 @@ COLUMNS = {
         ("lsb_mv", "LSB (mV)"), ("x_v", "x (V)"), ("vrst_v", "vrst (V)"),
     ],
     "sense_block": [
-        ("t_hit_ns", "hit delay (ns)"), ("hit_high_mv", "hit high (mV)"), ("hold_ok", "hold"),
-        ("droop_mv", "droop (mV)"), ("keeper_na", "keeper (nA)"), ("leak_na", "leak (nA)"),
-        ("keeper_margin", "keeper/leak"), ("i_vddc_idle_na", "VDDC idle (nA)"),
+        ("t_hit_ns", "hit delay (ns)"), ("hit_high_mv", "hit high (mV)"), ("bl_idle_mv", "idle bitline (mV)"),
+        ("hold_ok", "hold"), ("droop_mv", "droop (mV)"), ("trip_na", "trip (nA)"), ("leak_na", "leak (nA)"),
+        ("trip_over_leak", "trip/leak"), ("i_vddc_idle_na", "VDDC idle (nA)"),
     ],
     "bias_dc": [
         ("iref_na", "IREF"), ("nramp_ref_na", "sink"), ("nramp_against_iref_pct", "sink/IREF (%)"),
@@ -30,10 +30,19 @@ COLUMNS = {
     ],
     "margin": [("x_v", "x (V)"), ("trip", "dark trip (V)"), ("margin_mv", "margin (mV)")],
     "read_port": [
-        ("port_ua", "pixel port (uA)"), ("bench_port_ua", "bench port (uA)"), ("keeper_ua", "keeper (uA)"),
-        ("port_over_keeper", "port/keeper"),
+        ("bl_idle_mv", "idle bitline (mV)"), ("bl_trip_mv", "bitline below trip (mV)"), ("port_ua", "port (uA)"),
+        ("trip_ua", "trip (uA)"), ("port_over_trip", "port/trip"),
     ],
 }
+
+# the least allowed trip current over the leakage of the 127 unselected ports, and
+# read-port current over the trip current
+TRIP_OVER_LEAK = 5
+PORT_OVER_TRIP = 1.5
+
+# ratios whose least value over the corners is reported
+WORST = {"sense_block": ("trip_over_leak", "trip current over port leakage"),
+         "read_port": ("port_over_trip", "read-port current over trip current")}
 
 COMMAND = re.compile(r"^command: (.+)$")
 STATUS = re.compile(r"^status: (-?\d+)$")
@@ -82,7 +91,15 @@ def read_run(path, bench, corner):
     if f" {bench} " not in command or f"--corner {corner} " not in command:
         raise RunError(f"{path} holds the run of another bench or corner")
     errors = [line.strip() for line in lines if "error" in line.lower()]
+    derive(bench, figures)
     return {"command": command, "status": status, "figures": figures, "errors": errors}
+
+
+def derive(bench, figures):
+    """Adds the ratios that a bench leaves to the table."""
+    # A leakage of zero or less is a broken measure, and gets no ratio.
+    if bench == "sense_block" and "trip_na" in figures and figures.get("leak_na", 0) > 0:
+        figures["trip_over_leak"] = figures["trip_na"] / figures["leak_na"]
 
 
 def failures(bench, corner, run, vddl):
@@ -115,21 +132,31 @@ def failures(bench, corner, run, vddl):
         elif inl > 2:
             found.append(f"{place} the slice's end-point nonlinearity is {inl:.2f} LSB, above 2 LSB.")
     elif bench == "sense_block":
-        if figures.get("hold_ok", 0) != 1:
-            found.append(f"{place} the keeper does not hold the bitline over a row.")
-        margin = figures.get("keeper_margin")
-        if margin is not None and margin < 5:
-            found.append(f"{place} the keeper carries {margin:.2f} times the read-port leakage, under 5 times.")
+        hold = figures.get("hold_ok")
+        if hold is None:
+            found.append(f"{place} the sense block bench prints no hold result.")
+        elif hold != 1:
+            found.append(f"{place} hit rises while every cmp is low, so the bitline is not held over a row.")
+        margin = figures.get("trip_over_leak")
+        if margin is None:
+            found.append(f"{place} the sense block bench gives no trip current or no positive port leakage, "
+                         "so the margin cannot be formed.")
+        elif margin < TRIP_OVER_LEAK:
+            found.append(f"{place} the trip current is {margin:.2f} times the leakage of the unselected ports, "
+                         f"under {TRIP_OVER_LEAK} times.")
         high = figures.get("hit_high_mv")
         if "t_hit_ns" not in figures or high is None or high < 900 * vddl:
             found.append(f"{place} the level shifter does not drive hit to VDDL.")
     elif bench == "read_port":
-        ratio = figures.get("port_over_keeper")
+        ratio = figures.get("port_over_trip")
         if ratio is None:
             found.append(f"{place} the read port bench prints no current ratio.")
         elif ratio < 1:
-            found.append(f"{place} the selected pixel's read port carries {ratio:.2f} times the keeper's current, "
-                         "so it cannot pull the bitline down.")
+            found.append(f"{place} the selected pixel's read port carries {ratio:.2f} times the trip current, "
+                         "so the sense stage never fires.")
+        elif ratio < PORT_OVER_TRIP:
+            found.append(f"{place} the selected pixel's read port carries {ratio:.2f} times the trip current, "
+                         f"under {PORT_OVER_TRIP} times.")
     elif bench == "margin":
         margin = figures.get("margin_mv")
         if margin is None:
@@ -157,11 +184,12 @@ def report(folder, benches, corners, config=CONFIG):
     if unknown:
         raise RunError(f"corners {unknown} are not in {config}")
 
-    tables, commands, found = [], [], []
+    tables, commands, found, worst = [], [], [], []
     for bench in benches:
         if bench not in COLUMNS:
             raise RunError(f"no columns for bench {bench}")
         names = COLUMNS[bench]
+        least = None
         tables.append(f"### {bench}\n")
         tables.append("| Corner | " + " | ".join(title for _, title in names) + " |")
         tables.append("|---" * (len(names) + 1) + "|")
@@ -175,9 +203,17 @@ def report(folder, benches, corners, config=CONFIG):
             else:
                 cells = [number(run["figures"].get(key)) for key, _ in names]
             tables.append(f"| {corner} | " + " | ".join(cells) + " |")
+            if bench in WORST and WORST[bench][0] in run["figures"]:
+                value = run["figures"][WORST[bench][0]]
+                if least is None or value < least[0]:
+                    least = (value, corner)
         tables.append("")
+        if least is not None:
+            worst.append(f"- The least {WORST[bench][1]} is {number(least[0])}, at {least[1]}.")
 
     lines = ["## Results", ""] + tables
+    if worst:
+        lines += ["## Worst cases", ""] + worst + [""]
     lines += ["## Failures", ""]
     lines += [f"- {sentence}" for sentence in found] or ["None of the runs missed a row."]
     lines += ["", "## Commands", ""] + commands

@@ -69,11 +69,43 @@ def test_margin_sign():
 
 def test_sense_failures():
     held = {"status": 0, "errors": [], "figures": {
-        "t_hit_ns": 20, "hit_high_mv": 1880, "hold_ok": 1, "keeper_margin": 6.0}}
+        "t_hit_ns": 20, "hit_high_mv": 1880, "hold_ok": 1, "trip_over_leak": 6.0}}
     assert failures("sense_block", "fs_cold", held, 1.89) == []
-    lost = {"status": 1, "errors": [], "figures": {"hit_high_mv": 300, "hold_ok": 0, "keeper_margin": 0.8}}
+    lost = {"status": 1, "errors": [], "figures": {"hit_high_mv": 300, "hold_ok": 0, "trip_over_leak": 4.8}}
     found = " ".join(failures("sense_block", "sf_hot", lost, 1.71))
-    assert "does not hold" in found and "0.80 times" in found and "level shifter" in found
+    assert "not held" in found and "4.80 times" in found and "level shifter" in found
+
+
+def test_trip_over_leak_from_the_log(tmp_path):
+    path = write_log(tmp_path, "sense_block", "sf_hot", {
+        "t_hit_ns": 37.958, "hit_high_mv": 1710, "hold_ok": 1, "trip_na": 161, "leak_na": 0.78717})
+    run = read_run(path, "sense_block", "sf_hot")
+    assert run["figures"]["trip_over_leak"] == pytest.approx(204.53, abs=0.01)
+    assert failures("sense_block", "sf_hot", run, 1.71) == []
+
+
+def test_trip_over_leak_limit():
+    under = {"status": 0, "errors": [], "figures": {
+        "t_hit_ns": 40, "hit_high_mv": 1710, "hold_ok": 1, "trip_over_leak": 4.99}}
+    at = {"status": 0, "errors": [], "figures": {
+        "t_hit_ns": 40, "hit_high_mv": 1710, "hold_ok": 1, "trip_over_leak": 5.0}}
+    assert failures("sense_block", "sf_hot", under, 1.71) == [
+        "At sf_hot the trip current is 4.99 times the leakage of the unselected ports, under 5 times."]
+    assert failures("sense_block", "sf_hot", at, 1.71) == []
+
+
+def test_sense_without_trip_or_leak_fails(tmp_path):
+    figures = {"t_hit_ns": 40, "hit_high_mv": 1710, "hold_ok": 1}
+    for extra in ({"leak_na": 0.8}, {"trip_na": 160}, {"trip_na": 160, "leak_na": 0}):
+        path = write_log(tmp_path, "sense_block", "sf_hot", figures | extra)
+        run = read_run(path, "sense_block", "sf_hot")
+        assert "trip_over_leak" not in run["figures"]
+        assert "margin cannot be formed" in " ".join(failures("sense_block", "sf_hot", run, 1.71))
+
+
+def test_sense_without_hold_fails():
+    run = {"status": 0, "errors": [], "figures": {"t_hit_ns": 40, "hit_high_mv": 1710, "trip_over_leak": 200}}
+    assert failures("sense_block", "sf_hot", run, 1.71) == ["At sf_hot the sense block bench prints no hold result."]
 
 
 def test_nonlinearity_limit():
@@ -146,8 +178,39 @@ def test_column_without_any_edge():
     assert not any("full-scale" in sentence for sentence in found)
 
 
-def test_read_port_against_keeper():
-    weak = {"status": 0, "errors": [], "figures": {"port_over_keeper": 0.92}}
-    strong = {"status": 0, "errors": [], "figures": {"port_over_keeper": 1.08}}
-    assert "0.92 times" in failures("read_port", "fs_cold", weak, 1.89)[0]
+def test_read_port_against_trip():
+    lost = {"status": 0, "errors": [], "figures": {"port_over_trip": 0.92}}
+    weak = {"status": 0, "errors": [], "figures": {"port_over_trip": 1.45}}
+    strong = {"status": 0, "errors": [], "figures": {"port_over_trip": 1.5}}
+    assert failures("read_port", "fs_cold", lost, 1.89) == [
+        "At fs_cold the selected pixel's read port carries 0.92 times the trip current, so the sense stage never fires."]
+    assert failures("read_port", "fs_cold", weak, 1.89) == [
+        "At fs_cold the selected pixel's read port carries 1.45 times the trip current, under 1.5 times."]
     assert failures("read_port", "fs_cold", strong, 1.89) == []
+
+
+def test_read_port_without_ratio_fails(tmp_path):
+    path = write_log(tmp_path, "read_port", "fs_cold", {"bl_idle_mv": 197.35, "port_ua": 3.0155})
+    run = read_run(path, "read_port", "fs_cold")
+    assert failures("read_port", "fs_cold", run, 1.89) == ["At fs_cold the read port bench prints no current ratio."]
+
+
+@pytest.mark.parametrize("corners", [["sf_cold", "fs_cold"], ["fs_cold", "sf_cold"]])
+def test_least_port_over_trip_in_either_order(tmp_path, corners):
+    config = write_config(tmp_path, {"sf_cold": 1.89, "fs_cold": 1.89})
+    write_log(tmp_path, "read_port", "sf_cold", {"port_ua": 10.568, "trip_ua": 0.121, "port_over_trip": 87.341})
+    write_log(tmp_path, "read_port", "fs_cold", {"port_ua": 3.0155, "trip_ua": 0.157, "port_over_trip": 19.207})
+    text = report(tmp_path, ["read_port"], corners, config)
+    assert "- The least read-port current over trip current is 19.2, at fs_cold." in text
+    assert "None of the runs missed a row." in text
+
+
+@pytest.mark.parametrize("corners", [["sf_hot", "fs_cold"], ["fs_cold", "sf_hot"]])
+def test_least_trip_over_leak_in_either_order(tmp_path, corners):
+    config = write_config(tmp_path, {"sf_hot": 1.71, "fs_cold": 1.89})
+    held = {"t_hit_ns": 40, "hold_ok": 1}
+    write_log(tmp_path, "sense_block", "sf_hot", held | {"hit_high_mv": 1710, "trip_na": 160, "leak_na": 0.8})
+    write_log(tmp_path, "sense_block", "fs_cold", held | {"hit_high_mv": 1890, "trip_na": 157, "leak_na": 0.0314})
+    text = report(tmp_path, ["sense_block"], corners, config)
+    assert "- The least trip current over port leakage is 200, at sf_hot." in text
+    assert "| fs_cold | 40 | 1890 | none | 1 | none | 157 | 0.0314 | 5000 | none |" in text

@@ -2,11 +2,13 @@
 
 The column has to work anywhere in the specification's ranges: VDDA from 0.75 to 0.85 V, VDDL from 1.71 to 1.89 V, 0 to 70 C, and every process corner of the kit. CI runs three corners only (tt, ss_cold and ff_hot), which put slow with cold and fast with hot. The comparator weighs a pfet_01v8_lvt against an nfet_01v8_lvt, so the cases that hurt it most are those where the two devices move apart, or where temperature moves against process. We therefore run each block's shortest bench once at the crossings of the ranges, outside CI. Note that the kit's sf is fast NMOS with slow PMOS, and fs the reverse.
 
-Every figure on this page comes from `make crossings` (with `make -j3 crossing-runs` for the runs), on the tree of commit c73fb11: M3 at W=4.5 L=3, the floating ramp, twelve x replicas, the read port at L=0.3, the idle pull-up of the row select as a pfet_01v8_lvt in a VDDC well, and the column bench with the conversion logic in the loop, on the extracted pixel, limiter and sense stage. The 54 runs took about 20 minutes, three at a time. None of them is part of CI, and crossings/crossings.toml sits outside signoff/ for that reason.
+The rows on this page come from two trees, and each table says which tree its rows come from. The present design (the cascode sense stage without a keeper, and M3 at W=2.25 L=1.5) has been run at part of the crossings only. These eight runs are sense_block at fs_cold and sf_hot, read_port at sf_cold, fs_cold, fs_hot_low and sf_hot, and column at sf_cold and fs_hot_low. The column and read_port runs were made on commit 2f42c97 and the sense_block runs on commit e3ba9ae, which differs from 2f42c97 only in benches/sense_block.sp. The commands are listed at the end of the page.
+
+Every other row comes from the earlier design and was not rerun. Those rows were made by `make crossings` on commit c73fb11, with M3 at W=4.5 L=3, a keeper on the bitline, the floating ramp, twelve x replicas, the read port at L=0.3, the idle pull-up of the row select as a pfet_01v8_lvt in a VDDC well, and the column bench with the conversion logic in the loop on the extracted pixel, limiter and sense stage. They do not describe the present sense stage or comparator. None of these runs is part of CI, and crossings/crossings.toml sits outside signoff/ for that reason.
 
 ## Crossing corners
 
-crossings/crossings.toml includes signoff/dashcolumn.toml, so every bench, cell and layout key is the same as in CI, and adds one corner for each crossing. VDDL sits at 1.89 V where the level shifter has its hardest case (slow NMOS at low VDDA, cold) and at 1.71 V where the keeper and header have theirs (hot). The skew corners use the kit's nominal resistors and capacitors, the slow and fast corners carry high and low passives as in CI, and two corners swap the passives against the transistors.
+crossings/crossings.toml includes signoff/dashcolumn.toml, so every bench, cell and layout key is the same as in CI, and adds one corner for each crossing. VDDL sits at 1.89 V where the level shifter has its hardest case (slow NMOS at low VDDA, cold) and at 1.71 V where the header has its hardest case and the unselected read ports leak most (hot). The skew corners use the kit's nominal resistors and capacitors, the slow and fast corners carry high and low passives as in CI, and two corners swap the passives against the transistors.
 
 | Corner | Process | VDDA (V) | Temperature (C) | Resistors and capacitors | VDDL (V) | Case |
 |---|---|---|---|---|---|---|
@@ -14,7 +16,7 @@ crossings/crossings.toml includes signoff/dashcolumn.toml, so every bench, cell 
 | fs_cold | fs | 0.75 | 0 | nominal | 1.89 | the level shifter's hardest case |
 | ff_hot_low | ff | 0.75 | 70 | low | 1.71 | fast and hot at the low supply |
 | fs_hot_low | fs | 0.75 | 70 | nominal | 1.71 | fast PMOS and hot at the low supply |
-| sf_hot | sf | 0.85 | 70 | nominal | 1.71 | the keeper's hardest case |
+| sf_hot | sf | 0.85 | 70 | nominal | 1.71 | fast NMOS and hot, where the unselected read ports leak most |
 | ss_hot | ss | 0.75 | 70 | high | 1.89 | slow transistors, hot |
 | ff_cold | ff | 0.85 | 0 | low | 1.71 | fast transistors, cold |
 | ff_hot_rc_high | ff | 0.85 | 70 | high | 1.71 | ff_hot with the MIM high, the slowest ramp |
@@ -26,36 +28,59 @@ crossings/crossings.toml includes signoff/dashcolumn.toml, so every bench, cell 
 |---|---|
 | column | the whole column converts a dark, a mid-scale, a full-scale and an over-range row, and prints the codes, the span, x, the ramp at the bright crossing and the ramp end |
 | transfer | the slice's DC switching level on the ramp against pd in 20 mV steps, and its nonlinearity in LSB of the corner's own ramp |
-| sense_block | the sense stage alone: hit delay, level shifter output, bitline hold over a whole row and the keeper against the read-port leakage |
+| sense_block | the sense stage alone: hit delay, level shifter output, idle bitline, bitline hold over a whole row, the trip current and the leakage of the 127 unselected read ports |
 | bias_dc | the reference currents of the bias block into replicas of their loads (nA) |
 | margin | the ramp distance from x down to a dark pixel's switching level, one run without mismatch |
-| read_port | the pixel's read port as drawn (M5 and M6 at L=0.3, cmp at VDDC) and the sense block bench's own copy of it against the keeper, with the bitline held 100 mV below VDDC |
+| read_port | the pixel's read port as drawn against the sense stage's trip current, with the bitline at the level the cascode holds |
 
-The read_port deck (crossings/read_port.sp) was added after a first round of these runs gave no edge at fs_cold and fs at 70 C, when M6 was drawn at L=0.15 and carried a quarter of the current of the sense block bench's port. M6 is back at L=0.3, and both ports now carry the same current. It is a bench of crossings/crossings.toml only.
+## Sense stage and read port
+
+The sense stage holds the bitline one VGS below VDDC with an NMOS cascode whose gate is at VDDC. The cascode carries a standing current of about 100 nA from a sink on the bn reference. A load of 12 bp units (about 300 nA) on the small node s works against it, so s stays high until the read port adds about 200 nA (121 to 217 nA at the corners run), and then falls and raises hit. Once the pixel has fired, the load is switched off.
+
+Two ratios judge the stage at each corner.
+
+| Ratio | Bench | Least value | Reason |
+|---|---|---|---|
+| trip current over the leakage of the 127 unselected ports (trip_na / leak_na) | sense_block | 5 | a row with every cmp low must never fire the stage |
+| read-port current over trip current (port_over_trip) | read_port | 1.5 | a pixel whose cmp has reached VDDC must fire the stage at every corner |
+
+The sense_block bench also checks that hit stays low over a whole row with every cmp low (hold). crossings/collect.py forms trip_na / leak_na from the two printed figures, and a run that lacks either figure, or prints a leakage of zero or less, counts as a failure.
+
+In crossings/read_port.sp a sense instance gets its bias lines from two-device mirrors fed with 50 nA, as in the sense block bench, with the precharge off and the 127 unselected ports on its bitline. Its operating point gives the idle bitline level. The drawn port (M5 and M6 as in spice/pixel.spice, W=0.42 L=0.3, rwl at VDDL and cmp at VDDC) then sits on a source set to that level, and its current is port_ua. A DC sweep of a current source on the instance's bitline gives the trip current, the current at which hit passes VDDL/2. The bitline falls by about 30 to 45 mV as the current grows toward the trip and snaps to ground at the trip itself, so the deck prints its level one 2 nA sweep step below the trip beside the idle level. The ratio is taken with the port at the idle level. The deck fails if hit is already high with the port off.
 
 ## Running
 
     make crossings
 
-builds the layout and the extracted leaves (`make layout`), then runs every bench at every crossing corner with one ngspice thread, two runs at a time. Each run writes build/crossings/BENCH-CORNER.log with its command, everything that `signoff sim` printed and its exit status. crossings/collect.py then writes build/crossings/table.md, which holds the tables, failures and commands below. `signoff sim` exits 1 when a row of the configuration is missed, so a run counts as broken only when it printed no figures. `make crossings-clean` removes the logs, so that every run is made again.
+builds the layout and the extracted leaves (`make layout`), then runs every bench at every crossing corner with one ngspice thread, two runs at a time. Each run writes build/crossings/BENCH-CORNER.log with its command, everything that `signoff sim` printed and its exit status. crossings/collect.py then writes build/crossings/table.md, which holds the tables, failures and commands. `signoff sim` exits 1 when a row of the configuration is missed, so a run counts as broken only when it printed no figures. `make crossings-clean` removes the logs, so that every run is made again.
+
+A subset is run by naming its logs, for example `make -j3 build/crossings/read_port-fs_cold.log`. collect.py wants every listed bench at every listed corner, so the present rows were collected once for each bench:
+
+    python3 crossings/collect.py --corners "sf_cold fs_hot_low" --benches column build/crossings
+    python3 crossings/collect.py --corners "sf_cold fs_cold fs_hot_low sf_hot" --benches read_port build/crossings
+    python3 crossings/collect.py --corners "fs_cold sf_hot" --benches sense_block build/crossings
 
 ## Results
 
 ### column
 
-| Corner | dark | mid | full | over | span | full swing (mV) | x (V) | bright ramp (V) | ramp end (V) |
-|---|---|---|---|---|---|---|---|---|---|
-| sf_cold | 20 | 94 | 165 | 255 | 145 | 185.0 | 0.204 | -0.0393 | -0.141 |
-| fs_cold | 22 | 118 | 231 | 255 | 209 | 207.0 | 0.478 | 0.137 | 0.104 |
-| ff_hot_low | 23 | 107 | 189 | 255 | 166 | 201.3 | 0.552 | 0.253 | 0.155 |
-| fs_hot_low | 30 | 132 | 248 | 255 | 218 | 200.8 | 0.607 | 0.258 | 0.25 |
-| sf_hot | 25 | 105 | 177 | 255 | 152 | 184.2 | 0.434 | 0.18 | 0.0751 |
-| ss_hot | 28 | 112 | 188 | 255 | 160 | 178.3 | 0.388 | 0.142 | 0.0593 |
-| ff_cold | 17 | 97 | 183 | 255 | 166 | 211.4 | 0.518 | 0.22 | 0.112 |
-| ff_hot_rc_high | 27 | 132 | 231 | 255 | 204 | 206.9 | 0.649 | 0.346 | 0.317 |
-| ss_cold_rc_low | 19 | 86 | 150 | 255 | 131 | 184.3 | 0.257 | 0.0135 | -0.139 |
+The sf_cold and fs_hot_low rows are from the present design. The other seven are from the earlier design at c73fb11 and were not rerun.
+
+| Corner | Tree | dark | mid | full | over | span | full swing (mV) | x (V) | bright ramp (V) | ramp end (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sf_cold | 2f42c97 | 18 | 93 | 170 | 255 | 152 | 184.6 | 0.22 | -0.0372 | -0.139 |
+| fs_cold | c73fb11 | 22 | 118 | 231 | 255 | 209 | 207.0 | 0.478 | 0.137 | 0.104 |
+| ff_hot_low | c73fb11 | 23 | 107 | 189 | 255 | 166 | 201.3 | 0.552 | 0.253 | 0.155 |
+| fs_hot_low | 2f42c97 | 23 | 119 | 220 | 255 | 197 | 200.2 | 0.629 | 0.311 | 0.262 |
+| sf_hot | c73fb11 | 25 | 105 | 177 | 255 | 152 | 184.2 | 0.434 | 0.18 | 0.0751 |
+| ss_hot | c73fb11 | 28 | 112 | 188 | 255 | 160 | 178.3 | 0.388 | 0.142 | 0.0593 |
+| ff_cold | c73fb11 | 17 | 97 | 183 | 255 | 166 | 211.4 | 0.518 | 0.22 | 0.112 |
+| ff_hot_rc_high | c73fb11 | 27 | 132 | 231 | 255 | 204 | 206.9 | 0.649 | 0.346 | 0.317 |
+| ss_cold_rc_low | c73fb11 | 19 | 86 | 150 | 255 | 131 | 184.3 | 0.257 | 0.0135 | -0.139 |
 
 ### transfer
+
+Every row is from the earlier design at c73fb11 and was not rerun.
 
 | Corner | span | end-point (LSB) | best-fit (LSB) | LSB (mV) | x (V) | vrst (V) |
 |---|---|---|---|---|---|---|
@@ -71,19 +96,28 @@ builds the layout and the extracted leaves (`make layout`), then runs every benc
 
 ### sense_block
 
+These rows are from the present stage, on commit e3ba9ae. VDDC idle holds the bench's own two 50 nA references and the probe copy of the stage beside the stage under test, so it is not the stage's own current.
+
+| Corner | hit delay (ns) | hit high (mV) | idle bitline (mV) | hold | droop (mV) | trip (nA) | leak (nA) | trip/leak | VDDC idle (nA) |
+|---|---|---|---|---|---|---|---|---|---|
+| fs_cold | 68.1 | 1890 | 197.3 | 1 | 9.98e-06 | 157 | 0.026 | 6047.3 | 333.8 |
+| sf_hot | 38.0 | 1710 | 404.1 | 1 | 0.0362 | 161 | 0.787 | 204.5 | 329.1 |
+
+These rows are from the earlier keeper stage at c73fb11 and were not rerun. They do not apply to the present stage.
+
 | Corner | hit delay (ns) | hit high (mV) | hold | droop (mV) | keeper (nA) | leak (nA) | keeper/leak | VDDC idle (nA) |
 |---|---|---|---|---|---|---|---|---|
 | sf_cold | 73.0 | 1890 | 1 | 0.0467 | 148.6 | 0.114 | 1302.8 | 0.116 |
-| fs_cold | 105.4 | 1890 | 1 | 0.01 | 850.8 | 0.0979 | 8688.2 | 0.294 |
 | ff_hot_low | 52.6 | 1710 | 1 | 0.0717 | 913.3 | 0.596 | 1532.2 | 2.47 |
 | fs_hot_low | 77.4 | 1710 | 1 | 0.0131 | 942.8 | 0.137 | 6861.6 | 6.58 |
-| sf_hot | 46.2 | 1710 | 1 | 0.149 | 588.3 | 0.92 | 639.5 | 0.975 |
 | ss_hot | 83.9 | 1890 | 1 | 0.029 | 435.9 | 0.153 | 2854.8 | 0.176 |
 | ff_cold | 47.7 | 1710 | 1 | 0.00967 | 1088.3 | 0.12 | 9036.7 | 0.154 |
 | ff_hot_rc_high | 43.1 | 1710 | 1 | 0.0589 | 1175.4 | 0.618 | 1901.2 | 2.57 |
 | ss_cold_rc_low | 105.6 | 1890 | 1 | 0.0284 | 241.6 | 0.0983 | 2458.3 | 0.0999 |
 
 ### bias_dc
+
+Every row is from the earlier design at c73fb11 and was not rerun.
 
 | Corner | IREF | sink | sink/IREF (%) | bn unit | bp unit | vrst copy | x sink |
 |---|---|---|---|---|---|---|---|
@@ -99,6 +133,8 @@ builds the layout and the extracted leaves (`make layout`), then runs every benc
 
 ### margin
 
+Every row is from the earlier design at c73fb11 and was not rerun.
+
 | Corner | x (V) | dark trip (V) | margin (mV) |
 |---|---|---|---|
 | sf_cold | 0.205 | 0.156 | 48.1 |
@@ -113,13 +149,20 @@ builds the layout and the extracted leaves (`make layout`), then runs every benc
 
 ### read_port
 
+These rows weigh the drawn port against the present stage's trip current, on commit 2f42c97.
+
+| Corner | idle bitline (mV) | bitline below trip (mV) | port (uA) | trip (uA) | port/trip |
+|---|---|---|---|---|---|
+| sf_cold | 269.8 | 240.5 | 10.6 | 0.121 | 87.3 |
+| fs_cold | 197.3 | 166.5 | 3.02 | 0.157 | 19.2 |
+| fs_hot_low | 246.5 | 202.5 | 4.13 | 0.217 | 19.1 |
+| sf_hot | 404.1 | 361.3 | 17.9 | 0.159 | 112.7 |
+
+The earlier deck at c73fb11 weighed the port, with its bitline 100 mV below VDDC, against the keeper. Its remaining rows were not rerun and do not apply to the present stage.
+
 | Corner | pixel port (uA) | bench port (uA) | keeper (uA) | port/keeper |
 |---|---|---|---|---|
-| sf_cold | 12.1 | 12.1 | 0.149 | 81.2 |
-| fs_cold | 3.56 | 3.56 | 0.857 | 4.15 |
 | ff_hot_low | 12.5 | 12.5 | 0.921 | 13.6 |
-| fs_hot_low | 4.73 | 4.73 | 0.951 | 4.97 |
-| sf_hot | 20.0 | 20.0 | 0.591 | 33.9 |
 | ss_hot | 5.2 | 5.2 | 0.437 | 11.9 |
 | ff_cold | 21.3 | 21.3 | 1.1 | 19.4 |
 | ff_hot_rc_high | 20.9 | 20.9 | 1.19 | 17.6 |
@@ -127,61 +170,25 @@ builds the layout and the extracted leaves (`make layout`), then runs every benc
 
 ## Failures
 
+None of the eight runs on the present design missed a row or either ratio. Over the corners run, the least trip current over port leakage is 204.5 (sf_hot) and the least read-port current over trip current is 19.1 (fs_hot_low), where the trip current is highest. At fs_cold the port carries least (3.02 uA at the lowest idle bitline of the set) and the ratio is 19.2. The corners not rerun are open for the present stage, above all ff_hot_low and ff_hot_rc_high, where the unselected ports leaked most after sf_hot in the earlier runs, and ss_hot and ss_cold_rc_low, where the port was weakest after the fs corners.
+
+The first sense_block runs at fs_cold and sf_hot, on 2f42c97, printed none for every param measure (t_hit_ns, hold_ok, leak_na and the rest). The bench ran its .tran line from the control block with `run`, and ngspice in batch mode then ran the transient a second time, where every param measure failed. Commit e3ba9ae runs the transient from the control block instead, and the two runs were repeated on it. The sense_block rows above are from the repeated runs.
+
+From the earlier design:
+
 - At ss_hot the slice's DC transfer alone is 2.69 LSB from its end-point line, above 2 LSB. The column's INL takes the ramp's own bow in as well, and the model bench at ss_hot (`signoff sim crossings/crossings.toml model --corner ss_hot`, run once by hand on the same tree) gives 1.00 LSB end-point and 0.80 LSB best-fit, with the model within 1 code of the transistor conversions. The INL row is met there, so this is recorded and not listed.
 
 ## Commands
 
+The runs of the present design, each made through its log target in the Makefile:
+
     signoff sim -j 1 crossings/crossings.toml column --corner sf_cold --samples 0 --out build/crossings/column-sf_cold
-    signoff sim -j 1 crossings/crossings.toml column --corner fs_cold --samples 0 --out build/crossings/column-fs_cold
-    signoff sim -j 1 crossings/crossings.toml column --corner ff_hot_low --samples 0 --out build/crossings/column-ff_hot_low
     signoff sim -j 1 crossings/crossings.toml column --corner fs_hot_low --samples 0 --out build/crossings/column-fs_hot_low
-    signoff sim -j 1 crossings/crossings.toml column --corner sf_hot --samples 0 --out build/crossings/column-sf_hot
-    signoff sim -j 1 crossings/crossings.toml column --corner ss_hot --samples 0 --out build/crossings/column-ss_hot
-    signoff sim -j 1 crossings/crossings.toml column --corner ff_cold --samples 0 --out build/crossings/column-ff_cold
-    signoff sim -j 1 crossings/crossings.toml column --corner ff_hot_rc_high --samples 0 --out build/crossings/column-ff_hot_rc_high
-    signoff sim -j 1 crossings/crossings.toml column --corner ss_cold_rc_low --samples 0 --out build/crossings/column-ss_cold_rc_low
-    signoff sim -j 1 crossings/crossings.toml transfer --corner sf_cold --samples 0 --out build/crossings/transfer-sf_cold
-    signoff sim -j 1 crossings/crossings.toml transfer --corner fs_cold --samples 0 --out build/crossings/transfer-fs_cold
-    signoff sim -j 1 crossings/crossings.toml transfer --corner ff_hot_low --samples 0 --out build/crossings/transfer-ff_hot_low
-    signoff sim -j 1 crossings/crossings.toml transfer --corner fs_hot_low --samples 0 --out build/crossings/transfer-fs_hot_low
-    signoff sim -j 1 crossings/crossings.toml transfer --corner sf_hot --samples 0 --out build/crossings/transfer-sf_hot
-    signoff sim -j 1 crossings/crossings.toml transfer --corner ss_hot --samples 0 --out build/crossings/transfer-ss_hot
-    signoff sim -j 1 crossings/crossings.toml transfer --corner ff_cold --samples 0 --out build/crossings/transfer-ff_cold
-    signoff sim -j 1 crossings/crossings.toml transfer --corner ff_hot_rc_high --samples 0 --out build/crossings/transfer-ff_hot_rc_high
-    signoff sim -j 1 crossings/crossings.toml transfer --corner ss_cold_rc_low --samples 0 --out build/crossings/transfer-ss_cold_rc_low
-    signoff sim -j 1 crossings/crossings.toml sense_block --corner sf_cold --samples 0 --out build/crossings/sense_block-sf_cold
-    signoff sim -j 1 crossings/crossings.toml sense_block --corner fs_cold --samples 0 --out build/crossings/sense_block-fs_cold
-    signoff sim -j 1 crossings/crossings.toml sense_block --corner ff_hot_low --samples 0 --out build/crossings/sense_block-ff_hot_low
-    signoff sim -j 1 crossings/crossings.toml sense_block --corner fs_hot_low --samples 0 --out build/crossings/sense_block-fs_hot_low
-    signoff sim -j 1 crossings/crossings.toml sense_block --corner sf_hot --samples 0 --out build/crossings/sense_block-sf_hot
-    signoff sim -j 1 crossings/crossings.toml sense_block --corner ss_hot --samples 0 --out build/crossings/sense_block-ss_hot
-    signoff sim -j 1 crossings/crossings.toml sense_block --corner ff_cold --samples 0 --out build/crossings/sense_block-ff_cold
-    signoff sim -j 1 crossings/crossings.toml sense_block --corner ff_hot_rc_high --samples 0 --out build/crossings/sense_block-ff_hot_rc_high
-    signoff sim -j 1 crossings/crossings.toml sense_block --corner ss_cold_rc_low --samples 0 --out build/crossings/sense_block-ss_cold_rc_low
-    signoff sim -j 1 crossings/crossings.toml bias_dc --corner sf_cold --samples 0 --out build/crossings/bias_dc-sf_cold
-    signoff sim -j 1 crossings/crossings.toml bias_dc --corner fs_cold --samples 0 --out build/crossings/bias_dc-fs_cold
-    signoff sim -j 1 crossings/crossings.toml bias_dc --corner ff_hot_low --samples 0 --out build/crossings/bias_dc-ff_hot_low
-    signoff sim -j 1 crossings/crossings.toml bias_dc --corner fs_hot_low --samples 0 --out build/crossings/bias_dc-fs_hot_low
-    signoff sim -j 1 crossings/crossings.toml bias_dc --corner sf_hot --samples 0 --out build/crossings/bias_dc-sf_hot
-    signoff sim -j 1 crossings/crossings.toml bias_dc --corner ss_hot --samples 0 --out build/crossings/bias_dc-ss_hot
-    signoff sim -j 1 crossings/crossings.toml bias_dc --corner ff_cold --samples 0 --out build/crossings/bias_dc-ff_cold
-    signoff sim -j 1 crossings/crossings.toml bias_dc --corner ff_hot_rc_high --samples 0 --out build/crossings/bias_dc-ff_hot_rc_high
-    signoff sim -j 1 crossings/crossings.toml bias_dc --corner ss_cold_rc_low --samples 0 --out build/crossings/bias_dc-ss_cold_rc_low
-    signoff sim -j 1 crossings/crossings.toml margin --corner sf_cold --samples 0 --out build/crossings/margin-sf_cold
-    signoff sim -j 1 crossings/crossings.toml margin --corner fs_cold --samples 0 --out build/crossings/margin-fs_cold
-    signoff sim -j 1 crossings/crossings.toml margin --corner ff_hot_low --samples 0 --out build/crossings/margin-ff_hot_low
-    signoff sim -j 1 crossings/crossings.toml margin --corner fs_hot_low --samples 0 --out build/crossings/margin-fs_hot_low
-    signoff sim -j 1 crossings/crossings.toml margin --corner sf_hot --samples 0 --out build/crossings/margin-sf_hot
-    signoff sim -j 1 crossings/crossings.toml margin --corner ss_hot --samples 0 --out build/crossings/margin-ss_hot
-    signoff sim -j 1 crossings/crossings.toml margin --corner ff_cold --samples 0 --out build/crossings/margin-ff_cold
-    signoff sim -j 1 crossings/crossings.toml margin --corner ff_hot_rc_high --samples 0 --out build/crossings/margin-ff_hot_rc_high
-    signoff sim -j 1 crossings/crossings.toml margin --corner ss_cold_rc_low --samples 0 --out build/crossings/margin-ss_cold_rc_low
     signoff sim -j 1 crossings/crossings.toml read_port --corner sf_cold --samples 0 --out build/crossings/read_port-sf_cold
     signoff sim -j 1 crossings/crossings.toml read_port --corner fs_cold --samples 0 --out build/crossings/read_port-fs_cold
-    signoff sim -j 1 crossings/crossings.toml read_port --corner ff_hot_low --samples 0 --out build/crossings/read_port-ff_hot_low
     signoff sim -j 1 crossings/crossings.toml read_port --corner fs_hot_low --samples 0 --out build/crossings/read_port-fs_hot_low
     signoff sim -j 1 crossings/crossings.toml read_port --corner sf_hot --samples 0 --out build/crossings/read_port-sf_hot
-    signoff sim -j 1 crossings/crossings.toml read_port --corner ss_hot --samples 0 --out build/crossings/read_port-ss_hot
-    signoff sim -j 1 crossings/crossings.toml read_port --corner ff_cold --samples 0 --out build/crossings/read_port-ff_cold
-    signoff sim -j 1 crossings/crossings.toml read_port --corner ff_hot_rc_high --samples 0 --out build/crossings/read_port-ff_hot_rc_high
-    signoff sim -j 1 crossings/crossings.toml read_port --corner ss_cold_rc_low --samples 0 --out build/crossings/read_port-ss_cold_rc_low
+    signoff sim -j 1 crossings/crossings.toml sense_block --corner fs_cold --samples 0 --out build/crossings/sense_block-fs_cold
+    signoff sim -j 1 crossings/crossings.toml sense_block --corner sf_hot --samples 0 --out build/crossings/sense_block-sf_hot
+
+The rows from c73fb11 were made by `make crossings` with the same command for each bench and corner.

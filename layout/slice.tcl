@@ -4,10 +4,10 @@
 # device sizes (um), as in spice/pixel.spice, spice/limiter.spice and spice/sense.spice
 set M1_W 0.42 ;  set M1_L 0.5
 set PD_SIDE 6.5
-set M3_W 2.25 ;  set M3_L 1.5
+set M3_W 1.5 ;  set M3_L 1
 set M4_W 0.5 ;   set M4_L 2
 set M5_W 0.42 ;  set M5_L 0.3
-set M6_W 0.42 ;  set M6_L 0.3
+set M6_W 0.42 ;  set M6_L 0.5
 set M7_W 1 ;     set M7_L 1 ;    set M7_UNITS 140
 set M8_W 8 ;     set M8_L 0.15 ; set M8_FINGERS 4
 set M9_W 1 ;     set M9_L 1 ;    set M9_UNITS 200

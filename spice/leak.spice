@@ -3,10 +3,10 @@
 
 * read ports, row lines low
 XM5 bl vss read vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 m=112 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM6 read cmp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 m=112 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM6 read cmp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 m=112 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * comparators, idle ramp_r at VDDC
-XM3 cmp vdd vdc vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=1.5 m=112 ad=0.65 as=0.65 pd=5.08 ps=5.08
+XM3 cmp vdd vdc vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 m=112 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XM4 cmp pd vsc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 m=112 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * photodiodes and reset devices, rst low

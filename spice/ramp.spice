@@ -7,18 +7,18 @@
 * dark code took 50 to 60 codes, and the full-scale pixel ran out of ramp at fs.
 * The 320 nA lets x work off the select kick within the hold: with 80 nA a third of
 * each kick was left over and added up from row to row.
-XMX1 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=1.5 ad=0.65 as=0.65 pd=5.08 ps=5.08
-XMX2 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=1.5 ad=0.65 as=0.65 pd=5.08 ps=5.08
-XMX3 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=1.5 ad=0.65 as=0.65 pd=5.08 ps=5.08
-XMX4 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=1.5 ad=0.65 as=0.65 pd=5.08 ps=5.08
-XMX5 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=1.5 ad=0.65 as=0.65 pd=5.08 ps=5.08
-XMX6 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=1.5 ad=0.65 as=0.65 pd=5.08 ps=5.08
-XMX7 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=1.5 ad=0.65 as=0.65 pd=5.08 ps=5.08
-XMX8 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=1.5 ad=0.65 as=0.65 pd=5.08 ps=5.08
-XMX9 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=1.5 ad=0.65 as=0.65 pd=5.08 ps=5.08
-XMX10 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=1.5 ad=0.65 as=0.65 pd=5.08 ps=5.08
-XMX11 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=1.5 ad=0.65 as=0.65 pd=5.08 ps=5.08
-XMX12 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=1.5 ad=0.65 as=0.65 pd=5.08 ps=5.08
+XMX1 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMX2 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMX3 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMX4 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMX5 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMX6 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMX7 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMX8 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMX9 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMX10 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMX11 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMX12 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * x bias sink, about 320 nA
 * W=2 L=2 units carry four times the 5 nA of the ix reference's W=1 L=4 units for the

@@ -279,3 +279,40 @@ The slice bench's ramp fell at a fixed 1.5 mV a count from the start level of a 
 The slice bench also held its idle ramp lines at VDDL, where the column's row select pulls them to VDDC. The 1.4 V select step then pulled the dark photodiode 6 mV below the column's by the ramp start, and the dark pixel read code 16 against the column's 24. With the idle lines at the supply the dark code is 23 and the dark pd at the ramp start agrees with the column's to 1 mV.
 
 The delay figures still differ. At tt the slice is 72 ns slower at the dark end (671 against 599 ns) and 69 ns faster at full scale (303 against 372 ns). The likely causes are what the slice bench leaves out or adds. The other 12 transistor rows and the 112 leakage rows load bl, vdc and vsc as bare capacitors in the slice bench, while in the column their idle comparators conduct and the limiters carry them. The slice's bias lines come from a bench copy of the mirrors on VDDA, not from the bias block behind the header. The ramp reaches the pixel through 10 kOhm and 0.35 pF instead of through the row select, and it is straight where the column's bows by up to 3.5 mV. The slice wiring is extracted in the slice bench and schematic in the column. We have not yet separated these causes.
+
+## Bitline against the keeper
+
+With the light on through the conversion the delay bench still gave 599 ns (tt) and 816 ns (ss_cold) at the dark end. At the crossing cmp had already risen to 0.53 V, and almost all of the delay was the bitline falling some 0.45 V to the sense inverter's trip at the small margin of read-port current over a keeper that stayed fully on until the inverter flipped. A trip close to VDDC would have cut that drop, but a PMOS-input stage trips anywhere from 10 to 370 mV below VDDC over the corners, because lvt PMOS thresholds move that much. The sense stage is now a current comparator. An NMOS cascode with its gate at VDDC holds the bitline one VGS below the supply and carries a standing current of about 100 nA from a bn-biased sink. A load of 12 bp units (about 300 nA) on the small node s above the cascode sets the trip: once the read port carries about 200 nA, s falls, the inverter flips and the load is switched off. The bitline then moves only by n*vT*ln(3) to the trip, and the decisive charge goes onto the few femtofarads of s. The limiter's feedback device M8 now takes its gate from the sense stage's fb, which falls once the pixel has fired, because the bitline no longer swings far enough to turn it off.
+
+## Comparator output lag
+
+With the current-comparing sense stage the dark end still took 559 ns at tt (whole delay bench, one corner). The remaining lag is the comparator's own: cmp follows its DC level through its capacitance over the output conductance of M3 and M4, which at the 50 nA dark current is some 200 ns, and the floating photodiode's kick through M4 adds to it. M3 went from W=4.5 L=3 to W=1.5 L=1, the same W/L at the 1.5 um^2 floor of the plan's sigma budget. Its junction and overlap were a third of cmp. The x replica and the leak block follow M3. The switching-point sigma rose from 5.1 to 6.9 mV (W=2.25 L=1.5, trip bench at tt), and the dark margin at tt stayed above 21 mV.
+
+## Sense trip current against ss_cold
+
+The read port reaches a given current at a higher cmp at ss_cold (0.57 V for 200 nA at L=0.3) and cmp rises slowly as it nears VDDC, so a high trip current slows the bright codes at ss_cold, while a low trip current and a small standing current slow the dark end everywhere. A standing current larger than about 100 nA also lowers the bitline far enough at ss_cold to starve the read port. These were tried, each with the delay bench at the corners named (ns, largest delay and spread; the slice bench's largest delay where it ran):
+
+| Sense and pixel | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| keeper, M3 4.5/3 (light on) | 599 / 257 | 816 / 281 | 477 / 180 |
+| cascode, 50 nA standing, 250 nA trip, M3 4.5/3 | 559 / 366 | | |
+| same, M3 2.25/1.5 | 377 / 195 | 708 / 391 (model INL 3.35 LSB) | 381 / 213 |
+| 50 nA standing, 100 nA trip | | 577 / 138 | |
+| 50 nA standing, 250 nA trip, M3 3/2 | 443 / 270 | 859 / 509 | |
+| 150 nA standing, 150 nA trip | 448 / 184 | 579 / 113 | |
+| 100 nA standing, 200 nA trip | 388 / 200, slice 399 | 489 / 104, slice 504, model INL 2.36 LSB | 365 / 150, slice 354 |
+| 200 nA standing, 200 nA trip | 441 / 190 | 637 / 104 | |
+| 100 nA standing, 200 nA trip, cascode W=3 | | 576 / 162, slice 542 | |
+| 100 nA standing, 200 nA trip, M6 L=0.5 | | 464 / 113, slice 530, model INL 1.71 LSB | |
+| same, M3 1.5/1 (kept) | | 477 / 88, slice 458, model INL 1.64 LSB | |
+| same, M4 W=0.42 L=2.4 | | 491 / 132, slice 633 | |
+
+M6 went to L=0.5, where the kit's NMOS threshold is lower than at L=0.3: the port reaches 200 nA 23 mV lower on cmp at ss_cold. The slice runs from the M6 change on carry the bitline load of the drawn pixel (next note), which made them some 25 ns slower.
+
+## Bitline wire of the leak block
+
+The leak block estimated 1.5 fF of wire a row on every column line. The drawn pixel puts 2.03 fF on the bitline, 0.89 fF of it to the vsc line beside it, so the leak block and the slice bench's column load now carry the drawn figure on the bitline. The drawn pixel also puts 2.6 fF on vsc, 2.8 fF on vdc and 3.6 fF on vrst, where the leak block still estimates 1.5 fF; those lines were not brought up to the drawing here.
+
+## DC trip on a latched column
+
+The DC sweeps that find the trip level started from a reset and stepped the ramp down, taking hit's last rise. With the new sense stage the latched state (fb low, M8 off, vsc floating up, cmp at VDDC) is a DC solution at every ramp level, and the solver landed on it from the first point of a sweep even with a nodeset, so one trip in five came out 5 mV high and its delay read 1.3 us. The trip is now bisected over separate operating points. A first deck writes each record's whole operating point with the precharge on (ngspice's wrnodev), where the column has one state only, and each operating point of the search starts from that state as a nodeset, with the precharge off. A level above the trip then lands unlatched and one below it latched, and the bisection ends within 3 uV.

@@ -20,7 +20,7 @@ xni ix ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=15 ad=0.29 as=0.29 pd=2.
 * rows and of the 112 leakage rows, from the column and leak netlists
 .subckt column_load bl vdc vsc vrst vss
 cbl bl vss 246f
-cvdc vdc vss 186f
-cvsc vsc vss 186f
-cvrst vrst vss 186f
+cvdc vdc vss 337f
+cvsc vsc vss 306f
+cvrst vrst vss 422f
 .ends

@@ -17,11 +17,11 @@ XM1 pd vss vrst vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 m=112 ad=0.12 as=0.
 XTN vdd vss ramp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 m=112 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XTP vdd vddl ramp vddl sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=112 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire, 112 rows: the bitline at the drawn pixel's 2.03 fF a row, the other lines at an
-* estimated 1.5 fF a row
+* wire of 112 rows at the drawn pixel's figures: 2.03 fF a row on bl, 2.85 on vdc,
+* 2.57 on vsc and 3.61 on vrst; the ramp line at an estimated 1.5 fF a row
 CBL bl vss 228f
 CRAMP ramp vss 168f
-CVDC vdc vss 168f
-CVSC vsc vss 168f
-CVRST vrst vss 168f
+CVDC vdc vss 319f
+CVSC vsc vss 288f
+CVRST vrst vss 404f
 .ends leak

@@ -311,7 +311,7 @@ M6 went to L=0.5, where the kit's NMOS threshold is lower than at L=0.3: the por
 
 ## Bitline wire of the leak block
 
-The leak block estimated 1.5 fF of wire a row on every column line. The drawn pixel puts 2.03 fF on the bitline, 0.89 fF of it to the vsc line beside it, so the leak block and the slice bench's column load now carry the drawn figure on the bitline. The drawn pixel also puts 2.6 fF on vsc, 2.8 fF on vdc and 3.6 fF on vrst, where the leak block still estimates 1.5 fF; those lines were not brought up to the drawing here.
+The leak block estimated 1.5 fF of wire a row on every column line. The drawn pixel puts 2.03 fF on the bitline (0.89 fF of it to the vsc line beside it), 2.85 fF on vdc, 2.57 fF on vsc and 3.61 fF on vrst, and the leak block now carries those figures for its 112 rows. The slice bench's column load follows it on the bitline. The heavier vrst and vsc lines left the wake-up at tt unchanged at 6.5 us (wake bench, one run each way).
 
 ## DC trip on a latched column
 

@@ -198,11 +198,13 @@ def dc_trips(setting, records, stem="delay_dc"):
 
 
 def tran_deck(setting):
+    """Five conversions, with the step held to 10 ns: the sensed edge lands where the
+    solver's step does, and 50 ns steps put every edge time on a 50 ns grid."""
     probes = "v(hit) v(ramp_rst) v(ramp) v(pd0) v(pd1) v(pd2) v(pd3)"
     control = f"""
 set wr_singlescale
 set wr_vecnames
-tran 5n 397u 0 50n
+tran 5n 397u 0 10n
 wrdata delay.dat {probes}
 """
     return setting.deck("delay_tran.sp", "delay bench, five conversions",

@@ -54,7 +54,7 @@ LEAD = 16
 # moved the sigma by 0.1 % against 0.5 mV ones
 SPREAD_COPIES = 128
 SPREAD_MID_V = 0.1
-SPREAD_HALF_V = 0.03
+SPREAD_HALF_V = 0.06
 SPREAD_STEP_MV = 5
 
 OVER_RANGE_V = 0.4

@@ -197,7 +197,7 @@ def tran_deck(setting, ramp):
     control = f"""
 set wr_singlescale
 set wr_vecnames
-tran 5n {stop:.9g} 0 50n
+tran 5n {stop:.9g} 0 10n
 wrdata slice_delay.dat {probes}
 """
     deck = body(stimulus) + f"\n.save {probes}"

@@ -24,6 +24,9 @@ LATER_TRIES_US = (15.0, 20.0, 30.0)
 EARLIEST_US = 2.0
 RESOLUTION_US = 0.5
 REFERENCE_INDEX = 2
+# The sensed edge starts where the solver's step lands, so the step limit is the
+# resolution of the fractional codes: 50 ns steps gave codes in fifths of a count.
+MAX_STEP_S = 10e-9
 INCLUDES = ("spice/slice.spice", "spice/column.spice", "benches/column_drive.inc")
 PROBES = "v(hit) v(ramp_rst) v(xcol.vrst) v(xcol.xramp.x) v(xcol.vddc)"
 LEVELS = {"vrst": "v(xcol.vrst)", "x": "v(xcol.xramp.x)"}
@@ -92,7 +95,7 @@ def running_deck(setting, pd_volts):
         "vrwlunit rwlunit vss pulse(0 1 %g 2n 2n %g %g)" % (HOLD_S, SLOT_S - HOLD_S - 7e-9, SLOT_S)
         + "\nbrwl rwlline vss v=v(vddl)*v(rwlunit)\nrrwl rwlline rwl0 1k")
     control = ("set wr_singlescale\nset wr_vecnames\n"
-               f"tran 5n {3 * SLOT_S + 1e-6:g} 0 50n\nwrdata wake_running.dat {PROBES}")
+               f"tran 5n {3 * SLOT_S + 1e-6:g} 0 {MAX_STEP_S:g}\nwrdata wake_running.dat {PROBES}")
     return setting.deck("wake_running.sp", "wake bench, running column", INCLUDES, body, control)
 
 
@@ -109,7 +112,7 @@ def wake_deck(setting, pd_volts, wait_us, name):
         f"xdrwl rwl0 vss vddl drive_pulse start={ramp_start:g} width=1")
     body += "\n.ic v(xcol.vddc)=0 v(xcol.vrst)=0 v(xcol.xramp.x)=0"
     control = ("set wr_singlescale\nset wr_vecnames\n"
-               f"tran 5n {stop:g} 0 50n\nwrdata {name}.dat {PROBES}")
+               f"tran 5n {stop:g} 0 {MAX_STEP_S:g}\nwrdata {name}.dat {PROBES}")
     return setting.deck(f"{name}.sp", f"wake bench, ramp start {wait_us:g} us after release",
                         INCLUDES, body, control)
 

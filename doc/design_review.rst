@@ -184,3 +184,43 @@ The logic in the loop and the column model each ran the column in ways that the 
      - No fix in this design. Selecting rows in the slots of the reset pointer alone, so that the ramp saw the same select history, did not help (2.6 LSB at ss_cold) and was dropped. A clamp on vsc would take back part of what the feedback device saves.
      - Wake-up bench with the logic: 1.24, 1.90 and 1.41 LSB at tt, ss_cold and ff_hot against 1 LSB. Open (listed).
 
+
+Review of the drawn slice, the logic and the model
+--------------------------------------------------
+
+Main was read again as netlists, benches and waveforms, with the delay bench rerun at tt and ss_cold and the internal nodes saved, and the column and delay benches run at six corners that neither CI nor the crossing runs use. R8, R10, R12 (the benches), R16 and R17 are closed by the sense-stage rework below. R9, R11, R12 (the transfer against light), R13, R14, R15 and R18 belong to later work and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R8
+     - The delay was 599 ns (tt) and 816 ns (ss_cold). At the dark pixel's crossing cmp was already at 0.54 V, and the rest was the bitline falling some 0.45 V to a mid-supply sense trip at the small margin of read-port current over a keeper that stayed fully on. The keeper was 640 times the port leakage at sf_hot.
+     - serious
+     - The sense stage is a current comparator: an NMOS cascode holds the bitline one VGS below VDDC on a standing current of about 100 nA, and a 300 nA load on the small node above it trips once the read port carries about 200 nA, so the bitline moves only by n*vT*ln(3). The keeper is gone, and the limiter's feedback device takes its gate from the sense stage's fb. M3 went to W=1.5 L=1, which cuts the comparator's own lag, and M6 to L=0.5 (design notes, Bitline against the keeper, Comparator output lag, Sense trip current against ss_cold).
+     - DELAY_FIGURES
+   * - R10
+     - The slice-alone bench read 15 to 20 % above the column's delay on the same extracted leaves, with its ramp at a fixed 1.5 mV a count from a fixed start.
+     - moderate
+     - The slice bench runs the column's bias and ramp blocks first and drives each ramp line along that corner's ramp, and its idle ramp lines sit at the supply as the column's do. Its column load follows the leak block's drawn-pixel wire. The design notes (Slice bench ramp from the ramp block) list what still differs.
+     - SLICE_FIGURES
+   * - R12
+     - Every bench ended each photocurrent at the row's ramp start, but the pixel has no shutter.
+     - serious
+     - The column, delay, slice and model benches keep the light on through the conversion at the rate of a lead of 16 slots, after a compressed early exposure, and print pd at the ramp start and at the crossing beside each code. The INL row stays against pd at the crossing. The transfer against light belongs to later work.
+     - MODEL_FIGURES
+   * - R16
+     - ``make`` failed in a fresh clone, because the column bench needs the extracted pixel that only ``make layout`` wrote.
+     - serious for a user
+     - ``make``, ``make sim`` and ``make blocks`` build the layout, the d_cosim library and the Python environment in ``build/venv`` from file targets, and every signoff call runs with that environment. CI runs ``make`` once, at tt, after ``make test``.
+     - MAKE_FIGURES
+   * - R17
+     - The ramp block bench loaded each ramp line with an M3 a ninth of the pixel's gate area.
+     - minor
+     - It loads the selected lines with the pixel's own M3 and junctions (now W=1.5 L=1).
+     - Ramp block bench (``make blocks``) at tt, ss_cold and ff_hot with the full M3 of W=4.5 L=3: the select error two microseconds after a select rose from 0.65 to 1.67 mV at tt and from 1.43 to 2.74 mV at ss_cold, and the column and wake benches, which always used the real pixel, were unaffected. Closed.

@@ -1,6 +1,6 @@
 # dashcolumn
 
-dashcolumn is one pulse-width-modulation readout column for a microwatt-class 128-row image sensor on SKY130. Every pixel holds a two-transistor subthreshold comparator: a pfet_01v8_lvt driven by a falling ramp over an nfet_01v8_lvt driven by the photodiode. When the ramp-driven current overtakes the photodiode-driven one, the pixel's read port pulls the precharged bitline low, the sense stage shifts that edge to the 1.8 V logic supply, and the count of the 4 MHz clock at that edge is the pixel's 8-bit code. Column limiters cap the comparator current, and a feedback device on the bitline cuts it once the pixel has fired. The analog supply is 0.75 to 0.85 V, and a PMOS header turns the whole column off between frames.
+dashcolumn is one pulse-width-modulation readout column for a microwatt-class 128-row image sensor on SKY130. Every pixel holds a two-transistor subthreshold comparator: a pfet_01v8_lvt driven by a falling ramp over an nfet_01v8_lvt driven by the photodiode. When the ramp-driven current overtakes the photodiode-driven one, the pixel's read port draws current from the bitline. The sense stage holds the bitline on a cascode and compares that current with a reference, shifts the decision to the 1.8 V logic supply, and the count of the 4 MHz clock at that edge is the pixel's 8-bit code. Column limiters cap the comparator current, and a feedback device driven by the sense stage cuts it once the pixel has fired. The analog supply is 0.75 to 0.85 V, and a PMOS header turns the whole column off between frames.
 
 ```
  VDDA --[header]-- VDDC --- bias: IREF mirrors, vrst, bp/bn, nramp, ix
@@ -8,9 +8,9 @@ dashcolumn is one pulse-width-modulation readout column for a microwatt-class 12
  ramp: x (12 M3 replicas) --[reset switch]-- ramp --[MIM]-- bottom --[MIM]-- vss
                                                             |  sink (never stops),
                                                             |  held at VDDL between ramps
- sel[r] --> rowsel --> ramp_r[r] --> pixel[r] x16 ---- bl ---> sense: precharge, keeper,
- rwl[r], rst[r] ------------------->   |  vdc  vsc     ^          inverter, level shifter --> hit
-                                 limiter pair + feedback device (gate on bl)
+ sel[r] --> rowsel --> ramp_r[r] --> pixel[r] x16 ---- bl ---> sense: cascode, load, precharge,
+ rwl[r], rst[r] ------------------->   |  vdc  vsc                inverter, level shifter --> hit
+                                 limiter pair + feedback device <---- fb
                                  leak: the other 112 rows on bl, vdc, vsc, vrst and ramp
 ```
 
@@ -70,7 +70,7 @@ The limits are the specification's, copied unchanged into `signoff/dashcolumn.li
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, each with its reason, and CI prints it: the delay rows on the extracted pixel and the slice, the first valid row after a long sleep in light, and the limiter drop matching. `doc/design_review.rst` gives the status of each review finding, and `doc/notes.md` records each design failure met on the way.
+`signoff/pending` lists every row that is not met yet, each with its reason, and CI prints it: the first valid row after a long sleep in light, the limiter drop matching, and the crossing runs not yet repeated for the current sense stage. `doc/design_review.rst` gives the status of each review finding, and `doc/notes.md` records each design failure met on the way.
 
 ## How a conversion runs
 

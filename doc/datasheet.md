@@ -10,16 +10,18 @@ dashcolumn is one pulse-width-modulation readout column for a 128-row image sens
  ramp: x (12 M3 replicas) --[reset switch]-- ramp --[MIM]-- bottom --[MIM]-- vss
                                                             |  sink (never stops),
                                                             |  held at VDDL between ramps
- sel[r] --> rowsel --> ramp_r[r] --> pixel[r] x16 ---- bl ---> sense: precharge, keeper,
- rwl[r], rst[r] ------------------->   |  vdc  vsc     ^          inverter, level shifter --> hit
-                                 limiter pair + feedback device (gate on bl)
+ sel[r] --> rowsel --> ramp_r[r] --> pixel[r] x16 ---- bl ---> sense: cascode, load, precharge,
+ rwl[r], rst[r] ------------------->   |  vdc  vsc                inverter, level shifter --> hit
+                                 limiter pair + feedback device <---- fb
                                  leak: the other 112 rows on bl, vdc, vsc, vrst and ramp
 
  clk, sleep, rst_n, ahead --> conversion logic --> sel, rwl, rst, pre_n, ramp_rst
                          hit --> synchroniser --> 8-bit counter --> code, code_row, valid
 ```
 
-A pixel holds a pfet_01v8_lvt (M3, W=4.5 L=3) whose gate is the row's ramp line over an nfet_01v8_lvt (M4, W=0.5 L=2) whose gate is the photodiode. While the ramp is high M4 wins and the comparator output is low. As the ramp falls, the current of M3 grows exponentially and overtakes M4's, the output rises, and the read port (M5, M6) pulls the precharged bitline low. A brighter pixel has a higher photodiode voltage, so it crosses later and reads a higher code. The limiter pair caps the current of a fired comparator, and the feedback device, whose gate is the bitline, cuts it once the bitline has fallen.
+A pixel holds a pfet_01v8_lvt (M3, W=1.5 L=1) whose gate is the row's ramp line over an nfet_01v8_lvt (M4, W=0.5 L=2) whose gate is the photodiode. While the ramp is high M4 wins and the comparator output is low. As the ramp falls, the current of M3 grows exponentially and overtakes M4's, the output rises, and the read port (M5, M6) draws current from the bitline. A brighter pixel has a higher photodiode voltage, so it crosses later and reads a higher code.
+
+The sense stage holds the bitline one VGS below VDDC on an NMOS cascode that carries a standing current of about 100 nA, so the bitline hardly moves. Above the cascode a small node is precharged at the start of each slot and loaded by a 300 nA mirror of the bias. Once the read port carries about 200 nA the node falls, the inverter flips, the load switches off and the level shifter raises hit. The sense stage's fb output then turns off the limiter's feedback device, which cuts the fired comparator's current, and the limiter pair caps that current in every case.
 
 ## Operation
 
@@ -124,7 +126,7 @@ The code rises by about 0.83 codes a millivolt of photodiode swing, and a dark p
 
 ![Delay against code](delay.png)
 
-The delay runs from the instant the ramp passes a pixel's DC switching level to the sensed bitline edge. It is longest at the dark end, where the comparator's current is smallest, and at every code it includes the kick that the comparator's output gives its own floating photodiode through M4. The delay adds a nearly constant offset to every code, and its spread across the codes enters the INL, which the model takes in.
+The delay runs from the instant the ramp passes a pixel's DC switching level to the sensed edge. It is longest at the dark end, where the comparator's current is smallest and its output lags the ramp by its capacitance over its output conductance, and at every code it includes the kick that the comparator's output gives its own floating photodiode through M4. At ss_cold the brightest codes slow down again, because the read port needs cmp near 0.57 V there to reach the trip current and cmp rises slowly as it nears VDDC. The delay adds a nearly constant offset to every code, and its spread across the codes enters the INL, which the model takes in.
 
 ## Power against light
 
@@ -146,7 +148,7 @@ The control and the counter are synthesisable SystemVerilog in `rtl/` (ports and
 
 ![Four-pixel slice](slice.png)
 
-The drawn slice holds four pixels, the limiter pair with its feedback device and the bitline sense stage. It is clean in Magic DRC and KLayout DRC, matches its schematic in netgen LVS, and is simulated after extraction. The pixel pitch is 12.2 x 11.2 um, set mostly by the 6.5 um photodiode and M3 (W=4.5 L=3).
+The drawn slice holds four pixels, the limiter pair with its feedback device and the bitline sense stage. It is clean in Magic DRC and KLayout DRC, matches its schematic in netgen LVS, and is simulated after extraction. The pixel pitch is 12.2 x 11.2 um, set mostly by the 6.5 um photodiode and the column lines beside it.
 
 ## Open items
 

@@ -316,3 +316,11 @@ The leak block estimated 1.5 fF of wire a row on every column line. The drawn pi
 ## DC trip on a latched column
 
 The DC sweeps that find the trip level started from a reset and stepped the ramp down, taking hit's last rise. With the new sense stage the latched state (fb low, M8 off, vsc floating up, cmp at VDDC) is a DC solution at every ramp level, and the solver landed on it from the first point of a sweep even with a nodeset, so one trip in five came out 5 mV high and its delay read 1.3 us. The trip is now bisected over separate operating points. A first deck writes each record's whole operating point with the precharge on (ngspice's wrnodev), where the column has one state only, and each operating point of the search starts from that state as a nodeset, with the precharge off. A level above the trip then lands unlatched and one below it latched, and the bisection ends within 3 uV.
+
+## Edge times on the solver's step
+
+The wake bench failed at ss_cold after the sense-stage rework with a woken code exactly 1.0000 count below the running column's, where the ramp's start levels differed by only 1.2 mV. The fractional codes came in fifths of a count: the sensed edge starts where the solver's step lands, and the transients ran with a 50 ns step limit, so every edge time sat on a 50 ns grid. The wake, delay and slice delay benches now hold the step to 10 ns. The wake-up at ss_cold then reads 9.5 us, and the ss_cold delay 489.5 ns where the 50 ns grid gave 477.4 ns (one run of each bench at ss_cold).
+
+## Spread window of the model
+
+The model's spread deck sweeps each of 128 comparator copies over 30 mV either side of mid-scale. With M3 at W=1.5 L=1 the switching-point sigma over the copies is 8.5 to 8.8 mV, so a copy beyond 3.4 sigma left the window, and with the planted bias fault at ff_hot one copy did and the model stopped. The window is now 60 mV either side.

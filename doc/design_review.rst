@@ -34,7 +34,7 @@ Review of the plan
      - cmp kicks the floating photodiode through M4's gate-drain capacitance and delays every edge by microseconds, which a bench that forces pd cannot see.
      - serious
      - The photodiode node is at least 30 fF (the pd2nw junction is 6.5 um square). M4 is now W=0.5, which halves the kick.
-     - Delay bench converts five exposures on floating photodiodes after a real reset. On the extracted pixel the kick is the larger part of the delay row's miss (see 7). The drawn pixel keeps pd away from cmp (0.107 fF of wiring between them). Open.
+     - Delay bench converts five exposures on floating photodiodes after a real reset. The drawn pixel keeps pd away from cmp (0.115 fF of wiring between them). The kick is part of every delay, and the delay row is met since R8 below (394, 490 and 348 ns in the run of commit b4b92cc). Closed.
    * - 5
      - The falling edge of rst injects charge onto pd, and the dark pixel starts past its crossing.
      - serious
@@ -49,7 +49,7 @@ Review of the plan
      - The delay budget added to 400 ns at the dark end against 30 ns at the bright end, a 370 ns spread.
      - serious
      - A 50 nA dark current, a keeper of about 1 uA so that the bitline falls quickly once the read port wins, and M4 narrowed against the kick.
-     - Delay bench at five codes, on the extracted pixel: 599 ns at tt, 816 ns at ss_cold and 477 ns at ff_hot, with spreads of 270, 318 and 187 ns. The dark end sets every corner. The ss_cold figures were 4086 and 3488 ns until the idle pull-up of the row select was fixed (L1 below). The slice configuration's own delay row gives 702, 970 and 557 ns on the extracted slice alone, and its DRC (Magic and KLayout), LVS and extraction pass. Open, with the attempts in the design notes.
+     - Delay bench at five codes, on the extracted pixel: 599 ns at tt, 816 ns at ss_cold and 477 ns at ff_hot, with spreads of 270, 318 and 187 ns. The dark end sets every corner. The ss_cold figures were 4086 and 3488 ns until the idle pull-up of the row select was fixed (L1 below). The slice configuration's own delay row gives 702, 970 and 557 ns on the extracted slice alone, and its DRC (Magic and KLayout), LVS and extraction pass. That was the state before R8 below, which closes the row: 394, 490 and 348 ns, spreads 148, 81 and 137 ns, and 397, 466 and 352 ns on the slice alone, in the run of commit b4b92cc. Closed.
    * - 8
      - pfet_01v8_lvt moves by about 0.18 V at the skew corners and 0.14 V over temperature. At ff_hot M3 could conduct at zero source-gate voltage, and at the slow cold end the bright crossing would need the ramp below ground.
      - serious
@@ -59,7 +59,7 @@ Review of the plan
      - The keeper loses its margin at fast NMOS, slow PMOS and 70 C, and the level shifter's hardest case (slow NMOS at 0.75 V, fast PMOS at 1.89 V, cold) was never run.
      - serious
      - ss_cold runs with VDDL 1.89 V and ff_hot with 1.71 V. The keeper and the level shifter run at sf_hot and fs_cold among the crossing runs, and the read port is back at L=0.3, where it beats the keeper at fs.
-     - Crossing runs (``make crossings``, outside CI): the keeper holds the bitline with 640 times the read-port leakage at sf_hot, the level shifter drives hit to VDDL at fs_cold, and the drawn read port carries 4.2 times the keeper's current at fs_cold. Closed.
+     - Crossing runs (outside CI). With the keeper: 640 times the read-port leakage at sf_hot, hit driven to VDDL at fs_cold, and the read port 4.2 times the keeper's current at fs_cold. With the cascode sense stage that replaced the keeper (R8): the trip current is 204 times the port leakage at sf_hot, hit rises to 1.89 V at fs_cold, and the drawn read port carries 19 times the trip current at fs_cold and fs_hot_low (page Crossing runs). Closed.
    * - 10
      - A saturated pixel draws the growing PMOS current to the end of the ramp, above the power row.
      - moderate
@@ -74,7 +74,7 @@ Review of the plan
      - An unmatched limiter drop of 5 mV bows the bright end by 2 to 3 LSB of INL.
      - moderate
      - The limiter drops are to be matched within 0.9 mV at the bright end.
-     - Delay bench prints ``limiter_drop_mv``: 8.6 mV at tt, 6.9 mV at ss_cold and 9.7 mV at ff_hot. The NMOS cap must stay above the PMOS cap for over-range pixels, which works against equal drops. The INL row, which the drop feeds, is met at every corner on the model (0.89, 0.97 and 0.70 LSB end-point). Open against the 0.9 mV budget.
+     - Delay bench prints ``limiter_drop_mv``: 10.5 mV at tt, 9.0 mV at ss_cold and 12.3 mV at ff_hot in the run of commit b4b92cc. The NMOS cap must stay above the PMOS cap for over-range pixels, which works against equal drops. The INL row, which the drop feeds, is met at every corner on the model (0.55, 1.75 and 0.53 LSB end-point). Open against the 0.9 mV budget.
    * - 13
      - CI over 30 minutes.
      - moderate
@@ -97,7 +97,7 @@ Cases raised later
      - After a long sleep in light, the first rows are read before the reset pointer has reset them, and their codes show the sleep time. The wake bench holds pd through 1 MOhm and hides it, and a wrong vrst too.
      - serious
      - After t_wake the reset pointer runs alone for N rows before row 0 is read as valid. The 10 us row stays the analog readiness figure.
-     - The logic bench checks the rule for N of 1, 5 and 127: the reset pointer alone for N slots, row 0 read first and first valid, and every read row reset N slots before. The wake-up bench with the logic (``wake_logic``: a long sleep in light, release, the RTL through d_cosim, real row resets and floating photodiodes) reads the first valid row 1.24, 1.90 and 1.41 LSB from a settled one at tt, ss_cold and ff_hot, against the project's own 1 LSB row. The cause is crosstalk through vsc (L2 below), not the sequence. Open.
+     - The logic bench checks the rule for N of 1, 5 and 127: the reset pointer alone for N slots, row 0 read first and first valid, and every read row reset N slots before. The wake-up bench with the logic (``wake_logic``: a long sleep in light, release, the RTL through d_cosim, real row resets and floating photodiodes) read the first valid row 1.24, 1.90 and 1.41 LSB from a settled one at tt, ss_cold and ff_hot, from crosstalk through vsc (L2 below), not the sequence. With the cascode sense stage it reads 0.19, 0.65 and 0.13 LSB in the run of commit b4b92cc, within the project's own 1 LSB row. Closed.
    * - B
      - Mismatch makes some dark pixels cross before the ramp starts. Their hit never falls, or the latency subtraction wraps below 0.
      - serious
@@ -182,7 +182,7 @@ The logic in the loop and the column model each ran the column in ways that the 
      - When a read row fires, vsc rises by some 0.26 V and kicks every exposing photodiode up through its M4 gate by about 28 mV, and down again at the next precharge. The kicks differ by 1 to 2 mV, so a row's code depends on how many read rows fired in its exposure. The first row after a long sleep in light misses one such kick.
      - moderate
      - No fix in this design. Selecting rows in the slots of the reset pointer alone, so that the ramp saw the same select history, did not help (2.6 LSB at ss_cold) and was dropped. A clamp on vsc would take back part of what the feedback device saves.
-     - Wake-up bench with the logic: 1.24, 1.90 and 1.41 LSB at tt, ss_cold and ff_hot against 1 LSB. Open (listed).
+     - Wake-up bench with the logic: 1.24, 1.90 and 1.41 LSB at tt, ss_cold and ff_hot against 1 LSB, and 0.19, 0.65 and 0.13 LSB after the sense-stage rework (run of commit b4b92cc). The vsc kick itself was not measured again. The crosstalk bench that the later work plans will judge it directly. Met.
 
 
 Review of the drawn slice, the logic and the model
@@ -203,22 +203,22 @@ Main was read again as netlists, benches and waveforms, with the delay bench rer
      - The delay was 599 ns (tt) and 816 ns (ss_cold). At the dark pixel's crossing cmp was already at 0.54 V, and the rest was the bitline falling some 0.45 V to a mid-supply sense trip at the small margin of read-port current over a keeper that stayed fully on. The keeper was 640 times the port leakage at sf_hot.
      - serious
      - The sense stage is a current comparator: an NMOS cascode holds the bitline one VGS below VDDC on a standing current of about 100 nA, and a 300 nA load on the small node above it trips once the read port carries about 200 nA, so the bitline moves only by n*vT*ln(3). The keeper is gone, and the limiter's feedback device takes its gate from the sense stage's fb. M3 went to W=1.5 L=1, which cuts the comparator's own lag, and M6 to L=0.5 (design notes, Bitline against the keeper, Comparator output lag, Sense trip current against ss_cold).
-     - DELAY_FIGURES
+     - Delay bench at five codes in the whole run of commit b4b92cc: largest delay 394 ns (tt), 490 ns (ss_cold) and 348 ns (ff_hot), spreads 148, 81 and 137 ns. The dark end sets tt and ff_hot, and the full-scale code sets ss_cold. Closed. The plan's aim of 350 ns is reached at ff_hot only, and the six extra corners of the review were not rerun.
    * - R10
      - The slice-alone bench read 15 to 20 % above the column's delay on the same extracted leaves, with its ramp at a fixed 1.5 mV a count from a fixed start.
      - moderate
      - The slice bench runs the column's bias and ramp blocks first and drives each ramp line along that corner's ramp, and its idle ramp lines sit at the supply as the column's do. Its column load follows the leak block's drawn-pixel wire. The design notes (Slice bench ramp from the ramp block) list what still differs.
-     - SLICE_FIGURES
+     - Slice configuration in the same clone: 397 ns (tt), 466 ns (ss_cold) and 352 ns (ff_hot), with DRC in Magic and KLayout, LVS and extraction passing and the planted bitline_via fault caught. The slice bench is 3 ns slower than the column at the tt dark end and 24 ns faster at the ss_cold full-scale code. Closed.
    * - R12
      - Every bench ended each photocurrent at the row's ramp start, but the pixel has no shutter.
      - serious
      - The column, delay, slice and model benches keep the light on through the conversion at the rate of a lead of 16 slots, after a compressed early exposure, and print pd at the ramp start and at the crossing beside each code. The INL row stays against pd at the crossing. The transfer against light belongs to later work.
-     - MODEL_FIGURES
+     - Column, delay, slice and model benches print pd at the ramp start and at the crossing beside each code. In the whole run of commit b4b92cc the model's INL against pd at the crossing is 0.55, 1.75 and 0.53 LSB, and the model agrees with the transistors within 1 LSB. Closed for the benches.
    * - R16
      - ``make`` failed in a fresh clone, because the column bench needs the extracted pixel that only ``make layout`` wrote.
      - serious for a user
      - ``make``, ``make sim`` and ``make blocks`` build the layout, the d_cosim library and the Python environment in ``build/venv`` from file targets, and every signoff call runs with that environment. CI runs ``make`` once, at tt, after ``make test``.
-     - MAKE_FIGURES
+     - The CI script runs ``make`` after ``make test``. In the run of commit b4b92cc on a fresh clone ``make`` built what it needed and printed the four codes at tt (15, 96, 181 and 255, span 166). Closed.
    * - R17
      - The ramp block bench loaded each ramp line with an M3 a ninth of the pixel's gate area.
      - minor

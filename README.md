@@ -16,26 +16,26 @@ dashcolumn is one pulse-width-modulation readout column for a microwatt-class 12
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives every row at each corner with its source, and the plots. The figures below come from one whole `signoff run` of both configurations (`make test`) on commit c73fb11, at the corners of the specification (tt: 0.80 V, 27 C; ss_cold: 0.75 V, 0 C; ff_hot: 0.85 V, 70 C). The pixel, the limiter and the sense stage are simulated as extracted from the drawn slice, and every other block as its transistor schematic; signoff labels such a mixed run as schematic. INL comes from the column model fed by block runs at the same corner.
+The datasheet (`doc/datasheet.md`) gives every row at each corner with its source, and the plots. The figures below come from one whole `signoff run` of both configurations on commit b4b92cc (the CI script on a fresh clone for `signoff/dashcolumn.toml`, and `signoff run signoff/slice.toml` in the same clone), at the corners of the specification (tt: 0.80 V, 27 C; ss_cold: 0.75 V, 0 C; ff_hot: 0.85 V, 70 C). The pixel, the limiter and the sense stage are simulated as extracted from the drawn slice, and every other block as its transistor schematic; signoff labels such a mixed run as schematic. INL comes from the column model fed by block runs at the same corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Code span of the 200 mV swing, logic in the loop | at least 128 codes | 161 | 159 | 167 | met |
-| INL against photodiode voltage (model) | at most 2 LSB | 0.89 | 0.97 | 0.70 | met |
-| Model against transistor conversions | at most 2 LSB | 1 | 2 | 1 | met |
-| Delay from ramp crossing to sensed bitline | at most 500 ns | 599 | 816 | 477 | open at tt and ss_cold |
-| Spread of that delay | at most 250 ns | 270 | 318 | 187 | open at tt and ss_cold |
-| Switching-point sigma at mid-scale, 30 samples | at most 15 mV | 5.1 | | | met |
-| Analog power, worst of dark, mid and full scale | at most 1.2 uW | 0.71 | | | met |
+| Code span of the 200 mV swing, logic in the loop | at least 128 codes | 166 | 171 | 166 | met |
+| INL against photodiode voltage (model) | at most 2 LSB | 0.55 | 1.75 | 0.53 | met |
+| Model against transistor conversions | at most 2 LSB | 1 | 1 | 0 | met |
+| Delay from ramp crossing to sensed bitline | at most 500 ns | 394 | 490 | 348 | met |
+| Spread of that delay | at most 250 ns | 148 | 81 | 137 | met |
+| Switching-point sigma at mid-scale, 30 samples | at most 15 mV | 10.0 | | | met |
+| Analog power, worst of dark, mid and full scale | at most 1.2 uW | 0.80 | | | met |
 | Power-down current from VDDA | at most 5 nA | | | 0.024 | met |
-| Wake-up to a conversion within 1 LSB | at most 10 us | 9 | 8 | 7 | met |
-| First valid row after a long sleep in light (own row) | at most 1 LSB | 1.24 | 1.90 | 1.41 | open |
-| Comparator input-referred noise, an estimate from .noise | at most 1 mV (stretch) | 0.22 | 0.21 | 0.23 | met |
-| Dark margin from the ramp start, least of 30 samples (own row) | above 0 mV | 22.6 | 29.6 | 26.2 | met |
+| Wake-up to a conversion within 1 LSB | at most 10 us | 6.5 | 9.5 | 6.0 | met |
+| First valid row after a long sleep in light (own row) | at most 1 LSB | 0.19 | 0.65 | 0.13 | met |
+| Comparator input-referred noise, an estimate from .noise | at most 1 mV (stretch) | 0.29 | 0.28 | 0.30 | met |
+| Dark margin from the ramp start, least of 30 samples (own row) | above 0 mV | 11.6 | 18.0 | 5.6 | met |
 | Logic testbench failures and unknown outputs after reset | 0 | 0 and 0 | | | met |
 | Logic flow: violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 193.0, 0.107 | | | met |
 | Pixel pitch (reported) | | 12.2 x 11.2 um | | | drawn |
-| Slice delay on the extracted slice alone (slice configuration) | at most 500 ns | 702 | 970 | 557 | open |
+| Slice delay on the extracted slice alone (slice configuration) | at most 500 ns | 397 | 466 | 352 | met |
 
 The switching-point sigma is the comparator's own spread with its limiters: the trip bench sets the ramp and the photodiode from the bench, so the spread of the vrst and x replicas, which the whole column shares, is not part of it. The dark margin takes that shared spread in. The crossings of the specification's ranges are run outside CI by `make crossings`, and the page Crossing runs (`doc/crossings.md`) records them.
 

@@ -1,6 +1,6 @@
 # dashcolumn datasheet
 
-dashcolumn is one pulse-width-modulation readout column for a 128-row image sensor on SKY130. It converts a 200 mV photodiode swing to an 8-bit code on 0.75 to 0.85 V of analog supply, draws 0.71 uW from the analog supply while it converts at full scale, and sleeps between frames at some 24 pA. Every pixel compares its photodiode with a falling ramp in a two-transistor subthreshold comparator, and the time of the comparator's flip, counted on a 4 MHz clock, is the code. The column contains 16 pixels as transistors, the load of the other 112 rows, the limiters, the bitline sense stage with its level shifter to 1.8 V, the ramp, the bias with its power-down header, and the conversion logic in SystemVerilog.
+dashcolumn is one pulse-width-modulation readout column for a 128-row image sensor on SKY130. It converts a 200 mV photodiode swing to an 8-bit code on 0.75 to 0.85 V of analog supply, draws 0.80 uW from the analog supply while it converts (worst of the dark, mid-scale and full-scale rows), and sleeps between frames at some 24 pA. Every pixel compares its photodiode with a falling ramp in a two-transistor subthreshold comparator, and the time of the comparator's flip, counted on a 4 MHz clock, is the code. The column contains 16 pixels as transistors, the load of the other 112 rows, the limiters, the bitline sense stage with its level shifter to 1.8 V, the ramp, the bias with its power-down header, and the conversion logic in SystemVerilog.
 
 ## Block diagram
 
@@ -75,24 +75,24 @@ Inside the column the logic drives sel[r], rwl[r] and rst[r] for every row, pre_
 
 ## Results
 
-Every figure below comes from one whole `signoff run` of `signoff/dashcolumn.toml` and `signoff/slice.toml` (`make test`) on commit c73fb11, at the corners tt (0.80 V, 27 C), ss_cold (0.75 V, 0 C, high passives, VDDL 1.89 V) and ff_hot (0.85 V, 70 C, low passives, VDDL 1.71 V). The pixel, the limiter and the sense stage are simulated as extracted from the drawn slice, with every other block as its transistor schematic, and signoff labels such a mixed run as schematic. The model rows come from the column model fed by block runs at the same corner (see Column model, `doc/model.md`). The logic rows come from RTL simulation in Icarus and from the stock OpenROAD flow. The plots below are drawn by `doc/plots.py` (`make plots`) from the logs of the same run, which each plot names.
+Every figure below comes from one whole `signoff run` of `signoff/dashcolumn.toml` (the CI script on a fresh clone) and of `signoff/slice.toml` (in the same clone) on commit b4b92cc, at the corners tt (0.80 V, 27 C), ss_cold (0.75 V, 0 C, high passives, VDDL 1.89 V) and ff_hot (0.85 V, 70 C, low passives, VDDL 1.71 V). The pixel, the limiter and the sense stage are simulated as extracted from the drawn slice, with every other block as its transistor schematic, and signoff labels such a mixed run as schematic. The model rows come from the column model fed by block runs at the same corner (see Column model, `doc/model.md`). The logic rows come from RTL simulation in Icarus and from the stock OpenROAD flow. The plots below are drawn by `doc/plots.py` (`make plots`) from the logs of the same run, which each plot names.
 
 | Row | Source | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Code span of the 200 mV swing, logic in the loop | schematic, extracted leaves | at least 128 codes | 161 | 159 | 167 | met |
-| INL against photodiode voltage, end-point | model | at most 2 LSB | 0.89 | 0.97 | 0.70 | met |
-| Model code against transistor conversions | model and schematic | at most 2 LSB | 1 | 2 | 1 | met |
-| Delay from ramp crossing to sensed bitline | schematic, extracted leaves | at most 500 ns | 599 | 816 | 477 | open at tt and ss_cold |
-| Spread of that delay across the codes | schematic, extracted leaves | at most 250 ns | 270 | 318 | 187 | open at tt and ss_cold |
-| Delay on the slice alone | extracted slice | at most 500 ns | 702 | 970 | 557 | open |
-| Switching-point sigma at mid-scale, 30 samples | schematic, extracted leaves | at most 15 mV | 5.1 | | | met |
-| Analog power, worst of dark, mid and full scale | schematic, extracted leaves | at most 1.2 uW | 0.71 | | | met |
-| Logic-supply power of the bench drivers (reported) | schematic | | 0.061 uW | | | reported |
+| Code span of the 200 mV swing, logic in the loop | schematic, extracted leaves | at least 128 codes | 166 | 171 | 166 | met |
+| INL against photodiode voltage, end-point | model | at most 2 LSB | 0.55 | 1.75 | 0.53 | met |
+| Model code against transistor conversions | model and schematic | at most 2 LSB | 1 | 1 | 0 | met |
+| Delay from ramp crossing to sensed bitline | schematic, extracted leaves | at most 500 ns | 394 | 490 | 348 | met |
+| Spread of that delay across the codes | schematic, extracted leaves | at most 250 ns | 148 | 81 | 137 | met |
+| Delay on the slice alone | extracted slice | at most 500 ns | 397 | 466 | 352 | met |
+| Switching-point sigma at mid-scale, 30 samples | schematic, extracted leaves | at most 15 mV | 10.0 | | | met |
+| Analog power, worst of dark, mid and full scale | schematic, extracted leaves | at most 1.2 uW | 0.80 | | | met |
+| Logic-supply power of the bench drivers (reported) | schematic | | 0.053 uW | | | reported |
 | Power-down current from VDDA | schematic, extracted leaves | at most 5 nA | | | 0.024 | met |
-| Release to a conversion within 1 LSB | schematic, extracted leaves | at most 10 us | 9 | 8 | 7 | met |
-| First valid row after a long sleep in light, logic in the loop (own row) | schematic, extracted leaves | at most 1 LSB | 1.24 | 1.90 | 1.41 | open |
-| Comparator input-referred noise, an estimate from .noise | schematic, extracted leaves | at most 1 mV (stretch) | 0.22 | 0.21 | 0.23 | met |
-| Dark margin from the ramp start, least of 30 samples (own row) | schematic, extracted leaves | above 0 mV | 22.6 | 29.6 | 26.2 | met |
+| Release to a conversion within 1 LSB | schematic, extracted leaves | at most 10 us | 6.5 | 9.5 | 6.0 | met |
+| First valid row after a long sleep in light, logic in the loop (own row) | schematic, extracted leaves | at most 1 LSB | 0.19 | 0.65 | 0.13 | met |
+| Comparator input-referred noise, an estimate from .noise | schematic, extracted leaves | at most 1 mV (stretch) | 0.29 | 0.28 | 0.30 | met |
+| Dark margin from the ramp start, least of 30 samples (own row) | schematic, extracted leaves | above 0 mV | 11.6 | 18.0 | 5.6 | met |
 | Logic testbench failures | RTL, Icarus | 0 | 0 | | | met |
 | Unknown outputs after reset | RTL, Icarus | 0 | 0 | | | met |
 | Routing and antenna violations of the logic | OpenROAD flow | 0 | 0 | | | met |
@@ -104,15 +104,15 @@ The column model also gives these figures for the 128-row column at each corner.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| LSB on the photodiode (mV) | 1.20 | 1.15 | 1.24 |
-| INL, best fit (LSB) | 0.78 | 0.95 | 0.55 |
-| Switching-point sigma over 128 separately drawn pixels (mV) | 5.72 | 5.78 | 5.72 |
-| Fixed-pattern noise before any correction (LSB) | 4.8 | 5.0 | 4.6 |
-| Comparator noise, an estimate from .noise (mV) | 0.19 | 0.18 | 0.21 |
-| Saturation SNR, temporal noise only (dB) | 45.4 | 45.8 | 45.1 |
-| Saturation SNR with the fixed-pattern noise (dB) | 30.7 | 30.7 | 30.7 |
-| Ramp slope (mV a count) | 1.45 | 1.32 | 1.58 |
-| Photodiode node (fF) | 36.7 | 38.9 | 34.4 |
+| LSB on the photodiode (mV) | 1.26 | 1.13 | 1.37 |
+| INL, best fit (LSB) | 0.49 | 1.67 | 0.34 |
+| Switching-point sigma over 128 separately drawn pixels (mV) | 8.58 | 8.81 | 8.49 |
+| Fixed-pattern noise before any correction (LSB) | 6.8 | 7.8 | 6.2 |
+| Comparator noise, an estimate from .noise (mV) | 0.27 | 0.25 | 0.28 |
+| Saturation SNR, temporal noise only (dB) | 45.3 | 45.6 | 44.9 |
+| Saturation SNR with the fixed-pattern noise (dB) | 27.3 | 27.1 | 27.4 |
+| Ramp slope (mV a count) | 1.48 | 1.35 | 1.62 |
+| Photodiode node (fF) | 36.8 | 39.0 | 34.5 |
 
 The fixed-pattern noise is the comparator's own switching-point spread and is meant to be removed by a dark-frame correction off the column. The saturation SNR is set by the photocharge's shot noise on the 37 fF node.
 
@@ -120,7 +120,7 @@ The fixed-pattern noise is the comparator's own switching-point spread and is me
 
 ![Transfer and INL of the column model](transfer.png)
 
-The code rises by about 0.83 codes a millivolt of photodiode swing, and a dark pixel reads some 20 codes above 0, so that mismatch never puts a dark pixel before the ramp start. The DC transfer of the comparator alone curves by up to 2.7 LSB at ss_hot, and the ramp's own bow takes much of that back. Without the ramp's bow the model's INL would be 1.68, 2.64 and 0.95 LSB at tt, ss_cold and ff_hot.
+The code rises by about 0.8 codes a millivolt of photodiode swing, and a dark pixel reads 15 to 22 codes above 0. With M3 at W=1.5 L=1 the switching-point sigma is 8.5 to 8.8 mV over 128 drawn pixels, so the least dark margin of 30 samples fell to 5.6 mV at ff_hot, and a large array will hold some dark pixels that cross before the ramp starts and read 0. The ramp's own bow takes part of the comparator's curvature back. Without it the model's INL would be 1.75, 1.16 and 1.56 LSB at tt, ss_cold and ff_hot.
 
 ## Delay against code
 
@@ -132,13 +132,13 @@ The delay runs from the instant the ramp passes a pixel's DC switching level to 
 
 ![Analog power against light](power.png)
 
-The analog supply current is set by the bias (IREF of 50 nA and its mirrors), the ramp sink and the comparator of the selected row. A brighter pixel crosses later and at a higher current, which grows exponentially with the photodiode voltage, so the power rises with light. Once the pixel has fired, the feedback device cuts its current, and the limiters cap it in every case. An over-range pixel (400 mV) draws 0.99 uW. In power-down the header and the IREF input are open, and the column draws 24 pA at ff_hot.
+The analog supply current is set by the bias (IREF of 50 nA and its mirrors), the ramp sink and the comparator of the selected row. A brighter pixel crosses later and at a higher current, which grows exponentially with the photodiode voltage, so the power rises with light. Once the pixel has fired, the feedback device cuts its current, and the limiters cap it in every case. An over-range pixel (400 mV) draws 1.13 uW. The sense stage adds a standing current of about 100 nA from the ramp start until its pixel fires. In power-down the header and the IREF input are open, and the column draws 24 pA at ff_hot.
 
 ## Wake-up
 
 ![Code error of the first conversion after a long sleep](wake.png)
 
-After a long sleep VDDC, vrst and x start from 0 V. The bias kicks its lines for about 2 us after the release, and the first conversion is within 1 LSB of a running column's when its ramp starts 9 us (tt), 8 us (ss_cold) and 7 us (ff_hot) after the release. The logic's first ramp starts 9.0 to 9.25 us after the release. The first valid row then comes one slot later, after the reset pointer's lead. With the logic in the loop and light on the photodiodes through the sleep, that first valid row reads 1.2 to 1.9 LSB below a settled one. When a read row fires, the shared vsc node rises and kicks every exposing photodiode through its M4 gate, and the kicks up and down do not quite cancel. The first row's exposure lacks one such kick (see Open items).
+After a long sleep VDDC, vrst and x start from 0 V. The bias kicks its lines for about 2 us after the release, and the first conversion is within 1 LSB of a running column's when its ramp starts 6.5 us (tt), 9.5 us (ss_cold) and 6.0 us (ff_hot) after the release. The logic's first ramp starts 9.0 to 9.25 us after the release. The first valid row then comes one slot later, after the reset pointer's lead. With the logic in the loop and light on the photodiodes through the sleep, that first valid row reads within 0.19 LSB (tt), 0.65 LSB (ss_cold) and 0.13 LSB (ff_hot) of a settled one.
 
 ## Conversion logic
 
@@ -154,10 +154,7 @@ The drawn slice holds four pixels, the limiter pair with its feedback device and
 
 | Item | State |
 |---|---|
-| Delay at tt and ss_cold | 599 and 816 ns against 500 ns, set by the dark end, where the comparator's current is smallest. Seven recorded attempts are in the design notes. |
-| Delay spread at tt and ss_cold | 270 and 318 ns against 250 ns, for the same cause |
-| Delay on the slice alone | 702, 970 and 557 ns on its fixed bench ramp |
-| First valid row after a long sleep in light | 1.2 to 1.9 LSB from a settled row, from the crosstalk through vsc |
-| Limiter drop matching | 6 to 10 mV at the bright end against a 0.9 mV budget; the model's INL, which takes it in, is met |
+| Limiter drop matching | 9.0 to 12.3 mV at the bright end against a 0.9 mV budget. The model's INL, which takes it in, is met. |
+| Crossing runs | repeated for the cascode sense stage at sf_cold, fs_cold, fs_hot_low and sf_hot only (page Crossing runs) |
 
 These are the rows of `signoff/pending`, which CI prints.

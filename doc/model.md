@@ -55,22 +55,20 @@ The model's codes are compared with a column transient that converts the column 
 
 ## Results
 
-Model figures from the whole `signoff run` of commit c73fb11 (`make test`), fed at each corner by the extracted pixel and limiter with every other block as its schematic.
+Model figures from the whole `signoff run` of commit b4b92cc (the CI script on a fresh clone), fed at each corner by the extracted pixel and limiter with every other block as its schematic.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| INL, end-point (LSB) | at most 2 | 0.89 | 0.97 | 0.70 |
-| INL, best fit (LSB) | | 0.78 | 0.95 | 0.55 |
-| INL with a straight ramp (LSB) | | 1.68 | 2.64 | 0.95 |
-| Model against transistor codes (LSB) | at most 2 | 1 | 2 | 1 |
-| Switching-point sigma, 128 pixels (mV) | | 5.72 | 5.78 | 5.72 |
-| Fixed-pattern noise (LSB) | | 4.76 | 5.03 | 4.62 |
-| Comparator noise, an estimate (mV) | | 0.19 | 0.18 | 0.21 |
-| Saturation SNR (dB) | | 45.4 | 45.8 | 45.1 |
-| Saturation SNR with FPN (dB) | | 30.7 | 30.7 | 30.7 |
-| LSB on the photodiode (mV) | | 1.20 | 1.15 | 1.24 |
-| Ramp slope (mV a count) | | 1.45 | 1.32 | 1.58 |
-| Ramp error against a straight line, largest (mV) | | 3.55 | 4.07 | 3.84 |
-| Photodiode node (fF) | | 36.7 | 38.9 | 34.4 |
-
-Both rows are met at every corner. The first model runs gave 6.25 LSB of INL and 5 codes of disagreement at ss_cold, where a deselected row's ramp line stayed low and the rows read before kept drawing through the limiters (design notes, Deselected ramp lines stay low). The row select's pull-up was fixed, and the model bench at the crossing corner ss_hot gives 1.00 LSB (see Crossing runs). The bench takes about 3.3 minutes a corner in the whole run, above the 2 minutes that the plan budgets for it.
+| INL, end-point (LSB) | at most 2 | 0.55 | 1.75 | 0.53 |
+| INL, best fit (LSB) | | 0.49 | 1.67 | 0.34 |
+| INL with a straight ramp (LSB) | | 1.75 | 1.16 | 1.56 |
+| Model against transistor codes (LSB) | at most 2 | 1 | 1 | 0 |
+| Switching-point sigma, 128 pixels (mV) | | 8.58 | 8.81 | 8.49 |
+| Fixed-pattern noise (LSB) | | 6.80 | 7.77 | 6.20 |
+| Comparator noise, an estimate (mV) | | 0.27 | 0.25 | 0.28 |
+| Saturation SNR (dB) | | 45.3 | 45.6 | 44.9 |
+| Saturation SNR with FPN (dB) | | 27.3 | 27.1 | 27.4 |
+| LSB on the photodiode (mV) | | 1.26 | 1.13 | 1.37 |
+| Ramp slope (mV a count) | | 1.48 | 1.35 | 1.62 |
+| Ramp error against a straight line, largest (mV) | | 3.23 | 3.76 | 3.37 |
+| Photodiode node (fF) | | 36.8 | 39.0 | 34.5 |

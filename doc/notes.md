@@ -216,6 +216,8 @@ The wake-up run with the logic in the loop read 161, 203 and 255 at ss_cold for 
 
 With the pull-up fixed, the wake-up run with the logic reads 161, 163 and 163 at ss_cold (first row 1.9 LSB below the third), 158, 160 and 160 at tt (1.2 LSB) and 171, 172 and 172 at ff_hot (1.4 LSB). The reset levels of the three rows agree to 10 uV, but the first row integrates 93.9 mV by its ramp start where the next two integrate 95.2 mV. The difference is crosstalk through the shared vsc node. When a read row fires, the feedback device lets vsc rise by some 0.26 V, and every exposing photodiode follows it up through its M4 gate by about 28 mV, then down again when the next precharge pulls vsc back. The two kicks differ by 1 to 2 mV because M4's gate capacitance changes with its bias, so a row's swing depends on how many read rows fired during its exposure. The first row after a long sleep in light exposes during a slot whose read row is saturated and never fires, so it misses one net kick. Selecting the rows before row 0 in the slots of the reset pointer alone, so that the ramp saw the same select history, did not help (2.6 LSB) and was dropped. The wake_logic row stays open with this cause.
 
+With the cascode sense stage and M3 at W=1.5 L=1 the wake-up run with the logic gives 0.19 LSB (tt), 0.65 LSB (ss_cold) and 0.13 LSB (ff_hot) in the whole run of commit b4b92cc, and the row is met. We have not measured the vsc kick again, so which of the two changes closed it is not known.
+
 ## Logic flow
 
 The first final timing script stopped at `report_worst_slack -corner slow` with STA-0562. The OpenSTA inside this OpenROAD build has replaced corners with scenes, so report_worst_slack takes no corner and report_checks takes `-scenes`. `worst_slack -max -corner NAME` still works, and `flow/final.tcl` uses it.
@@ -286,7 +288,7 @@ With the light on through the conversion the delay bench still gave 599 ns (tt) 
 
 ## Comparator output lag
 
-With the current-comparing sense stage the dark end still took 559 ns at tt (whole delay bench, one corner). The remaining lag is the comparator's own: cmp follows its DC level through its capacitance over the output conductance of M3 and M4, which at the 50 nA dark current is some 200 ns, and the floating photodiode's kick through M4 adds to it. M3 went from W=4.5 L=3 to W=1.5 L=1, the same W/L at the 1.5 um^2 floor of the plan's sigma budget. Its junction and overlap were a third of cmp. The x replica and the leak block follow M3. The switching-point sigma rose from 5.1 to 6.9 mV (W=2.25 L=1.5, trip bench at tt), and the dark margin at tt stayed above 21 mV.
+With the current-comparing sense stage the dark end still took 559 ns at tt (whole delay bench, one corner). The remaining lag is the comparator's own: cmp follows its DC level through its capacitance over the output conductance of M3 and M4, which at the 50 nA dark current is some 200 ns, and the floating photodiode's kick through M4 adds to it. M3 went from W=4.5 L=3 to W=1.5 L=1, the same W/L at the 1.5 um^2 floor of the plan's sigma budget. Its junction and overlap were a third of cmp. The x replica and the leak block follow M3. The price is matching. In the whole run of commit b4b92cc the switching-point sigma is 10.0 mV at tt (it was 5.1 mV), and the least dark margin of 30 samples fell to 11.6 mV (tt), 18.0 mV (ss_cold) and 5.6 mV (ff_hot) from 22.6, 29.6 and 26.2 mV, so a large array will hold some dark pixels that cross before the ramp starts.
 
 ## Sense trip current against ss_cold
 

@@ -108,12 +108,12 @@ def trip_search(setup, source, ramp_at_hit, half, index, steps=14):
             f'echo "trip{index} = $trip"', "end", "end"]
 
 
-def seed_control(setup, source, ramp_at_hit, index):
-    """Control lines that write the unlatched operating point of one record,
-    with the precharge on and the ramp at the top of the search window."""
+def seed_control(setup, source, ramp_at_hit, path):
+    """Control lines that write the unlatched operating point of one record to
+    path, with the precharge on and the ramp at the top of the search window."""
     return ["reset", *setup, "alter vpre dc = 0",
             f"alter {source} dc = {ramp_at_hit + TRIP_ABOVE_V:.5f}", "op",
-            f"wrnodev seed{index}.ic"]
+            f"wrnodev {path}"]
 
 
 def nodeset(path):
@@ -138,7 +138,7 @@ def find_trips(setting, title, stem, body, includes, sources, records, setups, a
     """
     seeds = []
     for index, (record, setup, source) in enumerate(zip(records, setups, sources, strict=True)):
-        seeds += seed_control(setup, source, record["ramp_at_hit"], index)
+        seeds += seed_control(setup, source, record["ramp_at_hit"], f"{stem}_seed{index}.ic")
     setting.run(setting.deck(f"{stem}_seed.sp", f"{title}, unlatched states", includes,
                              "\n".join(body), "\n".join(seeds)))
     half = setting.vddl / 2
@@ -147,7 +147,7 @@ def find_trips(setting, title, stem, body, includes, sources, records, setups, a
         control = trip_search(setup, source, record["ramp_at_hit"], half, index)
         for line in after:
             control += setup if line == "{setup}" else [line.replace("{index}", str(index))]
-        states = nodeset(setting.folder / f"seed{index}.ic")
+        states = nodeset(setting.folder / f"{stem}_seed{index}.ic")
         deck = setting.deck(f"{stem}_{index}.sp", f"{title}, DC trip of record {index}", includes,
                             "\n".join([*body, *states]), "\n".join(control))
         outputs.append(setting.run(deck))

@@ -22,10 +22,10 @@ cwire bl 0 0.26p
 vport bl ports 0
 * selected row
 xm5sel ports rwl sel_mid 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.12 as=0.06 pd=1.42 ps=0.71
-xm6sel sel_mid cmp 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.06 as=0.12 pd=0.71 ps=1.42
+xm6sel sel_mid cmp 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.06 as=0.12 pd=0.71 ps=1.42
 * the other 127 rows
 xm5pix ports 0 pix_mid 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.12 as=0.06 pd=1.42 ps=0.71 m=127
-xm6pix pix_mid 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.06 as=0.12 pd=0.71 ps=1.42 m=127
+xm6pix pix_mid 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.06 as=0.12 pd=0.71 ps=1.42 m=127
 
 * controls
 * Precharge 0-2 us, hit at 3 us, precharge again 6-8 us, then hold for a whole row.
@@ -38,12 +38,13 @@ rcmp cmp_src cmp 5k
 
 * trip current probe
 * A second copy whose bitline is pulled by a current source stands in for the read
-* port. Its sweep gives the current at which hit rises.
-iprobe probe_bl 0 0
+* port. After a precharge the current rises by 10 nA a microsecond, slowly enough for
+* s to follow, and its value where hit rises is the trip current. A DC sweep of the
+* same source could start on the copy's latched state, where hit never rises.
+iprobe probe_bl 0 pwl(0 0 3u 0 63u 600n)
 xprobe vddc vddl 0 probe_bl probe_pre probe_hit bp bn probe_fb sense
-vprobe_pre probe_pre 0 {vddl}
+vprobe_pre probe_pre 0 pwl(0 0 2u 0 2.002u {vddl})
 cprobe_hit probe_hit 0 10f
-.nodeset v(xprobe.s)=0.8 v(xprobe.load)=0.8 v(xprobe.sense)=0 v(probe_hit)=0
 
 .save v(bl) v(hit) v(cmp) v(fb) i(vvddc) i(vvddl) i(vport) v(probe_hit) v(vddl)
 
@@ -71,6 +72,10 @@ cprobe_hit probe_hit 0 10f
 .meas tran leak avg i(vport) from=20u to=74u
 .meas tran leak_na param='leak*1e9'
 
+* trip current
+.meas tran t_trip when v(probe_hit)={vddl/2} rise=1
+.meas tran trip_na param='600*(t_trip-3u)/60u'
+
 * idle supply currents, bitline idle and after a hit
 .meas tran vddc_idle avg i(vvddc) from=20u to=74u
 .meas tran vddl_idle avg i(vvddl) from=20u to=74u
@@ -81,16 +86,12 @@ cprobe_hit probe_hit 0 10f
 .meas tran i_vddc_hit_na param='-vddc_hit*1e9'
 .meas tran i_vddl_hit_na param='-vddl_hit*1e9'
 
-* The transient runs from the control block, because batch mode would otherwise run a
-* .tran line once more after it and fail every param measure the second time.
+* The transient runs from the control block, and quit ends the run after it, because
+* batch mode otherwise evaluates the .meas lines a second time and fails every param
+* measure then.
 .control
 tran 1n 74u
-dc iprobe 0 600n 2n
-let halfv = mean(v(vddl)) / 2
-set halfv = "$&halfv"
-meas dc trip when v(probe_hit)=$halfv rise=1
-let trip_na = 1e9 * trip
-echo "trip_na = $&trip_na"
+quit
 .endc
 
 .end

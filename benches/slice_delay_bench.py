@@ -10,10 +10,10 @@ held at its voltage just before the crossing, flips hit.
 import re
 import sys
 
-import delay_bench
-from delay_bench import ROWS, SWINGS_MV, find_trips, refined, spread
 import numpy as np
 
+import delay_bench
+from delay_bench import ROWS, SWINGS_MV, find_trips, refined, spread
 from measure import COUNT_S, MeasureError, crossings, read_table, value_at
 from spicerun import ROOT, Setting, echoed
 

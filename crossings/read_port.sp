@@ -22,14 +22,14 @@ iprobe bl 0 0
 
 * the 127 unselected rows
 xm5pix bl 0 pix_mid 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.122 as=0.088 pd=1.42 ps=0.84 m=127
-xm6pix pix_mid 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.088 as=0.122 pd=0.84 ps=1.42 m=127
+xm6pix pix_mid 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.088 as=0.122 pd=0.84 ps=1.42 m=127
 
 * pixel read port as drawn, rwl at VDDL and cmp at VDDC
 * Its bitline is a source set to the sense stage's idle level before it is measured.
 vport port_bl 0 0
 vportm port_bl port 0
 xm5 port vddl rd 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.122 as=0.088 pd=1.42 ps=0.84
-xm6 rd vddc 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.088 as=0.122 pd=0.84 ps=1.42
+xm6 rd vddc 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.088 as=0.122 pd=0.84 ps=1.42
 
 .control
 * Each analysis opens a new plot, so figures are carried over as variables.

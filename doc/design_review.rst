@@ -59,7 +59,7 @@ Review of the plan
      - The keeper loses its margin at fast NMOS, slow PMOS and 70 C, and the level shifter's hardest case (slow NMOS at 0.75 V, fast PMOS at 1.89 V, cold) was never run.
      - serious
      - ss_cold runs with VDDL 1.89 V and ff_hot with 1.71 V. The keeper and the level shifter run at sf_hot and fs_cold among the crossing runs, and the read port is back at L=0.3, where it beats the keeper at fs.
-     - Crossing runs (outside CI). With the keeper: 640 times the read-port leakage at sf_hot, hit driven to VDDL at fs_cold, and the read port 4.2 times the keeper's current at fs_cold. With the cascode sense stage that replaced the keeper (R8): the trip current is 204 times the port leakage at sf_hot, hit rises to 1.89 V at fs_cold, and the drawn read port carries 19 times the trip current at fs_cold and fs_hot_low (page Crossing runs). Closed.
+     - Crossing runs (outside CI). With the keeper: 640 times the read-port leakage at sf_hot, hit driven to VDDL at fs_cold, and the read port 4.2 times the keeper's current at fs_cold. With the cascode sense stage that replaced the keeper (R8): the trip current is 234 times the port leakage at sf_hot, hit rises to 1.89 V at fs_cold, and the drawn read port carries 20 times the trip current at fs_cold and 18 times at fs_hot_low (page Crossing runs, commit ccdbe6b). Closed.
    * - 10
      - A saturated pixel draws the growing PMOS current to the end of the ramp, above the power row.
      - moderate

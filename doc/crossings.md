@@ -2,7 +2,7 @@
 
 The column has to work anywhere in the specification's ranges: VDDA from 0.75 to 0.85 V, VDDL from 1.71 to 1.89 V, 0 to 70 C, and every process corner of the kit. CI runs three corners only (tt, ss_cold and ff_hot), which put slow with cold and fast with hot. The comparator weighs a pfet_01v8_lvt against an nfet_01v8_lvt, so the cases that hurt it most are those where the two devices move apart, or where temperature moves against process. We therefore run each block's shortest bench once at the crossings of the ranges, outside CI. Note that the kit's sf is fast NMOS with slow PMOS, and fs the reverse.
 
-The rows on this page come from two trees, and each table says which tree its rows come from. The present design (the cascode sense stage without a keeper, and M3 at W=2.25 L=1.5) has been run at part of the crossings only. These eight runs are sense_block at fs_cold and sf_hot, read_port at sf_cold, fs_cold, fs_hot_low and sf_hot, and column at sf_cold and fs_hot_low. The column and read_port runs were made on commit 2f42c97 and the sense_block runs on commit e3ba9ae, which differs from 2f42c97 only in benches/sense_block.sp. The commands are listed at the end of the page.
+The rows on this page come from two trees, and each table says which tree its rows come from. The present design (the cascode sense stage without a keeper, M3 at W=1.5 L=1 and M6 at L=0.5) has been run at part of the crossings only. These eight runs are sense_block at fs_cold and sf_hot, read_port at sf_cold, fs_cold, fs_hot_low and sf_hot, and column at sf_cold and fs_hot_low, all made on commit ccdbe6b. The commands are listed at the end of the page.
 
 Every other row comes from the earlier design and was not rerun. Those rows were made by `make crossings` on commit c73fb11, with M3 at W=4.5 L=3, a keeper on the bitline, the floating ramp, twelve x replicas, the read port at L=0.3, the idle pull-up of the row select as a pfet_01v8_lvt in a VDDC well, and the column bench with the conversion logic in the loop on the extracted pixel, limiter and sense stage. They do not describe the present sense stage or comparator. None of these runs is part of CI, and crossings/crossings.toml sits outside signoff/ for that reason.
 
@@ -46,7 +46,7 @@ Two ratios judge the stage at each corner.
 
 The sense_block bench also checks that hit stays low over a whole row with every cmp low (hold). crossings/collect.py forms trip_na / leak_na from the two printed figures, and a run that lacks either figure, or prints a leakage of zero or less, counts as a failure.
 
-In crossings/read_port.sp a sense instance gets its bias lines from two-device mirrors fed with 50 nA, as in the sense block bench, with the precharge off and the 127 unselected ports on its bitline. Its operating point gives the idle bitline level. The drawn port (M5 and M6 as in spice/pixel.spice, W=0.42 L=0.3, rwl at VDDL and cmp at VDDC) then sits on a source set to that level, and its current is port_ua. A DC sweep of a current source on the instance's bitline gives the trip current, the current at which hit passes VDDL/2. The bitline falls by about 30 to 45 mV as the current grows toward the trip and snaps to ground at the trip itself, so the deck prints its level one 2 nA sweep step below the trip beside the idle level. The ratio is taken with the port at the idle level. The deck fails if hit is already high with the port off.
+In crossings/read_port.sp a sense instance gets its bias lines from two-device mirrors fed with 50 nA, as in the sense block bench, with the precharge off and the 127 unselected ports on its bitline. Its operating point gives the idle bitline level. The drawn port (M5 and M6 as in spice/pixel.spice, W=0.42 with L=0.3 and L=0.5, rwl at VDDL and cmp at VDDC) then sits on a source set to that level, and its current is port_ua. A DC sweep of a current source on the instance's bitline gives the trip current, the current at which hit passes VDDL/2. The bitline falls by about 30 to 45 mV as the current grows toward the trip and snaps to ground at the trip itself, so the deck prints its level one 2 nA sweep step below the trip beside the idle level. The ratio is taken with the port at the idle level. The deck fails if hit is already high with the port off.
 
 ## Running
 
@@ -68,10 +68,10 @@ The sf_cold and fs_hot_low rows are from the present design. The other seven are
 
 | Corner | Tree | dark | mid | full | over | span | full swing (mV) | x (V) | bright ramp (V) | ramp end (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sf_cold | 2f42c97 | 18 | 93 | 170 | 255 | 152 | 184.6 | 0.22 | -0.0372 | -0.139 |
+| sf_cold | ccdbe6b | 19 | 94 | 172 | 255 | 153 | 184.3 | 0.236 | -0.0259 | -0.132 |
 | fs_cold | c73fb11 | 22 | 118 | 231 | 255 | 209 | 207.0 | 0.478 | 0.137 | 0.104 |
 | ff_hot_low | c73fb11 | 23 | 107 | 189 | 255 | 166 | 201.3 | 0.552 | 0.253 | 0.155 |
-| fs_hot_low | 2f42c97 | 23 | 119 | 220 | 255 | 197 | 200.2 | 0.629 | 0.311 | 0.262 |
+| fs_hot_low | ccdbe6b | 19 | 90 | 209 | 255 | 190 | 198.8 | 0.649 | 0.345 | 0.281 |
 | sf_hot | c73fb11 | 25 | 105 | 177 | 255 | 152 | 184.2 | 0.434 | 0.18 | 0.0751 |
 | ss_hot | c73fb11 | 28 | 112 | 188 | 255 | 160 | 178.3 | 0.388 | 0.142 | 0.0593 |
 | ff_cold | c73fb11 | 17 | 97 | 183 | 255 | 166 | 211.4 | 0.518 | 0.22 | 0.112 |
@@ -96,12 +96,12 @@ Every row is from the earlier design at c73fb11 and was not rerun.
 
 ### sense_block
 
-These rows are from the present stage, on commit e3ba9ae. VDDC idle holds the bench's own two 50 nA references and the probe copy of the stage beside the stage under test, so it is not the stage's own current.
+These rows are from the present stage, on commit ccdbe6b, where the trip current comes from a slow current ramp on a probe copy of the stage. VDDC idle holds the bench's own two 50 nA references and the probe copy of the stage beside the stage under test, so it is not the stage's own current.
 
 | Corner | hit delay (ns) | hit high (mV) | idle bitline (mV) | hold | droop (mV) | trip (nA) | leak (nA) | trip/leak | VDDC idle (nA) |
 |---|---|---|---|---|---|---|---|---|---|
-| fs_cold | 68.1 | 1890 | 197.3 | 1 | 9.98e-06 | 157 | 0.026 | 6047.3 | 333.8 |
-| sf_hot | 38.0 | 1710 | 404.1 | 1 | 0.0362 | 161 | 0.787 | 204.5 | 329.1 |
+| fs_cold | 65.9 | 1890 | 197.3 | 1 | 0.07 | 163.7 | 0.0259 | 6309.7 | 227 |
+| sf_hot | 41.6 | 1710 | 404.1 | 1 | 0.0489 | 167.5 | 0.716 | 233.8 | 215.1 |
 
 These rows are from the earlier keeper stage at c73fb11 and were not rerun. They do not apply to the present stage.
 
@@ -149,14 +149,14 @@ Every row is from the earlier design at c73fb11 and was not rerun.
 
 ### read_port
 
-These rows weigh the drawn port against the present stage's trip current, on commit 2f42c97.
+These rows weigh the drawn port (M6 at L=0.5) against the present stage's trip current, on commit ccdbe6b.
 
 | Corner | idle bitline (mV) | bitline below trip (mV) | port (uA) | trip (uA) | port/trip |
 |---|---|---|---|---|---|
-| sf_cold | 269.8 | 240.5 | 10.6 | 0.121 | 87.3 |
-| fs_cold | 197.3 | 166.5 | 3.02 | 0.157 | 19.2 |
-| fs_hot_low | 246.5 | 202.5 | 4.13 | 0.217 | 19.1 |
-| sf_hot | 404.1 | 361.3 | 17.9 | 0.159 | 112.7 |
+| sf_cold | 269.8 | 240.5 | 7.48 | 0.121 | 61.9 |
+| fs_cold | 197.3 | 166.5 | 3.18 | 0.157 | 20.3 |
+| fs_hot_low | 246.5 | 202.5 | 3.88 | 0.217 | 17.9 |
+| sf_hot | 404.1 | 361.4 | 12.4 | 0.159 | 78.1 |
 
 The earlier deck at c73fb11 weighed the port, with its bitline 100 mV below VDDC, against the keeper. Its remaining rows were not rerun and do not apply to the present stage.
 
@@ -170,9 +170,9 @@ The earlier deck at c73fb11 weighed the port, with its bitline 100 mV below VDDC
 
 ## Failures
 
-None of the eight runs on the present design missed a row or either ratio. Over the corners run, the least trip current over port leakage is 204.5 (sf_hot) and the least read-port current over trip current is 19.1 (fs_hot_low), where the trip current is highest. At fs_cold the port carries least (3.02 uA at the lowest idle bitline of the set) and the ratio is 19.2. The corners not rerun are open for the present stage, above all ff_hot_low and ff_hot_rc_high, where the unselected ports leaked most after sf_hot in the earlier runs, and ss_hot and ss_cold_rc_low, where the port was weakest after the fs corners.
+None of the eight runs on the present design missed a row or either ratio. Over the corners run, the least trip current over port leakage is 233.8 (sf_hot) and the least read-port current over trip current is 17.9 (fs_hot_low), where the trip current is highest. At fs_cold the port carries 3.18 uA at the lowest idle bitline of the set, and the ratio is 20.3. The corners not rerun are open for the present stage, above all ff_hot_low and ff_hot_rc_high, where the unselected ports leaked most after sf_hot in the earlier runs, and ss_hot and ss_cold_rc_low, where the port was weakest after the fs corners.
 
-The first sense_block runs at fs_cold and sf_hot, on 2f42c97, printed none for every param measure (t_hit_ns, hold_ok, leak_na and the rest). The bench ran its .tran line from the control block with `run`, and ngspice in batch mode then ran the transient a second time, where every param measure failed. Commit e3ba9ae runs the transient from the control block instead, and the two runs were repeated on it. The sense_block rows above are from the repeated runs.
+The first sense_block runs on the cascode stage printed none for every param measure (t_hit_ns, hold_ok, leak_na and the rest), because ngspice in batch mode evaluated the .meas lines a second time after the transient, where every param measure failed. The bench now ends its control block with quit. Its DC sweep of the probe current then started on the probe's latched state at both corners, and hit never rose. The trip current now comes from a slow current ramp after a precharge of the probe. The read_port deck still finds the trip with a DC sweep, which gave a trip at all four corners run here.
 
 From the earlier design:
 

@@ -2,7 +2,7 @@
 //
 // A slot is HOLD counts of select, precharge and ramp hold, then RAMP_COUNTS counts of
 // ramp with the read word line raised. The reset pointer runs LEAD rows ahead of the
-// read pointer and raises its row's rst for the first RESET_COUNTS counts of each slot.
+// read pointer and raises its row's rst for RESET_COUNTS counts inside the hold.
 // While asleep and for WAKE_COUNTS counts after the release nothing is selected or reset.
 // After the wait the reset pointer starts at row 0 and runs alone for LEAD slots, so the
 // first row read is row 0 with a whole exposure behind it.
@@ -12,7 +12,8 @@ module row_sequencer #(
     parameter int ROW_BITS = $clog2(ROWS),
     parameter int HOLD_COUNTS = 8,
     parameter int RAMP_COUNTS = 256,
-    parameter int RESET_COUNTS = 32,
+    parameter int RESET_FIRST = 1,
+    parameter int RESET_COUNTS = 6,
     parameter int WAKE_COUNTS = 28,
     parameter int SYNC_STAGES = 2
 ) (
@@ -35,9 +36,9 @@ module row_sequencer #(
     localparam int SLOT_COUNTS = HOLD_COUNTS + RAMP_COUNTS;
     localparam int PHASE_BITS = $clog2(SLOT_COUNTS);
 
-    // The wait counts from the release at the pin, so the synchroniser and the
-    // output register come off it.
-    localparam int WAKE_WAIT = WAKE_COUNTS - SYNC_STAGES - 1;
+    // The wait counts from the release at the pin to the first rst, so the synchroniser,
+    // the output register and the reset's place in the slot come off it.
+    localparam int WAKE_WAIT = WAKE_COUNTS - SYNC_STAGES - 1 - RESET_FIRST;
     localparam int WAIT_BITS = $clog2(WAKE_WAIT + 1);
 
     typedef enum logic [1:0] {SLEEP, WAKE, RUN} state_t;
@@ -54,13 +55,18 @@ module row_sequencer #(
         return (row == ROW_BITS'(ROWS - 1)) ? '0 : row + 1'b1;
     endfunction
 
+    // A fired pixel lifts vsc until its row is deselected, and every floating photodiode
+    // follows vsc through M4. A reset therefore starts once the last row is off and ends
+    // before the ramp starts, so that each photodiode sees every rise and fall of vsc.
+    localparam int RESET_LAST = RESET_FIRST + RESET_COUNTS - 1;
+
     // slot outputs
     always_comb begin
         idle       = state != RUN;
         convert    = warm == '0;
         select     = !idle && convert;
         word_line  = select && phase >= PHASE_BITS'(HOLD_COUNTS);
-        reset      = !idle && phase < PHASE_BITS'(RESET_COUNTS);
+        reset      = !idle && phase >= PHASE_BITS'(RESET_FIRST) && phase <= PHASE_BITS'(RESET_LAST);
         precharge  = !idle && phase < PHASE_BITS'(HOLD_COUNTS);
         ramp_hold  = idle || phase < PHASE_BITS'(HOLD_COUNTS);
         ramp_start = !idle && phase == PHASE_BITS'(HOLD_COUNTS);

@@ -10,7 +10,8 @@ module logic_tb;
     localparam int HOLD = 8;
     localparam int RAMP = 256;
     localparam int SLOT = HOLD + RAMP;
-    localparam int RESET_COUNTS = 32;
+    localparam int RESET_FIRST = 1;
+    localparam int RESET_COUNTS = 6;
     localparam int WAKE_COUNTS = 28;
     localparam real FIRST_RAMP_NS = 9500.0;
     localparam int FULL_SCALE = 255;
@@ -340,12 +341,19 @@ module logic_tb;
         slot_start_ns = edge_ns;
         slot_number++;
         slot_sel = row_of(sel);
-        slot_rst = row_of(rst);
+        slot_rst = -1;
 
         `EXPECT(SLOT_TIMING, ramp_rst && (slot_number == 1 || !ramp_before),
                 ("slot %0d starts with ramp_rst %b, %b a count before", slot_number, ramp_rst, ramp_before))
-        `EXPECT(SLOT_TIMING, slot_rst >= 0 && rst_before[slot_rst] !== 1'b1,
-                ("slot %0d starts with rst row %0d", slot_number, slot_rst))
+    endtask
+
+    // the slot's reset starts inside the hold, after the last row has been deselected
+    task automatic start_reset;
+        slot_rst = row_of(rst);
+
+        `EXPECT(SLOT_TIMING, slot_rst >= 0 && rst_before === '0,
+                ("slot %0d starts its reset with rst row %0d, row %0d a count before",
+                 slot_number, slot_rst, row_of(rst_before)))
         if (slot_rst >= 0)
             reset_slot[slot_rst] = slot_number;
 
@@ -391,7 +399,8 @@ module logic_tb;
                 ("ramp_rst is %b at count %0d of the slot", ramp_rst, phase))
         `EXPECT(SLOT_TIMING, sel === read_line,
                 ("sel is on row %0d at count %0d of a slot of row %0d", row_of(sel), phase, slot_sel))
-        `EXPECT(SLOT_TIMING, rst === (phase < RESET_COUNTS ? line_of(slot_rst) : '0),
+        `EXPECT(SLOT_TIMING, rst === (phase >= RESET_FIRST && phase < RESET_FIRST + RESET_COUNTS
+                                      ? line_of(slot_rst) : '0),
                 ("rst is on row %0d at count %0d of the slot", row_of(rst), phase))
         `EXPECT(PRECHARGE_IN_HOLD, pre_n === !hold,
                 ("pre_n is %b at count %0d of the slot", pre_n, phase))
@@ -477,6 +486,8 @@ module logic_tb;
             end else if (count - slot_start == SLOT) begin
                 `EXPECT(SLOT_TIMING, 1'b0, ("no slot start %0d counts after the last", SLOT))
             end
+            if (count - slot_start == RESET_FIRST)
+                start_reset();
             if (count - slot_start < SLOT)
                 check_slot(count - slot_start);
         end

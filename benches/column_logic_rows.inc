@@ -4,7 +4,7 @@
 * on the clock edge at first. That slot resets row 0 alone, and each later slot
 * reads one row and resets the next.
 .param count=250n slot={264*count} hold={8*count}
-.param first={125n+30*count}
+.param first={30*count}
 .param cpd=37f window={slot+hold-32*count-1u}
 
 * photocurrents

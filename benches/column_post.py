@@ -63,11 +63,13 @@ def ramp_step(time, ramp, start):
     return offset - value_at(time, ramp, start - 10e-9)
 
 
-def logic_codes(table, vddl):
+def logic_codes(table, vddl, until=None):
     """Codes that the logic strobes out with valid, in order, read half a count
-    after each strobe rises."""
+    after each strobe rises. No row line that the bench leaves unwired may rise,
+    up to until where it is given."""
     time = table["time"]
-    if np.max(table["v(others)"]) > vddl / 2:
+    others = table["v(others)"] if until is None else table["v(others)"][time <= until]
+    if others.size == 0 or np.max(others) > vddl / 2:
         raise MeasureError("the logic raised a row line that the bench leaves unwired")
     codes = []
     for strobe in crossings(time, table["v(valid)"], vddl / 2, "rise"):

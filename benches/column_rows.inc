@@ -20,11 +20,12 @@ iph2 vss pd2 pwl(0 0 {2*slot+32*count+1u} 0 {2*slot+32*count+1.002u} {iph2} {3*s
 iph3 vss pd3 pwl(0 0 {3*slot+32*count+1u} 0 {3*slot+32*count+1.002u} {iph3} {4*slot+hold} {iph3}
 + {4*slot+hold+2n} {rate3} {5*slot} {rate3} {5*slot+2n} 0)
 
-* reset pointer one row ahead of the read pointer
-xdrst0 rst0 vss vddl drive_pulse start=0 width={32*count}
-xdrst1 rst1 vss vddl drive_pulse start={slot} width={32*count}
-xdrst2 rst2 vss vddl drive_pulse start={2*slot} width={32*count}
-xdrst3 rst3 vss vddl drive_pulse start={3*slot} width={32*count}
+* reset pointer one row ahead of the read pointer, each reset from count 1 to count 7
+* of its slot as the logic gives it
+xdrst0 rst0 vss vddl drive_pulse start={count} width={6*count}
+xdrst1 rst1 vss vddl drive_pulse start={slot+count} width={6*count}
+xdrst2 rst2 vss vddl drive_pulse start={2*slot+count} width={6*count}
+xdrst3 rst3 vss vddl drive_pulse start={3*slot+count} width={6*count}
 
 * read pointer: slot 0 converts row 4, reset to the dark level just before, so the
 * dark row 0 is selected right after a crossing has pulled the bitline low

@@ -21,11 +21,12 @@ iph2 vss pd2 pwl(0 0 {2*slot+32*count+1u} 0 {2*slot+32*count+1.002u} {iph_unit*(
 iph3 vss pd3 pwl(0 0 {3*slot+32*count+1u} 0 {3*slot+32*count+1.002u} {iph_unit*(0.15+kick)}
 + {4*slot+hold} {iph_unit*(0.15+kick)} {4*slot+hold+2n} {rate_unit*0.15} {5*slot} {rate_unit*0.15} {5*slot+2n} 0)
 
-* reset pointer one row ahead of the read pointer
-xdrst0 rst0 vss vddl drive_pulse2 start=0 width={32*count} again={4*slot}
-xdrst1 rst1 vss vddl drive_pulse start={slot} width={32*count}
-xdrst2 rst2 vss vddl drive_pulse start={2*slot} width={32*count}
-xdrst3 rst3 vss vddl drive_pulse start={3*slot} width={32*count}
+* reset pointer one row ahead of the read pointer, each reset from count 1 to count 7
+* of its slot as the logic gives it
+xdrst0 rst0 vss vddl drive_pulse2 start={count} width={6*count} again={4*slot+count}
+xdrst1 rst1 vss vddl drive_pulse start={slot+count} width={6*count}
+xdrst2 rst2 vss vddl drive_pulse start={2*slot+count} width={6*count}
+xdrst3 rst3 vss vddl drive_pulse start={3*slot+count} width={6*count}
 
 * read pointer: slot 0 runs the ramp with no row selected
 xdsel0 sel0 vss vddl drive_pulse2 start={slot+5n} width={slot-10n} again={5*slot+5n}

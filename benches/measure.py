@@ -68,6 +68,11 @@ def value_at(times, values, when):
     return float(np.interp(when, times, values))
 
 
+def ramp_course(times, ramp, start, counts=(0, 100, 200)):
+    """The ramp's level at its start and the given counts after it, by count."""
+    return {each: value_at(times, ramp, start + each * COUNT_S) for each in counts}
+
+
 def fractional_code(t_hit, t_start, count=COUNT_S):
     return (t_hit - t_start) / count
 

@@ -19,7 +19,9 @@ from spicerun import ROOT, Setting, echoed
 
 HOLD_S = 8 * COUNT_S
 SLOT_S = 264 * COUNT_S
-RESET_S = 32 * COUNT_S
+# each reset from count 1 to count 7 of its slot, as the logic gives it
+RESET_BEGIN_S = COUNT_S
+RESET_S = 6 * COUNT_S
 SELECT_S = 5e-9
 EDGE_S = 2e-9
 AFTER_RESET_S = 0.5e-6
@@ -81,7 +83,7 @@ def photo_points(row, rows=ROWS, swings_mv=SWINGS_MV, lead=LEAD):
     for index, each in enumerate(rows):
         if each != row:
             continue
-        begin = index * SLOT_S + RESET_S + 1e-6
+        begin = index * SLOT_S + RESET_BEGIN_S + RESET_S + 1e-6
         start = (index + 1) * SLOT_S + HOLD_S
         end = (index + 2) * SLOT_S
         swing = swings_mv[index] * 1e-3
@@ -183,7 +185,7 @@ def tran_deck(setting, ramp):
         rst = [(0.0, 0.0)]
         rwl = [(0.0, 0.0)]
         for reset, slot in zip(resets, slots):
-            begin = reset * SLOT_S + 1e-9
+            begin = reset * SLOT_S + RESET_BEGIN_S
             rst += [(begin, 0.0), (begin + EDGE_S, setting.vddl), (begin + RESET_S, setting.vddl),
                     (begin + RESET_S + EDGE_S, 0.0)]
             begin = slot * SLOT_S + HOLD_S
@@ -215,7 +217,7 @@ def conversions(table, vddl, rows=ROWS):
     records = delay_bench.conversions(table, vddl, rows, ramp=RAMP)
     for record in records:
         pd = table[f"v(pd{record['row']})"]
-        reset_end = record["start"] - HOLD_S - SLOT_S + RESET_S + AFTER_RESET_S
+        reset_end = record["start"] - HOLD_S - SLOT_S + RESET_BEGIN_S + RESET_S + AFTER_RESET_S
         record["swing"] = value_at(time, pd, record["start"]) - value_at(time, pd, reset_end)
     return records
 

@@ -39,14 +39,14 @@ xcol vdda vddl vss iref sleep ramp_rst pre_n hit ramp
 xdidle idle vss vddl drive_low
 chit hit vss 10f
 
-.save v(hit) v(ramp_rst) v(sleep) v(pd0) v(pd1) v(pd2) v(valid) v(others)
+.save v(hit) v(ramp_rst) v(ramp) v(sleep) v(pd0) v(pd1) v(pd2) v(valid) v(others)
 + v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 5n 277u 0 50n
-wrdata wake_logic.dat v(hit) v(ramp_rst) v(sleep) v(pd0) v(pd1) v(pd2) v(valid) v(others)
+wrdata wake_logic.dat v(hit) v(ramp_rst) v(ramp) v(sleep) v(pd0) v(pd1) v(pd2) v(valid) v(others)
 + v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

@@ -3,7 +3,8 @@
 import sys
 
 from column_post import CODE_BITS, logic_codes
-from measure import MeasureError, code, conversion_edges, crossings, edge_fraction, post_main
+from measure import (MeasureError, code, conversion_edges, crossings, edge_fraction, post_main,
+                     ramp_course)
 
 ROWS = ("first", "second", "settled")
 COUNTS = 256
@@ -27,6 +28,8 @@ def figures(table, vddl):
         result[f"code_{name}"] = code(edge["hit"], edge["start"], counts=COUNTS,
                                       high_at_start=edge["high_at_start"])
         fractions[name] = edge_fraction(edge, COUNTS)
+        for counts, level in ramp_course(table["time"], table["v(ramp)"], edge["start"]).items():
+            result[f"ramp_{name}_{counts}_v"] = level
     result["first_valid_us"] = 1e6 * (edges[0]["start"] - releases[0])
     result["first_row_error_lsb"] = abs(fractions["first"] - fractions["settled"])
 
@@ -39,7 +42,7 @@ def figures(table, vddl):
 
 
 def main():
-    columns = ["v(hit)", "v(ramp_rst)", "v(sleep)", "v(valid)", "v(others)"]
+    columns = ["v(hit)", "v(ramp_rst)", "v(ramp)", "v(sleep)", "v(valid)", "v(others)"]
     columns += [f"v(code{bit})" for bit in range(CODE_BITS)]
     return post_main("wake_logic_post", "wake_logic.dat", columns, figures)
 

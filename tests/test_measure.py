@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import (MeasureError, average_power, code, conversion_edges, crossings, first_crossing,
-                     read_table, span_codes, value_at, worst)
+                     ramp_course, read_table, span_codes, value_at, worst)
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -165,3 +165,13 @@ def test_post_main_fails_without_vddl_or_on_a_measure_error(tmp_path, monkeypatc
     assert post_main("test_post", "run.dat", ["v(a)"], broken) == 1
     assert post_main("test_post", "missing.dat", ["v(a)"], lambda table, vddl: {}) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_ramp_course_at_counts_after_the_start():
+    times = np.linspace(0, 100e-6, 10001)
+    ramp = 0.5 - 1e3 * times
+    course = ramp_course(times, ramp, 10e-6, counts=(0, 40))
+    assert course[0] == pytest.approx(0.49, abs=1e-6)
+    assert course[40] == pytest.approx(0.48, abs=1e-6)
+    with pytest.raises(MeasureError):
+        ramp_course(times, ramp, 95e-6, counts=(0, 40))

@@ -24,6 +24,7 @@ def record(hit_counts, codes, step=10e-9, releases=(RELEASE,)):
     table["v(sleep)"] = sleep
     phase = np.mod(time - FIRST, SLOT)
     table["v(ramp_rst)"] = np.where((time < FIRST) | (phase < HOLD), VDDL, 0.0)
+    table["v(ramp)"] = np.where((time < FIRST) | (phase < HOLD), 0.48, 0.48 - 1.45e-3 * (phase - HOLD) / COUNT)
     table["v(hit)"] = np.zeros_like(time)
     table["v(valid)"] = np.zeros_like(time)
     table["v(others)"] = np.zeros_like(time)
@@ -47,6 +48,8 @@ def test_first_row_against_the_settled_one():
     assert result["logic_code_second"] == 99
     assert result["first_ramp_us"] == pytest.approx(36 * COUNT * 1e6, abs=0.02)
     assert result["first_valid_us"] == pytest.approx((SLOT + 36 * COUNT) * 1e6, abs=0.02)
+    assert result["ramp_settled_0_v"] == pytest.approx(0.48, abs=1e-3)
+    assert result["ramp_first_200_v"] == pytest.approx(0.48 - 0.29, abs=1e-3)
 
 
 def test_error_is_the_same_in_both_orders():

@@ -1,5 +1,6 @@
 """Column model fed by block runs at one corner, and its codes against a column transient."""
 
+import math
 import os
 import pathlib
 import re
@@ -10,8 +11,9 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
 
 import column_post  # noqa: E402
-from column_model import (COUNT_S, FULL_CODE, ColumnModel, Delay, ModelError, Ramp,  # noqa: E402
-                          Transfer, crossing_count, largest_error)
+from column_model import (COUNT_S, FULL_CODE, LEADS, ColumnModel, Delay, Kick,  # noqa: E402
+                          ModelError, Ramp, Transfer, crossing_count, exposure_counts,
+                          largest_error, lead_window)
 from measure import (MeasureError, crossings, first_crossing, fractional_code,  # noqa: E402
                      read_table, value_at)
 from spicerun import ROOT, Setting, echoed  # noqa: E402
@@ -24,8 +26,9 @@ EDGE_S = 2e-9
 SELECT_S = 5e-9
 
 # transfer: photodiode steps above vrst, wide enough for the reset injection and
-# select kick below the dark level and for the brightest delay run
-TRANSFER_STEPS_MV = tuple(range(-40, 281, 20))
+# select kick below the dark level, and at the top for a pixel lit at a short lead,
+# which only leaves the transfer once its switching level is below the whole ramp
+TRANSFER_STEPS_MV = tuple(range(-40, 341, 20))
 COARSE_HALF_V = 0.1
 COARSE_STEP_MV = 4
 SECOND_HALF_V = 0.015
@@ -60,6 +63,24 @@ SPREAD_STEP_MV = 5
 OVER_RANGE_V = 0.4
 RAMP_RUN_FIRST_V = 0.1
 COMPARED_ROWS = ("dark", "mid", "full")
+
+# transfer against light
+LIGHT_LEADS = (1, 2, 4, 8, 16, 32, 64, 127)
+LIGHT_LIMIT_LSB = 2.0
+
+# light run: rows 0 to 2 lit, read in slots lead to lead + 2, the bright row
+# first so that the dark row is selected right after a crossing
+LIGHT_ROWS = (("full", 0.2), ("dark", 0.0), ("mid", 0.1))
+WIRED_ROWS = 6
+LIGHT_ON_S = 1e-6
+# the logic leaves reset at 0.1 us and its first slot starts after t_wake, near
+# 7.5 us, and the last code is strobed about 3 counts into the slot after its own
+LOGIC_FIRST_SLOT_S = 7.5e-6
+LIGHT_TAIL_S = 8 * COUNT_S
+LINE_TOLERANCE_S = COUNT_S / 2
+STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CODE_BITS = 8
+
 SLICE = ("spice/slice.spice",)
 DRIVE = ("benches/column_drive.inc",)
 CMP_NODE = "xslice.xpixel0.cmp"
@@ -387,7 +408,7 @@ def delay_records(table, vddl, transfer, slots):
             raise MeasureError(f"in delay run {row} the ramp never passes the switching level")
         cross, pd_cross = found
         records.append({"pd": pd_cross, "pd_start": value_at(time, pd, start), "start": start,
-                        "hit": hit, "delay": hit - cross})
+                        "hit": hit, "delay": hit - cross, "cross": cross, "late": slot["late"]})
     return records
 
 
@@ -468,6 +489,227 @@ def column_deck(setting):
                         f".save {probes}", control)
 
 
+def light_inl(model):
+    """INL against light at every lead, and the window of leads that hold it."""
+    results = {lead: model.light_inl(lead) for lead in LEADS}
+    return results, lead_window(results, LIGHT_LIMIT_LSB)
+
+
+def run_lead(results, window):
+    """The shortest lead that holds the INL against light, or else the lead of
+    least INL, so that the light run always has a lead to confirm."""
+    if window[0] is not None:
+        return window[0]
+    return min(LEADS, key=lambda lead: results[lead]["endpoint"])
+
+
+def lead_drive(text, lead):
+    """The logic_drive subcircuit as logic_drive_lead, with ahead wired to lead
+    and the cosimulated library at its full path."""
+    exposure_counts(lead)
+    bits = " ".join("vddl" if lead >> bit & 1 else "vss" for bit in range(6, -1, -1))
+    text, renamed = re.subn(r"^\.subckt\s+logic_drive\b", ".subckt logic_drive_lead", text,
+                            flags=re.MULTILINE | re.IGNORECASE)
+    text, wired = re.subn(r"^(ainputs\s+\[reset_b\s+sleep_b\s+hit_b)(\s+(vss|vddl)){7}\s*\]",
+                          lambda match: f"{match.group(1)} {bits}]", text,
+                          flags=re.MULTILINE | re.IGNORECASE)
+    if renamed != 1 or wired != 1 or "$ROOT" not in text:
+        raise MeasureError("the logic drive has no single subcircuit, ahead bridge or library path")
+    return text.replace("$ROOT", str(ROOT))
+
+
+def standard_cells(environ=os.environ):
+    try:
+        path = pathlib.Path(environ["PDK_ROOT"]) / STANDARD_CELLS
+    except KeyError as error:
+        raise MeasureError("PDK_ROOT is not set") from error
+    if not path.is_file():
+        raise MeasureError(f"no standard cells at {path}")
+    return path
+
+
+def light_deck(setting, lead, farads, rows=LIGHT_ROWS):
+    """Constant light on rows 0 to 2, read with the conversion logic in the loop
+    at the given lead, until the last row's code is strobed.
+
+    Each current gives its row the planned swing by the ramp start on the
+    model's photodiode node.
+    """
+    drive = setting.folder / "logic_drive_lead.inc"
+    drive.write_text(lead_drive((ROOT / "benches" / "logic_drive.inc").read_text(), lead))
+    wired = range(WIRED_ROWS)
+    body = column_lines([f"sel{row}" for row in wired], [f"rwl{row}" for row in wired],
+                        [f"rst{row}" for row in wired])
+    body += ["xdreset reset_n vss vddl drive_pulse start=100n width=1",
+             "xlogic vddl vss reset_n sleep hit",
+             "+ " + " ".join(f"{line}{row}" for line in ("sel", "rwl", "rst") for row in wired),
+             "+ pre_n ramp_rst valid " + " ".join(f"code{bit}" for bit in reversed(range(CODE_BITS)))
+             + " others logic_drive_lead"]
+    exposure = exposure_counts(lead) * COUNT_S
+    for row, (_, light) in enumerate(rows):
+        if light > 0:
+            current = farads * light / exposure
+            body.append(f"iph{row} vss pd{row} "
+                        + pwl([(0, 0), (LIGHT_ON_S, 0), (LIGHT_ON_S + EDGE_S, current)]))
+    probes = ["v(hit)", "v(ramp_rst)", "v(valid)", "v(others)"]
+    probes += [f"v(code{bit})" for bit in range(CODE_BITS)]
+    probes += [f"v(pd{row})" for row in range(len(rows))]
+    probes += [f"v({line}{row})" for line in ("sel", "rwl", "rst") for row in wired]
+    body.append(".save " + " ".join(probes))
+    stop = LOGIC_FIRST_SLOT_S + (lead + len(rows)) * SLOT_S + LIGHT_TAIL_S
+    control = ("set wr_singlescale\nset wr_vecnames\n"
+               f"tran 5n {stop:g} 0 50n\nwrdata model_light.dat " + " ".join(probes))
+    return setting.deck("model_light.sp", "model bench, constant light with the logic in the loop",
+                        SLICE + ("spice/column.spice",) + DRIVE + (str(drive), str(standard_cells())),
+                        "\n".join(body), control)
+
+
+def light_columns(rows=LIGHT_ROWS):
+    columns = ["v(hit)", "v(ramp_rst)", "v(valid)", "v(others)"]
+    columns += [f"v(code{bit})" for bit in range(CODE_BITS)]
+    columns += [f"v(pd{row})" for row in range(len(rows))]
+    return columns + [f"v({line}{row})" for line in ("sel", "rwl", "rst") for row in range(WIRED_ROWS)]
+
+
+def line_fault(time, line, half, high_from=None, high_to=None, tolerance=LINE_TOLERANCE_S):
+    """What is wrong with a row line that must be high from high_from to high_to
+    and low at every other time, each edge within tolerance, or None."""
+    high = line > half
+    if high_from is None:
+        return None if not np.any(high) else f"high at {time[np.argmax(high)]:.4g} s"
+    core = (time >= high_from + tolerance) & (time <= high_to - tolerance)
+    outside = (time < high_from - tolerance) | (time > high_to + tolerance)
+    if np.any(core & ~high):
+        return f"low at {time[np.argmax(core & ~high)]:.4g} s"
+    if np.any(outside & high):
+        return f"high at {time[np.argmax(outside & high)]:.4g} s"
+    return None
+
+
+def check_row_lines(table, vddl, lead, slot_starts):
+    """Every wired row line against the sequence that the lead sets.
+
+    Rows above 5 are not wired, and others rises once the reset pointer reaches
+    row 6 in slot 6, so it stands in for them only until then. It must stay low
+    up to that slot and rise inside its hold. Row r is reset in slot r and read
+    in slot lead + r, and each of sel, rwl and rst must be high in exactly that
+    window of its slot and low elsewhere in the record.
+    """
+    time, half = table["time"], vddl / 2
+
+    def slot(index):
+        return slot_starts[0] + index * SLOT_S
+
+    faults = []
+    for row in range(WIRED_ROWS):
+        reset, read = slot(row), slot(lead + row)
+        windows = {"rst": (reset + COUNT_S, reset + (HOLD_S - COUNT_S)),
+                   "sel": (read, read + SLOT_S),
+                   "rwl": (read + HOLD_S, read + SLOT_S)}
+        for line, (begin, end) in windows.items():
+            if begin > time[-1]:
+                begin = end = None
+            fault = line_fault(time, table[f"v({line}{row})"], half, begin, end)
+            if fault:
+                faults.append(f"{line}{row} {fault}")
+    others = table["v(others)"]
+    flagged = crossings(time, others, half, "rise")
+    if others[0] > half:
+        faults.append("others is high at the start")
+    elif slot(6) + HOLD_S <= time[-1]:
+        if not flagged or not slot(6) <= flagged[0] <= slot(6) + HOLD_S:
+            faults.append("others does not rise first in the hold of slot 6")
+    elif flagged:
+        faults.append(f"others rises at {flagged[0]:.4g} s")
+    if faults:
+        raise MeasureError("row lines off the sequence: " + "; ".join(faults))
+
+
+def light_records(table, vddl, lead, rows=LIGHT_ROWS):
+    """Logic code and photodiode at the ramp start of each lit row, read in slots
+    lead onwards, after the row lines are checked against the sequence."""
+    time, half = table["time"], vddl / 2
+    starts = crossings(time, table["v(ramp_rst)"], half, "fall")
+    if len(starts) < lead + len(rows):
+        raise MeasureError(f"the light run holds {len(starts)} ramp starts, expected {lead + len(rows)}")
+    slot_starts = [start - HOLD_S for start in starts]
+    for index, start in enumerate(slot_starts):
+        if abs(start - slot_starts[0] - index * SLOT_S) > LINE_TOLERANCE_S:
+            raise MeasureError(f"ramp start {index} is off the slot grid")
+    check_row_lines(table, vddl, lead, slot_starts)
+
+    strobes = crossings(time, table["v(valid)"], half, "rise")
+    if len(strobes) != len(rows):
+        raise MeasureError(f"the logic strobed {len(strobes)} codes for {len(rows)} read rows")
+    records = []
+    for index, ((name, light), strobe) in enumerate(zip(rows, strobes)):
+        start = starts[lead + index]
+        if not start < strobe < start + SLOT_S:
+            raise MeasureError(f"the code of row {index} is strobed outside its conversion")
+        bits = [value_at(time, table[f"v(code{bit})"], strobe + COUNT_S / 2) > half
+                for bit in range(CODE_BITS)]
+        records.append({"row": name, "planned": light, "start": start,
+                        "pd": value_at(time, table[f"v(pd{index})"], start),
+                        "code": sum(1 << bit for bit, high in enumerate(bits) if high)})
+    return records
+
+
+def compare_light(model, lead, records):
+    """Model code of each row at its light, taken as its photodiode's rise over
+    the dark row's at the ramp start, and the model's dark level there moved to
+    the run's own.
+
+    The delay runs reset every row at once from bench drivers, and the logic
+    one row at a time through kit buffers, and their dark levels differ by a
+    few millivolts. The model is fed the run's dark level, as it is fed pd at
+    the crossing in the comparison with the column bench, and the shift is
+    printed beside the codes.
+    """
+    dark = [record for record in records if record["planned"] == 0]
+    if len(dark) != 1:
+        raise MeasureError("the light run needs one dark row")
+    fed = model.with_dark_start(dark[0]["pd"])
+    rows = []
+    for record in records:
+        light = 0.0 if record is dark[0] else record["pd"] - dark[0]["pd"]
+        if record is not dark[0] and light <= 0:
+            raise MeasureError(f"the {record['row']} row did not rise above the dark row")
+        rows.append({**record, "light": light, "model_code": fed.light_code(lead, light),
+                     "own_dark_code": model.light_code(lead, light),
+                     "dark_shift": dark[0]["pd"] - model.dark_start_v})
+    return rows
+
+
+def light_figures(results, window, run_at, comparison=None):
+    result = {}
+    for lead in LIGHT_LEADS:
+        result[f"inl_light_{lead}_lsb"] = results[lead]["endpoint"]
+    for lead in LIGHT_LEADS:
+        result[f"light_full_code_{lead}"] = results[lead]["full_code"]
+    result["light_lead_min"] = math.nan if window[0] is None else window[0]
+    result["light_lead_max"] = math.nan if window[1] is None else window[1]
+    if comparison is None:
+        return result
+    result["light_run_lead"] = run_at
+    result["light_error_lsb"] = largest_error([row["model_code"] for row in comparison],
+                                              [row["code"] for row in comparison])
+    result["light_error_own_dark_lsb"] = largest_error([row["own_dark_code"] for row in comparison],
+                                                       [row["code"] for row in comparison])
+    result["light_dark_shift_mv"] = 1e3 * comparison[0]["dark_shift"]
+    for row in comparison:
+        result[f"light_{row['row']}_mv"] = 1e3 * row["light"]
+        result[f"light_logic_code_{row['row']}"] = row["code"]
+        result[f"light_model_code_{row['row']}"] = row["model_code"]
+    return result
+
+
+def corner_name(environ=os.environ):
+    try:
+        return environ["SIGNOFF_CORNER"]
+    except KeyError as error:
+        raise MeasureError("no corner name") from error
+
+
 def temperature_c(environ=os.environ):
     try:
         return float(environ["SIGNOFF_TEMP"])
@@ -475,14 +717,24 @@ def temperature_c(environ=os.environ):
         raise MeasureError(f"no corner temperature: {error}") from error
 
 
+def kick_rises(records, farads):
+    """Rise of each delay run's photodiode from the ramp start to the crossing,
+    less what its late light gives it on the measured node."""
+    return np.array([record["pd"] - record["pd_start"]
+                     - record["late"] * (record["cross"] - record["start"]) / farads
+                     for record in records])
+
+
 def build_model(transfer, ramp, records, found, sigma_v, farads, temperature):
     counts = [crossing_count(ramp, transfer, record["pd"]) for record in records]
     if any(count is None for count in counts):
         raise MeasureError("a delay run's pd crosses past the end of the model ramp")
     delay = Delay(np.array(counts), np.array([record["delay"] for record in records]))
+    kick = Kick(np.array(counts), kick_rises(records, farads))
     return ColumnModel(ramp=ramp, transfer=transfer, delay=delay, dark_pd_v=records[0]["pd"],
                        switching_sigma_v=sigma_v, noise_v=found["noise_mv"] / 1000,
-                       pd_farads=farads, temperature_c=temperature)
+                       pd_farads=farads, temperature_c=temperature, kick=kick,
+                       dark_start_v=records[0]["pd_start"])
 
 
 def crossing_pds(table, transfer, conversions):
@@ -613,6 +865,20 @@ def main():
         conversions = column_post.conversions(table, setting.vddl, rows=COMPARED_ROWS)
         comparison = compare(model, crossing_pds(table, transfer, conversions))
         result = figures(model, straight, comparison, records, found, points, load_edge)
+
+        light_results, window = light_inl(model)
+        if window[0] is None:
+            print(f"model_bench: no lead holds the INL against light within {LIGHT_LIMIT_LSB:g} LSB",
+                  file=sys.stderr)
+        run_at = run_lead(light_results, window)
+        # One light run confirms the model, at tt alone, because it is the longest
+        # deck of the bench: the logic runs the reset pointer alone for the whole lead.
+        light_comparison = None
+        if corner_name() == "tt":
+            setting.run(light_deck(setting, run_at, farads))
+            table = read_table(setting.folder / "model_light.dat", light_columns())
+            light_comparison = compare_light(model, run_at, light_records(table, setting.vddl, run_at))
+        result.update(light_figures(light_results, window, run_at, light_comparison))
     except (MeasureError, ModelError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

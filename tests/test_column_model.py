@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from column_model import (COUNT_S, ELECTRON_C, FULL_CODE, ColumnModel, Delay, ModelError, Ramp,
-                          Transfer, crossing_count, largest_error, nonlinearity)
+from column_model import (COUNT_S, ELECTRON_C, FULL_CODE, LEADS, ColumnModel, Delay, Kick,
+                          ModelError, Ramp, Transfer, crossing_count, exposure_counts,
+                          largest_error, lead_window, lit_crossing_count, nonlinearity)
 
 START_V = 0.44
 SLOPE_V_PER_S = 1.5e-3 / COUNT_S
@@ -24,7 +25,8 @@ def linear_transfer(gain=1.2, dark_level=0.40):
 
 def model(ramp=None, transfer=None, delay=None, **overrides):
     settings = dict(dark_pd_v=0.42, switching_sigma_v=5e-3, noise_v=0.2e-3, pd_farads=40e-15,
-                    temperature_c=27.0)
+                    temperature_c=27.0, kick=Kick(np.array([0.0, 255.0]), np.zeros(2)),
+                    dark_start_v=0.42)
     settings.update(overrides)
     return ColumnModel(ramp=ramp or straight_ramp(), transfer=transfer or linear_transfer(),
                        delay=delay or Delay(np.array([0.0, 255.0]), np.array([500e-9, 500e-9])),
@@ -184,3 +186,152 @@ def test_ramp_ending_inside_the_swing_clips_at_full_scale():
     assert codes[-1] == FULL_CODE
     assert np.argmax(codes >= FULL_CODE) == pytest.approx(95, abs=1)
     assert column.inl()["endpoint"] == pytest.approx(100, abs=3)
+
+
+def test_exposure_runs_from_the_reset_end_to_the_ramp_start():
+    assert exposure_counts(1) == 265
+    assert exposure_counts(16) == 4225
+    assert exposure_counts(127) == 33529
+    for lead in (0, 128, 1.5, True, None):
+        with pytest.raises(ModelError):
+            exposure_counts(lead)
+
+
+def test_lit_crossing_of_a_straight_column():
+    """0.44 - 1.5 mV n = 0.40 - 1.2 (0.05 + r n), so n = 0.1 / (1.5 mV - 1.2 r)."""
+    ramp, transfer = straight_ramp(), linear_transfer()
+    assert lit_crossing_count(ramp, transfer, 0.45, 0.0) == pytest.approx(66.6667, abs=1e-3)
+    assert lit_crossing_count(ramp, transfer, 0.45, 0.0) == pytest.approx(
+        crossing_count(ramp, transfer, 0.45), abs=1e-6)
+    assert lit_crossing_count(ramp, transfer, 0.45, 0.25e-3) == pytest.approx(83.3333, abs=1e-3)
+    assert lit_crossing_count(ramp, transfer, 0.45, 0.5e-3) == pytest.approx(111.1111, abs=1e-3)
+
+
+def test_lit_crossing_at_both_ends():
+    ramp = straight_ramp()
+    # switched in the hold, and still rising past the ramp end
+    assert lit_crossing_count(ramp, linear_transfer(dark_level=0.45), 0.40, 1e-3) == 0.0
+    assert lit_crossing_count(ramp, linear_transfer(), 0.69, 1e-5) is None
+
+
+def test_lit_photodiode_past_the_transfer_top():
+    ramp = straight_ramp()
+    # the last switching level, -0.32 V, lies below the whole ramp, so it never crosses
+    deep = Transfer(PD, 0.40 - 2.4 * (PD - PD[0]))
+    assert lit_crossing_count(ramp, deep, 0.65, 1e-3) is None
+    # here the last switching level, 0.10 V, lies inside the ramp, and the model can't tell
+    with pytest.raises(ModelError):
+        lit_crossing_count(ramp, linear_transfer(gain=1.0), 0.65, 1e-3)
+
+
+def test_lit_crossing_refuses_bad_light():
+    ramp, transfer = straight_ramp(), linear_transfer()
+    with pytest.raises(ModelError):
+        lit_crossing_count(ramp, transfer, 0.45, -1e-4)
+    with pytest.raises(ModelError):
+        lit_crossing_count(ramp, transfer, 0.45, float("nan"))
+    with pytest.raises(ModelError):
+        lit_crossing_count(ramp, transfer, 0.39, 0.0)
+
+
+def straight_light(lead, light):
+    """c of the straight column at its 2-count delay: (A + 1.2 L) / (S - 1.2 L / E) + 2,
+    with A = 0.44 - 0.376 V from the dark level 0.42 V."""
+    exposure = exposure_counts(lead)
+    return (0.064 + 1.2 * light) / (1.5e-3 - 1.2 * light / exposure) + 2
+
+
+def test_light_code_of_a_straight_column():
+    column = model()
+    assert column.light_fraction(16, 0.0) == pytest.approx(straight_light(16, 0.0), abs=1e-4)
+    assert column.light_fraction(16, 0.2) == pytest.approx(212.64, abs=0.01)
+    assert column.light_fraction(16, 0.2) == pytest.approx(straight_light(16, 0.2), abs=1e-4)
+    assert column.light_fraction(4, 0.1) == pytest.approx(straight_light(4, 0.1), abs=1e-4)
+    assert column.light_code(16, 0.2) == 212
+
+
+def test_light_inl_of_a_straight_column():
+    """Only the rise through the conversion bends it: about 1.6 LSB at lead 16."""
+    column = model()
+    for lead in (4, 16, 127):
+        light = np.linspace(0, 0.2, 201)
+        codes = straight_light(lead, light)
+        line = codes[0] + (codes[-1] - codes[0]) * light / 0.2
+        expected = np.max(np.abs(codes - line))
+        result = column.light_inl(lead)
+        assert result["endpoint"] == pytest.approx(expected, rel=1e-3)
+        assert not result["clipped"]
+    assert column.light_inl(16)["endpoint"] == pytest.approx(1.62, abs=0.01)
+    assert column.light_inl(127)["endpoint"] < 0.3
+
+
+def test_light_inl_shows_clipping():
+    """At lead 1 the bright pixels never cross and read 255, and the INL takes them so."""
+    column = model()
+    light, codes = column.light_swing(1)
+    clipped = straight_light(1, light) >= FULL_CODE
+    assert np.all(codes[clipped] == FULL_CODE) and clipped.any()
+    result = column.light_inl(1)
+    assert result["clipped"] and result["full_code"] == FULL_CODE
+    line = codes[0] + (FULL_CODE - codes[0]) * light / 0.2
+    assert result["endpoint"] == pytest.approx(np.max(np.abs(codes - line)), rel=1e-6)
+    assert result["endpoint"] > 50
+
+
+def test_light_refuses_bad_inputs():
+    column = model()
+    for lead, light in ((0, 0.1), (128, 0.1), (16, -0.01), (16, float("nan"))):
+        with pytest.raises(ModelError):
+            column.light_fraction(lead, light)
+
+
+def leads(inl, clipped=()):
+    return {lead: {"endpoint": inl(lead), "clipped": lead in clipped} for lead in LEADS}
+
+
+def test_lead_window_of_leads_that_hold():
+    assert lead_window(leads(lambda lead: 100.0 / lead)) == (50, 127)
+    # light bows short leads and the kick long ones
+    assert lead_window(leads(lambda lead: 50.0 / lead + lead / 60)) == (36, 84)
+    assert lead_window(leads(lambda lead: 3.0 if lead == 80 else 100.0 / lead)) == (50, 79)
+    assert lead_window(leads(lambda lead: 100.0 / lead, clipped=(50, 51))) == (52, 127)
+    assert lead_window(leads(lambda lead: 0.5)) == (1, 127)
+    assert lead_window(leads(lambda lead: 0.5), limit_lsb=0.4) == (None, None)
+
+
+def test_lead_window_needs_every_lead():
+    results = leads(lambda lead: 1.0)
+    del results[37]
+    with pytest.raises(ModelError):
+        lead_window(results)
+    with pytest.raises(ModelError):
+        lead_window(leads(lambda lead: float("nan") if lead == 90 else 1.0))
+
+
+def test_lit_crossing_with_the_kick():
+    """A kick of 3 mV at every count is 3.6 mV of switching level, 2.4 counts, and a kick
+    growing by 10 uV a count acts as light: n = 0.1 / (1.5 mV - 12 uV)."""
+    ramp, transfer = straight_ramp(), linear_transfer()
+    flat = Kick(np.array([0.0, 255.0]), np.full(2, 3e-3))
+    growing = Kick(np.array([0.0, 255.0]), np.array([0.0, 2.55e-3]))
+    assert lit_crossing_count(ramp, transfer, 0.45, 0.0, flat) == pytest.approx(66.6667 + 2.4, abs=1e-3)
+    assert lit_crossing_count(ramp, transfer, 0.45, 0.0, growing) == pytest.approx(67.2043, abs=1e-3)
+
+
+def test_light_starts_from_the_dark_level_at_the_ramp_start():
+    kick = Kick(np.array([0.0, 255.0]), np.full(2, 3e-3))
+    column = model(kick=kick, dark_start_v=0.417)
+    # pd at the crossing is 0.417 + 0.003, the dark level of the straight column
+    assert column.light_fraction(16, 0.0) == pytest.approx(column.fraction(0.42), abs=1e-4)
+    moved = column.with_dark_start(0.427)
+    assert moved.light_fraction(16, 0.0) == pytest.approx(column.fraction(0.43), abs=1e-4)
+    assert column.dark_start_v == 0.417
+
+
+def test_garbled_kick_fails():
+    with pytest.raises(ModelError):
+        Kick(np.array([10.0, 10.0]), np.array([1e-3, 2e-3]))
+    with pytest.raises(ModelError):
+        Kick(np.array([10.0, 20.0]), np.array([1e-3, np.nan]))
+    with pytest.raises(ModelError):
+        Kick(np.array([10.0]), np.array([1e-3]))

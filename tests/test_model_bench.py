@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import model_bench
-from column_model import COUNT_S, Ramp, Transfer
+from column_model import COUNT_S, LEADS, ModelError, Ramp, Transfer
 from measure import MeasureError
 
 VDDL = 1.8
@@ -341,3 +341,167 @@ def test_swing_file_of_a_bowed_ramp(tmp_path):
     # a ramp that sags below its line crosses early, so the codes sit below the end-point line
     assert np.min(data["endpoint_error_lsb"]) < -0.5
     assert np.max(data["endpoint_error_lsb"]) < 1e-6
+
+
+def test_lead_drive_wires_ahead_to_the_lead():
+    text = (model_bench.ROOT / "benches" / "logic_drive.inc").read_text()
+    one = model_bench.lead_drive(text, 1)
+    assert ".subckt logic_drive_lead " in one and "$ROOT" not in one
+    assert "[reset_b sleep_b hit_b vss vss vss vss vss vss vddl]" in one
+    assert str(model_bench.ROOT / "build" / "cosim" / "column_logic.so") in one
+    # 100 = 1100100, da6 first
+    assert "[reset_b sleep_b hit_b vddl vddl vss vss vddl vss vss]" in model_bench.lead_drive(text, 100)
+
+
+def test_lead_drive_needs_its_bridge_and_a_lead_in_range():
+    text = (model_bench.ROOT / "benches" / "logic_drive.inc").read_text()
+    with pytest.raises(MeasureError):
+        model_bench.lead_drive(text.replace("hit_b vss", "hit_b gnd"), 12)
+    with pytest.raises(MeasureError):
+        model_bench.lead_drive(text.replace(".subckt logic_drive", ".subckt drive"), 12)
+    for lead in (0, 128):
+        with pytest.raises(ModelError):
+            model_bench.lead_drive(text, lead)
+
+
+FIRST = 7.5e-6
+
+
+def light_table(lead, codes=(201, 18, 110), pd_starts=(0.63, 0.43, 0.53), fault=None):
+    """Row lines, strobes and photodiodes of the logic's light run on a 10 ns grid."""
+    rows = len(codes)
+
+    def slot(index):
+        return FIRST + index * SLOT
+
+    stop = slot(lead + rows) + 8 * COUNT_S
+    time = np.arange(0, stop, 10e-9)
+    table = {"time": time}
+    phase = (time - FIRST) % SLOT
+    running = time >= FIRST
+    table["v(ramp_rst)"] = np.where(running & (phase >= HOLD), 0.0, VDDL)
+    table["v(hit)"] = np.zeros_like(time)
+
+    def high(begin, end):
+        return np.where((time >= begin) & (time < end), VDDL, 0.0)
+
+    for row in range(model_bench.WIRED_ROWS):
+        table[f"v(rst{row})"] = high(slot(row) + COUNT_S, slot(row) + 7 * COUNT_S)
+        table[f"v(sel{row})"] = high(slot(lead + row), slot(lead + row + 1))
+        table[f"v(rwl{row})"] = high(slot(lead + row) + HOLD, slot(lead + row + 1))
+    table["v(others)"] = np.where(time >= slot(6) + COUNT_S, VDDL, 0.0)
+    table["v(valid)"] = np.zeros_like(time)
+    bits = np.zeros((8, time.size))
+    for index, code in enumerate(codes):
+        strobe = slot(lead + index) + HOLD + (code + 3) * COUNT_S
+        table["v(valid)"] += high(strobe, strobe + COUNT_S)
+        for bit in range(8):
+            bits[bit][time >= strobe] = VDDL * (code >> bit & 1)
+    for bit in range(8):
+        table[f"v(code{bit})"] = bits[bit]
+    for row, level in enumerate(pd_starts):
+        table[f"v(pd{row})"] = np.full_like(time, level)
+    if fault:
+        fault(table, slot)
+    return table
+
+
+def test_light_records_read_the_strobed_codes_in_row_order():
+    records = model_bench.light_records(light_table(4), VDDL, 4)
+    assert [record["row"] for record in records] == ["full", "dark", "mid"]
+    assert [record["code"] for record in records] == [201, 18, 110]
+    assert [record["pd"] for record in records] == pytest.approx([0.63, 0.43, 0.53])
+    assert records[0]["start"] == pytest.approx(FIRST + 4 * SLOT + HOLD, abs=20e-9)
+
+
+def test_light_records_with_others_outside_the_record():
+    # at lead 2 the record ends before slot 6, so others must stay low
+    assert len(model_bench.light_records(light_table(2), VDDL, 2)) == 3
+
+
+def wrong_line(name, begin_slot, end_slot=None):
+    def fault(table, slot):
+        time = table["time"]
+        end = slot(begin_slot + 1 if end_slot is None else end_slot)
+        table[name] = np.where((time >= slot(begin_slot)) & (time < end), VDDL, table[name])
+    return fault
+
+
+def test_light_records_catch_a_line_off_the_sequence():
+    for fault in (wrong_line("v(sel1)", 4),                # row 1 selected with row 0
+                  wrong_line("v(rwl2)", 2),                # a word line in the warm-up
+                  wrong_line("v(rst4)", 5),                # reset in the wrong slot
+                  wrong_line("v(others)", 3, 4)):          # a row above 5 before slot 6
+        with pytest.raises(MeasureError):
+            model_bench.light_records(light_table(4, fault=fault), VDDL, 4)
+
+    def no_select(table, slot):
+        table["v(sel2)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        model_bench.light_records(light_table(4, fault=no_select), VDDL, 4)
+
+
+def test_light_records_need_every_strobe_and_ramp():
+    def lost_strobe(table, slot):
+        table["v(valid)"] = np.where(table["time"] > slot(6), 0.0, table["v(valid)"])
+    with pytest.raises(MeasureError):
+        model_bench.light_records(light_table(4, fault=lost_strobe), VDDL, 4)
+    # read as if the lead were 5, the sequence is wrong
+    with pytest.raises(MeasureError):
+        model_bench.light_records(light_table(4), VDDL, 5)
+
+
+class LightStub:
+    """Model code of 1000 codes a volt of photodiode at the ramp start, plus the lead."""
+
+    def __init__(self, dark_start_v=0.435):
+        self.dark_start_v = dark_start_v
+
+    def with_dark_start(self, level_v):
+        return LightStub(level_v)
+
+    def light_code(self, lead, light_v):
+        return round(1000 * (self.dark_start_v + light_v)) + lead
+
+
+def test_compare_light_feeds_the_run_dark_level_and_each_row_light():
+    records = model_bench.light_records(light_table(4), VDDL, 4)
+    rows = model_bench.compare_light(LightStub(), 4, records)
+    assert [row["light"] for row in rows] == pytest.approx([0.2, 0.0, 0.1])
+    assert [row["model_code"] for row in rows] == [634, 434, 534]
+    assert [row["own_dark_code"] for row in rows] == [639, 439, 539]
+    assert rows[0]["dark_shift"] == pytest.approx(-0.005)
+    window = (12, 90)
+    figures = model_bench.light_figures({lead: {"endpoint": 1.0, "full_code": 200} for lead in LEADS},
+                                        window, 12, rows)
+    # logic codes 201, 18, 110
+    assert figures["light_error_lsb"] == 634 - 201
+    assert figures["light_error_own_dark_lsb"] == 639 - 201
+    assert figures["light_dark_shift_mv"] == pytest.approx(-5)
+    assert figures["light_full_mv"] == pytest.approx(200)
+    assert figures["light_logic_code_mid"] == 110 and figures["light_model_code_mid"] == 534
+    assert figures["light_lead_min"] == 12 and figures["light_lead_max"] == 90
+    assert figures["inl_light_127_lsb"] == 1.0
+
+
+def test_light_figures_without_a_window_or_a_run():
+    results = {lead: {"endpoint": 3.0 + lead / 100, "full_code": 200} for lead in LEADS}
+    figures = model_bench.light_figures(results, (None, None), 1)
+    assert np.isnan(figures["light_lead_min"]) and np.isnan(figures["light_lead_max"])
+    assert "light_error_lsb" not in figures
+    assert model_bench.run_lead(results, (None, None)) == 1
+    assert model_bench.run_lead(results, (20, 60)) == 20
+
+
+def test_compare_light_needs_a_lit_row_above_the_dark_one():
+    records = model_bench.light_records(light_table(4, pd_starts=(0.63, 0.43, 0.42)), VDDL, 4)
+    with pytest.raises(MeasureError):
+        model_bench.compare_light(LightStub(), 4, records)
+
+
+def test_kick_is_the_rise_to_the_crossing_less_the_late_light():
+    # 20 us of 0.37 nA on 37 fF is 0.2 mV
+    records = [{"pd": 0.4405, "pd_start": 0.4350, "start": 10e-6, "cross": 14e-6, "late": 0.0},
+               {"pd": 0.6252, "pd_start": 0.6120, "start": 50e-6, "cross": 70e-6, "late": 0.37e-12}]
+    rises = model_bench.kick_rises(records, 37e-15)
+    assert rises == pytest.approx([5.5e-3, 13.2e-3 - 0.2e-3], abs=1e-9)

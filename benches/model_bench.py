@@ -26,10 +26,16 @@ EDGE_S = 2e-9
 SELECT_S = 5e-9
 
 # transfer: photodiode steps above vrst, wide enough for the reset injection and
-# select kick below the dark level, and at the top for a pixel lit at a short lead,
-# which only leaves the transfer once its switching level is below the whole ramp
-TRANSFER_STEPS_MV = tuple(range(-40, 341, 20))
+# select kick below the dark level and for the brightest delay run
+TRANSFER_STEPS_MV = tuple(range(-40, 281, 20))
 COARSE_HALF_V = 0.1
+# A pixel lit at a short lead can rise past the last step before its crossing, so
+# where the last switching level is still inside the ramp the transfer gets one more
+# point, the pd whose switching level lies just below the ramp's lowest level. The
+# steps can't simply go higher, because the switching level dives there as the
+# comparator nears the PMOS limiter cap, and the window search loses it at ss_cold.
+TOP_MARGIN_V = 1e-3
+TOP_STEP_MV = 1
 COARSE_STEP_MV = 4
 SECOND_HALF_V = 0.015
 WINDOW_HALF_V = 0.006
@@ -177,6 +183,30 @@ def read_transfer(output, steps_mv=TRANSFER_STEPS_MV):
     if found["noise_mv"] <= 0:
         raise MeasureError("the noise estimate is not positive")
     return found, trips
+
+
+def top_deck(setting, level_v, vrst, steps_mv=TRANSFER_STEPS_MV):
+    """pd at which the switching level falls to level_v, from a sweep of pd
+    between the last transfer step and the over-range level with the selected
+    ramp line held at level_v."""
+    body = "\n".join(slice_dc_lines() + [f"vramp0 ramp0 vss {level_v:.6f}", "vsignal pd0 vss dc 0.45"])
+    low, high = vrst + steps_mv[-1] / 1000, vrst + OVER_RANGE_V
+    control = [f"dc vsignal {low:.6f} {high:.6f} {TOP_STEP_MV}m",
+               f"meas dc top find v(pd0) when {CMP}={setting.vdd / 2:g} cross=1",
+               'echo "top_v = $&top"']
+    return setting.deck("model_top.sp", "model bench, pd at the ramp's lowest level",
+                        SLICE + DRIVE, body, "\n".join(control))
+
+
+def top_level(ramp):
+    return float(np.min(ramp.level_v)) - TOP_MARGIN_V
+
+
+def with_top(transfer, pd_top_v, level_v):
+    """The transfer with one more point above its last step."""
+    if not pd_top_v > transfer.pd_v[-1]:
+        raise MeasureError(f"the top point at pd {pd_top_v:.4f} V is not above the transfer")
+    return Transfer(np.append(transfer.pd_v, pd_top_v), np.append(transfer.switching_v, level_v))
 
 
 def column_lines(sel, rwl, rst, subckt="column"):
@@ -840,6 +870,9 @@ def main():
         setting.run(ramp_deck(setting, vrst))
         ramp, load_edge = ramp_record(read_table(setting.folder / "model_ramp.dat",
                                                  ["v(hit)", "v(ramp_rst)", "v(ramp)"]), setting.vddl)
+        if transfer.switching_v[-1] >= top_level(ramp):
+            top = echoed(setting.run(top_deck(setting, top_level(ramp), vrst)), ["top_v"])["top_v"]
+            transfer = with_top(transfer, top, top_level(ramp))
 
         slots = delay_plan(ramp, transfer, vrst)
         setting.run(delay_deck(setting, ramp, slots))
@@ -879,6 +912,7 @@ def main():
             table = read_table(setting.folder / "model_light.dat", light_columns())
             light_comparison = compare_light(model, run_at, light_records(table, setting.vddl, run_at))
         result.update(light_figures(light_results, window, run_at, light_comparison))
+        result["transfer_top_mv"] = 1e3 * (transfer.pd_v[-1] - vrst)
     except (MeasureError, ModelError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

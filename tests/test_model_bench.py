@@ -505,3 +505,19 @@ def test_kick_is_the_rise_to_the_crossing_less_the_late_light():
                {"pd": 0.6252, "pd_start": 0.6120, "start": 50e-6, "cross": 70e-6, "late": 0.37e-12}]
     rises = model_bench.kick_rises(records, 37e-15)
     assert rises == pytest.approx([5.5e-3, 13.2e-3 - 0.2e-3], abs=1e-9)
+
+
+def test_top_point_lies_just_below_the_ramp_and_above_the_transfer():
+    ramp = straight_ramp()
+    level = model_bench.top_level(ramp)
+    assert level == pytest.approx(0.44 - 1.5e-3 * 256 - 1e-3, abs=1e-6)
+    # this transfer ends at 0.09 V, inside the ramp
+    pd = np.array([0.40, 0.50, 0.60, 0.70])
+    short = Transfer(pd, 0.45 - 1.2 * (pd - 0.40))
+    topped = model_bench.with_top(short, 0.75, level)
+    assert topped.pd_v[-1] == 0.75 and topped.switching_v[-1] == level
+    assert topped.level_v(0.60) == short.level_v(0.60)
+    with pytest.raises(MeasureError):
+        model_bench.with_top(short, 0.70, level)
+    with pytest.raises(ModelError):
+        model_bench.with_top(short, 0.75, 0.2)

@@ -838,10 +838,12 @@ def figures(model, straight, comparison, records, found, points, load_edge):
     }
     for name, value in model.saturation_noise_v().items():
         result[f"noise_{name}_mv"] = 1e3 * value
-    for swing, record, count in zip(DELAY_SWINGS_V, records, model.delay.count):
+    runs = zip(DELAY_SWINGS_V, records, model.delay.count, model.kick.rise_v)
+    for swing, record, count, rise in runs:
         label = f"{1000 * swing:.0f}mv"
         result[f"delay_{label}_ns"] = 1e9 * record["delay"]
         result[f"delay_{label}_count"] = count
+        result[f"kick_{label}_mv"] = 1e3 * rise
     for row in comparison:
         result[f"code_{row['row']}"] = row["code"]
         result[f"model_code_{row['row']}"] = row["model_code"]

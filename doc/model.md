@@ -1,6 +1,6 @@
 # Column model
 
-The column model predicts the code of a pixel from a few block runs at one corner, so that the linearity, the fixed-pattern noise and the saturation SNR of the 128-row column can be read without converting every row on transistors. The equations are in `model/column_model.py`, and `benches/model_bench.py` runs the blocks and feeds them at each corner (`make sim BENCH=model CORNER=tt`, or the model bench of `signoff/dashcolumn.toml`). The pixel and the limiter are simulated as extracted from the drawn slice and every other block as its schematic, so signoff labels the figures as schematic.
+The column model predicts the code of a pixel from a few block runs at one corner, so that the linearity, the fixed-pattern noise, the saturation SNR and the transfer against light of the 128-row column can be read without converting every row on transistors. The equations are in `model/column_model.py`, and `benches/model_bench.py` runs the blocks and feeds them at each corner (`make sim BENCH=model CORNER=tt`, or the model bench of `signoff/dashcolumn.toml`). The pixel and the limiter are simulated as extracted from the drawn slice and every other block as its schematic, so signoff labels the figures as schematic.
 
 ## Equations
 
@@ -44,6 +44,9 @@ The bench also prints the SNR with sigma_sw added, and the INL of the same colum
 | C_pd | the delay runs | photocharge of the lit rows against their rise, just before the first row select |
 | sigma_sw | 128 separately drawn pixels, each with its own limiters, mismatch on, the seed of the corner header | standard deviation of the pd at which cmp crosses VDDC/2, with the ramp at the mid-scale switching level |
 | v_n | the transfer deck | .noise at cmp from the pd source, 10 Hz to 1 GHz, over the gain at 10 Hz, with the held ramp's own noise included |
+| d_0 | the dark delay run | pd at its ramp start |
+| k(n_x) | the delay runs | rise of pd from the ramp start to the crossing, less the rise that the late light gives it on C_pd, linear in n_x between runs and held beyond them |
+| top point of V_sw(pd) | the slice at DC as for V_sw, with the selected ramp line held 1 mV below the lowest level of the recorded ramp | pd at which cmp crosses VDDC/2 in a sweep from vrst + 280 mV to vrst + 400 mV, taken only where V_sw(vrst + 280 mV) still lies inside the ramp |
 
 Each delay run's ramp falls to the recorded ramp's end level before its row is deselected, because that is where a column leaves the ramp line of a row it has just read.
 
@@ -52,6 +55,32 @@ The light stays on through every conversion, so pd keeps rising after the ramp s
 ## Agreement with the transistors
 
 The model's codes are compared with a column transient that converts the column bench's dark, mid-scale and full-scale rows on floating photodiodes, codes from the sensed edge. The column's rows are lit through the conversion as in the delay runs. The model is fed with each row's pd at its crossing, found on the column's own ramp as for the delay runs, and error_lsb is the largest difference of the codes.
+
+## Transfer against light
+
+The pixel has no shutter, so light keeps charging the photodiode through its own conversion. A pixel read N rows after its reset (the lead, set by the logic's `ahead` input) has been exposed for E = 264 N + 1 counts when its ramp starts, because every reset ends at count 7 of its slot, one count before that slot's ramp start. A pixel that crosses at count n has then gathered (E + n) / E times the light it held at the ramp start, so the code is not linear in light when the lead is short.
+
+We give the light as the swing L that it puts on the photodiode by the ramp start, and full scale is the light that gives the specification's 200 mV swing by then. The photodiode of a pixel under constant light is
+
+    pd(n) = d_0 + L (1 + n / E) + k(n)
+
+where d_0 is the dark level at the ramp start and k(n) the rise by a crossing at count n that the light does not explain. Most of k is the comparator's output kicking its own photodiode through M4 as it starts to rise before the crossing, from about 4.6 mV for a dark pixel to 11 mV near full scale at tt. The crossing n_x is the first count at which V_r(n) meets V_sw(pd(n)), and c = n_x + d(n_x) / T as for a still photodiode.
+
+The INL against light is the end-point nonlinearity of c over L from 0 to 200 mV in 1 mV steps, in LSB. A pixel that never crosses, or whose edge comes after 256 counts, reads 255, and c is held at 255 there as for the INL against pd. The end-point line then also ends at 255, so a clip shows as the distance of the flat top from that line. A lead at which any light in range reads 255 never counts as within 2 LSB.
+
+At a short lead the rise through the conversion bows the code below its end-point line. The kick grows more slowly than the code, and at ss_cold it falls again toward full scale, so at a long lead it bows the code above the line. The INL against light is therefore least at a middle lead, and the bench prints the window of leads that hold it within 2 LSB (light_lead_min to light_lead_max, every lead in between included). If no lead holds it, both print as nan and the light run below takes the lead of least INL. At lead 127 the INL against light is close to the INL against pd at the ramp start, which takes in the kick's curvature, while the INL row reads against pd at the crossing and leaves it out.
+
+When the lead is short, a photodiode can rise past the top transfer step (vrst + 280 mV) before it crosses. Where the switching level there still lies inside the ramp, the transfer gets one more point, the pd whose switching level is just below the ramp's lowest level, and a photodiode above it never crosses.
+
+## Light run with the logic in the loop
+
+One column transient at tt checks the transfer against light on transistors. The conversion logic runs through d_cosim with its `ahead` input wired to light_lead_min (the bench writes its own copy of the logic's drive subcircuit with those bits), and rows 0 to 2 are lit with constant currents from 1 us on. Row 0 gets full-scale light, row 1 none and row 2 mid-scale light, each sized on the model's C_pd, so the dark row is selected right after a crossing. With lead N the logic resets rows 0 onward in slots 0 onward, runs the reset pointer alone for N slots and reads row 0 in slot N. The run therefore lasts N + 3 slots and 2 us more for the last code to be strobed. It runs at tt alone because it is the longest deck of the bench. At lead 9 it simulates 0.80 ms of column, which took 84 s of CPU on its own.
+
+Rows above 5 are not wired in the cosimulation top, and its `others` output flags any line of those rows. It rises as soon as the reset pointer reaches row 6 in slot 6, so the bench requires it to stay low until the hold of slot 6 and to rise first inside that hold. Every wired row's sel must be high over its read slot, its rwl from that slot's ramp start, and its rst from count 1 to count 7 of its reset slot, each edge within half a count, and each line must be low at every other time in the record. Exactly three codes must be strobed, each inside its own row's conversion.
+
+The light of a row is its photodiode's rise over the dark row's at the ramp start. The delay runs reset every row at once through bench drivers, while the logic resets one row at a time through kit buffers, and the two dark levels at the ramp start differ by a few millivolts (light_dark_shift_mv). The model is therefore fed the run's own dark level, as it is fed pd at the crossing in the comparison with the column bench, and light_error_lsb is the largest difference of the codes. light_error_own_dark_lsb gives the same difference with the model's own dark level.
+
+In a first light run at lead 12 (tt), a model without k(n) read 6 and 5 codes below the logic's full-scale and mid-scale codes, while its dark code agreed.
 
 ## Results
 
@@ -72,3 +101,32 @@ Model figures from the whole `signoff run` of commit b4b92cc (the CI script on a
 | Ramp slope (mV a count) | | 1.48 | 1.35 | 1.62 |
 | Ramp error against a straight line, largest (mV) | | 3.23 | 3.76 | 3.37 |
 | Photodiode node (fF) | | 36.8 | 39.0 | 34.5 |
+
+The transfer against light and the light run come from `make sim BENCH=model` at each corner on commit 2a25415.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| INL against light, lead 1 (LSB) | 62.5 | 76.6 | 50.9 |
+| INL against light, lead 2 (LSB) | 16.4 | 29.7 | 17.8 |
+| INL against light, lead 4 (LSB) | 7.15 | 11.1 | 4.96 |
+| INL against light, lead 8 (LSB) | 2.34 | 4.90 | 1.18 |
+| INL against light, lead 16 (LSB) | 0.77 | 2.52 | 1.14 |
+| INL against light, lead 32 (LSB) | 1.46 | 1.66 | 1.75 |
+| INL against light, lead 64 (LSB) | 1.78 | 1.28 | 2.05 |
+| INL against light, lead 127 (LSB) | 1.94 | 1.36 | 2.20 |
+| Full-scale code at leads 1, 4, 16 and 127 | 255, 216, 190, 184 | 255, 246, 213, 205 | 255, 199, 177, 171 |
+| Leads within 2 LSB | 9 to 127 | 23 to 127 | 7 to 54 |
+| Kick of the 0, 60, 120, 180 and 240 mV delay runs (mV) | 4.6, 8.6, 10.0, 10.9, 11.5 | 4.4, 7.2, 7.7, 7.3, 6.0 | 5.6, 12.1, 15.4, 18.0, 20.3 |
+| Top transfer point above vrst (mV) | 285 | 280 | 316 |
+
+Leads from 23 to 54 hold the INL against light within 2 LSB at all three corners.
+
+The light run at tt, lead 9:
+
+| Row | Light (mV) | Logic code | Model code |
+|---|---|---|---|
+| Full scale | 184.2 | 178 | 177 |
+| Dark | 0 | 15 | 15 |
+| Mid-scale | 91.8 | 96 | 95 |
+
+light_error_lsb is 1. The run's dark level lies 4.6 mV below the model's, and with its own dark level the model reads 4 codes above the logic (light_error_own_dark_lsb).

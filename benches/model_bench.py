@@ -188,14 +188,26 @@ def read_transfer(output, steps_mv=TRANSFER_STEPS_MV):
 def top_deck(setting, level_v, vrst, steps_mv=TRANSFER_STEPS_MV):
     """pd at which the switching level falls to level_v, from a sweep of pd
     between the last transfer step and the over-range level with the selected
-    ramp line held at level_v."""
+    ramp line held at level_v, or nan if it never does."""
     body = "\n".join(slice_dc_lines() + [f"vramp0 ramp0 vss {level_v:.6f}", "vsignal pd0 vss dc 0.45"])
     low, high = vrst + steps_mv[-1] / 1000, vrst + OVER_RANGE_V
+    half = setting.vdd / 2
     control = [f"dc vsignal {low:.6f} {high:.6f} {TOP_STEP_MV}m",
-               f"meas dc top find v(pd0) when {CMP}={setting.vdd / 2:g} cross=1",
-               'echo "top_v = $&top"']
+               f"let lowest = vecmin({CMP})",
+               f"if lowest < {half:g}",
+               f"meas dc top find v(pd0) when {CMP}={half:g} cross=1",
+               'echo "top_v = $&top"',
+               "else",
+               'echo "top_v = nan"',
+               "end"]
     return setting.deck("model_top.sp", "model bench, pd at the ramp's lowest level",
                         SLICE + DRIVE, body, "\n".join(control))
+
+
+def read_top(output):
+    """The top point's pd, or None where an over-range pixel would still cross."""
+    value = echoed(output, ["top_v"])["top_v"]
+    return None if math.isnan(value) else value
 
 
 def top_level(ramp):
@@ -710,12 +722,40 @@ def compare_light(model, lead, records):
     return rows
 
 
+def light_section(setting, model, farads):
+    """Figures of the transfer against light, and of the light run at tt.
+
+    A column whose switching level never reaches the ramp's lowest level below
+    the over-range pd (a faulty one) leaves the model no transfer for a bright
+    pixel at a short lead. Its light figures then print as nan, so that the
+    rows on the figures above still judge it.
+    """
+    try:
+        results, window = light_inl(model)
+    except ModelError as error:
+        print(f"model_bench: no transfer against light: {error}", file=sys.stderr)
+        return light_figures(None, (None, None), None)
+    if window[0] is None:
+        print(f"model_bench: no lead holds the INL against light within {LIGHT_LIMIT_LSB:g} LSB",
+              file=sys.stderr)
+    run_at = run_lead(results, window)
+
+    # One light run confirms the model, at tt alone, because it is the longest
+    # deck of the bench: the logic runs the reset pointer alone for the whole lead.
+    comparison = None
+    if corner_name() == "tt":
+        setting.run(light_deck(setting, run_at, farads))
+        table = read_table(setting.folder / "model_light.dat", light_columns())
+        comparison = compare_light(model, run_at, light_records(table, setting.vddl, run_at))
+    return light_figures(results, window, run_at, comparison)
+
+
 def light_figures(results, window, run_at, comparison=None):
     result = {}
     for lead in LIGHT_LEADS:
-        result[f"inl_light_{lead}_lsb"] = results[lead]["endpoint"]
+        result[f"inl_light_{lead}_lsb"] = math.nan if results is None else results[lead]["endpoint"]
     for lead in LIGHT_LEADS:
-        result[f"light_full_code_{lead}"] = results[lead]["full_code"]
+        result[f"light_full_code_{lead}"] = math.nan if results is None else results[lead]["full_code"]
     result["light_lead_min"] = math.nan if window[0] is None else window[0]
     result["light_lead_max"] = math.nan if window[1] is None else window[1]
     if comparison is None:
@@ -873,8 +913,9 @@ def main():
         ramp, load_edge = ramp_record(read_table(setting.folder / "model_ramp.dat",
                                                  ["v(hit)", "v(ramp_rst)", "v(ramp)"]), setting.vddl)
         if transfer.switching_v[-1] >= top_level(ramp):
-            top = echoed(setting.run(top_deck(setting, top_level(ramp), vrst)), ["top_v"])["top_v"]
-            transfer = with_top(transfer, top, top_level(ramp))
+            top = read_top(setting.run(top_deck(setting, top_level(ramp), vrst)))
+            if top is not None:
+                transfer = with_top(transfer, top, top_level(ramp))
 
         slots = delay_plan(ramp, transfer, vrst)
         setting.run(delay_deck(setting, ramp, slots))
@@ -901,20 +942,8 @@ def main():
         comparison = compare(model, crossing_pds(table, transfer, conversions))
         result = figures(model, straight, comparison, records, found, points, load_edge)
 
-        light_results, window = light_inl(model)
-        if window[0] is None:
-            print(f"model_bench: no lead holds the INL against light within {LIGHT_LIMIT_LSB:g} LSB",
-                  file=sys.stderr)
-        run_at = run_lead(light_results, window)
-        # One light run confirms the model, at tt alone, because it is the longest
-        # deck of the bench: the logic runs the reset pointer alone for the whole lead.
-        light_comparison = None
-        if corner_name() == "tt":
-            setting.run(light_deck(setting, run_at, farads))
-            table = read_table(setting.folder / "model_light.dat", light_columns())
-            light_comparison = compare_light(model, run_at, light_records(table, setting.vddl, run_at))
-        result.update(light_figures(light_results, window, run_at, light_comparison))
         result["transfer_top_mv"] = 1e3 * (transfer.pd_v[-1] - vrst)
+        result.update(light_section(setting, model, farads))
     except (MeasureError, ModelError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

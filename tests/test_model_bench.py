@@ -521,3 +521,16 @@ def test_top_point_lies_just_below_the_ramp_and_above_the_transfer():
         model_bench.with_top(short, 0.70, level)
     with pytest.raises(ModelError):
         model_bench.with_top(short, 0.75, 0.2)
+
+
+def test_top_point_read_from_the_run():
+    assert model_bench.read_top("top_v = 0.7831\n") == pytest.approx(0.7831)
+    assert model_bench.read_top("top_v = nan\n") is None
+    with pytest.raises(MeasureError):
+        model_bench.read_top("top = 0.7831\n")
+
+
+def test_light_figures_of_a_column_without_a_transfer_against_light():
+    figures = model_bench.light_figures(None, (None, None), None)
+    assert all(np.isnan(figures[f"inl_light_{lead}_lsb"]) for lead in model_bench.LIGHT_LEADS)
+    assert np.isnan(figures["light_lead_min"]) and "light_error_lsb" not in figures

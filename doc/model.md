@@ -70,7 +70,7 @@ The INL against light is the end-point nonlinearity of c over L from 0 to 200 mV
 
 At a short lead the rise through the conversion bows the code below its end-point line. The kick grows more slowly than the code, and at ss_cold it falls again toward full scale, so at a long lead it bows the code above the line. The INL against light is therefore least at a middle lead, and the bench prints the window of leads that hold it within 2 LSB (light_lead_min to light_lead_max, every lead in between included). If no lead holds it, both print as nan and the light run below takes the lead of least INL. At lead 127 the INL against light is close to the INL against pd at the ramp start, which takes in the kick's curvature, while the INL row reads against pd at the crossing and leaves it out.
 
-When the lead is short, a photodiode can rise past the top transfer step (vrst + 280 mV) before it crosses. Where the switching level there still lies inside the ramp, the transfer gets one more point, the pd whose switching level is just below the ramp's lowest level, and a photodiode above it never crosses.
+When the lead is short, a photodiode can rise past the top transfer step (vrst + 280 mV) before it crosses. Where the switching level there still lies inside the ramp, the transfer gets one more point, the pd whose switching level is just below the ramp's lowest level, and a photodiode above it never crosses. A faulty column whose switching level never gets there below the over-range pd (400 mV above vrst) gets no transfer against light, and its light figures print as nan.
 
 ## Light run with the logic in the loop
 
@@ -102,7 +102,7 @@ Model figures from the whole `signoff run` of commit b4b92cc (the CI script on a
 | Ramp error against a straight line, largest (mV) | | 3.23 | 3.76 | 3.37 |
 | Photodiode node (fF) | | 36.8 | 39.0 | 34.5 |
 
-The transfer against light and the light run come from `make sim BENCH=model` at each corner on commit 2a25415.
+The transfer against light and the light run come from `make sim BENCH=model` at each corner on commit 560f4cd.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|

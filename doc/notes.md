@@ -326,3 +326,12 @@ The wake bench failed at ss_cold after the sense-stage rework with a woken code 
 ## Spread window of the model
 
 The model's spread deck sweeps each of 128 comparator copies over 30 mV either side of mid-scale. With M3 at W=1.5 L=1 the switching-point sigma over the copies is 8.5 to 8.8 mV, so a copy beyond 3.4 sigma left the window, and with the planted bias fault at ff_hot one copy did and the model stopped. The window is now 60 mV either side.
+
+## Resets across the ramp start
+
+The reset pointer held its row's rst high for the first 32 counts of the slot, so every reset ran 24 counts into the ramp of the row being read. A dark read pixel fires within those counts (code 15 to 22), and a fired pixel lifts vsc by up to 0.7 V until its row is deselected. Every floating photodiode follows vsc up through its M4 gate and down again at the next hold, so a whole rise-and-fall pair cancels. The photodiode held by its reset saw only the fall, and started its exposure a few millivolts low. With the logic in the loop at tt, a mid-scale row read right after a dark row read 114 where the same row after a full-scale row read 122 (crosstalk bench with the 32-count reset, 8.2 LSB).
+
+The reset now runs from count 1 to count 7 of the slot, inside the hold. The last read row is deselected at count 0 and vsc is back within 2 mV of its idle level by count 2 (ff_hot), so every exposing photodiode sees both edges of every fired row. The crosstalk bench gives 0.54 LSB (tt), 0.40 LSB (ss_cold) and 0.18 LSB (ff_hot) on commit 4db49cd. The wake-up wait now ends at the first rst rather than at the slot start, so the first ramp starts one count earlier, 35 to 36 counts after the release. The bench-driven resets of the column, power, delay, slice and model benches follow the same window.
+
+The planted fault reset_past_ramp_start sets the reset back to 32 counts, and the crosstalk row catches it.
+

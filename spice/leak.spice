@@ -13,9 +13,9 @@ XM4 cmp pd vsc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 m=112 ad=0.145 as=0.145
 XPD pd vdd sky130_fd_pr__diode_pd2nw_05v5 area=42.25 perim=26 rs_int=0 m=112
 XM1 pd vss vrst vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 m=112 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* rowsel transmission gates, off, with ramp_r at VDDC
+* rowsel transmission gates, off, with ramp_r at VDDC and the PMOS well at VDDC
 XTN vdd vss ramp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 m=112 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTP vdd vddl ramp vddl sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=112 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTP vdd vddl ramp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=112 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire of 112 rows at the drawn pixel's figures: 2.03 fF a row on bl, 2.85 on vdc,
 * 2.57 on vsc and 3.61 on vrst; the ramp line at an estimated 1.5 fF a row

@@ -10,7 +10,10 @@ XIP sel_n sel vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 * channel keeps 128 idle cells far below the ramp sink current at ff_hot. The PMOS gate
 * sits at VDDL when off, a volt above both of its sides.
 XTN ramp_r sel ramp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTP ramp_r sel_n ramp vddl sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The PMOS well is at VDDC, as the pull-up's. With the well at VDDL, the 1.7 V across the
+* ramp-side junctions of 128 idle rows leaked 10 to 20 fC onto the floating ramp in every
+* slot, and x could not work that charge off within the hold.
+XTP ramp_r sel_n ramp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * idle pull-up to VDDC
 * An idle ramp_r at VDDL put 1.5 V of M3 gate swing, about 0.2 pC, onto the ramp and x

@@ -252,6 +252,14 @@ The 128 comparator copies of the spread deck all conduct at once, and drawn thro
 
 A ramp that follows a row without a crossing starts 1.6 to 1.8 mV lower at tt than the column bench's ramps, which each follow a crossing. The ramp run now reads a mid-scale row before the ramp it records. Across the column bench at ss_cold the ramp start still moves by 0.6 to 1.4 mV with the code of the row before, up to one code.
 
+## Ramp start after the hold
+
+The ramp was thought to remember the previous row (Ramp start after a crossing). A twelve-slot column deck, run at each CI corner on commit f119e82 with the drawn pixel and limiter and held photodiodes, put the ramps after a crossing row, a never-firing row and an empty slot within 0.12 mV of each other. What did depend on history was the start level. The floating top plate came back from each ramp 4 to 8.5 mV above x, which the replica works off with a time constant of 0.65 to 1 us in the 2 us hold. A running column so started 0.44 to 1.6 mV above the settled x, and the first ramp after a long hold up to 1.3 mV lower, which set the wake-up time at ss_cold.
+
+Most of that charge leaked onto the floating ramp during the ramp through the pass PMOS of the 128 idle row selects, whose wells sat at VDDL (11.6 fC a slot at tt, 23.7 fC at ss_cold). Half or more of it is the 1 pS that ngspice puts across every reverse-biased junction, and the rest is the kit model's gate-induced leakage. The pass PMOS now sits in the VDDC well of the pull-up, in the row selects and in the leak block. The plate then comes back 1.5 to 3.2 mV high, the ramp sits 0.13 mV (ff_hot), 0.33 mV (tt) and 0.61 mV (ss_cold) above x 1 us after its start, and the first ramp after a long hold is 0.09 to 0.40 mV low. The hold budget of 0.25 LSB is so met at tt and ff_hot and still missed at ss_cold (0.46 LSB). The remainder comes mostly from the row lines at the change of row. The ramp also falls 1 to 2 % faster, so the spans dropped by 2 to 3 codes.
+
+Tried at ss_cold on the same deck, against 1.59 mV of start above x before the change: a sharper reset-switch edge (1.31 mV, and the switch then closes before the bottom plate is back), the x replica doubled to about 550 nA (0.22 mV, but x then follows VDDC's own history and it costs 0.22 uW), the x sink switched on in the hold alone at twice the current (each turn-on kicked ix by 28 mV and left the start 0.96 mV low), and the well change with the sharper edge (0.50 mV). None was kept.
+
 ## KLU in the transients
 
 KLU halves the time of the wide spread deck with the same result to 0.4 uV, but the column transient under KLU had not passed 0.5 us of simulated time after ten minutes. Only the spread deck uses it.

@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
 
+import clip  # noqa: E402
 import column_post  # noqa: E402
 from column_model import (COUNT_S, FULL_CODE, ColumnModel, Delay, ModelError, Ramp,  # noqa: E402
                           Transfer, crossing_count, largest_error)
@@ -613,6 +614,7 @@ def main():
         conversions = column_post.conversions(table, setting.vddl, rows=COMPARED_ROWS)
         comparison = compare(model, crossing_pds(table, transfer, conversions))
         result = figures(model, straight, comparison, records, found, points, load_edge)
+        result.update(clip.run(setting, model, vrst, found["x_v"]))
     except (MeasureError, ModelError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
 
+import clip  # noqa: E402
 import column_post  # noqa: E402
 from column_model import (COUNT_S, FULL_CODE, LEADS, ColumnModel, Delay, Kick,  # noqa: E402
                           ModelError, Ramp, Transfer, crossing_count, exposure_counts,
@@ -944,6 +945,7 @@ def main():
 
         result["transfer_top_mv"] = 1e3 * (transfer.pd_v[-1] - vrst)
         result.update(light_section(setting, model, farads))
+        result.update(clip.run(setting, model, vrst, found["x_v"]))
     except (MeasureError, ModelError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

@@ -10,7 +10,7 @@ xpn bn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=2 ad=0.58 as=0.58 pd=4.5
 xnb bn bn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnp bp nramp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpb bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpr vrst pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr vrst pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnr vrst vrst vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpi ix pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xni ix ix vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -37,8 +37,11 @@ XNB bn bn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.5
 XNP bp nramp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB bp bp vddc vddc sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vrst: two M4 copies at the 50 nA dark current each
-XPR vrst pg vddc vddc sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vrst: two M4 copies at the 62.5 nA dark current each
+* Five pg units rather than four: the dark end then crosses at a quarter more current,
+* which cuts its lag on the drawn slice at ss_cold from 513 to 488 ns. The x sink
+* grows with it, so the dark code stays where it was.
+XPR vrst pg vddc vddc sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNR vrst vrst vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * x bias sink reference, 75 nA in fifteen units at 5 nA each

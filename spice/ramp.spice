@@ -1,11 +1,11 @@
 * dashcolumn ramp generator
 .subckt ramp vdd vddl vss ramp rst nramp ix
 
-* start level, 12 copies of M3 at about half the 50 nA dark current each
+* start level, 12 copies of M3 at about half the 62.5 nA dark current each
 * Half puts the dark crossing n*vT*ln2 plus the read port's own margin (about 40 mV)
 * after the ramp start, so every mismatch sample still crosses after it. At a third the
 * dark code took 50 to 60 codes, and the full-scale pixel ran out of ramp at fs.
-* The 320 nA lets x work off the select kick within the hold: with 80 nA a third of
+* The 400 nA lets x work off the select kick within the hold: with 80 nA a third of
 * each kick was left over and added up from row to row.
 XMX1 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMX2 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -20,7 +20,7 @@ XMX10 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.5
 XMX11 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMX12 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* x bias sink, about 320 nA
+* x bias sink, about 400 nA, a quarter more with the dark current
 * W=2 L=2 units carry four times the 5 nA of the ix reference's W=1 L=4 units for the
 * same gate load on ix, which sets ix's settling at wake-up; the ratio moves by some
 * per cent over the corners, and x follows it by n*vT*ln of that.
@@ -40,6 +40,10 @@ XMI13 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 XMI14 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI15 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI16 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI17 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI18 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI19 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI20 x ix vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset switch, ramp held at x
 * The ramp ends up to 0.1 V below ground at ss_cold, where this device then conducts

@@ -16,11 +16,11 @@ The conversion control and the 8-bit counter sit in `rtl/`, one SystemVerilog mo
 
 ## Operation
 
-A slot takes 264 counts. In the first 8 (the hold) the read row's sel is high, pre_n is low and ramp_rst is high. At the ramp start ramp_rst falls and the read row's rwl rises in the same count, and both stay until the slot ends 256 counts later. The reset pointer runs N rows ahead of the read pointer and holds its row's rst high for the first 32 counts of each slot.
+A slot takes 264 counts. In the first 8 (the hold) the read row's sel is high, pre_n is low and ramp_rst is high. At the ramp start ramp_rst falls and the read row's rwl rises in the same count, and both stay until the slot ends 256 counts later. The reset pointer runs N rows ahead of the read pointer and holds its row's rst high from count 1 to count 7 of each slot, inside the hold. The reset starts after the last read row is deselected and ends before the ramp starts, because a fired pixel lifts vsc and every floating photodiode follows it through M4: a photodiode released between the rise and the fall keeps another row's light as an error (page Design notes, Resets across the ramp start).
 
 The counter restarts at each ramp start and stops at the first edge that sees the synchronised hit. That edge comes two counts after the edge that follows the hit, so the counter takes 2 off and clamps at 0. The code is then floor((t_hit − t_ramp_start) / 250 ns), limited to 0 to 255. A bitline that is already low at the ramp start reads 0, and a conversion with no hit by the ramp's end reads 255.
 
-While sleep is high every sel, rwl and rst is low, and pre_n and ramp_rst are high. The outputs go idle within 4 counts of the pin, because the sleep passes the synchroniser, the state register and the output register. After the release nothing is selected or reset for 28 counts (t_wake, counted from the pin). The reset pointer then starts at row 0 and runs alone for N slots, with no sel, rwl or valid, so the first row read is row 0 with a whole exposure behind it. The first ramp start after a release comes 36 to 37 counts (9.0 to 9.25 us) after it, because the ramp also runs in the slots of the reset pointer alone. A sleep during a row ends that row with no valid.
+While sleep is high every sel, rwl and rst is low, and pre_n and ramp_rst are high. The outputs go idle within 4 counts of the pin, because the sleep passes the synchroniser, the state register and the output register. After the release nothing is reset for 28 counts (t_wake, counted from the pin), and the first slot starts one count before the first rst. The reset pointer then starts at row 0 and runs alone for N slots, with no sel, rwl or valid, so the first row read is row 0 with a whole exposure behind it. The first ramp start after a release comes 35 to 36 counts (8.75 to 9.0 us) after it, because the ramp also runs in the slots of the reset pointer alone. A sleep during a row ends that row with no valid.
 
 ## Testbench
 
@@ -41,7 +41,7 @@ The outputs are sampled in the middle of every count. Codes are compared with th
 | first_ramp | the first ramp start comes at most 9.5 us after the release |
 | wake_sequence | after a release, N slots reset rows 0 to N − 1 with no sel, then row 0 is the first row read and the first valid |
 | reset_lead | in every read slot rst is on the row N ahead, and the read row was reset N slots before |
-| slot_timing | every slot is 264 counts, with ramp_rst high for 8, rst for 32 and sel for all of them |
+| slot_timing | every slot is 264 counts, with ramp_rst high for the first 8, rst from count 1 to count 7 and sel for all of them |
 | one_hot | sel, rwl and rst each have at most one line high |
 | precharge_in_hold | pre_n is low in the hold and nowhere else |
 | sleep_idle | asleep and in the wake-up wait, no sel or rwl, and pre_n and ramp_rst high |

@@ -7,7 +7,7 @@ import re
 import numpy as np
 
 from column_model import COUNT_S, FULL_CODE, SWING_V, ModelError
-from measure import MeasureError, crossings, read_table
+from measure import MeasureError, read_table, single_crossings
 
 ARRAY_PIXELS = 128 * 128
 CLIP_SAMPLES = 30
@@ -143,13 +143,8 @@ def read_samples(table, half, samples=CLIP_SAMPLES):
         raise MeasureError("the clip sweep does not rise")
     result = {}
     for kind in KINDS:
-        found = []
-        for sample in range(samples):
-            points = crossings(step, table[f"v(xpixel{kind}{sample}.cmp)"], half, "fall")
-            if len(points) != 1:
-                raise MeasureError(f"clip sample {kind}{sample} crosses {len(points)} times in the sweep")
-            found.append(points[0])
-        result[kind] = np.array(found)
+        result[kind] = single_crossings(step, table, [f"v(xpixel{kind}{sample}.cmp)" for sample in range(samples)],
+                                        half, "fall", f"clip sample {kind}")
     for key, pattern in (("x", "v(held{})"), ("vrst", "v(vrst{})"), ("sink", SINK)):
         result[key] = np.array([table[pattern.format(sample)][-1] for sample in range(samples)])
     if np.any(result["sink"] <= 0):

@@ -57,6 +57,17 @@ def crossings(times, values, level, edge):
     return list(times[index] + share * (times[index + 1] - times[index]))
 
 
+def single_crossings(sweep, table, columns, level, edge, label):
+    """Where each column crosses level in a sweep, which each must do exactly once."""
+    points = []
+    for index, column in enumerate(columns):
+        found = crossings(sweep, table[column], level, edge)
+        if len(found) != 1:
+            raise MeasureError(f"{label} {index} crosses {len(found)} times in the sweep")
+        points.append(found[0])
+    return np.array(points)
+
+
 def first_crossing(times, values, level, edge, start, stop):
     found = [t for t in crossings(times, values, level, edge) if start <= t <= stop]
     return found[0] if found else None

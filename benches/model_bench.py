@@ -15,7 +15,7 @@ import column_post  # noqa: E402
 from column_model import (COUNT_S, FULL_CODE, LEADS, ColumnModel, Delay, Kick,  # noqa: E402
                           ModelError, Ramp, Transfer, crossing_count, exposure_counts,
                           largest_error, lead_window)
-from measure import (MeasureError, crossings, first_crossing, fractional_code,  # noqa: E402
+from measure import (MeasureError, crossings, first_crossing, fractional_code, single_crossings,  # noqa: E402
                      read_table, value_at)
 from spicerun import ROOT, Setting, echoed  # noqa: E402
 
@@ -512,14 +512,8 @@ def spread_table(path, copies):
 
 def switching_points(table, half, copies):
     """pd at which each copy's cmp falls through half the supply."""
-    pd = table["v(pd)"]
-    points = []
-    for copy in range(copies):
-        found = crossings(pd, table[f"v(xpixel{copy}.cmp)"], half, "fall")
-        if len(found) != 1:
-            raise MeasureError(f"comparator copy {copy} crosses {len(found)} times in the sweep")
-        points.append(found[0])
-    return np.array(points)
+    return single_crossings(table["v(pd)"], table, [f"v(xpixel{copy}.cmp)" for copy in range(copies)],
+                            half, "fall", "comparator copy")
 
 
 def column_deck(setting):

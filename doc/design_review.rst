@@ -182,13 +182,13 @@ The logic in the loop and the column model each ran the column in ways that the 
      - When a read row fires, vsc rises by some 0.26 V and kicks every exposing photodiode up through its M4 gate by about 28 mV, and down again at the next precharge. The kicks differ by 1 to 2 mV, so a row's code depends on how many read rows fired in its exposure. The first row after a long sleep in light misses one such kick.
      - moderate
      - No fix in this design. Selecting rows in the slots of the reset pointer alone, so that the ramp saw the same select history, did not help (2.6 LSB at ss_cold) and was dropped. A clamp on vsc would take back part of what the feedback device saves.
-     - Wake-up bench with the logic: 1.24, 1.90 and 1.41 LSB at tt, ss_cold and ff_hot against 1 LSB, and 0.19, 0.65 and 0.13 LSB after the sense-stage rework (run of commit b4b92cc). The vsc kick itself was not measured again. The crosstalk bench that the later work plans will judge it directly. Met.
+     - Wake-up bench with the logic: 1.24, 1.90 and 1.41 LSB at tt, ss_cold and ff_hot against 1 LSB, and 0.19, 0.65 and 0.13 LSB after the sense-stage rework (run of commit b4b92cc). The crosstalk bench now judges the vsc kick directly (R9 below): whole rise-and-fall pairs cancel once every reset lies in the hold. Met.
 
 
 Review of the drawn slice, the logic and the model
 --------------------------------------------------
 
-Main was read again as netlists, benches and waveforms, with the delay bench rerun at tt and ss_cold and the internal nodes saved, and the column and delay benches run at six corners that neither CI nor the crossing runs use. R8, R10, R12 (the benches), R16 and R17 are closed by the sense-stage rework below. R9, R11, R12 (the transfer against light), R13, R14, R15 and R18 belong to later work and stay open.
+Main was read again as netlists, benches and waveforms, with the delay bench rerun at tt and ss_cold and the internal nodes saved, and the column and delay benches run at six corners that neither CI nor the crossing runs use. R8, R10, R12 (the benches), R16 and R17 are closed by the sense-stage rework below. R9, R11, R12 (the transfer against light), R14, R15 and R18 are taken up in the next section. R13 belongs to later work and stays open.
 
 .. list-table::
    :header-rows: 1
@@ -224,3 +224,49 @@ Main was read again as netlists, benches and waveforms, with the delay bench rer
      - minor
      - It loads the selected lines with the pixel's own M3 and junctions (now W=1.5 L=1).
      - Ramp block bench (``make blocks``) at tt, ss_cold and ff_hot with the full M3 of W=4.5 L=3: the select error two microseconds after a select rose from 0.65 to 1.67 mV at tt and from 1.43 to 2.74 mV at ss_cold, and the column and wake benches, which always used the real pixel, were unaffected. Closed.
+
+Crosstalk, the transfer against light and the code window
+---------------------------------------------------------
+
+These findings of the review of the drawn slice, the logic and the model were worked in one piece. Unless a row says otherwise, its figures come from one whole ``signoff run signoff/dashcolumn.toml`` in the CI script on a fresh clone of commit 77eff31, with the pixel, limiter and sense stage as extracted and the other blocks as schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R9
+     - Crosstalk through vsc. Every reset ran for the first 32 counts of its slot, 24 counts into the ramp of the row being read, over a dark read pixel's crossing. A fired pixel lifts vsc, and every floating photodiode follows it through M4, but one held by its reset sees only the fall. A mid-scale row read after a dark row read 114 where the same row after a full-scale row read 122 at tt (8.2 LSB).
+     - serious
+     - Each reset runs from count 1 to count 7 of its slot, inside the hold, after the last read row is deselected (vsc is back within 2 mV of its idle level by count 2) and one count before the ramp starts. The wake-up wait now ends at the first rst. The bench-driven resets of the column, power, delay and slice benches follow the same window (design notes, Resets across the ramp start).
+     - Crosstalk bench, the project's row crosstalk at 1 LSB: a mid-scale row read after, and reset during, a dark, a full-scale and an over-range row, with the logic in the loop and the light on. 0.52 LSB (tt), 0.66 LSB (ss_cold) and 0.77 LSB (ff_hot). The planted fault reset_past_ramp_start (the 32-count reset back) fails the row. wake_logic is met at 0.57, 0.40 and 0.13 LSB. The reset move made the drawn slice alone read 513.5 ns at the ss_cold dark end, which the 62.5 nA dark current brought back (design notes, Slice delay at ss_cold after the reset move). Closed.
+   * - R14
+     - The ramp was said to remember the previous row: 1.6 to 1.8 mV lower after a row without a crossing at tt.
+     - serious
+     - A twelve-slot column deck on commit f119e82 found the ramps after a crossing row, a never-firing row and an empty slot within 0.12 mV of each other. What depended on history was the start level, set by charge that leaked onto the floating ramp through the pass PMOS of the 128 idle row selects, whose wells sat at VDDL. Those wells are now at VDDC (design notes, Ramp start after the hold).
+     - The crosstalk bench prints the ramp at its start and 100 and 200 counts on after each row: within 0.05 mV after the dark, full-scale and over-range rows at every corner. wake_logic saves the ramp and prints the same: its first ramp after the long hold starts 0.10 mV (tt), 0.11 mV (ss_cold) and 0.13 mV (ff_hot) below the settled one. The start of a running column's ramp still sits 0.46 LSB above the settled x at ss_cold on the twelve-slot deck (commit e5228ee), against the plan's 0.25 LSB, and is listed as ramp_hold. Closed for the memory, open for the hold.
+   * - R12
+     - The transfer against light. With the lead N as the exposure, the light that charges the photodiode through its own conversion bends the code: by hand, 73 LSB of INL against light at N = 1 and 1.7 LSB at N = 16.
+     - serious
+     - The model gives the code of a pixel under constant light at every lead from 1 to 127, with the comparator's kick on its own photodiode taken from its delay runs, and prints the window of leads whose INL against light stays within 2 LSB. One column run at tt with the logic in the loop at the shortest such lead checks it (page Column model).
+     - Model bench: leads 10 to 127 (tt), 24 to 127 (ss_cold) and 7 to 91 (ff_hot) hold 2 LSB; 62, 73 and 50 LSB at lead 1. The light run at lead 10 agrees within 1 LSB (project row light_agreement at 2 LSB). At ff_hot the INL against light is 2.06 LSB at lead 127, listed as light_inl. Open for the long leads at ff_hot.
+   * - R11
+     - The datasheet said that mismatch never puts a dark pixel before the ramp start, from 30 samples.
+     - moderate
+     - The model bench draws 30 columns (bias, ramp block, a dark and a full-scale pixel with their limiters) in one deck with mismatch on, takes the margins' means from the model's nominal column with the reset injection and the select kick, and prints the expected dark zeros of a 128 x 128 array from a normal fit.
+     - Model bench: 538 (tt), 333 (ss_cold) and 477 (ff_hot) expected dark zeros, with a dark margin of 24.8, 27.6 and 25.3 mV and a sigma near 13.5 mV. The datasheet states them. The plan's fewer than one is far off and is listed as expected_dark_zeros. Closed for the statement, open for the design.
+   * - R15
+     - Headroom at the top of the code range: at the fast-PMOS hot crossing the full-scale code was 248.
+     - moderate
+     - The model bench prints the expected full-scale clips of a 128 x 128 array from the same 30 columns. The column bench was rerun at the nine crossings.
+     - Model bench: 0.005 (tt), 8.7 (ss_cold) and 2e-7 (ff_hot) expected clips, most of the top sigma being the ramp sink's own mismatch. Column bench at the crossings (make crossings, before the last two circuit changes): full-scale codes of 158 to 224, 209 at fs_hot_low. ss_cold and the crossings are listed as expected_full_clips. Open.
+   * - R18
+     - No bench ran an exposure longer than one slot, so the dark signal over 8.4 ms was unknown.
+     - for the datasheet
+     - A dark bench resets a photodiode, leaves it dark for 127 slots and converts two probe rows for the corner's LSB. It runs at gmin 1e-18 S, because ngspice's default puts some 0.4 pA across the photodiode junction.
+     - Dark bench (reported row dark_signal, stretch): see the datasheet, Dark signal. At 70 C the kit's junction leaks about 4.3 pA and a dark pixel reaches full scale after some 25 slots of exposure, listed as dark_signal. Open.
+

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import (MeasureError, average_power, code, conversion_edges, crossings, first_crossing,
-                     ramp_course, read_table, span_codes, value_at, worst)
+                     ramp_course, read_table, single_crossings, span_codes, value_at, worst)
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -175,3 +175,13 @@ def test_ramp_course_at_counts_after_the_start():
     assert course[40] == pytest.approx(0.48, abs=1e-6)
     with pytest.raises(MeasureError):
         ramp_course(times, ramp, 95e-6, counts=(0, 40))
+
+
+def test_single_crossings_one_a_column():
+    sweep = np.linspace(0.0, 1.0, 101)
+    table = {"a": 1.0 - sweep, "b": 1.4 - sweep}
+    points = single_crossings(sweep, table, ["a", "b"], 0.5, "fall", "copy")
+    assert points == pytest.approx([0.5, 0.9])
+    table["b"] = 0.5 + 0.4 * np.cos(4 * np.pi * sweep)
+    with pytest.raises(MeasureError):
+        single_crossings(sweep, table, ["a", "b"], 0.5, "fall", "copy")

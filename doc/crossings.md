@@ -78,6 +78,22 @@ The sf_cold and fs_hot_low rows are from the present design. The other seven are
 | ff_hot_rc_high | c73fb11 | 27 | 132 | 231 | 255 | 204 | 206.9 | 0.649 | 0.346 | 0.317 |
 | ss_cold_rc_low | c73fb11 | 19 | 86 | 150 | 255 | 131 | 184.3 | 0.257 | 0.0135 | -0.139 |
 
+The column bench was run again at all nine crossings on commit 4db49cd, with every reset inside the hold (`make build/crossings/column-CORNER.log` for each corner, two at a time). That tree came before the row-select well change and the 62.5 nA dark current, which moved the CI corners' spans by 4 codes or less. Every corner converts with the logic in the loop, and no over-range row gives an edge.
+
+| Corner | dark | mid | full | span |
+|---|---|---|---|---|
+| sf_cold | 19 | 98 | 172 | 153 |
+| fs_cold | 15 | 109 | 206 | 191 |
+| ff_hot_low | 17 | 101 | 181 | 164 |
+| fs_hot_low | 20 | 116 | 209 | 189 |
+| sf_hot | 22 | 104 | 178 | 156 |
+| ss_hot | 25 | 111 | 190 | 165 |
+| ff_cold | 12 | 98 | 181 | 169 |
+| ff_hot_rc_high | 19 | 124 | 224 | 205 |
+| ss_cold_rc_low | 18 | 90 | 158 | 140 |
+
+The largest full-scale code is 224 at ff_hot_rc_high, 31 codes below 255.
+
 ### transfer
 
 Every row is from the earlier design at c73fb11 and was not rerun.

@@ -1,6 +1,6 @@
 # dashcolumn datasheet
 
-dashcolumn is one pulse-width-modulation readout column for a 128-row image sensor on SKY130. It converts a 200 mV photodiode swing to an 8-bit code on 0.75 to 0.85 V of analog supply, draws 0.80 uW from the analog supply while it converts (worst of the dark, mid-scale and full-scale rows), and sleeps between frames at some 24 pA. Every pixel compares its photodiode with a falling ramp in a two-transistor subthreshold comparator, and the time of the comparator's flip, counted on a 4 MHz clock, is the code. The column contains 16 pixels as transistors, the load of the other 112 rows, the limiters, the bitline sense stage with its level shifter to 1.8 V, the ramp, the bias with its power-down header, and the conversion logic in SystemVerilog.
+dashcolumn is one pulse-width-modulation readout column for a 128-row image sensor on SKY130. It converts a 200 mV photodiode swing to an 8-bit code on 0.75 to 0.85 V of analog supply, draws 0.90 uW from the analog supply while it converts (worst of the dark, mid-scale and full-scale rows), and sleeps between frames at some 25 pA. Every pixel compares its photodiode with a falling ramp in a two-transistor subthreshold comparator, and the time of the comparator's flip, counted on a 4 MHz clock, is the code. The column contains 16 pixels as transistors, the load of the other 112 rows, the limiters, the bitline sense stage with its level shifter to 1.8 V, the ramp, the bias with its power-down header, and the conversion logic in SystemVerilog.
 
 ## Block diagram
 
@@ -27,7 +27,7 @@ The sense stage holds the bitline one VGS below VDDC on an NMOS cascode that car
 
 A row takes one slot of 264 counts (66 us at 4 MHz). In the first 8 counts (the hold) the row is selected, the bitline is precharged and the ramp is held at its start level x. At the ramp start ramp_rst falls, rwl rises, and the ramp falls for 256 counts at about 1.45 mV a count. The counter stops at the first clock edge that sees the synchronised hit, takes off the synchroniser's two counts, and gives code = floor((t_hit - t_ramp_start) / 250 ns), clamped to 0 and 255. A bitline that is already low at the ramp start reads 0, and a pixel that never crosses reads 255. The code leaves with valid and code_row in the hold of the next slot.
 
-The reset pointer runs N rows (the input ahead) ahead of the read pointer and holds its row's rst high for the first 32 counts of a slot, so the exposure is N slots less those 32 counts. While sleep is high, the header and the IREF input are open, and every row line is low. After the release the logic waits t_wake (28 counts) before it selects or resets a row. The reset pointer then starts at row 0 and runs alone for N slots, and row 0 is the first row read and flagged valid, with a whole exposure behind it. The first ramp starts 36 to 37 counts after the release.
+The reset pointer runs N rows (the input ahead) ahead of the read pointer and holds its row's rst high from count 1 to count 7 of a slot, inside the hold, so the exposure is N slots and one count. The reset starts after the last read row has been deselected and ends before the ramp starts. A fired pixel lifts vsc until its row is deselected, and every floating photodiode follows vsc through its M4 gate, so a reset that overlapped a ramp would leave the reset row with another row's light in its code. While sleep is high, the header and the IREF input are open, and every row line is low. After the release the logic waits t_wake (28 counts) before it resets a row. The reset pointer then starts at row 0 and runs alone for N slots, and row 0 is the first row read and flagged valid, with a whole exposure behind it. The first ramp starts 35 to 36 counts after the release.
 
 ## Pins
 
@@ -55,9 +55,10 @@ Inside the column the logic drives sel[r], rwl[r] and rst[r] for every row, pre_
 | Slot | 264 | 66 us |
 | Hold (select, precharge, ramp held) | 8 | 2 us |
 | Ramp | 256 | 64 us |
-| Reset pulse | 32 | 8 us |
-| t_wake, release to the first select or reset | 28 | 7 us |
-| Release to the first ramp start | 36 to 37 | 9.0 to 9.25 us |
+| Reset pulse, counts 1 to 7 of the slot | 6 | 1.5 us |
+| Reset end to the ramp start | 1 | 0.25 us |
+| t_wake, release to the first reset | 28 | 7 us |
+| Release to the first ramp start | 35 to 36 | 8.75 to 9.0 us |
 | Synchroniser latency, subtracted from the count | 2 | 0.5 us |
 | Ramp start to valid | 258 | 64.5 us |
 | Frame of 128 rows | 33 792 | 8.45 ms |
@@ -75,44 +76,54 @@ Inside the column the logic drives sel[r], rwl[r] and rst[r] for every row, pre_
 
 ## Results
 
-Every figure below comes from one whole `signoff run` of `signoff/dashcolumn.toml` (the CI script on a fresh clone) and of `signoff/slice.toml` (in the same clone) on commit b4b92cc, at the corners tt (0.80 V, 27 C), ss_cold (0.75 V, 0 C, high passives, VDDL 1.89 V) and ff_hot (0.85 V, 70 C, low passives, VDDL 1.71 V). The pixel, the limiter and the sense stage are simulated as extracted from the drawn slice, with every other block as its transistor schematic, and signoff labels such a mixed run as schematic. The model rows come from the column model fed by block runs at the same corner (see Column model, `doc/model.md`). The logic rows come from RTL simulation in Icarus and from the stock OpenROAD flow. The plots below are drawn by `doc/plots.py` (`make plots`) from the logs of the same run, which each plot names.
+Every figure below comes from one whole `signoff run` of `signoff/dashcolumn.toml` (the CI script on a fresh clone) and of `signoff/slice.toml` (in the same clone) on commit 77eff31, at the corners tt (0.80 V, 27 C), ss_cold (0.75 V, 0 C, high passives, VDDL 1.89 V) and ff_hot (0.85 V, 70 C, low passives, VDDL 1.71 V). The pixel, the limiter and the sense stage are simulated as extracted from the drawn slice, with every other block as its transistor schematic, and signoff labels such a mixed run as schematic. The model rows come from the column model fed by block runs at the same corner (see Column model, `doc/model.md`). The logic rows come from RTL simulation in Icarus and from the stock OpenROAD flow. The plots below are drawn by `doc/plots.py` (`make plots`) from the logs of the same run, which each plot names.
 
 | Row | Source | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Code span of the 200 mV swing, logic in the loop | schematic, extracted leaves | at least 128 codes | 166 | 171 | 166 | met |
-| INL against photodiode voltage, end-point | model | at most 2 LSB | 0.55 | 1.75 | 0.53 | met |
-| Model code against transistor conversions | model and schematic | at most 2 LSB | 1 | 1 | 0 | met |
-| Delay from ramp crossing to sensed bitline | schematic, extracted leaves | at most 500 ns | 394 | 490 | 348 | met |
-| Spread of that delay across the codes | schematic, extracted leaves | at most 250 ns | 148 | 81 | 137 | met |
-| Delay on the slice alone | extracted slice | at most 500 ns | 397 | 466 | 352 | met |
-| Switching-point sigma at mid-scale, 30 samples | schematic, extracted leaves | at most 15 mV | 10.0 | | | met |
-| Analog power, worst of dark, mid and full scale | schematic, extracted leaves | at most 1.2 uW | 0.80 | | | met |
+| Code span of the 200 mV swing, logic in the loop | schematic, extracted leaves | at least 128 codes | 164 | 167 | 163 | met |
+| INL against photodiode voltage, end-point | model | at most 2 LSB | 0.55 | 1.83 | 0.48 | met |
+| Model code against transistor conversions | model and schematic | at most 2 LSB | 1 | 1 | 1 | met |
+| Delay from ramp crossing to sensed bitline | schematic, extracted leaves | at most 500 ns | 364 | 496 | 324 | met |
+| Spread of that delay across the codes | schematic, extracted leaves | at most 250 ns | 116 | 94 | 123 | met |
+| Delay on the slice alone | extracted slice | at most 500 ns | 374 | 488 | 333 | met |
+| Switching-point sigma at mid-scale, 30 samples | schematic, extracted leaves | at most 15 mV | 7.0 | | | met |
+| Analog power, worst of dark, mid and full scale | schematic, extracted leaves | at most 1.2 uW | 0.90 | | | met |
 | Logic-supply power of the bench drivers (reported) | schematic | | 0.053 uW | | | reported |
-| Power-down current from VDDA | schematic, extracted leaves | at most 5 nA | | | 0.024 | met |
-| Release to a conversion within 1 LSB | schematic, extracted leaves | at most 10 us | 6.5 | 9.5 | 6.0 | met |
-| First valid row after a long sleep in light, logic in the loop (own row) | schematic, extracted leaves | at most 1 LSB | 0.19 | 0.65 | 0.13 | met |
-| Comparator input-referred noise, an estimate from .noise | schematic, extracted leaves | at most 1 mV (stretch) | 0.29 | 0.28 | 0.30 | met |
-| Dark margin from the ramp start, least of 30 samples (own row) | schematic, extracted leaves | above 0 mV | 11.6 | 18.0 | 5.6 | met |
+| Power-down current from VDDA | schematic, extracted leaves | at most 5 nA | | | 0.025 | met |
+| Release to a conversion within 1 LSB | schematic, extracted leaves | at most 10 us | 6.0 | 6.5 | 5.5 | met |
+| First valid row after a long sleep in light, logic in the loop (own row) | schematic, extracted leaves | at most 1 LSB | 0.57 | 0.40 | 0.13 | met |
+| Crosstalk: a mid-scale code against the row read before it, logic in the loop (own row) | schematic, extracted leaves | at most 1 LSB | 0.52 | 0.66 | 0.77 | met |
+| Model code under constant light against a column run with the logic, at the shortest good lead (own row) | model and schematic | at most 2 LSB | 1 | | | met |
+| Comparator input-referred noise, an estimate from .noise | schematic, extracted leaves | at most 1 mV (stretch) | 0.29 | 0.28 | 0.31 | met |
+| Dark margin from the ramp start, least of 30 samples (own row) | schematic, extracted leaves | above 0 mV | 11.3 | 17.6 | 8.9 | met |
 | Logic testbench failures | RTL, Icarus | 0 | 0 | | | met |
 | Unknown outputs after reset | RTL, Icarus | 0 | 0 | | | met |
 | Routing and antenna violations of the logic | OpenROAD flow | 0 | 0 | | | met |
-| Worst setup slack, slow and fast, 5 % derate | OpenROAD flow | at least 0 ns | 193.0 | | | met |
-| Worst hold slack, slow and fast, 5 % derate | OpenROAD flow | at least 0 ns | 0.107 | | | met |
+| Worst setup slack, slow and fast, 5 % derate | OpenROAD flow | at least 0 ns | 194.3 | | | met |
+| Worst hold slack, slow and fast, 5 % derate | OpenROAD flow | at least 0 ns | 0.128 | | | met |
 | Pixel pitch (reported) | layout | | 12.2 x 11.2 um | | | drawn |
+
+The switching-point sigma reads 7.0 mV in this run against 10.0 mV on commit b4b92cc, with the same comparator. The trip bench holds the ramp block in its netlist, and that block gained four devices, so the fixed seeds now fall differently and the 30 samples are another draw. The model's 128 separately drawn comparators give 8.5 to 8.8 mV, as before.
 
 The column model also gives these figures for the 128-row column at each corner.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| LSB on the photodiode (mV) | 1.26 | 1.13 | 1.37 |
-| INL, best fit (LSB) | 0.49 | 1.67 | 0.34 |
-| Switching-point sigma over 128 separately drawn pixels (mV) | 8.58 | 8.81 | 8.49 |
-| Fixed-pattern noise before any correction (LSB) | 6.8 | 7.8 | 6.2 |
-| Comparator noise, an estimate from .noise (mV) | 0.27 | 0.25 | 0.28 |
+| LSB on the photodiode (mV) | 1.28 | 1.16 | 1.38 |
+| INL, best fit (LSB) | 0.54 | 1.79 | 0.35 |
+| Switching-point sigma over 128 separately drawn pixels (mV) | 8.56 | 8.82 | 8.47 |
+| Fixed-pattern noise before any correction (LSB) | 6.7 | 7.6 | 6.1 |
+| Comparator noise, an estimate from .noise (mV) | 0.27 | 0.26 | 0.29 |
 | Saturation SNR, temporal noise only (dB) | 45.3 | 45.6 | 44.9 |
 | Saturation SNR with the fixed-pattern noise (dB) | 27.3 | 27.1 | 27.4 |
-| Ramp slope (mV a count) | 1.48 | 1.35 | 1.62 |
-| Photodiode node (fF) | 36.8 | 39.0 | 34.5 |
+| Ramp slope (mV a count) | 1.50 | 1.38 | 1.63 |
+| Photodiode node (fF) | 36.9 | 39.1 | 34.7 |
+| Dark margin, mean and sigma over 30 drawn columns (mV) | 24.8, 13.5 | 27.6, 13.5 | 25.3, 13.4 |
+| Expected dark pixels at code 0 in a 128 x 128 array | 538 | 333 | 477 |
+| Top margin, mean and sigma over 30 drawn columns (mV) | 112.6, 22.6 | 72.7, 22.2 | 148.3, 22.2 |
+| Expected full-scale pixels at code 255 in a 128 x 128 array | 0.005 | 8.7 | 2e-7 |
+| Start level x, sigma over 30 drawn columns (mV) | 3.96 | 4.23 | 3.72 |
+| Leads that hold the INL against light within 2 LSB | 10 to 127 | 24 to 127 | 7 to 91 |
 
 The fixed-pattern noise is the comparator's own switching-point spread and is meant to be removed by a dark-frame correction off the column. The saturation SNR is set by the photocharge's shot noise on the 37 fF node.
 
@@ -120,7 +131,7 @@ The fixed-pattern noise is the comparator's own switching-point spread and is me
 
 ![Transfer and INL of the column model](transfer.png)
 
-The code rises by about 0.8 codes a millivolt of photodiode swing, and a dark pixel reads 15 to 22 codes above 0. With M3 at W=1.5 L=1 the switching-point sigma is 8.5 to 8.8 mV over 128 drawn pixels, so the least dark margin of 30 samples fell to 5.6 mV at ff_hot, and a large array will hold some dark pixels that cross before the ramp starts and read 0. The ramp's own bow takes part of the comparator's curvature back. Without it the model's INL would be 1.75, 1.16 and 1.56 LSB at tt, ss_cold and ff_hot.
+The code rises by about 0.8 codes a millivolt of photodiode swing, and a dark pixel reads 15 to 22 codes above 0. The ramp's own bow takes part of the comparator's curvature back. Without it the model's INL would be 1.63, 1.15 and 1.45 LSB at tt, ss_cold and ff_hot.
 
 ## Delay against code
 
@@ -132,13 +143,51 @@ The delay runs from the instant the ramp passes a pixel's DC switching level to 
 
 ![Analog power against light](power.png)
 
-The analog supply current is set by the bias (IREF of 50 nA and its mirrors), the ramp sink and the comparator of the selected row. A brighter pixel crosses later and at a higher current, which grows exponentially with the photodiode voltage, so the power rises with light. Once the pixel has fired, the feedback device cuts its current, and the limiters cap it in every case. An over-range pixel (400 mV) draws 1.13 uW. The sense stage adds a standing current of about 100 nA from the ramp start until its pixel fires. In power-down the header and the IREF input are open, and the column draws 24 pA at ff_hot.
+The analog supply current is set by the bias (IREF of 50 nA and its mirrors), the ramp sink and the comparator of the selected row. A brighter pixel crosses later and at a higher current, which grows exponentially with the photodiode voltage, so the power rises with light. Once the pixel has fired, the feedback device cuts its current, and the limiters cap it in every case. An over-range pixel (400 mV) draws 1.26 uW. The sense stage adds a standing current of about 100 nA from the ramp start until its pixel fires. In power-down the header and the IREF input are open, and the column draws 25 pA at ff_hot.
 
 ## Wake-up
 
 ![Code error of the first conversion after a long sleep](wake.png)
 
-After a long sleep VDDC, vrst and x start from 0 V. The bias kicks its lines for about 2 us after the release, and the first conversion is within 1 LSB of a running column's when its ramp starts 6.5 us (tt), 9.5 us (ss_cold) and 6.0 us (ff_hot) after the release. The logic's first ramp starts 9.0 to 9.25 us after the release. The first valid row then comes one slot later, after the reset pointer's lead. With the logic in the loop and light on the photodiodes through the sleep, that first valid row reads within 0.19 LSB (tt), 0.65 LSB (ss_cold) and 0.13 LSB (ff_hot) of a settled one.
+After a long sleep VDDC, vrst and x start from 0 V. The bias kicks its lines for about 2 us after the release, and the first conversion is within 1 LSB of a running column's when its ramp starts 6.0 us (tt), 6.5 us (ss_cold) and 5.5 us (ff_hot) after the release. The logic's first ramp starts 8.75 to 9.0 us after the release. The first valid row then comes one slot later, after the reset pointer's lead. With the logic in the loop and light on the photodiodes through the sleep, that first valid row reads within 0.57 LSB (tt), 0.40 LSB (ss_cold) and 0.13 LSB (ff_hot) of a settled one.
+
+## Crosstalk between rows
+
+A pixel's code depends on its own light and on nothing that other rows of its column saw. When a read pixel fires, its comparator lifts the shared vsc node until the row is deselected, and every floating photodiode follows vsc through its M4 gate and falls back with it. Every reset therefore lies inside the hold, after the last row is deselected and before the ramp starts, so each exposing photodiode sees both edges. The crosstalk bench reads a mid-scale row right after, and reset during, a dark row, a full-scale row and an over-range row that never fires, with the logic in the loop and light on through every conversion. The three mid-scale codes differ by at most 0.52 LSB (tt), 0.66 LSB (ss_cold) and 0.77 LSB (ff_hot), and the ramp after each of the three rows starts within 0.05 mV of the others. The difference includes that of the three drawn pixels that carry the mid-scale rows.
+
+## Transfer against light
+
+The pixel has no shutter, so light keeps charging the photodiode through its own conversion. With the reset pointer N rows ahead, a pixel has been exposed for 264 N + 1 counts when its ramp starts, and one that crosses at count n has gathered (264 N + 1 + n) / (264 N + 1) times that light. At short leads the code is therefore not linear in light. The comparator also kicks its own photodiode through M4 before it crosses, by some 5 mV in the dark and 12 mV (tt) to 21 mV (ff_hot) near full scale, which bends the code the other way at long leads. The column model gives the INL against light, end-point over 0 to 200 mV of swing by the ramp start (page Column model).
+
+| Lead N | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 | 62.1 | 73.4 | 50.3 |
+| 2 | 18.1 | 25.2 | 18.3 |
+| 4 | 7.40 | 10.75 | 5.26 |
+| 8 | 2.56 | 4.85 | 1.43 |
+| 16 | 0.88 | 2.54 | 1.01 |
+| 32 | 1.41 | 1.71 | 1.61 |
+| 64 | 1.73 | 1.34 | 1.91 |
+| 127 | 1.89 | 1.41 | 2.06 |
+| Leads within 2 LSB | 10 to 127 | 24 to 127 | 7 to 91 |
+
+Leads from 24 to 91 hold the INL against light within 2 LSB at all three corners. At a lead of 1 or 2 a bright pixel gains enough during its ramp that it never crosses and reads 255. One column run at tt with the logic in the loop at lead 10 and constant light reads 15, 95 and 175 for no light, 92 mV and 184 mV, against 16, 94 and 174 from the model fed with the run's own dark level.
+
+## Dark signal
+
+The photodiode's own junction leakage raises a dark pixel during its exposure. The dark bench resets a photodiode, leaves it dark for the longest exposure (127 slots, 8.38 ms) and converts two probe rows for that corner's LSB. It runs at a gmin of 1e-18 S, because ngspice's default puts about 0.4 pA across the junction, which is more than its leakage below 70 C. The figures rest on the kit's diode model alone.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Drift over 127 slots (mV) | 3.0 | -0.26 | 459, to VDDC |
+| The same in LSB of the corner | 2.3 | -0.21 | 326 |
+| Rate over the first millisecond (mV/ms) | 0.36 | -0.02 | 120 |
+
+At 70 C the junction leaks about 4.3 pA, so a dark pixel gains about 8 mV (6 LSB) in one slot and reads full scale after some 25 slots of exposure. The longest exposures are usable only well below 70 C, and a dark-frame correction must be taken at the exposure and temperature of use.
+
+## Code window under mismatch
+
+The 256 codes must hold the span and both ends of every pixel's spread. A dark pixel whose switching level lies above the ramp start reads 0, and a full-scale pixel whose edge comes at count 255 or later reads 255. The model bench draws 30 columns (bias, ramp block, a dark and a full-scale pixel with their limiters) with mismatch on and gives the expected number of such pixels in a 128 x 128 array from a normal fit. It expects 538 (tt), 333 (ss_cold) and 477 (ff_hot) dark pixels at code 0, and 8.7 full-scale pixels at code 255 at ss_cold (fewer than 0.01 at tt and ff_hot). The column's start level x spreads by about 4 mV from column to column, and the ramp sink's own mismatch sets most of the top margin's spread, so the column gains spread by about 5 % rms before any correction. The dark margin row of the specification work (every sample above 0 mV) holds on the margin bench, which leaves out the reset injection and the select kick.
 
 ## Conversion logic
 
@@ -154,7 +203,12 @@ The drawn slice holds four pixels, the limiter pair with its feedback device and
 
 | Item | State |
 |---|---|
-| Limiter drop matching | 9.0 to 12.3 mV at the bright end against a 0.9 mV budget. The model's INL, which takes it in, is met. |
-| Crossing runs | repeated for the cascode sense stage at sf_cold, fs_cold, fs_hot_low and sf_hot only (page Crossing runs) |
+| Limiter drop matching | 9.9 to 13.6 mV at the bright end against a 0.9 mV budget. The model's INL, which takes it in, is met. |
+| Crossing runs | the column bench at all nine crossings on the design with every reset in the hold, before the last two circuit changes, the other benches at fewer (page Crossing runs) |
+| Expected dark zeros | 333 to 538 of 16384 pixels against fewer than one |
+| Expected full-scale clips | 8.7 of 16384 pixels at ss_cold |
+| INL against light | within 2 LSB only for leads of 24 to 91 at all three corners |
+| Ramp start after the hold | 0.46 LSB above the settled x at ss_cold against 0.25 LSB |
+| Dark signal at 70 C | a dark pixel reaches full scale after some 25 slots of exposure |
 
 These are the rows of `signoff/pending`, which CI prints.

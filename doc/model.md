@@ -74,7 +74,7 @@ When the lead is short, a photodiode can rise past the top transfer step (vrst +
 
 ## Light run with the logic in the loop
 
-One column transient at tt checks the transfer against light on transistors. The conversion logic runs through d_cosim with its `ahead` input wired to light_lead_min (the bench writes its own copy of the logic's drive subcircuit with those bits), and rows 0 to 2 are lit with constant currents from 1 us on. Row 0 gets full-scale light, row 1 none and row 2 mid-scale light, each sized on the model's C_pd, so the dark row is selected right after a crossing. With lead N the logic resets rows 0 onward in slots 0 onward, runs the reset pointer alone for N slots and reads row 0 in slot N. The run therefore lasts N + 3 slots and 2 us more for the last code to be strobed. It runs at tt alone because it is the longest deck of the bench. At lead 9 it simulates 0.80 ms of column, which took 84 s of CPU on its own.
+One column transient at tt checks the transfer against light on transistors. The conversion logic runs through d_cosim with its `ahead` input wired to light_lead_min (the bench writes its own copy of the logic's drive subcircuit with those bits), and rows 0 to 2 are lit with constant currents from 1 us on. Row 0 gets full-scale light, row 1 none and row 2 mid-scale light, each sized on the model's C_pd, so the dark row is selected right after a crossing. With lead N the logic resets rows 0 onward in slots 0 onward, runs the reset pointer alone for N slots and reads row 0 in slot N. The run therefore lasts N + 3 slots and 2 us more for the last code to be strobed. It runs at tt alone because it is the longest deck of the bench. At lead 9 (commit 560f4cd) it simulated 0.80 ms of column in 84 s of CPU.
 
 Rows above 5 are not wired in the cosimulation top, and its `others` output flags any line of those rows. It rises as soon as the reset pointer reaches row 6 in slot 6, so the bench requires it to stay low until the hold of slot 6 and to rise first inside that hold. Every wired row's sel must be high over its read slot, its rwl from that slot's ramp start, and its rst from count 1 to count 7 of its reset slot, each edge within half a count, and each line must be low at every other time in the record. Exactly three codes must be strobed, each inside its own row's conversion.
 
@@ -82,51 +82,58 @@ The light of a row is its photodiode's rise over the dark row's at the ramp star
 
 In a first light run at lead 12 (tt), a model without k(n) read 6 and 5 codes below the logic's full-scale and mid-scale codes, while its dark code agreed.
 
+## Code window under mismatch
+
+A dark pixel whose switching level lies above V_0 has switched in the hold and reads 0, and a full-scale pixel whose edge comes at count 255 or later reads 255. The model bench gives the expected number of such pixels in a 128 x 128 array at each corner (`benches/clip.py`). The dark margin is the ramp distance from V_0 down to V_sw(p_0). The top margin runs from V_sw(p_0 + 200 mV) down to the ramp level at the count n where n + d(n)/T reaches 255. Their means come from the model's nominal column, so the reset injection and the select kick are in them. Their sigma comes from one deck of 30 separately drawn columns with mismatch on. Each column is a bias block, a ramp block, and a dark and a full-scale pixel with their own limiters, with ramp lines that follow their own x and photodiodes that follow their own vrst. The top margin also takes in the spread of the ramp sink, which sets how far each column's ramp falls.
+
+The expected count is the normal tail below zero times 16384. It is an estimate from a normal fit to 30 samples, so a tail far beyond the samples rests on that fit alone. Copies made with m share one mismatch draw in ngspice, so the deck gives every such device mult=N as well, which draws N separate units. Each sample's margin is found by a slow transient sweep of the ramp step, because a DC sweep of this deck takes minutes, and at 0.16 mV/us the two agree within 0.1 mV.
+
 ## Results
 
-Model figures from the whole `signoff run` of commit b4b92cc (the CI script on a fresh clone), fed at each corner by the extracted pixel and limiter with every other block as its schematic.
+Model figures from the whole `signoff run` of commit 77eff31 (the CI script on a fresh clone), fed at each corner by the extracted pixel and limiter with every other block as its schematic.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| INL, end-point (LSB) | at most 2 | 0.55 | 1.75 | 0.53 |
-| INL, best fit (LSB) | | 0.49 | 1.67 | 0.34 |
-| INL with a straight ramp (LSB) | | 1.75 | 1.16 | 1.56 |
-| Model against transistor codes (LSB) | at most 2 | 1 | 1 | 0 |
-| Switching-point sigma, 128 pixels (mV) | | 8.58 | 8.81 | 8.49 |
-| Fixed-pattern noise (LSB) | | 6.80 | 7.77 | 6.20 |
-| Comparator noise, an estimate (mV) | | 0.27 | 0.25 | 0.28 |
+| INL, end-point (LSB) | at most 2 | 0.55 | 1.83 | 0.48 |
+| INL, best fit (LSB) | | 0.54 | 1.79 | 0.35 |
+| INL with a straight ramp (LSB) | | 1.63 | 1.15 | 1.45 |
+| Model against transistor codes (LSB) | at most 2 | 1 | 1 | 1 |
+| Switching-point sigma, 128 pixels (mV) | | 8.56 | 8.82 | 8.47 |
+| Fixed-pattern noise (LSB) | | 6.70 | 7.61 | 6.13 |
+| Comparator noise, an estimate (mV) | | 0.27 | 0.26 | 0.29 |
 | Saturation SNR (dB) | | 45.3 | 45.6 | 44.9 |
 | Saturation SNR with FPN (dB) | | 27.3 | 27.1 | 27.4 |
-| LSB on the photodiode (mV) | | 1.26 | 1.13 | 1.37 |
-| Ramp slope (mV a count) | | 1.48 | 1.35 | 1.62 |
-| Ramp error against a straight line, largest (mV) | | 3.23 | 3.76 | 3.37 |
-| Photodiode node (fF) | | 36.8 | 39.0 | 34.5 |
+| LSB on the photodiode (mV) | | 1.28 | 1.16 | 1.38 |
+| Ramp slope (mV a count) | | 1.50 | 1.38 | 1.63 |
+| Ramp error against a straight line, largest (mV) | | 3.04 | 2.89 | 3.28 |
+| Photodiode node (fF) | | 36.9 | 39.1 | 34.7 |
+| INL against light, lead 1 (LSB) | | 62.1 | 73.4 | 50.3 |
+| INL against light, lead 2 (LSB) | | 18.1 | 25.2 | 18.3 |
+| INL against light, lead 4 (LSB) | | 7.40 | 10.75 | 5.26 |
+| INL against light, lead 8 (LSB) | | 2.56 | 4.85 | 1.43 |
+| INL against light, lead 16 (LSB) | | 0.88 | 2.54 | 1.01 |
+| INL against light, lead 32 (LSB) | | 1.41 | 1.71 | 1.61 |
+| INL against light, lead 64 (LSB) | | 1.73 | 1.34 | 1.91 |
+| INL against light, lead 127 (LSB) | | 1.89 | 1.41 | 2.06 |
+| Full-scale code at leads 1, 4, 16 and 127 | | 255, 214, 188, 182 | 255, 239, 208, 201 | 255, 198, 176, 171 |
+| Leads within 2 LSB | | 10 to 127 | 24 to 127 | 7 to 91 |
+| Kick of the 0, 60, 120, 180 and 240 mV delay runs (mV) | | 4.9, 8.8, 10.2, 11.2, 11.8 | 4.7, 7.6, 8.0, 7.5, 6.2 | 6.1, 12.3, 15.6, 18.2, 20.5 |
+| Top transfer point above vrst (mV) | | 286 | 280 | 316 |
+| Dark margin, mean and sigma (mV) | | 24.8, 13.5 | 27.6, 13.5 | 25.3, 13.4 |
+| Expected dark pixels at code 0 | | 538 | 333 | 477 |
+| Top margin, mean and sigma (mV) | | 112.6, 22.6 | 72.7, 22.2 | 148.3, 22.2 |
+| Expected full-scale pixels at code 255 | | 0.005 | 8.7 | 2e-7 |
+| Start level x, sigma (mV) | | 3.96 | 4.23 | 3.72 |
+| vrst, sigma (mV) | | 5.02 | 5.03 | 4.99 |
 
-The transfer against light and the light run come from `make sim BENCH=model` at each corner on commit 560f4cd.
+Leads from 24 to 91 hold the INL against light within 2 LSB at all three corners.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| INL against light, lead 1 (LSB) | 62.5 | 76.6 | 50.9 |
-| INL against light, lead 2 (LSB) | 16.4 | 29.7 | 17.8 |
-| INL against light, lead 4 (LSB) | 7.15 | 11.1 | 4.96 |
-| INL against light, lead 8 (LSB) | 2.34 | 4.90 | 1.18 |
-| INL against light, lead 16 (LSB) | 0.77 | 2.52 | 1.14 |
-| INL against light, lead 32 (LSB) | 1.46 | 1.66 | 1.75 |
-| INL against light, lead 64 (LSB) | 1.78 | 1.28 | 2.05 |
-| INL against light, lead 127 (LSB) | 1.94 | 1.36 | 2.20 |
-| Full-scale code at leads 1, 4, 16 and 127 | 255, 216, 190, 184 | 255, 246, 213, 205 | 255, 199, 177, 171 |
-| Leads within 2 LSB | 9 to 127 | 23 to 127 | 7 to 54 |
-| Kick of the 0, 60, 120, 180 and 240 mV delay runs (mV) | 4.6, 8.6, 10.0, 10.9, 11.5 | 4.4, 7.2, 7.7, 7.3, 6.0 | 5.6, 12.1, 15.4, 18.0, 20.3 |
-| Top transfer point above vrst (mV) | 285 | 280 | 316 |
-
-Leads from 23 to 54 hold the INL against light within 2 LSB at all three corners.
-
-The light run at tt, lead 9:
+The light run at tt, lead 10:
 
 | Row | Light (mV) | Logic code | Model code |
 |---|---|---|---|
-| Full scale | 184.2 | 178 | 177 |
-| Dark | 0 | 15 | 15 |
-| Mid-scale | 91.8 | 96 | 95 |
+| Full scale | 184.3 | 175 | 174 |
+| Dark | 0 | 15 | 16 |
+| Mid-scale | 91.8 | 95 | 94 |
 
-light_error_lsb is 1. The run's dark level lies 4.6 mV below the model's, and with its own dark level the model reads 4 codes above the logic (light_error_own_dark_lsb).
+light_error_lsb is 1, within the project's row light_agreement (2 LSB). The run's dark level lies 4.9 mV below the model's, and with its own dark level the model reads 4 codes above the logic (light_error_own_dark_lsb).

@@ -337,9 +337,23 @@ The model's spread deck sweeps each of 128 comparator copies over 30 mV either s
 
 ## Resets across the ramp start
 
-The reset pointer held its row's rst high for the first 32 counts of the slot, so every reset ran 24 counts into the ramp of the row being read. A dark read pixel fires within those counts (code 15 to 22), and a fired pixel lifts vsc by up to 0.7 V until its row is deselected. Every floating photodiode follows vsc up through its M4 gate and down again at the next hold, so a whole rise-and-fall pair cancels. The photodiode held by its reset saw only the fall, and started its exposure a few millivolts low. With the logic in the loop at tt, a mid-scale row read right after a dark row read 114 where the same row after a full-scale row read 122 (crosstalk bench with the 32-count reset, 8.2 LSB).
+The reset pointer held its row's rst high for the first 32 counts of the slot, so every reset ran 24 counts into the ramp of the row being read. A dark read pixel fires within those counts (code 15 to 22), and a fired pixel lifts vsc by up to 0.7 V until its row is deselected. Every floating photodiode follows vsc up through its M4 gate and down again at the next hold, so a whole rise-and-fall pair cancels. The photodiode held by its reset saw only the fall, and started its exposure a few millivolts low. With the logic in the loop at tt, a mid-scale row read right after a dark row read 114 where the same row after a full-scale row read 122 (crosstalk bench on a copy of the tree with the 32-count reset, 8.2 LSB).
 
-The reset now runs from count 1 to count 7 of the slot, inside the hold. The last read row is deselected at count 0 and vsc is back within 2 mV of its idle level by count 2 (ff_hot), so every exposing photodiode sees both edges of every fired row. The crosstalk bench gives 0.54 LSB (tt), 0.40 LSB (ss_cold) and 0.18 LSB (ff_hot) on commit 4db49cd. The wake-up wait now ends at the first rst rather than at the slot start, so the first ramp starts one count earlier, 35 to 36 counts after the release. The bench-driven resets of the column, power, delay, slice and model benches follow the same window.
+The reset now runs from count 1 to count 7 of the slot, inside the hold. The last read row is deselected at count 0 and vsc is back within 2 mV of its idle level by count 2 (ff_hot), so every exposing photodiode sees both edges of every fired row. The crosstalk bench gave 0.54 LSB (tt), 0.40 LSB (ss_cold) and 0.18 LSB (ff_hot) when the change was made, and 0.52, 0.66 and 0.77 LSB in the whole run of commit 77eff31, after the row-select well change and the 62.5 nA dark current. The wake-up wait now ends at the first rst rather than at the slot start, so the first ramp starts one count earlier, 35 to 36 counts after the release. The bench-driven resets of the column, power, delay, slice and model benches follow the same window.
 
 The planted fault reset_past_ramp_start sets the reset back to 32 counts, and the crosstalk row catches it.
+
+## Slice delay at ss_cold after the reset move
+
+With every reset inside the hold, the drawn slice alone read 513.5 ns at the ss_cold dark end (first whole run of commit 58c3a8b), where it had read 355 to 419 ns. In the old timing the next row's reset ended at count 32 of the slot, and its falling rst edge landed within 150 ns of the dark pixel's edge (code 24 to 25). That edge sped the dark conversion, and the column bench, whose dark pixel crosses near code 27, never saw it. The same slice on its schematic reads 327 ns, so the rest is the slice's own wiring (bl carries 9.2 fF to vsc and 8.3 fF to fb). These were tried at ss_cold on the slice alone:
+
+| Change | Slice dark end (ns) | Column delay bench, dark / full scale (ns) |
+|---|---|---|
+| none | 513.5 | 462 / 481 |
+| slice supplied at the ramp block's VDDC, 3 mV below VDDA | 527.9 | |
+| slice ramp lines following the recorded ramp instead of its straight line | 507.2 | |
+| dark current 62.5 nA (vrst from five pg units) | 495.7 | 448 / 494.5 |
+| dark current 62.5 nA and the x sink at 400 nA (kept) | 488.4 | 446.5 / 496.4 |
+
+The dark current alone moved every code up by some 8 codes and slowed the full-scale end, where the larger current comes closer to the PMOS limiter's cap. With the x sink raised in proportion the code window stays where it was. The cost is about 0.08 uW of standing current at tt. The margin at the ss_cold full-scale end of the column is small, and the read port's trip level, the lever the plan names for it, needs a redraw of the sense cell or the pixel.
 

@@ -263,7 +263,7 @@ These findings of the review of the drawn slice, the logic and the model were wo
      - Headroom at the top of the code range: at the fast-PMOS hot crossing the full-scale code was 248.
      - moderate
      - The model bench prints the expected full-scale clips of a 128 x 128 array from the same 30 columns. The column bench was rerun at the nine crossings.
-     - Model bench: 0.005 (tt), 8.7 (ss_cold) and 2e-7 (ff_hot) expected clips, most of the top sigma being the ramp sink's own mismatch. Column bench at the crossings (make crossings, before the last two circuit changes): full-scale codes of 158 to 224, 209 at fs_hot_low. ss_cold and the crossings are listed as expected_full_clips. Open.
+     - Model bench: 0.005 (tt), 8.7 (ss_cold) and 2e-7 (ff_hot) expected clips, most of the top sigma being the ramp sink's own mismatch. Column bench at the crossings (make crossings, before the last two circuit changes): full-scale codes of 158 to 224, 209 at fs_hot_low. With the top sigma of the CI corners that is roughly 1400, 230 and 170 clipped pixels at ff_hot_rc_high, fs_hot_low and fs_cold, which the datasheet gives per crossing. ss_cold and the crossings are listed as expected_full_clips. Open.
    * - R18
      - No bench ran an exposure longer than one slot, so the dark signal over 8.4 ms was unknown.
      - for the datasheet

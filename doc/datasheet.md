@@ -25,7 +25,7 @@ The sense stage holds the bitline one VGS below VDDC on an NMOS cascode that car
 
 ## Operation
 
-A row takes one slot of 264 counts (66 us at 4 MHz). In the first 8 counts (the hold) the row is selected, the bitline is precharged and the ramp is held at its start level x. At the ramp start ramp_rst falls, rwl rises, and the ramp falls for 256 counts at about 1.45 mV a count. The counter stops at the first clock edge that sees the synchronised hit, takes off the synchroniser's two counts, and gives code = floor((t_hit - t_ramp_start) / 250 ns), clamped to 0 and 255. A bitline that is already low at the ramp start reads 0, and a pixel that never crosses reads 255. The code leaves with valid and code_row in the hold of the next slot.
+A row takes one slot of 264 counts (66 us at 4 MHz). In the first 8 counts (the hold) the row is selected, the bitline is precharged and the ramp is held at its start level x. At the ramp start ramp_rst falls, rwl rises, and the ramp falls for 256 counts at about 1.45 mV a count. The counter stops at the first clock edge that sees the synchronised hit, takes off the synchroniser's two counts, and gives code = floor((t_hit - t_ramp_start) / 250 ns), clamped to 0 and 255. A bitline that is already low at the ramp start reads 0, and a pixel that never crosses reads 255. The code leaves with valid and code_row as soon as the counter stops, three counts after the count of the code, and 258 counts after the ramp start for a pixel that never crosses.
 
 The reset pointer runs N rows (the input ahead) ahead of the read pointer and holds its row's rst high from count 1 to count 7 of a slot, inside the hold, so the exposure is N slots and one count. The reset starts after the last read row has been deselected and ends before the ramp starts. A fired pixel lifts vsc until its row is deselected, and every floating photodiode follows vsc through its M4 gate, so a reset that overlapped a ramp would leave the reset row with another row's light in its code. While sleep is high, the header and the IREF input are open, and every row line is low. After the release the logic waits t_wake (28 counts) before it resets a row. The reset pointer then starts at row 0 and runs alone for N slots, and row 0 is the first row read and flagged valid, with a whole exposure behind it. The first ramp starts 35 to 36 counts after the release.
 
@@ -60,7 +60,7 @@ Inside the column the logic drives sel[r], rwl[r] and rst[r] for every row, pre_
 | t_wake, release to the first reset | 28 | 7 us |
 | Release to the first ramp start | 35 to 36 | 8.75 to 9.0 us |
 | Synchroniser latency, subtracted from the count | 2 | 0.5 us |
-| Ramp start to valid | 258 | 64.5 us |
+| Ramp start to valid | code + 3, or 258 with no edge | up to 64.5 us |
 | Frame of 128 rows | 33 792 | 8.45 ms |
 
 ## Operating conditions
@@ -187,7 +187,19 @@ At 70 C the junction leaks about 4.3 pA, so a dark pixel gains about 8 mV (6 LSB
 
 ## Code window under mismatch
 
-The 256 codes must hold the span and both ends of every pixel's spread. A dark pixel whose switching level lies above the ramp start reads 0, and a full-scale pixel whose edge comes at count 255 or later reads 255. The model bench draws 30 columns (bias, ramp block, a dark and a full-scale pixel with their limiters) with mismatch on and gives the expected number of such pixels in a 128 x 128 array from a normal fit. It expects 538 (tt), 333 (ss_cold) and 477 (ff_hot) dark pixels at code 0, and 8.7 full-scale pixels at code 255 at ss_cold (fewer than 0.01 at tt and ff_hot). The column's start level x spreads by about 4 mV from column to column, and the ramp sink's own mismatch sets most of the top margin's spread, so the column gains spread by about 5 % rms before any correction. The dark margin row of the specification work (every sample above 0 mV) holds on the margin bench, which leaves out the reset injection and the select kick.
+The 256 codes must hold the span and both ends of every pixel's spread. A dark pixel whose switching level lies above the ramp start reads 0, and a full-scale pixel whose edge comes at count 255 or later reads 255. The model bench draws 30 columns (bias, ramp block, a dark and a full-scale pixel with their limiters) with mismatch on and gives the expected number of such pixels in a 128 x 128 array from a normal fit. It expects 538 (tt), 333 (ss_cold) and 477 (ff_hot) dark pixels at code 0, and 8.7 full-scale pixels at code 255 at ss_cold (fewer than 0.01 at tt and ff_hot). At the crossings of the specification's ranges the full-scale code comes closer to 255. Taking each crossing's full-scale code and span from the column bench (make crossings on commit 4db49cd) with the CI corners' top sigma of 22 mV gives these rough estimates of full-scale pixels at 255 in a 128 x 128 array.
+
+| Crossing | Full-scale code | Top margin (mV) | Expected pixels at 255 |
+|---|---|---|---|
+| ff_hot_rc_high | 224 | 30 | 1400 |
+| fs_hot_low | 209 | 49 | 230 |
+| fs_cold | 206 | 51 | 170 |
+| ss_hot | 190 | 79 | 3 |
+| ff_cold | 181 | 88 | 0.7 |
+| ff_hot_low | 181 | 90 | 0.4 |
+| the other three | 158 to 178 | 99 to 139 | below 0.1 |
+
+The column's start level x spreads by about 4 mV from column to column, and the ramp sink's own mismatch sets most of the top margin's spread, so the column gains spread by about 5 % rms before any correction. The dark margin row of the specification work (every sample above 0 mV) holds on the margin bench, which leaves out the reset injection and the select kick.
 
 ## Conversion logic
 

@@ -216,7 +216,7 @@ The wake-up run with the logic in the loop read 161, 203 and 255 at ss_cold for 
 
 With the pull-up fixed, the wake-up run with the logic reads 161, 163 and 163 at ss_cold (first row 1.9 LSB below the third), 158, 160 and 160 at tt (1.2 LSB) and 171, 172 and 172 at ff_hot (1.4 LSB). The reset levels of the three rows agree to 10 uV, but the first row integrates 93.9 mV by its ramp start where the next two integrate 95.2 mV. The difference is crosstalk through the shared vsc node. When a read row fires, the feedback device lets vsc rise by some 0.26 V, and every exposing photodiode follows it up through its M4 gate by about 28 mV, then down again when the next precharge pulls vsc back. The two kicks differ by 1 to 2 mV because M4's gate capacitance changes with its bias, so a row's swing depends on how many read rows fired during its exposure. The first row after a long sleep in light exposes during a slot whose read row is saturated and never fires, so it misses one net kick. Selecting the rows before row 0 in the slots of the reset pointer alone, so that the ramp saw the same select history, did not help (2.6 LSB) and was dropped. The wake_logic row stays open with this cause.
 
-With the cascode sense stage and M3 at W=1.5 L=1 the wake-up run with the logic gives 0.19 LSB (tt), 0.65 LSB (ss_cold) and 0.13 LSB (ff_hot) in the whole run of commit b4b92cc, and the row is met. We have not measured the vsc kick again, so which of the two changes closed it is not known.
+With the cascode sense stage and M3 at W=1.5 L=1 the wake-up run with the logic gives 0.19 LSB (tt), 0.65 LSB (ss_cold) and 0.13 LSB (ff_hot) in the whole run of commit b4b92cc, and the row is met. We have not measured the vsc kick again, so which of the two changes closed it is not known. With every reset in the hold, the row-select well change and the 62.5 nA dark current it gives 0.57 LSB (tt), 0.40 LSB (ss_cold) and 0.13 LSB (ff_hot) in the whole run of commit 77eff31. The bench now saves the ramp: the first row's ramp starts 0.10 to 0.13 mV below the settled row's at the three corners. A run at ff_hot on commit 4db49cd, with vrst saved, found the three rows' reset levels 0.45 mV apart after resetting photodiodes that light had left at 0.73 to 0.89 V, so a 6-count reset leaves a trace of the level it starts from. The crosstalk bench, whose rows are reset from lower levels, sees 0.1 mV of it.
 
 ## Logic flow
 

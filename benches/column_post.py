@@ -71,12 +71,23 @@ def logic_codes(table, vddl, until=None):
     others = table["v(others)"] if until is None else table["v(others)"][time <= until]
     if others.size == 0 or np.max(others) > vddl / 2:
         raise MeasureError("the logic raised a row line that the bench leaves unwired")
-    codes = []
-    for strobe in crossings(time, table["v(valid)"], vddl / 2, "rise"):
-        bits = [value_at(time, table[f"v(code{bit})"], strobe + COUNT_S / 2) > vddl / 2
-                for bit in range(CODE_BITS)]
-        codes.append(sum(1 << bit for bit, high in enumerate(bits) if high))
-    return codes
+    return [strobed_code(table, vddl, strobe)
+            for strobe in crossings(time, table["v(valid)"], vddl / 2, "rise")]
+
+
+def strobed_code(table, vddl, strobe):
+    """The code on the code lines half a count after a valid strobe rises."""
+    bits = [value_at(table["time"], table[f"v(code{bit})"], strobe + COUNT_S / 2) > vddl / 2
+            for bit in range(CODE_BITS)]
+    return sum(1 << bit for bit, high in enumerate(bits) if high)
+
+
+def named_logic_codes(table, vddl, names, until=None):
+    """logic_codes, one for each named conversion in order, or a failure."""
+    codes = logic_codes(table, vddl, until)
+    if len(codes) != len(names):
+        raise MeasureError(f"the logic strobed {len(codes)} codes for {len(names)} conversions")
+    return dict(zip(names, codes))
 
 
 def figures(table, vddl, rows=ROWS):
@@ -101,12 +112,10 @@ def figures(table, vddl, rows=ROWS):
     result["over_range_edge"] = int(over_edge)
 
     if "v(valid)" in table:
-        codes = logic_codes(table, vddl)
-        if len(codes) != len(records):
-            raise MeasureError(f"the logic strobed {len(codes)} codes for {len(records)} conversions")
-        for record, value in zip(records, codes):
-            result[f"logic_code_{record['row']}"] = value
-        result["logic_code_error"] = max(abs(value - record["code"]) for record, value in zip(records, codes))
+        codes = named_logic_codes(table, vddl, [record["row"] for record in records])
+        for name, value in codes.items():
+            result[f"logic_code_{name}"] = value
+        result["logic_code_error"] = max(abs(codes[record["row"]] - record["code"]) for record in records)
 
     x = table["v(xcol.xramp.x)"]
     ramp = table["v(ramp)"]

@@ -2,7 +2,7 @@
 
 import sys
 
-from column_post import CODE_BITS, logic_codes
+from column_post import CODE_BITS, named_logic_codes
 from measure import (COUNT_S, MeasureError, code, conversion_edges, crossings, edge_fraction, post_main,
                      ramp_course, value_at)
 
@@ -58,12 +58,10 @@ def figures(table, vddl):
     last_slot = [hold for hold in holds if hold < named["after_over"]["start"]]
     if not last_slot:
         raise MeasureError("no hold before the last read slot")
-    codes = logic_codes(table, vddl, until=last_slot[-1])
-    if len(codes) != len(ROWS):
-        raise MeasureError(f"the logic strobed {len(codes)} codes for {len(ROWS)} conversions")
-    for name, value in zip(ROWS, codes):
+    codes = named_logic_codes(table, vddl, ROWS, until=last_slot[-1])
+    for name, value in codes.items():
         result[f"logic_code_{name}"] = value
-    result["logic_code_error"] = max(abs(value - result[f"code_{name}"]) for name, value in zip(ROWS, codes))
+    result["logic_code_error"] = max(abs(value - result[f"code_{name}"]) for name, value in codes.items())
     return result
 
 

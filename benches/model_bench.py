@@ -86,7 +86,7 @@ LOGIC_FIRST_SLOT_S = 7.5e-6
 LIGHT_TAIL_S = 8 * COUNT_S
 LINE_TOLERANCE_S = COUNT_S / 2
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-CODE_BITS = 8
+CODE_BITS = column_post.CODE_BITS
 
 SLICE = ("spice/slice.spice",)
 DRIVE = ("benches/column_drive.inc",)
@@ -683,11 +683,9 @@ def light_records(table, vddl, lead, rows=LIGHT_ROWS):
         start = starts[lead + index]
         if not start < strobe < start + SLOT_S:
             raise MeasureError(f"the code of row {index} is strobed outside its conversion")
-        bits = [value_at(time, table[f"v(code{bit})"], strobe + COUNT_S / 2) > half
-                for bit in range(CODE_BITS)]
         records.append({"row": name, "planned": light, "start": start,
                         "pd": value_at(time, table[f"v(pd{index})"], start),
-                        "code": sum(1 << bit for bit, high in enumerate(bits) if high)})
+                        "code": column_post.strobed_code(table, vddl, strobe)})
     return records
 
 

@@ -2,7 +2,7 @@
 
 import sys
 
-from column_post import CODE_BITS, logic_codes
+from column_post import CODE_BITS, named_logic_codes
 from measure import (MeasureError, code, conversion_edges, crossings, edge_fraction, post_main,
                      ramp_course)
 
@@ -33,10 +33,7 @@ def figures(table, vddl):
     result["first_valid_us"] = 1e6 * (edges[0]["start"] - releases[0])
     result["first_row_error_lsb"] = abs(fractions["first"] - fractions["settled"])
 
-    codes = logic_codes(table, vddl)
-    if len(codes) != len(ROWS):
-        raise MeasureError(f"the logic strobed {len(codes)} codes for {len(ROWS)} conversions")
-    for name, value in zip(ROWS, codes):
+    for name, value in named_logic_codes(table, vddl, ROWS).items():
         result[f"logic_code_{name}"] = value
     return result
 

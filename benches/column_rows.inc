@@ -30,12 +30,12 @@ xdrst3 rst3 vss vddl drive_pulse start={3*slot+count} width={6*count}
 * read pointer: slot 0 converts row 4, reset to the dark level just before, so the
 * dark row 0 is selected right after a crossing has pulled the bitline low
 xdrst4 rst4 vss vddl drive_pulse start=0 width=1.5u
-xdsel4 sel4 vss vddl drive_pulse start=5n width={slot-10n}
+xdsel4 sel4 vss vddl drive_pulse start={hold} width={slot-hold-5n}
 xdrwl4 rwl4 vss vddl drive_pulse start={hold} width={slot-hold-5n}
-xdsel0 sel0 vss vddl drive_pulse start={slot+5n} width={slot-10n}
-xdsel1 sel1 vss vddl drive_pulse start={2*slot+5n} width={slot-10n}
-xdsel2 sel2 vss vddl drive_pulse start={3*slot+5n} width={slot-10n}
-xdsel3 sel3 vss vddl drive_pulse start={4*slot+5n} width={slot-10n}
+xdsel0 sel0 vss vddl drive_pulse start={slot+hold} width={slot-hold-5n}
+xdsel1 sel1 vss vddl drive_pulse start={2*slot+hold} width={slot-hold-5n}
+xdsel2 sel2 vss vddl drive_pulse start={3*slot+hold} width={slot-hold-5n}
+xdsel3 sel3 vss vddl drive_pulse start={4*slot+hold} width={slot-hold-5n}
 xdrwl0 rwl0 vss vddl drive_pulse start={slot+hold} width={slot-hold-5n}
 xdrwl1 rwl1 vss vddl drive_pulse start={2*slot+hold} width={slot-hold-5n}
 xdrwl2 rwl2 vss vddl drive_pulse start={3*slot+hold} width={slot-hold-5n}

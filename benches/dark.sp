@@ -26,8 +26,8 @@ xdrst0 rst0 vss vddl drive_until stop={7*count}
 epd1 pd1 vss vrst vss 1
 epd2 pd2 bright vrst vss 1
 vbright bright vss 0.2
-xdsel1 sel1 vss vddl drive_pulse start={127*slot+5n} width={slot-10n}
-xdsel2 sel2 vss vddl drive_pulse start={128*slot+5n} width={slot-10n}
+xdsel1 sel1 vss vddl drive_pulse start={127*slot+hold} width={slot-hold-5n}
+xdsel2 sel2 vss vddl drive_pulse start={128*slot+hold} width={slot-hold-5n}
 
 xbias vdda vddc vddl vss iref sleep bp bn nramp ix vrst bias
 xramp vddc vddl vss ramp ramp_rst nramp ix ramp

@@ -29,10 +29,10 @@ xdrst2 rst2 vss vddl drive_pulse start={2*slot+count} width={6*count}
 xdrst3 rst3 vss vddl drive_pulse start={3*slot+count} width={6*count}
 
 * read pointer: slot 0 runs the ramp with no row selected
-xdsel0 sel0 vss vddl drive_pulse2 start={slot+5n} width={slot-10n} again={5*slot+5n}
-xdsel1 sel1 vss vddl drive_pulse start={2*slot+5n} width={slot-10n}
-xdsel2 sel2 vss vddl drive_pulse start={3*slot+5n} width={slot-10n}
-xdsel3 sel3 vss vddl drive_pulse start={4*slot+5n} width={slot-10n}
+xdsel0 sel0 vss vddl drive_pulse2 start={slot+hold} width={slot-hold-5n} again={5*slot+hold}
+xdsel1 sel1 vss vddl drive_pulse start={2*slot+hold} width={slot-hold-5n}
+xdsel2 sel2 vss vddl drive_pulse start={3*slot+hold} width={slot-hold-5n}
+xdsel3 sel3 vss vddl drive_pulse start={4*slot+hold} width={slot-hold-5n}
 xdrwl0 rwl0 vss vddl drive_pulse2 start={slot+hold} width={slot-hold-5n} again={5*slot+hold}
 xdrwl1 rwl1 vss vddl drive_pulse start={2*slot+hold} width={slot-hold-5n}
 xdrwl2 rwl2 vss vddl drive_pulse start={3*slot+hold} width={slot-hold-5n}

@@ -268,10 +268,9 @@ def ramp_deck(setting, vrst):
              f"xdpre pre_n vss vddl drive_periodic_n low={HOLD_S:g} period={SLOT_S:g}"]
     for row, slot in ((1, 0), (0, 1)):
         begin = slot * SLOT_S
-        body += [f"xdsel{row} sel{row} vss vddl drive_pulse start={begin + SELECT_S:g} "
-                 f"width={SLOT_S - 2 * SELECT_S:g}",
-                 f"xdrwl{row} rwl{row} vss vddl drive_pulse start={begin + HOLD_S:g} "
-                 f"width={SLOT_S - HOLD_S - SELECT_S:g}"]
+        for line in ("sel", "rwl"):
+            body.append(f"xd{line}{row} {line}{row} vss vddl drive_pulse start={begin + HOLD_S:g} "
+                        f"width={SLOT_S - HOLD_S - SELECT_S:g}")
     body += [f"vmid midset vss {vrst + RAMP_RUN_FIRST_V:.6f}", "rmid midset pd1 1meg",
              f"vover overset vss {vrst + OVER_RANGE_V:.6f}", "rover overset pd0 1meg",
              f".save {probes}"]
@@ -406,11 +405,10 @@ def delay_deck(setting, ramp, slots):
     pre, hold = [], []
     for slot in slots:
         row, begin, start, end = slot["row"], slot["begin"], slot["start"], slot["end"]
-        body += [f"xdrst{row} rst{row} vss vddl drive_pulse start=0 width={RESET_S:g}",
-                 f"xdsel{row} sel{row} vss vddl drive_pulse start={begin + SELECT_S:g} "
-                 f"width={end - begin - 2 * SELECT_S:g}",
-                 f"xdrwl{row} rwl{row} vss vddl drive_pulse start={start:g} "
-                 f"width={end - start - SELECT_S:g}"]
+        body += [f"xdrst{row} rst{row} vss vddl drive_pulse start=0 width={RESET_S:g}"]
+        for line in ("sel", "rwl"):
+            body.append(f"xd{line}{row} {line}{row} vss vddl drive_pulse start={start:g} "
+                        f"width={end - start - SELECT_S:g}")
         current, late = slot["current"], slot["late"]
         body.append(f"iph{row} vss pd{row} "
                     + pwl([(0, 0), (LIGHT_BEGIN_S, 0), (LIGHT_BEGIN_S + EDGE_S, current),
@@ -641,7 +639,7 @@ def check_row_lines(table, vddl, lead, slot_starts):
     for row in range(WIRED_ROWS):
         reset, read = slot(row), slot(lead + row)
         windows = {"rst": (reset + COUNT_S, reset + (HOLD_S - COUNT_S)),
-                   "sel": (read, read + SLOT_S),
+                   "sel": (read + HOLD_S, read + SLOT_S),
                    "rwl": (read + HOLD_S, read + SLOT_S)}
         for line, (begin, end) in windows.items():
             if begin > time[-1]:

@@ -59,15 +59,13 @@ def read_slots(row, rows=ROWS):
 
 
 def ramp_points(ramp, idle, slots):
-    """PWL of one row's ramp line: the idle level, the held level in the hold,
-    then the ramp block's straight line."""
+    """PWL of one row's ramp line: the idle level until the row is selected at
+    the ramp start, then the ramp block's straight line."""
     points = [(0.0, idle)]
     for slot in slots:
-        begin = slot * SLOT_S + SELECT_S
         start = slot * SLOT_S + HOLD_S
         end = (slot + 1) * SLOT_S - SELECT_S
-        points += [(begin, idle), (begin + EDGE_S, ramp["held"]), (start, ramp["held"]),
-                   (start + EDGE_S, ramp["start"] - ramp["slope"] * EDGE_S),
+        points += [(start, idle), (start + EDGE_S, ramp["start"] - ramp["slope"] * EDGE_S),
                    (end, ramp["start"] - ramp["slope"] * (end - start)), (end + EDGE_S, idle)]
     return points
 
@@ -127,8 +125,8 @@ def ramp_deck(setting, w3, l3):
              "rbl vddc bl 1k", "rvdc vddc vdc 1k", "rvsc vsc vss 1k",
              "cwire ramp vss 24f"]
     for row, slot in ((1, 0), (0, 1)):
-        lines.append(f"xdsel{row} sel{row} vss vddl drive_pulse start={slot * SLOT_S + SELECT_S:g} "
-                     f"width={SLOT_S - 2 * SELECT_S:g}")
+        lines.append(f"xdsel{row} sel{row} vss vddl drive_pulse start={slot * SLOT_S + HOLD_S:g} "
+                     f"width={SLOT_S - HOLD_S - SELECT_S:g}")
     for row in range(16):
         sel = f"sel{row}" if row < 2 else "idle"
         lines.append(f"xrowsel{row} vddc vddl vss ramp ramp_r{row} {sel} rowsel")
@@ -136,7 +134,7 @@ def ramp_deck(setting, w3, l3):
     for row in range(2):
         lines.append(f"xm3_{row} vddc ramp_r{row} vddc vddc sky130_fd_pr__pfet_01v8_lvt w={w3} l={l3} "
                      f"ad={0.29 * w3:.4g} as={0.29 * w3:.4g} pd={2 * w3 + 0.58:.4g} ps={2 * w3 + 0.58:.4g}")
-    probes = "v(ramp_rst) v(ramp_r0)"
+    probes = "v(ramp_rst) v(ramp_r0) v(ramp)"
     lines.append(f".save {probes}")
     control = f"""
 set wr_singlescale
@@ -149,7 +147,8 @@ wrdata slice_ramp.dat {probes}
 
 
 def ramp_line(table, vddl, counts=COUNTS):
-    """Held level, start level and slope (V/s) of the second ramp in the record.
+    """Held level of the ramp, and start level and slope (V/s) of the second
+    ramp on the selected row's line.
 
     The start and slope are the least-squares line through the ramp's first
     counts - 1 counts, taken back to the start; the last count is left out
@@ -170,7 +169,8 @@ def ramp_line(table, vddl, counts=COUNTS):
     slope, offset = np.polyfit(time[window] - start, level[window], 1)
     if slope >= 0:
         raise MeasureError("the ramp does not fall")
-    return {"held": value_at(time, level, start - 10e-9), "start": float(offset), "slope": float(-slope)}
+    return {"held": value_at(time, table["v(ramp)"], start - 10e-9), "start": float(offset),
+            "slope": float(-slope)}
 
 
 def tran_deck(setting, ramp):
@@ -253,8 +253,8 @@ def main():
         setting = Setting()
         w3, l3 = m3_size((ROOT / "spice" / "pixel.spice").read_text())
         setting.run(ramp_deck(setting, w3, l3))
-        ramp = ramp_line(read_table(setting.folder / "slice_ramp.dat", ["v(ramp_rst)", "v(ramp_r0)"]),
-                         setting.vddl)
+        ramp = ramp_line(read_table(setting.folder / "slice_ramp.dat",
+                                    ["v(ramp_rst)", "v(ramp_r0)", "v(ramp)"]), setting.vddl)
         setting.run(tran_deck(setting, ramp))
         columns = ["v(hit)", "v(ramp_rst)"] + [f"v({name}{row})" for row in range(4) for name in ("ramp", "pd")]
         table = read_table(setting.folder / "slice_delay.dat", columns)

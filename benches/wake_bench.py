@@ -90,7 +90,7 @@ def running_deck(setting, pd_volts):
         pd_volts, "xdsleep sleep vss vddl drive_low",
         "xdramp ramp_rst vss vddl drive_periodic low={%g} period={%g}" % (HOLD_S, SLOT_S),
         "xdpre pre_n vss vddl drive_periodic_n low={%g} period={%g}" % (HOLD_S, SLOT_S),
-        "vselunit selunit vss pulse(0 1 5n 2n 2n %g %g)" % (SLOT_S - 12e-9, SLOT_S)
+        "vselunit selunit vss pulse(0 1 %g 2n 2n %g %g)" % (HOLD_S, SLOT_S - HOLD_S - 7e-9, SLOT_S)
         + "\nbsel selline vss v=v(vddl)*v(selunit)\nrsel selline sel0 1k",
         "vrwlunit rwlunit vss pulse(0 1 %g 2n 2n %g %g)" % (HOLD_S, SLOT_S - HOLD_S - 7e-9, SLOT_S)
         + "\nbrwl rwlline vss v=v(vddl)*v(rwlunit)\nrrwl rwlline rwl0 1k")
@@ -108,7 +108,7 @@ def wake_deck(setting, pd_volts, wait_us, name):
         pd_volts, f"xdsleep sleep vss vddl drive_until stop={RELEASE_S:g}",
         f"xdramp ramp_rst vss vddl drive_until stop={ramp_start:g}",
         f"xdpre pre_n vss vddl drive_pulse start={ramp_start:g} width=1",
-        f"xdsel sel0 vss vddl drive_pulse start={slot_start:g} width=1",
+        f"xdsel sel0 vss vddl drive_pulse start={ramp_start:g} width=1",
         f"xdrwl rwl0 vss vddl drive_pulse start={ramp_start:g} width=1")
     body += "\n.ic v(xcol.vddc)=0 v(xcol.vrst)=0 v(xcol.xramp.x)=0"
     control = ("set wr_singlescale\nset wr_vecnames\n"

@@ -32,7 +32,6 @@ module dashcolumn_logic #(
     logic hit_sync;
     logic idle;
     logic select;
-    logic word_line;
     logic reset;
     logic precharge;
     logic ramp_hold;
@@ -59,7 +58,7 @@ module dashcolumn_logic #(
         .ROWS(ROWS), .SYNC_STAGES(SYNC_STAGES)
     ) sequencer (
         .clk(clk), .rst_n(reset_n), .asleep(asleep), .ahead(ahead),
-        .idle(idle), .select(select), .word_line(word_line), .reset(reset),
+        .idle(idle), .select(select), .reset(reset),
         .precharge(precharge), .ramp_hold(ramp_hold), .ramp_start(ramp_start),
         .convert(convert), .read_row(read_row), .reset_row(reset_row)
     );
@@ -73,13 +72,12 @@ module dashcolumn_logic #(
     );
 
     // row lines
-    row_decoder #(.ROWS(ROWS)) select_decoder (
-        .clk(clk), .rst_n(reset_n), .enable(select), .address(read_row), .lines(sel)
+    // sel and rwl of the read row rise together at the ramp start
+    row_decoder #(.ROWS(ROWS)) read_decoder (
+        .clk(clk), .rst_n(reset_n), .enable(select), .address(read_row), .lines(rwl)
     );
 
-    row_decoder #(.ROWS(ROWS)) word_decoder (
-        .clk(clk), .rst_n(reset_n), .enable(word_line), .address(read_row), .lines(rwl)
-    );
+    assign sel = rwl;
 
     row_decoder #(.ROWS(ROWS)) reset_decoder (
         .clk(clk), .rst_n(reset_n), .enable(reset), .address(reset_row), .lines(rst)

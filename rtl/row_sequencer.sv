@@ -1,8 +1,8 @@
 // Row sequence of the column: sleep, wake-up wait, then one slot a row.
 //
-// A slot is HOLD counts of select, precharge and ramp hold, then RAMP_COUNTS counts of
-// ramp with the read word line raised. The reset pointer runs LEAD rows ahead of the
-// read pointer and raises its row's rst for RESET_COUNTS counts inside the hold.
+// A slot is HOLD counts of precharge and ramp hold, then RAMP_COUNTS counts of ramp with
+// the read row selected and its word line raised. The reset pointer runs LEAD rows ahead
+// of the read pointer and raises its row's rst for RESET_COUNTS counts inside the hold.
 // While asleep and for WAKE_COUNTS counts after the release nothing is selected or reset.
 // After the wait the reset pointer starts at row 0 and runs alone for LEAD slots, so the
 // first row read is row 0 with a whole exposure behind it.
@@ -23,7 +23,6 @@ module row_sequencer #(
     input  logic [ROW_BITS-1:0] ahead,
     output logic                idle,
     output logic                select,
-    output logic                word_line,
     output logic                reset,
     output logic                precharge,
     output logic                ramp_hold,
@@ -60,12 +59,13 @@ module row_sequencer #(
     // before the ramp starts, so that each photodiode sees every rise and fall of vsc.
     localparam int RESET_LAST = RESET_FIRST + RESET_COUNTS - 1;
 
-    // slot outputs
+    // The read row's ramp line joins the ramp only at the ramp start. Selected in the hold,
+    // a dark pixel's comparator already half conducts at the start level and kicks its own
+    // photodiode before the ramp starts, which bends the dark end of the transfer.
     always_comb begin
         idle       = state != RUN;
         convert    = warm == '0;
-        select     = !idle && convert;
-        word_line  = select && phase >= PHASE_BITS'(HOLD_COUNTS);
+        select     = !idle && convert && phase >= PHASE_BITS'(HOLD_COUNTS);
         reset      = !idle && phase >= PHASE_BITS'(RESET_FIRST) && phase <= PHASE_BITS'(RESET_LAST);
         precharge  = !idle && phase < PHASE_BITS'(HOLD_COUNTS);
         ramp_hold  = idle || phase < PHASE_BITS'(HOLD_COUNTS);

@@ -115,6 +115,7 @@ module logic_tb;
     int seed = 1;
     real crossing_ns [ROWS];
     int selected = -1;
+    int last_selected = -1;
     logic crossed = 1'b0;
     logic bitline_low = 1'b0;
     real sense_ns = SENSE_NS;
@@ -138,8 +139,11 @@ module logic_tb;
         endcase
     endfunction
 
-    always @(sel)
+    always @(sel) begin
         selected = row_of(sel);
+        if (selected >= 0)
+            last_selected = selected;
+    end
 
     always @(rst) begin
         for (int row = 0; row < ROWS; row++)
@@ -149,8 +153,10 @@ module logic_tb;
     end
 
     // The LATE row's sense edge is slow, so its hit comes after the ramp's end.
+    // sel rises on the clock edge that releases the ramp, so it is read a delta later.
     initial forever begin
         @(negedge ramp_rst);
+        #0;
         sense_ns = (selected >= 0 && pixel_case(selected) == LATE) ? SLOW_SENSE_NS : SENSE_NS;
         if (selected >= 0) begin
             if (crossing_ns[selected] <= 0.0)
@@ -171,10 +177,11 @@ module logic_tb;
     always @(posedge read_port)
         bitline_low = 1'b1;
 
-    // An UNRESTORED row's bitline stays low through its hold, as if the precharge had failed.
+    // The bitline stays low through the hold before an UNRESTORED row, as if the precharge
+    // had failed. No row is selected in the hold, so the row is the one after the last read.
     always @(negedge pre_n) begin
         #(RESTORE_NS);
-        bitline_low = (selected >= 0 && pixel_case(selected) == UNRESTORED);
+        bitline_low = last_selected >= 0 && pixel_case((last_selected + 1) % ROWS) == UNRESTORED;
     end
 
     always @(bitline_low)
@@ -253,6 +260,7 @@ module logic_tb;
         close_conversion();
         open = 1'b1;
         ramp_ns = $realtime;
+        #0;
         ramp_row = row_of(sel);
         hit_at_start = hit === 1'b1;
         hit_seen = 1'b0;
@@ -293,6 +301,7 @@ module logic_tb;
 
     always @(posedge sleep) begin
         sleep_ns = $realtime;
+        last_selected = -1;
         hold_cut = running && $realtime - slot_start_ns < (HOLD - SLEEP_COUNTS) * COUNT_NS;
         ramps_at_sleep = ramps;
         valids_at_sleep = valids;
@@ -340,7 +349,7 @@ module logic_tb;
         slot_start = count;
         slot_start_ns = edge_ns;
         slot_number++;
-        slot_sel = row_of(sel);
+        slot_sel = -1;
         slot_rst = -1;
 
         `EXPECT(SLOT_TIMING, ramp_rst && (slot_number == 1 || !ramp_before),
@@ -357,11 +366,29 @@ module logic_tb;
         if (slot_rst >= 0)
             reset_slot[slot_rst] = slot_number;
 
-        // wake-up: the reset pointer alone for the lead, then row 0
+        // wake-up: the reset pointer alone for the lead
         if (slot_number <= lead) begin
-            `EXPECT(WAKE_SEQUENCE, slot_sel == -1 && slot_rst == slot_number - 1,
-                    ("warm-up slot %0d of %0d selects row %0d and resets row %0d",
-                     slot_number, lead, slot_sel, slot_rst))
+            `EXPECT(WAKE_SEQUENCE, slot_rst == slot_number - 1,
+                    ("warm-up slot %0d of %0d resets row %0d", slot_number, lead, slot_rst))
+        end
+
+        // row order, with the wrap from the last row to row 0
+        if (last_rst >= 0) begin
+            `EXPECT(ROW_WRAP, slot_rst == (last_rst + 1) % ROWS,
+                    ("reset pointer steps from row %0d to row %0d", last_rst, slot_rst))
+            if (last_rst == ROWS - 1)
+                rst_wraps++;
+        end
+        last_rst = slot_rst;
+    endtask
+
+    // the read row is selected at the ramp start, after its own reset lead slots before
+    task automatic start_read;
+        slot_sel = row_of(sel);
+
+        if (slot_number <= lead) begin
+            `EXPECT(WAKE_SEQUENCE, slot_sel == -1,
+                    ("warm-up slot %0d of %0d selects row %0d", slot_number, lead, slot_sel))
         end else if (slot_number == lead + 1) begin
             `EXPECT(WAKE_SEQUENCE, slot_sel == 0 && reset_slot[0] == 1,
                     ("first read slot selects row %0d, row 0 reset in slot %0d", slot_sel, reset_slot[0]))
@@ -374,13 +401,6 @@ module logic_tb;
                      slot_sel, slot_rst, slot_number - reset_slot[slot_sel], lead))
         end
 
-        // row order, with the wrap from the last row to row 0
-        if (last_rst >= 0) begin
-            `EXPECT(ROW_WRAP, slot_rst == (last_rst + 1) % ROWS,
-                    ("reset pointer steps from row %0d to row %0d", last_rst, slot_rst))
-            if (last_rst == ROWS - 1)
-                rst_wraps++;
-        end
         if (last_sel >= 0) begin
             `EXPECT(ROW_WRAP, slot_sel == (last_sel + 1) % ROWS,
                     ("read pointer steps from row %0d to row %0d", last_sel, slot_sel))
@@ -388,7 +408,6 @@ module logic_tb;
                 sel_wraps++;
         end
         last_sel = slot_sel;
-        last_rst = slot_rst;
     endtask
 
     task automatic check_slot(int phase);
@@ -397,7 +416,7 @@ module logic_tb;
 
         `EXPECT(SLOT_TIMING, ramp_rst === hold,
                 ("ramp_rst is %b at count %0d of the slot", ramp_rst, phase))
-        `EXPECT(SLOT_TIMING, sel === read_line,
+        `EXPECT(SLOT_TIMING, sel === (hold ? '0 : read_line),
                 ("sel is on row %0d at count %0d of a slot of row %0d", row_of(sel), phase, slot_sel))
         `EXPECT(SLOT_TIMING, rst === (phase >= RESET_FIRST && phase < RESET_FIRST + RESET_COUNTS
                                       ? line_of(slot_rst) : '0),
@@ -488,6 +507,8 @@ module logic_tb;
             end
             if (count - slot_start == RESET_FIRST)
                 start_reset();
+            if (count - slot_start == HOLD)
+                start_read();
             if (count - slot_start < SLOT)
                 check_slot(count - slot_start);
         end

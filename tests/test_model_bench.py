@@ -387,7 +387,7 @@ def light_table(lead, codes=(201, 18, 110), pd_starts=(0.63, 0.43, 0.53), fault=
 
     for row in range(model_bench.WIRED_ROWS):
         table[f"v(rst{row})"] = high(slot(row) + COUNT_S, slot(row) + 7 * COUNT_S)
-        table[f"v(sel{row})"] = high(slot(lead + row), slot(lead + row + 1))
+        table[f"v(sel{row})"] = high(slot(lead + row) + HOLD, slot(lead + row + 1))
         table[f"v(rwl{row})"] = high(slot(lead + row) + HOLD, slot(lead + row + 1))
     table["v(others)"] = np.where(time >= slot(6) + COUNT_S, VDDL, 0.0)
     table["v(valid)"] = np.zeros_like(time)
@@ -429,6 +429,7 @@ def wrong_line(name, begin_slot, end_slot=None):
 
 def test_light_records_catch_a_line_off_the_sequence():
     for fault in (wrong_line("v(sel1)", 4),                # row 1 selected with row 0
+                  wrong_line("v(sel0)", 4),                # row 0 selected in its hold
                   wrong_line("v(rwl2)", 2),                # a word line in the warm-up
                   wrong_line("v(rst4)", 5),                # reset in the wrong slot
                   wrong_line("v(others)", 3, 4)):          # a row above 5 before slot 6

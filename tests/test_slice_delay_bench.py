@@ -68,7 +68,7 @@ def test_ramp_follows_the_given_line():
     ramp = {"held": 0.52, "start": 0.515, "slope": 1.32e-3 / COUNT_S}
     points = np.array(ramp_points(ramp, 0.8, [1]))
     start = SLOT_S + HOLD_S
-    assert np.interp(start - 1e-9, points[:, 0], points[:, 1]) == pytest.approx(0.52)
+    assert np.interp(start - 1e-9, points[:, 0], points[:, 1]) == pytest.approx(0.8)
     level = np.interp(start + 100 * COUNT_S, points[:, 0], points[:, 1])
     assert level == pytest.approx(0.515 - 0.132, abs=1e-6)
     assert points[-1][1] == 0.8
@@ -79,7 +79,7 @@ def ramp_record(held=0.52, start_v=0.515, slope=1.32e-3 / COUNT_S, starts=2):
     phase = np.mod(time, SLOT_S)
     hold = (phase < HOLD_S) & (time < starts * SLOT_S)
     level = np.where(hold, held, start_v - slope * (phase - HOLD_S))
-    return {"time": time, "v(ramp_rst)": np.where(hold, VDDL, 0.0), "v(ramp_r0)": level}
+    return {"time": time, "v(ramp_rst)": np.where(hold, VDDL, 0.0), "v(ramp_r0)": level, "v(ramp)": level}
 
 
 def test_ramp_line_of_a_known_ramp():

@@ -13,8 +13,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
 import clip  # noqa: E402
 import column_post  # noqa: E402
 from column_model import (COUNT_S, FULL_CODE, LEADS, ColumnModel, Delay, Kick,  # noqa: E402
-                          ModelError, Ramp, Transfer, crossing_count, exposure_counts,
-                          largest_error, lead_window)
+                          ModelError, Ramp, Transfer, counter_code, crossing_count,
+                          exposure_counts, largest_error, lead_window)
 from measure import (MeasureError, crossings, first_crossing, fractional_code, single_crossings,  # noqa: E402
                      read_table, value_at)
 from spicerun import ROOT, Setting, echoed  # noqa: E402
@@ -69,7 +69,13 @@ SPREAD_STEP_MV = 5
 
 OVER_RANGE_V = 0.4
 RAMP_RUN_FIRST_V = 0.1
-COMPARED_ROWS = ("dark", "mid", "full")
+
+# the column bench's rows as benches/column_rows.inc lights them: swing by the
+# ramp start, and the lead and photodiode node that size the light after it
+COLUMN_ROWS = (("dark", 0.0), ("mid", 0.1), ("full", 0.2))
+COLUMN_LEAD = 16
+COLUMN_PD_FARADS = 37e-15
+COMPARED_ROWS = tuple(name for name, _ in COLUMN_ROWS)
 
 # transfer against light
 LIGHT_LEADS = (1, 2, 4, 8, 16, 32, 64, 127)
@@ -696,9 +702,9 @@ def compare_light(model, lead, records):
 
     The delay runs reset every row at once from bench drivers, and the logic
     one row at a time through kit buffers, and their dark levels differ by a
-    few millivolts. The model is fed the run's dark level, as it is fed pd at
-    the crossing in the comparison with the column bench, and the shift is
-    printed beside the codes.
+    few millivolts. The model is fed the run's dark level, as it is fed each
+    row's own pd at the ramp start in the comparison with the column bench,
+    and the shift is printed beside the codes.
     """
     dark = [record for record in records if record["planned"] == 0]
     if len(dark) != 1:
@@ -819,23 +825,38 @@ def crossing_pds(table, transfer, conversions):
     return result
 
 
+def bench_rate(swing_v, farads):
+    """Rise a count that the column bench's light gives a photodiode node of
+    farads from the ramp start on. The bench sizes that current on the nominal
+    node, as the row's swing over the lead."""
+    return COLUMN_PD_FARADS * swing_v / (COLUMN_LEAD * SLOT_S) * COUNT_S / farads
+
+
 def compare(model, conversions):
     """Model code and edge time in counts against each transistor conversion,
-    the model fed with pd at the crossing.
+    the model fed with the row's pd at the ramp start.
 
-    A conversion with no edge reads full scale and one whose edge came before
-    the ramp start reads 0, on both sides, as the counter gives them.
+    The model's own kick moves the photodiode on to its crossing, and so
+    does the light at the rate that the column bench applies. A conversion with no
+    edge reads full scale and one whose edge came before the ramp start reads
+    0, on both sides, as the counter gives them.
     """
+    swings = dict(COLUMN_ROWS)
     rows = []
     for record in conversions:
+        if record["row"] not in swings:
+            raise MeasureError(f"no planned swing for the {record['row']} row")
         if record["high_at_start"] or record["hit"] is None:
             measured = float(record["code"])
         else:
             measured = fractional_code(record["hit"], record["start"])
-        pd = record["pd_cross"]
-        fraction = model.fraction(pd)
-        rows.append({"row": record["row"], "pd": record["pd"], "pd_cross": pd, "code": record["code"],
-                     "model_code": model.code(pd), "fraction": measured,
+        # the rate as the bench drives it, not one fitted to the record, whose
+        # rise to the crossing also holds the kick
+        rate = bench_rate(swings[record["row"]], model.pd_farads)
+        fraction = model.fraction(record["pd"], rate)
+        rows.append({"row": record["row"], "pd": record["pd"], "pd_cross": record["pd_cross"],
+                     "rate": rate, "code": record["code"], "model_code": counter_code(fraction),
+                     "fraction": measured,
                      "model_fraction": FULL_CODE if fraction is None else min(fraction, FULL_CODE)})
     return rows
 

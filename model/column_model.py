@@ -201,13 +201,18 @@ class ColumnModel:
     kick: Kick
     dark_start_v: float
 
-    def fraction(self, pd_v):
-        """c = n_x + d(n_x)/T, the edge time in counts, or None if the ramp never crosses.
+    def fraction(self, pd_v, rate_v_per_count=0.0):
+        """c = n_x + d(n_x)/T of a photodiode that stands at pd_v at the ramp
+        start and rises by rate_v_per_count from there, with the kick on top,
+        or None if the ramp never crosses.
 
-        A pixel whose switching level lies above the ramp start has switched in
-        the hold, and its bitline is already low when the count starts: c = 0.
+        The kick comes from the comparator itself, so it belongs to the
+        transfer and pd_v is the level that the exposure leaves. A pixel whose
+        switching level lies above the ramp start has switched in the hold, and
+        its bitline is already low when the count starts: c = 0.
         """
-        return self._edge(crossing_count(self.ramp, self.transfer, pd_v))
+        return self._edge(lit_crossing_count(self.ramp, self.transfer, pd_v, rate_v_per_count,
+                                             self.kick))
 
     def _edge(self, crossing):
         if crossing is None:
@@ -216,9 +221,9 @@ class ColumnModel:
             return 0.0
         return crossing + self.delay.at(crossing) / COUNT_S
 
-    def code(self, pd_v):
+    def code(self, pd_v, rate_v_per_count=0.0):
         """The counter's code: floor(c), 0 below the ramp start and full scale past its end."""
-        return counter_code(self.fraction(pd_v))
+        return counter_code(self.fraction(pd_v, rate_v_per_count))
 
     def light_fraction(self, lead, light_v):
         """c of a pixel under constant light, read lead slots after its reset.
@@ -229,9 +234,7 @@ class ColumnModel:
         """
         if not math.isfinite(light_v) or light_v < 0:
             raise ModelError(f"light {light_v!r} V is not a swing of zero or more")
-        rate = light_v / exposure_counts(lead)
-        return self._edge(lit_crossing_count(self.ramp, self.transfer, self.dark_start_v + light_v,
-                                             rate, self.kick))
+        return self.fraction(self.dark_start_v + light_v, light_v / exposure_counts(lead))
 
     def light_code(self, lead, light_v):
         return counter_code(self.light_fraction(lead, light_v))
@@ -258,12 +261,13 @@ class ColumnModel:
         return result
 
     def swing(self, points=201):
-        """pd across the 200 mV swing from the dark level, and c at each step.
+        """pd at the ramp start across the 200 mV swing from the dark level
+        there, and c at each step with no light during the ramp.
 
         c is held at full scale where the column reads full scale, so that a
         ramp that ends inside the swing shows as nonlinearity.
         """
-        pd = self.dark_pd_v + np.linspace(0, SWING_V, points)
+        pd = self.dark_start_v + np.linspace(0, SWING_V, points)
         fractions = [self.fraction(level) for level in pd]
         return pd, np.array([FULL_CODE if value is None else min(value, FULL_CODE)
                              for value in fractions])

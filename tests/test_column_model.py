@@ -321,11 +321,63 @@ def test_lit_crossing_with_the_kick():
 def test_light_starts_from_the_dark_level_at_the_ramp_start():
     kick = Kick(np.array([0.0, 255.0]), np.full(2, 3e-3))
     column = model(kick=kick, dark_start_v=0.417)
-    # pd at the crossing is 0.417 + 0.003, the dark level of the straight column
-    assert column.light_fraction(16, 0.0) == pytest.approx(column.fraction(0.42), abs=1e-4)
+    # 0.417 V and 3 mV of kick cross where a still 0.42 V photodiode does without one
+    still = model()
+    assert column.light_fraction(16, 0.0) == pytest.approx(still.fraction(0.42), abs=1e-4)
     moved = column.with_dark_start(0.427)
-    assert moved.light_fraction(16, 0.0) == pytest.approx(column.fraction(0.43), abs=1e-4)
+    assert moved.light_fraction(16, 0.0) == pytest.approx(still.fraction(0.43), abs=1e-4)
     assert column.dark_start_v == 0.417
+
+
+def test_swing_runs_from_the_dark_level_at_the_ramp_start():
+    column = model(dark_pd_v=0.425, dark_start_v=0.42)
+    pd, codes = column.swing()
+    assert pd[0] == pytest.approx(0.42) and pd[-1] == pytest.approx(0.62)
+    assert codes[0] == pytest.approx(column.fraction(0.42))
+    assert codes[0] == pytest.approx(0.064 / 1.5e-3 + 2, abs=1e-4)
+
+
+def test_fraction_takes_the_kick_and_the_light_from_the_ramp_start():
+    """3 mV of kick is 3.6 mV of switching level, 2.4 counts at 1.5 mV a count,
+    and light of r a count gives n = (0.04 + 1.2 (pd - 0.40)) / (1.5 mV - 1.2 r)."""
+    kicked = model(kick=Kick(np.array([0.0, 255.0]), np.full(2, 3e-3)))
+    assert kicked.fraction(0.45) - model().fraction(0.45) == pytest.approx(2.4, abs=1e-6)
+    rate = 0.2 / (16 * 264)
+    assert model().fraction(0.45, rate) == pytest.approx(0.1 / (1.5e-3 - 1.2 * rate) + 2, abs=1e-4)
+    assert model().code(0.45, rate) == 71
+
+
+def test_a_constant_or_proportional_kick_keeps_the_column_linear():
+    flat = model(kick=Kick(np.array([0.0, 255.0]), np.full(2, 3e-3)))
+    assert flat.inl()["endpoint"] == pytest.approx(0, abs=1e-6)
+    assert flat.lsb_v() == pytest.approx(model().lsb_v(), rel=1e-9)
+    # a kick in proportion to the count acts as a slower ramp
+    growing = model(kick=Kick(np.array([0.0, 255.0]), np.array([2e-3, 12e-3])))
+    assert growing.inl()["endpoint"] == pytest.approx(0, abs=1e-6)
+    assert growing.lsb_v() < flat.lsb_v()
+
+
+def test_a_kick_that_grows_early_bows_the_code_above_its_line():
+    """The kick rises 5 mV over the first 80 counts and 3 mV over the next 175.
+
+    The swing then maps to two straight pieces of c that meet at count 80,
+    S n - 1.2 k(n) = 0.064 + 1.2 (pd - 0.42), and the end-point INL is the
+    distance of that knee from the line through the ends.
+    """
+    kick = Kick(np.array([0.0, 80.0, 255.0]), np.array([4e-3, 9e-3, 12e-3]))
+    column = model(kick=kick)
+    early, late = 5e-3 / 80, 3e-3 / 175
+    first = (0.064 + 1.2 * 4e-3) / (1.5e-3 - 1.2 * early)
+    knee = (1.5e-3 * 80 - 1.2 * 9e-3 - 0.064) / 1.2
+    last = (0.064 + 1.2 * 0.2 + 1.2 * (9e-3 - 80 * late)) / (1.5e-3 - 1.2 * late)
+    expected = 80 - (first + (last - first) * knee / 0.2)
+    result = column.inl()
+    assert result["endpoint"] == pytest.approx(expected, abs=0.01)
+    assert result["endpoint"] == pytest.approx(0.946, abs=0.01)
+    pd, codes = column.swing()
+    line = codes[0] + (codes[-1] - codes[0]) * (pd - pd[0]) / 0.2
+    assert np.min(codes - line) > -1e-9
+    assert column.inl()["endpoint"] > model().inl()["endpoint"] + 0.9
 
 
 def test_garbled_kick_fails():

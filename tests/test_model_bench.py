@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -302,29 +304,100 @@ def test_crossing_pds_follow_the_light():
 
 
 class StraightModel:
-    """Edge time c = 2 * (pd - 0.4 V) in mV, past the ramp end above 0.55 V."""
+    """Edge time c = 2 * (pd - 0.4 V) in mV at the ramp start and a count for
+    each 10 uV a count of light, past the ramp end above 0.55 V."""
 
-    def fraction(self, pd):
-        return None if pd > 0.55 else 2000 * (pd - 0.4)
+    pd_farads = 37e-15
 
-    def code(self, pd):
-        value = self.fraction(pd)
-        return 255 if value is None else int(value)
+    def fraction(self, pd, rate=0.0):
+        return None if pd > 0.55 else 2000 * (pd - 0.4) + rate / 10e-6
 
 
 def test_compare_takes_full_scale_for_a_conversion_without_an_edge():
     conversions = [
-        {"row": "dark", "pd": 0.4101, "pd_cross": 0.4201, "code": 41, "start": 0.0, "hit": 41.5 * COUNT_S,
+        {"row": "dark", "pd": 0.4101, "pd_cross": 0.4201, "code": 21, "start": 0.0, "hit": 21.5 * COUNT_S,
          "high_at_start": False},
-        {"row": "full", "pd": 0.60, "pd_cross": 0.60, "code": 255, "start": 0.0, "hit": None,
+        {"row": "full", "pd": 0.60, "pd_cross": 0.61, "code": 255, "start": 0.0, "hit": None,
          "high_at_start": False},
     ]
     rows = model_bench.compare(StraightModel(), conversions)
-    assert rows[0]["model_code"] == 40 and rows[0]["fraction"] == pytest.approx(41.5)
+    assert rows[0]["model_code"] == 20 and rows[0]["fraction"] == pytest.approx(21.5)
     assert rows[0]["pd"] == 0.4101 and rows[0]["pd_cross"] == 0.4201
-    assert rows[0]["model_fraction"] == pytest.approx(40.2)
+    assert rows[0]["model_fraction"] == pytest.approx(20.2)
     assert rows[1]["fraction"] == 255 and rows[1]["model_fraction"] == 255
     assert rows[1]["model_code"] == 255
+
+
+def test_bench_rate_is_the_swing_over_the_lead_on_the_node():
+    # 37 fF nominal: 200 mV over 16 slots of 264 counts
+    assert model_bench.bench_rate(0.2, 37e-15) == pytest.approx(0.2 / (16 * 264), rel=1e-9)
+    assert model_bench.bench_rate(0.1, 40e-15) == pytest.approx(0.1 / (16 * 264) * 37 / 40, rel=1e-9)
+    assert model_bench.bench_rate(0.0, 37e-15) == 0
+
+
+def test_compare_feeds_pd_at_the_ramp_start_and_the_bench_light():
+    conversions = [{"row": "mid", "pd": 0.45, "pd_cross": 0.47, "code": 104, "start": 0.0,
+                    "hit": 104.5 * COUNT_S, "high_at_start": False}]
+    row = model_bench.compare(StraightModel(), conversions)[0]
+    rate = 0.1 / (16 * 264)
+    assert row["rate"] == pytest.approx(rate)
+    assert row["model_fraction"] == pytest.approx(100 + rate / 10e-6)
+    assert row["model_code"] == 102
+
+
+def test_compare_with_the_column_model_and_its_kick():
+    """n = (0.04 + 1.2 (pd - 0.40) + 1.2 k) / (1.5 mV - 1.2 r) on the straight
+    column, with 3 mV of kick and the full row's light on a 40 fF node."""
+    from test_column_model import model
+    from column_model import Kick
+
+    column = model(kick=Kick(np.array([0.0, 255.0]), np.full(2, 3e-3)))
+    conversions = [{"row": "full", "pd": 0.60, "pd_cross": 0.615, "code": 202, "start": 0.0,
+                    "hit": 202.5 * COUNT_S, "high_at_start": False}]
+    row = model_bench.compare(column, conversions)[0]
+    rate = 0.2 / (16 * 264) * 37 / 40
+    expected = (0.04 + 1.2 * 0.2 + 1.2 * 3e-3) / (1.5e-3 - 1.2 * rate) + 2
+    assert row["model_fraction"] == pytest.approx(expected, abs=1e-3)
+    assert row["model_code"] == int(expected)
+    # the crossing's pd already holds the light and the kick
+    assert column.fraction(0.615) > expected + 2
+
+
+def test_compare_needs_a_planned_swing_for_each_row():
+    conversions = [{"row": "over", "pd": 0.85, "pd_cross": 0.86, "code": 255, "start": 0.0,
+                    "hit": None, "high_at_start": False}]
+    with pytest.raises(MeasureError):
+        model_bench.compare(StraightModel(), conversions)
+
+
+def column_rows_statements():
+    """The column bench's rows as SPICE statements, continuation lines joined."""
+    statements = []
+    for line in (model_bench.ROOT / "benches" / "column_rows.inc").read_text().splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            statements.append(line.strip())
+    return statements
+
+
+def test_compared_rows_follow_the_column_bench():
+    statements = column_rows_statements()
+    params = dict(pair for statement in statements if statement.lower().startswith(".param")
+                  for pair in re.findall(r"(\w+)=(\{[^}]*\}|\S+)", statement))
+    assert params["lead"] == str(model_bench.COLUMN_LEAD)
+    assert params["cpd"] == f"{1e15 * model_bench.COLUMN_PD_FARADS:g}f"
+    assert params["slot"] == f"{{{round(model_bench.SLOT_S / COUNT_S)}*count}}"
+    for index, (name, swing) in enumerate(model_bench.COLUMN_ROWS):
+        sources = [statement for statement in statements
+                   if re.match(rf"iph\w*\s+vss\s+pd{index}\s", statement)]
+        if swing == 0:
+            assert not sources, f"the {name} row is lit"
+            continue
+        assert len(sources) == 1, f"no single light on the {name} row"
+        assert params[f"rate{index}"] == f"{{cpd*{swing:g}/(lead*slot)}}"
+        assert f"{{rate{index}}}" in sources[0]
+    assert model_bench.COMPARED_ROWS == ("dark", "mid", "full")
 
 
 def test_swing_file_of_a_bowed_ramp(tmp_path):

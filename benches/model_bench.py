@@ -43,8 +43,9 @@ WINDOW_HALF_V = 0.006
 WINDOW_STEP_MV = 1
 
 # delay runs: swings that miss the comparison's mid and full scale, so that only
-# the dark row is common to both
-DELAY_SWINGS_V = (0.0, 0.06, 0.12, 0.18, 0.24)
+# the dark row is common to both, and 20 mV apart up to 60 mV, where the kick
+# grows fastest
+DELAY_SWINGS_V = (0.0, 0.02, 0.04, 0.06, 0.12, 0.18, 0.24)
 DELAY_FIRST_SLOT_S = 10e-6
 LIGHT_BEGIN_S = RESET_S + 1e-6
 DELAY_MARGIN_COUNTS = 32
@@ -93,6 +94,7 @@ LIGHT_TAIL_S = 8 * COUNT_S
 LINE_TOLERANCE_S = COUNT_S / 2
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CODE_BITS = column_post.CODE_BITS
+COLUMN_ROW_LINES = 16
 
 SLICE = ("spice/slice.spice",)
 DRIVE = ("benches/column_drive.inc",)
@@ -230,7 +232,9 @@ def with_top(transfer, pd_top_v, level_v):
 
 def column_lines(sel, rwl, rst, subckt="column"):
     """Supplies, bench IREF and one column instance with the given row lines."""
-    def rows(lines, count=16):
+    def rows(lines, count=COLUMN_ROW_LINES):
+        if len(lines) > count:
+            raise MeasureError(f"{len(lines)} row lines for a column of {count}")
         return list(lines) + ["idle"] * (count - len(lines))
     return ["vvdda vdda vss {vdd}", "vvddl vddl vss {vddl}", "vvss vss 0 0",
             "xiref vdda iref vss bench_iref", "xdsleep sleep vss vddl drive_low",
@@ -892,17 +896,26 @@ def figures(model, straight, comparison, records, found, points, load_edge):
     }
     for name, value in model.saturation_noise_v().items():
         result[f"noise_{name}_mv"] = 1e3 * value
-    runs = zip(DELAY_SWINGS_V, records, model.delay.count, model.kick.rise_v)
-    for swing, record, count, rise in runs:
-        label = f"{1000 * swing:.0f}mv"
-        result[f"delay_{label}_ns"] = 1e9 * record["delay"]
-        result[f"delay_{label}_count"] = count
-        result[f"kick_{label}_mv"] = 1e3 * rise
+    result.update(delay_figures(model, records))
     for row in comparison:
         result[f"code_{row['row']}"] = row["code"]
         result[f"model_code_{row['row']}"] = row["model_code"]
         result[f"pd_{row['row']}_v"] = row["pd"]
         result[f"pd_{row['row']}_cross_v"] = row["pd_cross"]
+    return result
+
+
+def delay_figures(model, records, swings=DELAY_SWINGS_V):
+    """Delay, crossing count and kick of each delay run, named by its swing."""
+    if len(records) != len(swings):
+        raise MeasureError(f"{len(records)} delay records for {len(swings)} swings")
+    result = {}
+    rises = kick_rises(records, model.pd_farads)
+    for swing, record, rise in zip(swings, records, rises):
+        label = f"{1000 * swing:.0f}mv"
+        result[f"delay_{label}_ns"] = 1e9 * record["delay"]
+        result[f"delay_{label}_count"] = crossing_count(model.ramp, model.transfer, record["pd"])
+        result[f"kick_{label}_mv"] = 1e3 * rise
     return result
 
 

@@ -400,6 +400,47 @@ def test_compared_rows_follow_the_column_bench():
     assert model_bench.COMPARED_ROWS == ("dark", "mid", "full")
 
 
+def test_delay_swings_sample_the_kick_and_miss_the_compared_rows():
+    swings = np.array(model_bench.DELAY_SWINGS_V)
+    assert swings[0] == 0 and np.all(np.diff(swings) > 0)
+    early = swings[swings <= 0.06 + 1e-9]
+    assert early[-1] == pytest.approx(0.06) and np.max(np.diff(early)) <= 0.02 + 1e-9
+    for _, swing in model_bench.COLUMN_ROWS[1:]:
+        assert np.min(np.abs(swings - swing)) > 1e-3
+
+
+def test_delay_runs_fit_the_column_row_lines():
+    text = (model_bench.ROOT / "spice" / "column.spice").read_text()
+    header = re.search(r"^\.subckt\s+column\b.*?(?=^[^+])", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    assert header is not None
+    lines = len(re.findall(r"\bsel\d+\b", header.group(0)))
+    assert lines == model_bench.COLUMN_ROW_LINES
+    slots = model_bench.delay_plan(straight_ramp(), transfer(), 0.45)
+    assert [slot["row"] for slot in slots] == [7, 0, 1, 2, 3, 4, 5, 6]
+    assert len(slots) <= lines
+    body = model_bench.column_lines([f"sel{row}" for row in range(len(slots))], [], [])
+    assert "+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 " + " ".join(["idle"] * 8) in body
+    with pytest.raises(MeasureError):
+        model_bench.column_lines([f"sel{row}" for row in range(lines + 1)], [], [])
+
+
+def test_delay_figures_are_named_by_swing():
+    from test_column_model import model
+
+    column = model(pd_farads=37e-15)
+    records = [{"pd": 0.42 + swing, "pd_start": 0.415 + swing, "start": 0.0, "cross": 20e-6,
+                "late": 0.0, "delay": (300 + 1000 * swing) * 1e-9}
+               for swing in model_bench.DELAY_SWINGS_V]
+    result = model_bench.delay_figures(column, records)
+    assert sorted(name for name in result if name.startswith("kick_")) == sorted(
+        f"kick_{mv}mv_mv" for mv in (0, 20, 40, 60, 120, 180, 240))
+    assert result["delay_20mv_ns"] == pytest.approx(320)
+    assert result["kick_40mv_mv"] == pytest.approx(5)
+    assert result["delay_40mv_count"] == pytest.approx((0.064 + 1.2 * 0.04) / 1.5e-3)
+    with pytest.raises(MeasureError):
+        model_bench.delay_figures(column, records[:-1])
+
+
 def test_swing_file_of_a_bowed_ramp(tmp_path):
     from test_column_model import model, straight_ramp, TIME
 

@@ -8,20 +8,24 @@ A conversion counts from the ramp release at T = 250 ns a count. The ramp, as th
 
     V_r(t) = V_0 - S t + e(t)
 
-where V_0 is the level at the release, S the least-squares slope over the 256 counts and e(t) the rest, the ramp's error against a straight line. A pixel whose photodiode sits at pd switches when the ramp passes its switching level V_sw(pd), which comes from the DC transfer of the slice. The ramp reaches that level after
+where V_0 is the level at the release, S the least-squares slope over the 256 counts and e(t) the rest, the ramp's error against a straight line. A pixel whose photodiode stands at pd switches when the ramp passes its switching level V_sw(pd), which comes from the DC transfer of the slice.
 
-    n_x(pd) = t_x / T,   where V_r(t_x) = V_sw(pd)
+The photodiode does not stand still through the conversion. As cmp starts to rise before the crossing, the comparator lifts its own photodiode through M4, and a pixel that crosses at count n has been lifted by the kick k(n) since the ramp start. The kick comes from the converter, so the model counts it as part of the transfer. A pixel whose photodiode the exposure leaves at p when its ramp starts crosses at the first count n_x at which
 
-counts, and the sensed edge follows a delay d(n_x) later. The edge time in counts and the code are
+    V_r(n T) = V_sw(p + k(n))
 
-    c(pd) = n_x(pd) + d(n_x) / T
-    code  = floor(c)
+and the sensed edge follows a delay d(n_x) later. The edge time in counts and the code are
 
-A pixel whose switching level lies above V_0 has switched in the hold and reads 0, and one that the ramp never reaches, or whose edge comes after 256 counts, reads 255.
+    c(p) = n_x(p) + d(n_x) / T
+    code = floor(c)
 
-INL is read from c over the 200 mV swing, from the dark level p_0 to p_0 + 200 mV in 1 mV steps. The end-point figure (inl_lsb, the one the INL row holds) is the largest distance of c from the straight line through its two ends, and the best-fit figure the largest distance from the least-squares line. Where the column would read 255 inside the swing, c is held at 255, so a ramp that ends early shows as nonlinearity. One LSB on the photodiode is
+A pixel whose switching level lies above V_0 has switched in the hold and reads 0, and one that the ramp never reaches, or whose edge comes after 256 counts, reads 255. Where light still falls during the conversion, its rise is added to p + k(n) in the same way (see Transfer against light).
 
-    q = 200 mV / (c(p_0 + 200 mV) - c(p_0))
+INL is read from c over the 200 mV swing at the ramp start, from the dark level d_0 there to d_0 + 200 mV in 1 mV steps, with no light during the ramp. The end-point figure (inl_lsb, the one the INL row holds) is the largest distance of c from the straight line through its two ends, and the best-fit figure the largest distance from the least-squares line. Where the column would read 255 inside the swing, c is held at 255, so a ramp that ends early shows as nonlinearity. One LSB on the photodiode is
+
+    q = 200 mV / (c(d_0 + 200 mV) - c(d_0))
+
+A kick that is the same at every count only moves every code by the same amount, and one that grows in proportion to the count acts as a slightly slower ramp. Neither bends the code. The real kick grows fastest over the first 60 mV or so of the swing and then levels off, from about 4.6 mV for a dark pixel to 11 mV near full scale at tt. The code therefore climbs faster over the first part of the swing than over the rest, and it bows above its end-point line.
 
 The fixed-pattern noise of the column comes from the spread of the switching point, and the temporal noise from the comparator's input-referred noise v_n:
 
@@ -39,7 +43,7 @@ The bench also prints the SNR with sigma_sw added, and the INL of the same colum
 |---|---|---|
 | V_sw(pd) | the slice at DC with the bias, ramp and leak blocks, row 0 selected, read port off, precharge on | ramp level at which cmp crosses VDDC/2, with pd from vrst - 40 mV to vrst + 280 mV in 20 mV steps, linear between steps |
 | V_0, S, e(t) | the column converting a mid-scale row and then an over-range row | the second ramp from its release, sampled every 25 ns |
-| d(n_x) | the column with its ramp generator taken out and a copy of the recorded ramp driven in through 10 kOhm; a dark row to start, then swings of 0, 60, 120, 180 and 240 mV on floating photodiodes after a real reset, lit through the conversion | edge time less the crossing, the first instant at which the ramp passes V_sw(pd) of the photodiode as it stands then; linear in n_x between runs and held beyond them |
+| d(n_x) | the column with its ramp generator taken out and a copy of the recorded ramp driven in through 10 kOhm; a dark row to start, then swings of 0, 20, 40, 60, 120, 180 and 240 mV on floating photodiodes after a real reset, lit through the conversion | edge time less the crossing, the first instant at which the ramp passes V_sw(pd) of the photodiode as it stands then; linear in n_x between runs and held beyond them |
 | p_0 | the dark delay run | pd at its crossing |
 | C_pd | the delay runs | photocharge of the lit rows against their rise, just before the first row select |
 | sigma_sw | 128 separately drawn pixels, each with its own limiters, mismatch on, the seed of the corner header | standard deviation of the pd at which cmp crosses VDDC/2, with the ramp at the mid-scale switching level |
@@ -50,11 +54,11 @@ The bench also prints the SNR with sigma_sw added, and the INL of the same colum
 
 Each delay run's ramp falls to the recorded ramp's end level before its row is deselected, because that is where a column leaves the ramp line of a row it has just read.
 
-The light stays on through every conversion, so pd keeps rising after the ramp start. The benches give each row its swing by the ramp start with a larger current (a compressed early exposure), then keep the rate that the swing gives over a lead of 16 slots (swing / (16 x 66 us)) to the end of the read slot. For the 200 mV row that adds about 9 mV by a crossing near code 190. The comparator also lifts its own photodiode through M4 as cmp starts to rise before the crossing. The model's pd is therefore the photodiode at the crossing, which is what the comparator compares, and the INL is read against it. Taking pd at the ramp start instead puts the light's rise into d(n_x), and the delay runs then read 2.6 to 6.8 us at tt. The model's delay does not come from the conversions it is compared with: only the dark row is common to a delay run and the comparison.
+The light stays on through every conversion, so pd keeps rising after the ramp start. The benches give each row its swing by the ramp start with a larger current (a compressed early exposure), then keep the rate that the swing gives over a lead of 16 slots (swing / (16 x 66 us)) to the end of the read slot. For the 200 mV row that adds about 9 mV by a crossing near code 190. The comparator also lifts its own photodiode through M4 as cmp starts to rise before the crossing. The delay runs therefore find each crossing on the photodiode as it stands at that instant, which is what the comparator compares, so V_sw(pd) and d(n_x) are read against pd at the crossing. Read against pd at the ramp start, the light's rise would count as delay, and the delay runs would read 2.6 to 6.8 us at tt. What the light does not explain of the rise to the crossing is k(n_x), and the model adds it back when it converts a photodiode given at the ramp start. The runs are 20 mV apart up to 60 mV of swing because the kick bends most there. The model's delay does not come from the conversions it is compared with: only the dark row is common to a delay run and the comparison.
 
 ## Agreement with the transistors
 
-The model's codes are compared with a column transient that converts the column bench's dark, mid-scale and full-scale rows on floating photodiodes, codes from the sensed edge. The column's rows are lit through the conversion as in the delay runs. The model is fed with each row's pd at its crossing, found on the column's own ramp as for the delay runs, and error_lsb is the largest difference of the codes.
+The model's codes are compared with a column transient that converts the column bench's dark, mid-scale and full-scale rows on floating photodiodes, codes from the sensed edge. The column's rows are lit through the conversion as in the delay runs. The model is fed each row's pd at its ramp start, and the photodiode rises from there by k(n) and by the light that the column bench applies through the conversion. That light is the row's swing over a lead of 16 slots, as a current sized on the nominal 37 fF, so on the model's C_pd it adds (37 fF / C_pd) x swing / (16 x 264) a count, or 47 uV a count for the 200 mV row at 37 fF. We take that rate as the bench drives it rather than fit one to the row's record, because the record's rise to the crossing also holds the kick. error_lsb is the largest difference of the codes, and error_fraction_lsb that of the edge times in counts. The bench still prints each row's pd at the crossing (pd_mid_cross_v and so on), found on the column's own ramp as for the delay runs.
 
 ## Transfer against light
 
@@ -64,11 +68,11 @@ We give the light as the swing L that it puts on the photodiode by the ramp star
 
     pd(n) = d_0 + L (1 + n / E) + k(n)
 
-where d_0 is the dark level at the ramp start and k(n) the rise by a crossing at count n that the light does not explain. Most of k is the comparator's output kicking its own photodiode through M4 as it starts to rise before the crossing, from about 4.6 mV for a dark pixel to 11 mV near full scale at tt. The crossing n_x is the first count at which V_r(n) meets V_sw(pd(n)), and c = n_x + d(n_x) / T as for a still photodiode.
+where d_0 is the dark level at the ramp start and k(n) the kick by a crossing at count n, as in the Equations. The crossing n_x is the first count at which V_r(n) meets V_sw(pd(n)), and c = n_x + d(n_x) / T as for a still photodiode.
 
 The INL against light is the end-point nonlinearity of c over L from 0 to 200 mV in 1 mV steps, in LSB. A pixel that never crosses, or whose edge comes after 256 counts, reads 255, and c is held at 255 there as for the INL against pd. The end-point line then also ends at 255, so a clip shows as the distance of the flat top from that line. A lead at which any light in range reads 255 never counts as within 2 LSB.
 
-At a short lead the rise through the conversion bows the code below its end-point line. The kick grows more slowly than the code, and at ss_cold it falls again toward full scale, so at a long lead it bows the code above the line. The INL against light is therefore least at a middle lead, and the bench prints the window of leads that hold it within 2 LSB (light_lead_min to light_lead_max, every lead in between included). If no lead holds it, both print as nan and the light run below takes the lead of least INL. At lead 127 the INL against light is close to the INL against pd at the ramp start, which takes in the kick's curvature, while the INL row reads against pd at the crossing and leaves it out.
+At a short lead the rise through the conversion bows the code below its end-point line. The kick grows more slowly than the code, and at ss_cold it falls again toward full scale, so at a long lead it bows the code above the line. The INL against light is therefore least at a middle lead, and the bench prints the window of leads that hold it within 2 LSB (light_lead_min to light_lead_max, every lead in between included). If no lead holds it, both print as nan and the light run below takes the lead of least INL. At lead 127 the light adds little through the conversion, so the INL against light is close to the INL row, which reads against pd at the ramp start with the kick in the transfer.
 
 When the lead is short, a photodiode can rise past the top transfer step (vrst + 280 mV) before it crosses. Where the switching level there still lies inside the ramp, the transfer gets one more point, the pd whose switching level is just below the ramp's lowest level, and a photodiode above it never crosses. A faulty column whose switching level never gets there below the over-range pd (400 mV above vrst) gets no transfer against light, and its light figures print as nan.
 
@@ -78,7 +82,7 @@ One column transient at tt checks the transfer against light on transistors. The
 
 Rows above 5 are not wired in the cosimulation top, and its `others` output flags any line of those rows. It rises as soon as the reset pointer reaches row 6 in slot 6, so the bench requires it to stay low until the hold of slot 6 and to rise first inside that hold. Every wired row's sel must be high over its read slot, its rwl from that slot's ramp start, and its rst from count 1 to count 7 of its reset slot, each edge within half a count, and each line must be low at every other time in the record. Exactly three codes must be strobed, each inside its own row's conversion.
 
-The light of a row is its photodiode's rise over the dark row's at the ramp start. The delay runs reset every row at once through bench drivers, while the logic resets one row at a time through kit buffers, and the two dark levels at the ramp start differ by a few millivolts (light_dark_shift_mv). The model is therefore fed the run's own dark level, as it is fed pd at the crossing in the comparison with the column bench, and light_error_lsb is the largest difference of the codes. light_error_own_dark_lsb gives the same difference with the model's own dark level.
+The light of a row is its photodiode's rise over the dark row's at the ramp start. The delay runs reset every row at once through bench drivers, while the logic resets one row at a time through kit buffers, and the two dark levels at the ramp start differ by a few millivolts (light_dark_shift_mv). The model is therefore fed the run's own dark level, as it is fed each row's own pd at the ramp start in the comparison with the column bench, and light_error_lsb is the largest difference of the codes. light_error_own_dark_lsb gives the same difference with the model's own dark level.
 
 In a first light run at lead 12 (tt), a model without k(n) read 6 and 5 codes below the logic's full-scale and mid-scale codes, while its dark code agreed.
 

@@ -25,7 +25,7 @@ INL is read from c over the 200 mV swing at the ramp start, from the dark level 
 
     q = 200 mV / (c(d_0 + 200 mV) - c(d_0))
 
-A kick that is the same at every count only moves every code by the same amount, and one that grows in proportion to the count acts as a slightly slower ramp. Neither bends the code. The real kick grows fastest over the first 60 mV or so of the swing and then levels off, from about 4.6 mV for a dark pixel to 11 mV near full scale at tt. The code therefore climbs faster over the first part of the swing than over the rest, and it bows above its end-point line.
+A kick that is the same at every count only moves every code by the same amount, and one that grows in proportion to the count acts as a slightly slower ramp. Neither bends the code. The real kick grows fastest over the first 60 mV or so of the swing and then levels off. In the model bench at tt (commit c559321) it is 4.8 mV for a dark pixel, 8.8 mV at 60 mV of swing and 11.8 mV at 240 mV. The code therefore climbs faster over the first part of the swing than over the rest, and it bows above its end-point line.
 
 The fixed-pattern noise of the column comes from the spread of the switching point, and the temporal noise from the comparator's input-referred noise v_n:
 

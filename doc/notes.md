@@ -357,3 +357,20 @@ With every reset inside the hold, the drawn slice alone read 513.5 ns at the ss_
 
 The dark current alone moved every code up by some 8 codes and slowed the full-scale end, where the larger current comes closer to the PMOS limiter's cap. With the x sink raised in proportion the code window stays where it was. The cost is about 0.08 uW of standing current at tt. The margin at the ss_cold full-scale end of the column is small, and the read port's trip level, the lever the plan names for it, needs a redraw of the sense cell or the pixel.
 
+
+## INL against pd at the ramp start
+
+The INL row read the model's code against pd at the crossing. That pd already holds the comparator's kick on its own photodiode, so the way the kick grows across the swing dropped out of the row. The kick comes from the converter, and the row now reads c against pd at the ramp start, with k(n) in the transfer and no light during the ramp. The delay runs gained swings of 20 and 40 mV, because the kick bends most over the first 60 mV. The agreement row now feeds the model each column row's pd at the ramp start and the light rate that the column bench applies, where it used pd at the crossing.
+
+The model bench alone, one run at each corner on commit c559321 (not a whole signoff run):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| INL, end-point (LSB) | 2.23 | 1.77 | 2.26 |
+| INL, best fit (LSB) | 2.22 | 1.82 | 2.00 |
+| Model against transistor codes (LSB) | 1 | 1 | 1 |
+| LSB on the photodiode (mV) | 1.24 | 1.14 | 1.30 |
+| Kick of the 0, 20, 40, 60, 120, 180 and 240 mV delay runs (mV) | 4.8, 7.0, 8.1, 8.8, 10.2, 11.2, 11.8 | 4.6, 6.3, 7.1, 7.5, 8.0, 7.5, 6.2 | 5.8, 9.2, 11.1, 12.6, 15.7, 18.4, 20.6 |
+| Leads within 2 LSB | 10 to 83 | 22 to 127 | 7 to 73 |
+
+The INL row is now missed at tt and ff_hot. With only the five delay runs of before, the same reading gave 2.05 LSB at tt and kept the leads from 10 to 127 (delay deck rerun alone at tt on the same ramp and transfer). The new runs show the kick's early bend to the transfer against light as well, whose window of leads now closes at 83 (tt) and 73 (ff_hot). The model bench's delay deck holds the step to 50 ns, so its edge times come in fifths of a count. The same deck at tt with a 10 ns step gave an INL of 2.16 LSB (one run of that deck alone), so the step moves the figure by less than 0.1 LSB.

@@ -13,8 +13,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
 import clip  # noqa: E402
 import column_post  # noqa: E402
 from column_model import (COUNT_S, FULL_CODE, LEADS, ColumnModel, Delay, Kick,  # noqa: E402
-                          ModelError, Ramp, Transfer, crossing_count, exposure_counts,
-                          largest_error, lead_window)
+                          ModelError, Ramp, Transfer, counter_code, crossing_count,
+                          exposure_counts, largest_error, lead_window)
 from measure import (MeasureError, crossings, first_crossing, fractional_code, single_crossings,  # noqa: E402
                      read_table, value_at)
 from spicerun import ROOT, Setting, echoed  # noqa: E402
@@ -43,8 +43,9 @@ WINDOW_HALF_V = 0.006
 WINDOW_STEP_MV = 1
 
 # delay runs: swings that miss the comparison's mid and full scale, so that only
-# the dark row is common to both
-DELAY_SWINGS_V = (0.0, 0.06, 0.12, 0.18, 0.24)
+# the dark row is common to both, and 20 mV apart up to 60 mV, where the kick
+# grows fastest
+DELAY_SWINGS_V = (0.0, 0.02, 0.04, 0.06, 0.12, 0.18, 0.24)
 DELAY_FIRST_SLOT_S = 10e-6
 LIGHT_BEGIN_S = RESET_S + 1e-6
 DELAY_MARGIN_COUNTS = 32
@@ -69,7 +70,13 @@ SPREAD_STEP_MV = 5
 
 OVER_RANGE_V = 0.4
 RAMP_RUN_FIRST_V = 0.1
-COMPARED_ROWS = ("dark", "mid", "full")
+
+# the column bench's rows as benches/column_rows.inc lights them: swing by the
+# ramp start, and the lead and photodiode node that size the light after it
+COLUMN_ROWS = (("dark", 0.0), ("mid", 0.1), ("full", 0.2))
+COLUMN_LEAD = 16
+COLUMN_PD_FARADS = 37e-15
+COMPARED_ROWS = tuple(name for name, _ in COLUMN_ROWS)
 
 # transfer against light
 LIGHT_LEADS = (1, 2, 4, 8, 16, 32, 64, 127)
@@ -87,6 +94,7 @@ LIGHT_TAIL_S = 8 * COUNT_S
 LINE_TOLERANCE_S = COUNT_S / 2
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CODE_BITS = column_post.CODE_BITS
+COLUMN_ROW_LINES = 16
 
 SLICE = ("spice/slice.spice",)
 DRIVE = ("benches/column_drive.inc",)
@@ -224,7 +232,9 @@ def with_top(transfer, pd_top_v, level_v):
 
 def column_lines(sel, rwl, rst, subckt="column"):
     """Supplies, bench IREF and one column instance with the given row lines."""
-    def rows(lines, count=16):
+    def rows(lines, count=COLUMN_ROW_LINES):
+        if len(lines) > count:
+            raise MeasureError(f"{len(lines)} row lines for a column of {count}")
         return list(lines) + ["idle"] * (count - len(lines))
     return ["vvdda vdda vss {vdd}", "vvddl vddl vss {vddl}", "vvss vss 0 0",
             "xiref vdda iref vss bench_iref", "xdsleep sleep vss vddl drive_low",
@@ -694,9 +704,9 @@ def compare_light(model, lead, records):
 
     The delay runs reset every row at once from bench drivers, and the logic
     one row at a time through kit buffers, and their dark levels differ by a
-    few millivolts. The model is fed the run's dark level, as it is fed pd at
-    the crossing in the comparison with the column bench, and the shift is
-    printed beside the codes.
+    few millivolts. The model is fed the run's dark level, as it is fed each
+    row's own pd at the ramp start in the comparison with the column bench,
+    and the shift is printed beside the codes.
     """
     dark = [record for record in records if record["planned"] == 0]
     if len(dark) != 1:
@@ -817,23 +827,38 @@ def crossing_pds(table, transfer, conversions):
     return result
 
 
+def bench_rate(swing_v, farads):
+    """Rise a count that the column bench's light gives a photodiode node of
+    farads from the ramp start on. The bench sizes that current on the nominal
+    node, as the row's swing over the lead."""
+    return COLUMN_PD_FARADS * swing_v / (COLUMN_LEAD * SLOT_S) * COUNT_S / farads
+
+
 def compare(model, conversions):
     """Model code and edge time in counts against each transistor conversion,
-    the model fed with pd at the crossing.
+    the model fed with the row's pd at the ramp start.
 
-    A conversion with no edge reads full scale and one whose edge came before
-    the ramp start reads 0, on both sides, as the counter gives them.
+    The model's own kick moves the photodiode on to its crossing, and so
+    does the light at the rate that the column bench applies. A conversion with no
+    edge reads full scale and one whose edge came before the ramp start reads
+    0, on both sides, as the counter gives them.
     """
+    swings = dict(COLUMN_ROWS)
     rows = []
     for record in conversions:
+        if record["row"] not in swings:
+            raise MeasureError(f"no planned swing for the {record['row']} row")
         if record["high_at_start"] or record["hit"] is None:
             measured = float(record["code"])
         else:
             measured = fractional_code(record["hit"], record["start"])
-        pd = record["pd_cross"]
-        fraction = model.fraction(pd)
-        rows.append({"row": record["row"], "pd": record["pd"], "pd_cross": pd, "code": record["code"],
-                     "model_code": model.code(pd), "fraction": measured,
+        # the rate as the bench drives it, not one fitted to the record, whose
+        # rise to the crossing also holds the kick
+        rate = bench_rate(swings[record["row"]], model.pd_farads)
+        fraction = model.fraction(record["pd"], rate)
+        rows.append({"row": record["row"], "pd": record["pd"], "pd_cross": record["pd_cross"],
+                     "rate": rate, "code": record["code"], "model_code": counter_code(fraction),
+                     "fraction": measured,
                      "model_fraction": FULL_CODE if fraction is None else min(fraction, FULL_CODE)})
     return rows
 
@@ -869,17 +894,26 @@ def figures(model, straight, comparison, records, found, points, load_edge):
     }
     for name, value in model.saturation_noise_v().items():
         result[f"noise_{name}_mv"] = 1e3 * value
-    runs = zip(DELAY_SWINGS_V, records, model.delay.count, model.kick.rise_v)
-    for swing, record, count, rise in runs:
-        label = f"{1000 * swing:.0f}mv"
-        result[f"delay_{label}_ns"] = 1e9 * record["delay"]
-        result[f"delay_{label}_count"] = count
-        result[f"kick_{label}_mv"] = 1e3 * rise
+    result.update(delay_figures(model, records))
     for row in comparison:
         result[f"code_{row['row']}"] = row["code"]
         result[f"model_code_{row['row']}"] = row["model_code"]
         result[f"pd_{row['row']}_v"] = row["pd"]
         result[f"pd_{row['row']}_cross_v"] = row["pd_cross"]
+    return result
+
+
+def delay_figures(model, records, swings=DELAY_SWINGS_V):
+    """Delay, crossing count and kick of each delay run, named by its swing."""
+    if len(records) != len(swings):
+        raise MeasureError(f"{len(records)} delay records for {len(swings)} swings")
+    result = {}
+    rises = kick_rises(records, model.pd_farads)
+    for swing, record, rise in zip(swings, records, rises):
+        label = f"{1000 * swing:.0f}mv"
+        result[f"delay_{label}_ns"] = 1e9 * record["delay"]
+        result[f"delay_{label}_count"] = crossing_count(model.ramp, model.transfer, record["pd"])
+        result[f"kick_{label}_mv"] = 1e3 * rise
     return result
 
 

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from measure import (COUNT_S, MeasureError, code, conversion_edges, crossings, post_main,
+from measure import (COUNT_S, MeasureError, code, conversion_edges, crossings, pd_at_start, post_main,
                      span_codes, value_at)
 
 # rows in read order: the bright row first, so the dark row is selected right
@@ -36,7 +36,7 @@ def conversions(table, vddl, rows=ROWS):
             "hit": hit,
             "high_at_start": high,
             "code": code(hit, start, counts=COUNTS, high_at_start=high),
-            "pd": value_at(time, table[f"v(pd{index})"], start),
+            "pd": pd_at_start(time, table[f"v(pd{index})"], start),
             "pd_cross": crossing_pd(time, table[f"v(pd{index})"], edge),
         })
     return records

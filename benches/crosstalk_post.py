@@ -3,8 +3,8 @@
 import sys
 
 from column_post import CODE_BITS, named_logic_codes
-from measure import (COUNT_S, MeasureError, code, conversion_edges, crossings, edge_fraction, post_main,
-                     ramp_course, value_at)
+from measure import (COUNT_S, MeasureError, code, conversion_edges, crossings, edge_fraction, pd_at_start,
+                     post_main, ramp_course, value_at)
 
 # read order, each victim right after the row that it is named for
 ROWS = ("dark", "after_dark", "full", "after_full", "over", "after_over")
@@ -47,7 +47,7 @@ def figures(table, vddl):
         start = named[name]["start"]
         result[f"fraction_{name}"] = fractions[name]
         pd = table[f"v(pd_{name})"]
-        result[f"pd_{name}_v"] = value_at(time, pd, start)
+        result[f"pd_{name}_v"] = pd_at_start(time, pd, start)
         result[f"pd_{name}_reset_v"] = value_at(time, pd, start - SLOT_S - COUNT_S + AFTER_RESET_S)
         for counts, level in ramp_course(time, table["v(ramp)"], start).items():
             result[f"ramp_{name}_{counts}_v"] = level

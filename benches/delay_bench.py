@@ -8,7 +8,7 @@ The crossing is the instant the transient ramp passes that level.
 
 import sys
 
-from measure import (COUNT_S, MeasureError, conversion_edges, first_crossing, read_table,
+from measure import (COUNT_S, MeasureError, conversion_edges, first_crossing, pd_at_start, read_table,
                      value_at)
 from spicerun import Setting, echoed
 
@@ -40,7 +40,7 @@ def conversions(table, vddl, rows=ROWS, ramp="v(ramp)"):
         before = max(start, hit - PRE_CROSSING_S)
         pd = table[f"v(pd{row})"]
         result.append({"row": row, "start": start, "hit": hit,
-                       "pd_start": value_at(time, pd, start), "pd": value_at(time, pd, before),
+                       "pd_start": pd_at_start(time, pd, start), "pd": value_at(time, pd, before),
                        "ramp_at_hit": value_at(time, table[ramp.format(row=row)], hit)})
     return result
 

@@ -8,6 +8,7 @@ import numpy as np
 
 COUNT_S = 250e-9
 FULL_CODE = 255
+START_LEAD_S = 20e-9
 
 
 class MeasureError(ValueError):
@@ -77,6 +78,12 @@ def value_at(times, values, when):
     if not times[0] <= when <= times[-1]:
         raise MeasureError(f"{when:g} s lies outside the record")
     return float(np.interp(when, times, values))
+
+
+def pd_at_start(times, pd, start):
+    """The photodiode at a ramp start, read just before the clock edge that releases
+    the ramp, because the row select that comes with it steps pd within nanoseconds."""
+    return value_at(times, pd, start - START_LEAD_S)
 
 
 def ramp_course(times, ramp, start, counts=(0, 100, 200)):

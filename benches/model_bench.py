@@ -15,8 +15,8 @@ import column_post  # noqa: E402
 from column_model import (COUNT_S, FULL_CODE, LEADS, ColumnModel, Delay, Kick,  # noqa: E402
                           ModelError, Ramp, Transfer, counter_code, crossing_count,
                           exposure_counts, largest_error, lead_window)
-from measure import (MeasureError, crossings, first_crossing, fractional_code, single_crossings,  # noqa: E402
-                     read_table, value_at)
+from measure import (MeasureError, crossings, first_crossing, fractional_code, pd_at_start,  # noqa: E402
+                     read_table, single_crossings, value_at)
 from spicerun import ROOT, Setting, echoed  # noqa: E402
 
 HOLD_S = 8 * COUNT_S
@@ -307,14 +307,23 @@ def ramp_record(table, vddl, step_s=COUNT_S / 10):
 
 
 def open_column(text):
-    """The column netlist with its ramp generator taken out, so a bench drives its ramp."""
+    """The column netlist with its ramp generator cut off the ramp line, so a bench
+    drives the ramp.
+
+    The generator stays on its own output node rather than coming out, because its
+    x sink and replicas load VDDC. Without them the header's drop at ss_cold was
+    smaller, and every delay run's edge came about 300 ns before the column's.
+    """
     text = re.sub(r"^\.subckt\s+column\b", ".subckt column_open", text, count=1,
                   flags=re.MULTILINE | re.IGNORECASE)
     lines = text.splitlines()
-    kept = [line for line in lines if not re.match(r"^\s*xramp\s", line, re.IGNORECASE)]
-    if len(kept) != len(lines) - 1 or "column_open" not in text:
-        raise MeasureError("the column netlist has no single xramp line to take out")
-    return "\n".join(kept) + "\n"
+    found = [index for index, line in enumerate(lines) if re.match(r"^\s*xramp\s", line, re.IGNORECASE)]
+    tokens = lines[found[0]].split() if len(found) == 1 else []
+    if len(tokens) < 5 or tokens[4].lower() != "ramp" or "column_open" not in text:
+        raise MeasureError("the column netlist has no single xramp line driving the ramp")
+    tokens[4] = "ramp_generator"
+    lines[found[0]] = " ".join(tokens)
+    return "\n".join(lines) + "\n"
 
 
 def lit_crossing(time, ramp, pd, transfer, start, stop, edge=None):
@@ -458,7 +467,7 @@ def delay_records(table, vddl, transfer, slots):
         if found is None:
             raise MeasureError(f"in delay run {row} the ramp never passes the switching level")
         cross, pd_cross = found
-        records.append({"pd": pd_cross, "pd_start": value_at(time, pd, start), "start": start,
+        records.append({"pd": pd_cross, "pd_start": pd_at_start(time, pd, start), "start": start,
                         "hit": hit, "delay": hit - cross, "cross": cross, "late": slot["late"]})
     return records
 
@@ -692,7 +701,7 @@ def light_records(table, vddl, lead, rows=LIGHT_ROWS):
         if not start < strobe < start + SLOT_S:
             raise MeasureError(f"the code of row {index} is strobed outside its conversion")
         records.append({"row": name, "planned": light, "start": start,
-                        "pd": value_at(time, table[f"v(pd{index})"], start),
+                        "pd": pd_at_start(time, table[f"v(pd{index})"], start),
                         "code": column_post.strobed_code(table, vddl, strobe)})
     return records
 

@@ -137,7 +137,8 @@ def test_photodiode_at_the_ramp_start_and_at_the_crossing():
     table["v(pd2)"] = table["v(pd2)"] + 180.0 * table["time"]
     result = figures(table, VDDL)
     start = 3 * SLOT + HOLD
-    assert result["pd_mid_v"] == pytest.approx(0.45 + 180.0 * start, abs=1e-6)
+    # just before the clock edge that releases the ramp and selects the row
+    assert result["pd_mid_v"] == pytest.approx(0.45 + 180.0 * (start - 20e-9), abs=1e-6)
     assert result["pd_mid_cross_v"] == pytest.approx(0.45 + 180.0 * (start + 108.2 * COUNT - 1e-6), abs=1e-5)
     assert result["pd_full_cross_v"] == pytest.approx(0.55)
     # no edge: the photodiode at the end of the ramp

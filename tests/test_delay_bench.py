@@ -78,9 +78,9 @@ def test_photodiode_at_the_ramp_start_and_before_the_edge():
     records = conversions(table, VDDL)
     mid = records[2]
     assert mid["row"] == 2
-    assert mid["pd_start"] == pytest.approx(0.40 + 200.0 * (3 * SLOT + HOLD), abs=1e-6)
+    assert mid["pd_start"] == pytest.approx(0.40 + 200.0 * (3 * SLOT + HOLD - 20e-9), abs=1e-6)
     assert mid["pd"] == pytest.approx(0.40 + 200.0 * (3 * SLOT + HOLD + 96 * COUNT), abs=3e-6)
-    assert mid["pd"] - mid["pd_start"] == pytest.approx(200.0 * 96 * COUNT, abs=3e-6)
+    assert mid["pd"] - mid["pd_start"] == pytest.approx(200.0 * (96 * COUNT + 20e-9), abs=3e-6)
 
 
 def test_nodeset_from_the_written_state(tmp_path):

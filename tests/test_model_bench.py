@@ -104,11 +104,11 @@ xleak vddc vddl vss ramp leak
 """
 
 
-def test_open_column_takes_out_the_ramp_alone():
+def test_open_column_cuts_the_ramp_generator_off_the_ramp_line():
     text = model_bench.open_column(COLUMN)
     assert ".subckt column_open vdda vddl vss ramp" in text
-    assert "xramp" not in text
-    assert "xbias" in text and "xleak" in text
+    assert "xramp vddc vddl vss ramp_generator ramp_rst nramp ix ramp" in text
+    assert "xbias" in text and "xleak vddc vddl vss ramp leak" in text
 
 
 def test_open_column_needs_one_ramp_generator():

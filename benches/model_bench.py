@@ -293,7 +293,12 @@ def ramp_deck(setting, vrst):
 def ramp_record(table, vddl, step_s=COUNT_S / 10):
     """The second ramp from its start, on a uniform grid, to one step short of 256
     counts, where the hold of the next slot already pulls it, and whether the
-    over-range pixel gave an edge on it (which only a faulty column does)."""
+    over-range pixel gave an edge on it (which only a faulty column does).
+
+    The row select lands on the released ramp in its first nanoseconds and lifts
+    it by a few millivolts. A pixel sees the ramp only from its select on, so the
+    levels before the highest one of the first count are taken at that level.
+    """
     time = table["time"]
     starts = crossings(time, table["v(ramp_rst)"], vddl / 2, "fall")
     if len(starts) < 2:
@@ -303,7 +308,10 @@ def ramp_record(table, vddl, step_s=COUNT_S / 10):
         raise MeasureError("the ramp run ends before its ramp does")
     edge = first_crossing(time, table["v(hit)"], vddl / 2, "rise", start, time[-1]) is not None
     grid = np.arange(0, COUNTS * COUNT_S - step_s / 2, step_s)
-    return Ramp(grid, np.interp(start + grid, time, table["v(ramp)"])), edge
+    level = np.interp(start + grid, time, table["v(ramp)"])
+    peak = int(np.argmax(level[grid < COUNT_S]))
+    level[:peak] = level[peak]
+    return Ramp(grid, level), edge
 
 
 def open_column(text):

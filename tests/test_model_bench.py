@@ -85,6 +85,16 @@ def test_ramp_record_is_the_second_ramp():
     assert ramp.start_v == pytest.approx(START_V, abs=1e-4)
 
 
+def test_ramp_record_starts_at_the_select_step():
+    table = ramp_table()
+    start = SLOT + HOLD
+    step = (table["time"] >= start + 20e-9) & (table["time"] < 2 * SLOT)
+    table["v(ramp)"] = np.where(step, table["v(ramp)"] + 3e-3, table["v(ramp)"])
+    ramp, _ = model_bench.ramp_record(table, VDDL)
+    assert ramp.start_v == pytest.approx(START_V + 3e-3 - SLOPE_V_PER_S * 20e-9, abs=2e-4)
+    assert np.all(np.diff(ramp.level_v) <= 0)
+
+
 def test_ramp_record_reports_an_edge_of_its_load_pixel():
     assert model_bench.ramp_record(ramp_table(hit_at=SLOT + HOLD + 30e-6), VDDL)[1]
     assert not model_bench.ramp_record(ramp_table(hit_at=SLOT - 10e-6), VDDL)[1]

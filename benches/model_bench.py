@@ -43,20 +43,11 @@ WINDOW_HALF_V = 0.006
 WINDOW_STEP_MV = 1
 
 # delay runs: swings that miss the comparison's mid and full scale, so that only
-# the dark row is common to both, and 20 mV apart up to 60 mV, where the kick
-# grows fastest
+# the dark row is common to both, and 20 mV apart up to 60 mV
 DELAY_SWINGS_V = (0.0, 0.02, 0.04, 0.06, 0.12, 0.18, 0.24)
 DELAY_FIRST_SLOT_S = 10e-6
 LIGHT_BEGIN_S = RESET_S + 1e-6
 DELAY_MARGIN_COUNTS = 32
-DELAY_RAMP_OHMS = 10e3
-# the bench ramp copies the recorded one in full over its first two counts, where
-# the release leaves a step, and in 1 us pieces after that; every PWL corner is a
-# breakpoint, and 250 ns pieces made the run twice as long
-DELAY_RAMP_FINE_S = 2 * COUNT_S
-DELAY_RAMP_DECIMATION = 40
-DELAY_FALL_S = 1e-6
-DELAY_TAIL_S = 1.5e-6
 PD_FARADS_GUESS = 37e-15
 # exposure in slots, which sets the light that stays on through each conversion
 LEAD = 16
@@ -230,7 +221,7 @@ def with_top(transfer, pd_top_v, level_v):
     return Transfer(np.append(transfer.pd_v, pd_top_v), np.append(transfer.switching_v, level_v))
 
 
-def column_lines(sel, rwl, rst, subckt="column"):
+def column_lines(sel, rwl, rst):
     """Supplies, bench IREF and one column instance with the given row lines."""
     def rows(lines, count=COLUMN_ROW_LINES):
         if len(lines) > count:
@@ -241,7 +232,7 @@ def column_lines(sel, rwl, rst, subckt="column"):
             "xdidle idle vss vddl drive_low", "chit hit vss 10f",
             "xcol vdda vddl vss iref sleep ramp_rst pre_n hit ramp",
             "+ " + " ".join(rows(sel)), "+ " + " ".join(rows(rwl)), "+ " + " ".join(rows(rst)),
-            "+ " + " ".join(f"pd{row}" for row in range(16)) + f" {subckt}"]
+            "+ " + " ".join(f"pd{row}" for row in range(16)) + " column"]
 
 
 def pwl(points, per_line=8):
@@ -314,26 +305,6 @@ def ramp_record(table, vddl, step_s=COUNT_S / 10):
     return Ramp(grid, level), edge
 
 
-def open_column(text):
-    """The column netlist with its ramp generator cut off the ramp line, so a bench
-    drives the ramp.
-
-    The generator stays on its own output node rather than coming out, because its
-    x sink and replicas load VDDC. Without them the header's drop at ss_cold was
-    smaller, and every delay run's edge came about 300 ns before the column's.
-    """
-    text = re.sub(r"^\.subckt\s+column\b", ".subckt column_open", text, count=1,
-                  flags=re.MULTILINE | re.IGNORECASE)
-    lines = text.splitlines()
-    found = [index for index, line in enumerate(lines) if re.match(r"^\s*xramp\s", line, re.IGNORECASE)]
-    tokens = lines[found[0]].split() if len(found) == 1 else []
-    if len(tokens) < 5 or tokens[4].lower() != "ramp" or "column_open" not in text:
-        raise MeasureError("the column netlist has no single xramp line driving the ramp")
-    tokens[4] = "ramp_generator"
-    lines[found[0]] = " ".join(tokens)
-    return "\n".join(lines) + "\n"
-
-
 def lit_crossing(time, ramp, pd, transfer, start, stop, edge=None):
     """Instant and photodiode voltage at which the ramp first falls through the
     switching level of pd as it stands then, between start and stop, or None.
@@ -377,12 +348,11 @@ def delay_plan(ramp, transfer, vrst, swings=DELAY_SWINGS_V, lead=LEAD):
 
     A dark row on the last row line converts first and is not measured, so that
     every measured conversion follows a crossing, as in a running column. Each
-    ramp runs until it has passed the switching level of a photodiode that
-    starts at vrst plus the swing and keeps rising with the light, which comes
-    after the real crossing because the reset and the row select leave the
-    photodiode below that, and then 32 counts more, but never past 256 counts.
-    At that cut it falls to the ramp's end level, where a column leaves each
-    row's ramp line when it deselects the row.
+    run takes a whole slot of the column's own ramp, and its edge is looked for
+    up to the cut: 32 counts past the crossing of a photodiode that starts at
+    vrst plus the swing and keeps rising with the light, which comes after the
+    real crossing because the reset leaves the photodiode below that, but never
+    past 256 counts.
 
     current reaches the swing at the ramp start, a compressed early exposure,
     and late is the swing's rate over the lead, which flows from the ramp start
@@ -395,7 +365,7 @@ def delay_plan(ramp, transfer, vrst, swings=DELAY_SWINGS_V, lead=LEAD):
         counts = COUNTS if crossing is None else crossing + DELAY_MARGIN_COUNTS
         start = begin + HOLD_S
         cut = start + min(max(counts, DELAY_MARGIN_COUNTS), COUNTS) * COUNT_S
-        end = cut + DELAY_TAIL_S
+        end = begin + SLOT_S
         slots.append({"row": row, "begin": begin, "start": start, "cut": cut, "end": end,
                       "current": PD_FARADS_GUESS * swing / (start - LIGHT_BEGIN_S),
                       "late": PD_FARADS_GUESS * rate})
@@ -403,32 +373,18 @@ def delay_plan(ramp, transfer, vrst, swings=DELAY_SWINGS_V, lead=LEAD):
     return slots
 
 
-def bench_ramp(ramp, slots):
-    """PWL of the bench ramp: the recorded ramp from each start to its cut, then
-    down to the recorded end level until the slot ends, and held at the start
-    level through each hold."""
-    points = [(0.0, ramp.start_v)]
-    end_level = float(ramp.level_v[-1])
-    for slot in slots:
-        start, cut, end = slot["start"], slot["cut"], slot["end"]
-        run = ramp.time_s[ramp.time_s <= cut - start]
-        run = np.concatenate([run[run < DELAY_RAMP_FINE_S], run[run >= DELAY_RAMP_FINE_S][::DELAY_RAMP_DECIMATION]])
-        points += [(start + time, float(np.interp(time, ramp.time_s, ramp.level_v))) for time in run]
-        points += [(cut + DELAY_FALL_S, end_level), (end, end_level), (end + EDGE_S, ramp.start_v)]
-    return points
-
-
-def delay_deck(setting, ramp, slots):
-    """Short conversions on a bench copy of the corner's own ramp.
+def delay_deck(setting, slots):
+    """Conversions of the column, one row a slot.
 
     Every row is reset together and then lit through its own conversion, sized
-    on the nominal photodiode node for its swing (delay_plan).
+    on the nominal photodiode node for its swing (delay_plan). The column runs
+    its own ramp. A bench copy of the ramp on a column without its generator
+    took the generator's load off VDDC, which the photodiodes sit on, and read
+    its edges about a count early at ss_cold.
     """
-    netlist = setting.folder / "column_open.spice"
-    netlist.write_text(open_column((ROOT / "spice" / "column.spice").read_text()))
     rows = range(len(slots))
     body = column_lines([f"sel{row}" for row in rows], [f"rwl{row}" for row in rows],
-                        [f"rst{row}" for row in rows], subckt="column_open")
+                        [f"rst{row}" for row in rows])
     pre, hold = [], []
     for slot in slots:
         row, begin, start, end = slot["row"], slot["begin"], slot["start"], slot["end"]
@@ -443,14 +399,12 @@ def delay_deck(setting, ramp, slots):
         pre += [(begin, 0.0), (start, 1.0)]
         hold += [(begin, 1.0), (start, 0.0)]
     stop = slots[-1]["end"] + 0.2e-6
-    body += [f"vrampset rampset vss {pwl(bench_ramp(ramp, slots))}",
-             f"rramp rampset ramp {DELAY_RAMP_OHMS:g}"]
-    body += logic_line("pre_n", steps(0.0, pre)) + logic_line("ramp_rst", steps(0.0, hold))
+    body += logic_line("pre_n", steps(0.0, pre)) + logic_line("ramp_rst", steps(1.0, hold))
     probes = "v(hit) v(ramp_rst) v(ramp) " + " ".join(f"v(pd{row})" for row in rows)
     body.append(f".save {probes}")
     control = f"set wr_singlescale\nset wr_vecnames\ntran 5n {stop:g} 0 50n\nwrdata model_delay.dat {probes}"
-    return setting.deck("model_delay.sp", "model bench, short conversions on a bench ramp",
-                        SLICE + (str(netlist),) + DRIVE, "\n".join(body), control)
+    return setting.deck("model_delay.sp", "model bench, one conversion a slot for the delay",
+                        SLICE + ("spice/column.spice",) + DRIVE, "\n".join(body), control)
 
 
 def delay_records(table, vddl, transfer, slots):
@@ -960,7 +914,7 @@ def main():
                 transfer = with_top(transfer, top, top_level(ramp))
 
         slots = delay_plan(ramp, transfer, vrst)
-        setting.run(delay_deck(setting, ramp, slots))
+        setting.run(delay_deck(setting, slots))
         columns = ["v(hit)", "v(ramp_rst)", "v(ramp)"] + [f"v(pd{slot['row']})" for slot in slots]
         table = read_table(setting.folder / "model_delay.dat", columns)
         records = delay_records(table, setting.vddl, transfer, slots)

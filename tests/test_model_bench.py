@@ -105,27 +105,6 @@ def test_ramp_record_fails_without_two_starts():
         model_bench.ramp_record(ramp_table(starts=(HOLD,)), VDDL)
 
 
-COLUMN = """* column
-.subckt column vdda vddl vss ramp
-xbias vdda vddc vddl vss bias
-xramp vddc vddl vss ramp ramp_rst nramp ix ramp
-xleak vddc vddl vss ramp leak
-.ends
-"""
-
-
-def test_open_column_cuts_the_ramp_generator_off_the_ramp_line():
-    text = model_bench.open_column(COLUMN)
-    assert ".subckt column_open vdda vddl vss ramp" in text
-    assert "xramp vddc vddl vss ramp_generator ramp_rst nramp ix ramp" in text
-    assert "xbias" in text and "xleak vddc vddl vss ramp leak" in text
-
-
-def test_open_column_needs_one_ramp_generator():
-    with pytest.raises(MeasureError):
-        model_bench.open_column(COLUMN.replace("xramp", "xslope"))
-
-
 def straight_ramp():
     time = np.arange(0, 256 * COUNT_S + 1e-9, COUNT_S / 10)
     return Ramp(time, START_V - SLOPE_V_PER_S * time)
@@ -207,20 +186,6 @@ def test_lit_crossing_none_or_out_of_the_transfer():
         model_bench.lit_crossing(time, ramp, pd, transfer(), 0.0, time[-1])
     with pytest.raises(MeasureError):
         model_bench.lit_crossing(time, ramp, pd, transfer(), 70e-6, 80e-6)
-
-
-def test_bench_ramp_follows_the_record_then_falls_to_its_end():
-    ramp = straight_ramp()
-    slots = model_bench.delay_plan(ramp, transfer(), 0.45, swings=(0.0, 0.1))
-    points = model_bench.bench_ramp(ramp, slots)
-    times = np.array([point[0] for point in points])
-    assert np.all(np.diff(times) > 0)
-    slot = slots[2]
-    middle = slot["start"] + 50 * COUNT_S
-    assert np.interp(middle, times, [point[1] for point in points]) == pytest.approx(
-        START_V - SLOPE_V_PER_S * 50 * COUNT_S, abs=1e-6)
-    end_level = START_V - SLOPE_V_PER_S * 256 * COUNT_S
-    assert np.interp(slot["end"] - 1e-9, times, [point[1] for point in points]) == pytest.approx(end_level)
 
 
 def delay_table(slots, pd_levels, hits):

@@ -22,7 +22,9 @@ from spicerun import ROOT, Setting, echoed  # noqa: E402
 HOLD_S = 8 * COUNT_S
 SLOT_S = 264 * COUNT_S
 COUNTS = 256
-RESET_S = 32 * COUNT_S
+# each reset from count 1 to count 7 of the slot before its row's, as the logic gives it
+RESET_FIRST_S = COUNT_S
+RESET_S = 6 * COUNT_S
 EDGE_S = 2e-9
 SELECT_S = 5e-9
 
@@ -45,9 +47,8 @@ WINDOW_STEP_MV = 1
 # delay runs: swings that miss the comparison's mid and full scale, so that only
 # the dark row is common to both, and 20 mV apart up to 60 mV
 DELAY_SWINGS_V = (0.0, 0.02, 0.04, 0.06, 0.12, 0.18, 0.24)
-DELAY_FIRST_SLOT_S = 10e-6
-LIGHT_BEGIN_S = RESET_S + 1e-6
-DELAY_MARGIN_COUNTS = 32
+DELAY_FIRST_SLOT_S = SLOT_S
+LIGHT_AFTER_RESET_S = 1e-6
 PD_FARADS_GUESS = 37e-15
 # exposure in slots, which sets the light that stays on through each conversion
 LEAD = 16
@@ -331,44 +332,30 @@ def lit_crossing(time, ramp, pd, transfer, start, stop, edge=None):
             float(light[index] + share * (light[index + 1] - light[index])))
 
 
-def planned_count(ramp, transfer, pd_start, rate_v_per_s):
-    """Counts from the ramp start to the crossing of a photodiode that starts at
-    pd_start and rises at the given rate: 0 if it has switched in the hold, None
-    if the ramp ends first."""
-    pd = pd_start + rate_v_per_s * ramp.time_s
-    gap = ramp.level_v - np.array([transfer.level_v(level) for level in pd])
-    if gap[0] <= 0:
-        return 0.0
-    below = np.nonzero(gap <= 0)[0]
-    return None if below.size == 0 else float(ramp.time_s[below[0]] / COUNT_S)
-
-
-def delay_plan(ramp, transfer, vrst, swings=DELAY_SWINGS_V, lead=LEAD):
-    """Row, slot start, ramp start, cut, slot end and photocurrents of each delay run.
+def delay_plan(swings=DELAY_SWINGS_V, lead=LEAD):
+    """Row, reset, light, slot start, ramp start, slot end and photocurrents of each
+    delay run, one row a slot on the column's own ramp.
 
     A dark row on the last row line converts first and is not measured, so that
     every measured conversion follows a crossing, as in a running column. Each
-    run takes a whole slot of the column's own ramp, and its edge is looked for
-    up to the cut: 32 counts past the crossing of a photodiode that starts at
-    vrst plus the swing and keeps rising with the light, which comes after the
-    real crossing because the reset leaves the photodiode below that, but never
-    past 256 counts.
+    row is reset from count 1 to count 7 of the slot before its own, as with a
+    lead of one, so that every row gathers the same dark signal, which at 70 C
+    is some 8 mV a slot.
 
-    current reaches the swing at the ramp start, a compressed early exposure,
-    and late is the swing's rate over the lead, which flows from the ramp start
-    to the end of the slot.
+    current flows from a microsecond after the reset and reaches the swing at the
+    ramp start, a compressed early exposure, and late is the swing's rate over
+    the lead, which flows from the ramp start to the end of the slot.
     """
     slots, begin = [], DELAY_FIRST_SLOT_S
     for row, swing in [(len(swings), 0.0)] + list(enumerate(swings)):
-        rate = swing / (lead * SLOT_S)
-        crossing = planned_count(ramp, transfer, vrst + swing, rate)
-        counts = COUNTS if crossing is None else crossing + DELAY_MARGIN_COUNTS
+        reset = begin - SLOT_S + RESET_FIRST_S
+        light = reset + RESET_S + LIGHT_AFTER_RESET_S
         start = begin + HOLD_S
-        cut = start + min(max(counts, DELAY_MARGIN_COUNTS), COUNTS) * COUNT_S
         end = begin + SLOT_S
-        slots.append({"row": row, "begin": begin, "start": start, "cut": cut, "end": end,
-                      "current": PD_FARADS_GUESS * swing / (start - LIGHT_BEGIN_S),
-                      "late": PD_FARADS_GUESS * rate})
+        slots.append({"row": row, "reset": reset, "light": light, "begin": begin, "start": start,
+                      "cut": start + COUNTS * COUNT_S, "end": end,
+                      "current": PD_FARADS_GUESS * swing / (start - light),
+                      "late": PD_FARADS_GUESS * swing / (lead * SLOT_S)})
         begin = end
     return slots
 
@@ -376,9 +363,9 @@ def delay_plan(ramp, transfer, vrst, swings=DELAY_SWINGS_V, lead=LEAD):
 def delay_deck(setting, slots):
     """Conversions of the column, one row a slot.
 
-    Every row is reset together and then lit through its own conversion, sized
-    on the nominal photodiode node for its swing (delay_plan). The column runs
-    its own ramp. A bench copy of the ramp on a column without its generator
+    Every row is reset in the slot before its own and lit through its own
+    conversion, sized on the nominal photodiode node for its swing (delay_plan).
+    The column runs its own ramp. A bench copy of the ramp on a column without its generator
     took the generator's load off VDDC, which the photodiodes sit on, and read
     its edges about a count early at ss_cold.
     """
@@ -388,13 +375,13 @@ def delay_deck(setting, slots):
     pre, hold = [], []
     for slot in slots:
         row, begin, start, end = slot["row"], slot["begin"], slot["start"], slot["end"]
-        body += [f"xdrst{row} rst{row} vss vddl drive_pulse start=0 width={RESET_S:g}"]
+        body += [f"xdrst{row} rst{row} vss vddl drive_pulse start={slot['reset']:g} width={RESET_S:g}"]
         for line in ("sel", "rwl"):
             body.append(f"xd{line}{row} {line}{row} vss vddl drive_pulse start={start:g} "
                         f"width={end - start - SELECT_S:g}")
         current, late = slot["current"], slot["late"]
         body.append(f"iph{row} vss pd{row} "
-                    + pwl([(0, 0), (LIGHT_BEGIN_S, 0), (LIGHT_BEGIN_S + EDGE_S, current),
+                    + pwl([(0, 0), (slot["light"], 0), (slot["light"] + EDGE_S, current),
                            (start, current), (start + EDGE_S, late), (end, late), (end + EDGE_S, 0)]))
         pre += [(begin, 0.0), (start, 1.0)]
         hold += [(begin, 1.0), (start, 0.0)]
@@ -437,18 +424,25 @@ def delay_records(table, vddl, transfer, slots):
 def pd_farads(table, slots):
     """Photodiode node capacitance from the lit rows' charge against their rise.
 
-    Taken just before the first row select, when every row has been lit for the
-    same time and none has been kicked by its own select yet.
+    Each row's rise runs from the start of its light to just before its ramp
+    start, less the mean rise of the dark rows over the same time, which is the
+    junction's own dark signal.
     """
     time = table["time"]
-    when = slots[0]["begin"]
-    dark = value_at(time, table["v(pd0)"], when)
+
+    def rise(slot):
+        pd = table[f"v(pd{slot['row']})"]
+        return pd_at_start(time, pd, slot["start"]) - value_at(time, pd, slot["light"])
+
+    dark = [rise(slot) for slot in slots if slot["current"] == 0]
     lit = [slot for slot in slots if slot["current"] > 0]
-    rise = np.array([value_at(time, table[f"v(pd{slot['row']})"], when) - dark for slot in lit])
-    charge = np.array([slot["current"] * (when - LIGHT_BEGIN_S) for slot in lit])
-    if rise.size < 2 or np.any(rise <= 0):
+    if not dark:
+        raise MeasureError("the delay runs have no dark row")
+    rises = np.array([rise(slot) for slot in lit]) - float(np.mean(dark))
+    charge = np.array([slot["current"] * (slot["start"] - slot["light"]) for slot in lit])
+    if rises.size < 2 or np.any(rises <= 0):
         raise MeasureError("the lit delay runs did not raise their photodiodes")
-    return float(np.polyfit(rise, charge, 1)[0])
+    return float(np.polyfit(rises, charge, 1)[0])
 
 
 def spread_deck(setting, ramp_v, pd_mid_v, copies=SPREAD_COPIES):
@@ -913,7 +907,7 @@ def main():
             if top is not None:
                 transfer = with_top(transfer, top, top_level(ramp))
 
-        slots = delay_plan(ramp, transfer, vrst)
+        slots = delay_plan()
         setting.run(delay_deck(setting, slots))
         columns = ["v(hit)", "v(ramp_rst)", "v(ramp)"] + [f"v(pd{slot['row']})" for slot in slots]
         table = read_table(setting.folder / "model_delay.dat", columns)

@@ -115,39 +115,28 @@ def transfer():
     return Transfer(pd, 0.45 - 1.2 * (pd - 0.40))
 
 
-def test_delay_plan_runs_a_warm_up_row_first_and_stops_at_256_counts():
-    slots = model_bench.delay_plan(straight_ramp(), transfer(), 0.45, swings=(0.0, 0.1, 0.3))
+def test_delay_plan_runs_a_warm_up_row_first_one_row_a_slot():
+    slots = model_bench.delay_plan(swings=(0.0, 0.1, 0.3))
     assert [slot["row"] for slot in slots] == [3, 0, 1, 2]
     assert slots[0]["current"] == 0 and slots[1]["current"] == 0 and slots[1]["late"] == 0
-    # pd 0.55 rising at 0.1 V over the lead meets the ramp where
-    # 0.44 - S t = 0.27 - 1.2 r t, 115.5 counts after the start, cut 32 counts later
-    rate = 0.1 / (model_bench.LEAD * SLOT)
-    crossing = 0.17 / (SLOPE_V_PER_S - 1.2 * rate) / COUNT_S
-    assert (slots[2]["cut"] - slots[2]["start"]) / COUNT_S == pytest.approx(crossing + 32, abs=0.11)
-    assert (slots[3]["cut"] - slots[3]["start"]) / COUNT_S == pytest.approx(256)
+    assert slots[0]["reset"] == pytest.approx(COUNT_S)
+    for slot in slots:
+        assert slot["end"] - slot["begin"] == pytest.approx(SLOT)
+        assert (slot["cut"] - slot["start"]) / COUNT_S == pytest.approx(256)
     for first, second in zip(slots, slots[1:]):
         assert second["begin"] == first["end"]
+        # reset from count 1 to count 7 of the slot before
+        assert second["reset"] == pytest.approx(first["begin"] + COUNT_S)
+        assert second["light"] == pytest.approx(first["begin"] + 7 * COUNT_S + 1e-6)
 
 
 def test_delay_plan_lights_each_row_through_its_conversion():
-    slots = model_bench.delay_plan(straight_ramp(), transfer(), 0.45, swings=(0.0, 0.1, 0.2))
+    slots = model_bench.delay_plan(swings=(0.0, 0.1, 0.2))
     for slot, swing in zip(slots[1:], (0.0, 0.1, 0.2)):
-        early = slot["current"] * (slot["start"] - model_bench.LIGHT_BEGIN_S)
+        early = slot["current"] * (slot["start"] - slot["light"])
         assert early / model_bench.PD_FARADS_GUESS == pytest.approx(swing)
         assert slot["late"] * model_bench.LEAD * SLOT / model_bench.PD_FARADS_GUESS == pytest.approx(swing)
     assert slots[3]["late"] == pytest.approx(2 * slots[2]["late"])
-
-
-def test_planned_count_with_and_without_light():
-    # pd 0.55 still: 0.44 - S t = 0.27, 113.3 counts
-    assert model_bench.planned_count(straight_ramp(), transfer(), 0.55, 0.0) == pytest.approx(113.33, abs=0.1)
-    assert model_bench.planned_count(straight_ramp(), transfer(), 0.55, 200.0) == pytest.approx(
-        0.17 / (SLOPE_V_PER_S - 240.0) / COUNT_S, abs=0.1)
-    # above the start level it has switched in the hold, and past the end it never crosses
-    assert model_bench.planned_count(straight_ramp(), transfer(), 0.40, 0.0) == 0
-    assert model_bench.planned_count(straight_ramp(), transfer(), 0.75, 0.0) is None
-    with pytest.raises(Exception):
-        model_bench.planned_count(straight_ramp(), transfer(), 0.79, 1000.0)
 
 
 def lit_table(rate, start_pd=0.55, edge=None, kick=0.0):
@@ -208,7 +197,7 @@ def delay_table(slots, pd_levels, hits):
 
 
 def test_delay_from_the_crossing_of_the_transfer_level():
-    slots = model_bench.delay_plan(straight_ramp(), transfer(), 0.45, swings=(0.0, 0.1))
+    slots = model_bench.delay_plan(swings=(0.0, 0.1))
     pd_levels = [0.45, 0.45, 0.55]
     # switching levels 0.39 and 0.27 V, crossed 33.3 and 113.3 counts after the start
     hits = [40 * COUNT_S, 35.3333 * COUNT_S, 123.3333 * COUNT_S]
@@ -218,7 +207,7 @@ def test_delay_from_the_crossing_of_the_transfer_level():
 
 
 def test_edge_ahead_of_the_crossing_gives_a_negative_delay():
-    slots = model_bench.delay_plan(straight_ramp(), transfer(), 0.45, swings=(0.0, 0.1))
+    slots = model_bench.delay_plan(swings=(0.0, 0.1))
     hits = [40 * COUNT_S, 31.3333 * COUNT_S, 123.3333 * COUNT_S]
     records = model_bench.delay_records(delay_table(slots, [0.45, 0.45, 0.55], hits), VDDL,
                                         transfer(), slots)
@@ -226,7 +215,7 @@ def test_edge_ahead_of_the_crossing_gives_a_negative_delay():
 
 
 def test_delay_run_without_an_edge_or_with_an_early_one_fails():
-    slots = model_bench.delay_plan(straight_ramp(), transfer(), 0.45, swings=(0.0, 0.1))
+    slots = model_bench.delay_plan(swings=(0.0, 0.1))
     table = delay_table(slots, [0.45, 0.45, 0.55], [40 * COUNT_S, None, 123 * COUNT_S])
     with pytest.raises(MeasureError):
         model_bench.delay_records(table, VDDL, transfer(), slots)
@@ -237,17 +226,17 @@ def test_delay_run_without_an_edge_or_with_an_early_one_fails():
 
 
 def test_photodiode_capacitance_from_charge_and_rise():
-    slots = model_bench.delay_plan(straight_ramp(), transfer(), 0.45, swings=(0.0, 0.1, 0.2))
-    when = slots[0]["begin"]
-    lit = when - model_bench.LIGHT_BEGIN_S
+    slots = model_bench.delay_plan(swings=(0.0, 0.1, 0.2))
     farads = 45e-15
-    levels = [0.43] + [0.43 + slot["current"] * lit / farads for slot in slots[1:]]
-    table = {"time": np.array([0.0, when, 2 * when])}
-    table["v(pd0)"] = np.full(3, 0.43)
-    for slot, level in zip(slots, levels):
-        table[f"v(pd{slot['row']})"] = np.full(3, level)
-    assert model_bench.pd_farads(table, slots) == pytest.approx(farads, rel=1e-6)
-    table["v(pd2)"] = np.full(3, 0.40)
+    dark_rate = 50.0
+    time = np.arange(0, slots[-1]["end"], 10e-9)
+    table = {"time": time}
+    for slot in slots:
+        # every photodiode drifts with the dark signal, and a lit one rises with its light
+        lit = np.clip(time - slot["light"], 0, slot["start"] - slot["light"])
+        table[f"v(pd{slot['row']})"] = 0.43 + dark_rate * time + slot["current"] * lit / farads
+    assert model_bench.pd_farads(table, slots) == pytest.approx(farads, rel=1e-3)
+    table["v(pd2)"] = np.full_like(time, 0.40)
     with pytest.raises(MeasureError):
         model_bench.pd_farads(table, slots)
 
@@ -390,7 +379,7 @@ def test_delay_runs_fit_the_column_row_lines():
     assert header is not None
     lines = len(re.findall(r"\bsel\d+\b", header.group(0)))
     assert lines == model_bench.COLUMN_ROW_LINES
-    slots = model_bench.delay_plan(straight_ramp(), transfer(), 0.45)
+    slots = model_bench.delay_plan()
     assert [slot["row"] for slot in slots] == [7, 0, 1, 2, 3, 4, 5, 6]
     assert len(slots) <= lines
     body = model_bench.column_lines([f"sel{row}" for row in range(len(slots))], [], [])

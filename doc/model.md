@@ -8,7 +8,7 @@ A conversion counts from the ramp release at T = 250 ns a count. The ramp, as th
 
     V_r(t) = V_0 - S t + e(t)
 
-where V_0 is the level at the release, S the least-squares slope over the 256 counts and e(t) the rest, the ramp's error against a straight line. A pixel whose photodiode stands at pd switches when the ramp passes its switching level V_sw(pd), which comes from the DC transfer of the slice.
+where V_0 is the level at the release, taken after the step of a few millivolts that the row select, which rises with the release, puts on the ramp, S the least-squares slope over the 256 counts and e(t) the rest, the ramp's error against a straight line. A pixel whose photodiode stands at pd switches when the ramp passes its switching level V_sw(pd), which comes from the DC transfer of the slice.
 
 The photodiode does not stand still through the conversion. As cmp starts to rise before the crossing, the comparator lifts its own photodiode through M4, and a pixel that crosses at count n has been lifted by the kick k(n) since the ramp start. The kick comes from the converter, so the model counts it as part of the transfer. A pixel whose photodiode the exposure leaves at p when its ramp starts crosses at the first count n_x at which
 
@@ -25,7 +25,7 @@ INL is read from c over the 200 mV swing at the ramp start, from the dark level 
 
     q = 200 mV / (c(d_0 + 200 mV) - c(d_0))
 
-A kick that is the same at every count only moves every code by the same amount, and one that grows in proportion to the count acts as a slightly slower ramp. Neither bends the code. The real kick grows fastest over the first 60 mV or so of the swing and then levels off. In the model bench at tt (commit c559321) it is 4.8 mV for a dark pixel, 8.8 mV at 60 mV of swing and 11.8 mV at 240 mV. The code therefore climbs faster over the first part of the swing than over the rest, and it bows above its end-point line.
+A kick that is the same at every count only moves every code by the same amount, and one that grows in proportion to the count acts as a slightly slower ramp. Neither bends the code. A kick that grows fastest over the dark end does. That is what a row selected in the hold gave: at the start level a dark comparator already carries about half of M4's current, so part of its kick came before the ramp start and counted as input, and the kick from the ramp start grew from 4.8 mV for a dark pixel to 8.8 mV at 60 mV of swing and 11.8 mV at 240 mV (tt). The row is now selected at the ramp start, every pixel takes its whole kick during the ramp, and the kick grows nearly in proportion to the swing (Results).
 
 The fixed-pattern noise of the column comes from the spread of the switching point, and the temporal noise from the comparator's input-referred noise v_n:
 
@@ -43,18 +43,16 @@ The bench also prints the SNR with sigma_sw added, and the INL of the same colum
 |---|---|---|
 | V_sw(pd) | the slice at DC with the bias, ramp and leak blocks, row 0 selected, read port off, precharge on | ramp level at which cmp crosses VDDC/2, with pd from vrst - 40 mV to vrst + 280 mV in 20 mV steps, linear between steps |
 | V_0, S, e(t) | the column converting a mid-scale row and then an over-range row | the second ramp from its release, sampled every 25 ns |
-| d(n_x) | the column with its ramp generator taken out and a copy of the recorded ramp driven in through 10 kOhm; a dark row to start, then swings of 0, 20, 40, 60, 120, 180 and 240 mV on floating photodiodes after a real reset, lit through the conversion | edge time less the crossing, the first instant at which the ramp passes V_sw(pd) of the photodiode as it stands then; linear in n_x between runs and held beyond them |
+| d(n_x) | the column on its own ramp, one row a slot: a dark row to start, then swings of 0, 20, 40, 60, 120, 180 and 240 mV on floating photodiodes after a real reset, lit through the conversion | edge time less the crossing, the first instant at which the ramp passes V_sw(pd) of the photodiode as it stands then; linear in n_x between runs and held beyond them |
 | p_0 | the dark delay run | pd at its crossing |
 | C_pd | the delay runs | photocharge of the lit rows against their rise, just before the first row select |
 | sigma_sw | 128 separately drawn pixels, each with its own limiters, mismatch on, the seed of the corner header | standard deviation of the pd at which cmp crosses VDDC/2, with the ramp at the mid-scale switching level |
 | v_n | the transfer deck | .noise at cmp from the pd source, 10 Hz to 1 GHz, over the gain at 10 Hz, with the held ramp's own noise included |
-| d_0 | the dark delay run | pd at its ramp start |
+| d_0 | the dark delay run | pd at its ramp start, read 20 ns before the clock edge that releases the ramp and selects the row |
 | k(n_x) | the delay runs | rise of pd from the ramp start to the crossing, less the rise that the late light gives it on C_pd, linear in n_x between runs and held beyond them |
 | top point of V_sw(pd) | the slice at DC as for V_sw, with the selected ramp line held 1 mV below the lowest level of the recorded ramp | pd at which cmp crosses VDDC/2 in a sweep from vrst + 280 mV to vrst + 400 mV, taken only where V_sw(vrst + 280 mV) still lies inside the ramp |
 
-Each delay run's ramp falls to the recorded ramp's end level before its row is deselected, because that is where a column leaves the ramp line of a row it has just read.
-
-The light stays on through every conversion, so pd keeps rising after the ramp start. The benches give each row its swing by the ramp start with a larger current (a compressed early exposure), then keep the rate that the swing gives over a lead of 16 slots (swing / (16 x 66 us)) to the end of the read slot. For the 200 mV row that adds about 9 mV by a crossing near code 190. The comparator also lifts its own photodiode through M4 as cmp starts to rise before the crossing. The delay runs therefore find each crossing on the photodiode as it stands at that instant, which is what the comparator compares, so V_sw(pd) and d(n_x) are read against pd at the crossing. Read against pd at the ramp start, the light's rise would count as delay, and the delay runs would read 2.6 to 6.8 us at tt. What the light does not explain of the rise to the crossing is k(n_x), and the model adds it back when it converts a photodiode given at the ramp start. The runs are 20 mV apart up to 60 mV of swing because the kick bends most there. The model's delay does not come from the conversions it is compared with: only the dark row is common to a delay run and the comparison.
+The light stays on through every conversion, so pd keeps rising after the ramp start. The benches give each row its swing by the ramp start with a larger current (a compressed early exposure), then keep the rate that the swing gives over a lead of 16 slots (swing / (16 x 66 us)) to the end of the read slot. For the 200 mV row that adds about 9 mV by a crossing near code 190. The comparator also lifts its own photodiode through M4 as cmp starts to rise before the crossing. The delay runs therefore find each crossing on the photodiode as it stands at that instant, which is what the comparator compares, so V_sw(pd) and d(n_x) are read against pd at the crossing. Read against pd at the ramp start, the light's rise would count as delay, and the delay runs would read 2.6 to 6.8 us at tt. What the light does not explain of the rise to the crossing is k(n_x), and the model adds it back when it converts a photodiode given at the ramp start. The runs are 20 mV apart up to 60 mV of swing, so that a kick that bends over the dark end shows. The model's delay does not come from the conversions it is compared with: only the dark row is common to a delay run and the comparison.
 
 ## Agreement with the transistors
 
@@ -80,7 +78,7 @@ When the lead is short, a photodiode can rise past the top transfer step (vrst +
 
 One column transient at tt checks the transfer against light on transistors. The conversion logic runs through d_cosim with its `ahead` input wired to light_lead_min (the bench writes its own copy of the logic's drive subcircuit with those bits), and rows 0 to 2 are lit with constant currents from 1 us on. Row 0 gets full-scale light, row 1 none and row 2 mid-scale light, each sized on the model's C_pd, so the dark row is selected right after a crossing. With lead N the logic resets rows 0 onward in slots 0 onward, runs the reset pointer alone for N slots and reads row 0 in slot N. The run therefore lasts N + 3 slots and 2 us more for the last code to be strobed. It runs at tt alone because it is the longest deck of the bench. At lead 9 (commit 560f4cd) it simulated 0.80 ms of column in 84 s of CPU.
 
-Rows above 5 are not wired in the cosimulation top, and its `others` output flags any line of those rows. It rises as soon as the reset pointer reaches row 6 in slot 6, so the bench requires it to stay low until the hold of slot 6 and to rise first inside that hold. Every wired row's sel must be high over its read slot, its rwl from that slot's ramp start, and its rst from count 1 to count 7 of its reset slot, each edge within half a count, and each line must be low at every other time in the record. Exactly three codes must be strobed, each inside its own row's conversion.
+Rows above 5 are not wired in the cosimulation top, and its `others` output flags any line of those rows. It rises as soon as the reset pointer reaches row 6 in slot 6, so the bench requires it to stay low until the hold of slot 6 and to rise first inside that hold. Every wired row's sel and rwl must be high from its read slot's ramp start to the slot's end, and its rst from count 1 to count 7 of its reset slot, each edge within half a count, and each line must be low at every other time in the record. Exactly three codes must be strobed, each inside its own row's conversion.
 
 The light of a row is its photodiode's rise over the dark row's at the ramp start. The delay runs reset every row at once through bench drivers, while the logic resets one row at a time through kit buffers, and the two dark levels at the ramp start differ by a few millivolts (light_dark_shift_mv). The model is therefore fed the run's own dark level, as it is fed each row's own pd at the ramp start in the comparison with the column bench, and light_error_lsb is the largest difference of the codes. light_error_own_dark_lsb gives the same difference with the model's own dark level.
 

@@ -31,7 +31,8 @@ LIGHT_TOLERANCE_S = 20e-9
 LAST_STOP_S = LIGHT_OFF_S + 262 * COUNT_S
 STROBE_TAIL_S = 3 * COUNT_S
 
-# At 50 ns the edges came 0.04 to 0.07 counts later than at 10 ns (dark, 40 and 205 mV at tt).
+# At 50 ns the edges come 0.04 to 0.09 counts later than at 10 ns, and the INL reads
+# 0.04 to 0.06 LSB higher at the three corners, for a quarter of the run time.
 MAX_STEP_S = 50e-9
 
 INCLUDES = ("spice/slice.spice", "spice/column.spice", "benches/column_drive.inc")

@@ -6,12 +6,14 @@ import sys
 import numpy as np
 
 import column_post
-from measure import COUNT_S, MeasureError, crossings, first_crossing, fractional_code, read_table, value_at
+from measure import (COUNT_S, MeasureError, crossings, first_crossing, fractional_code, pd_at_start,
+                     read_table, value_at)
 from model_bench import (CODE_BITS, HOLD_S, LINE_TOLERANCE_S, SLOT_S, WIRED_ROWS, check_row_lines,
                          column_lines, lead_drive, pwl, standard_cells)
 from spicerun import ROOT, Setting
 
-# planned swings, dense at the dark end where the kick grows fastest
+# planned swings, dense at the dark end, where a kick that the comparator takes in
+# part before the ramp start bends the code
 LEVELS_MV = (0, 10, 20, 30, 40, 55, 80, 110, 140, 170, 205)
 PD_FARADS = 37e-15
 LEAD = 1
@@ -126,7 +128,7 @@ def level_record(table, vddl, level_mv):
                            f"for an edge at {fraction:.3f} counts")
     pd = table["v(pd0)"]
     return {"level_mv": level_mv, "start": start, "hit": hit, "fraction": fraction, "code": code,
-            "pd_start": value_at(time, pd, start), "pd_edge": value_at(time, pd, hit)}
+            "pd_start": pd_at_start(time, pd, start), "pd_edge": value_at(time, pd, hit)}
 
 
 def inl(records):

@@ -28,7 +28,7 @@ def level_table(fraction=40.3, code=None, pd_start=0.47, kick=0.008, fault=None)
     table["v(ramp_rst)"] = np.where((time >= FIRST) & (phase >= HOLD_S), 0.0, VDDL)
     for row in range(WIRED_ROWS):
         table[f"v(rst{row})"] = high(slot(row) + COUNT_S, slot(row) + 7 * COUNT_S)
-        table[f"v(sel{row})"] = high(slot(1 + row), slot(2 + row))
+        table[f"v(sel{row})"] = high(slot(1 + row) + HOLD_S, slot(2 + row))
         table[f"v(rwl{row})"] = high(slot(1 + row) + HOLD_S, slot(2 + row))
     table["v(others)"] = np.zeros_like(time)
     hit = start + fraction * COUNT_S

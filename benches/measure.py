@@ -200,6 +200,11 @@ def post_main(script, data_file, columns, figures):
     except MeasureError as error:
         print(f"{script}: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(result)
     return 0
+
+
+def print_figures(result):
+    """Each figure as a name = value line, whole numbers as they are."""
+    for name, value in result.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")

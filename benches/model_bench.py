@@ -16,7 +16,7 @@ from column_model import (COUNT_S, FULL_CODE, LEADS, ColumnModel, Delay, Kick,  
                           ModelError, Ramp, Transfer, counter_code, crossing_count,
                           exposure_counts, largest_error, lead_window)
 from measure import (MeasureError, crossings, first_crossing, fractional_code, pd_at_start,  # noqa: E402
-                     read_table, single_crossings, value_at)
+                     print_figures, read_table, single_crossings, value_at)
 from spicerun import ROOT, Setting, echoed  # noqa: E402
 
 HOLD_S = 8 * COUNT_S
@@ -538,6 +538,19 @@ def standard_cells(environ=os.environ):
     return path
 
 
+def logic_column_lines():
+    """The column with its wired rows driven by the conversion logic at its lead,
+    released from reset at 0.1 us."""
+    wired = range(WIRED_ROWS)
+    body = column_lines([f"sel{row}" for row in wired], [f"rwl{row}" for row in wired],
+                        [f"rst{row}" for row in wired])
+    return body + ["xdreset reset_n vss vddl drive_pulse start=100n width=1",
+                   "xlogic vddl vss reset_n sleep hit",
+                   "+ " + " ".join(f"{line}{row}" for line in ("sel", "rwl", "rst") for row in wired),
+                   "+ pre_n ramp_rst valid " + " ".join(f"code{bit}" for bit in reversed(range(CODE_BITS)))
+                   + " others logic_drive_lead"]
+
+
 def light_deck(setting, lead, farads, rows=LIGHT_ROWS):
     """Constant light on rows 0 to 2, read with the conversion logic in the loop
     at the given lead, until the last row's code is strobed.
@@ -548,13 +561,7 @@ def light_deck(setting, lead, farads, rows=LIGHT_ROWS):
     drive = setting.folder / "logic_drive_lead.inc"
     drive.write_text(lead_drive((ROOT / "benches" / "logic_drive.inc").read_text(), lead))
     wired = range(WIRED_ROWS)
-    body = column_lines([f"sel{row}" for row in wired], [f"rwl{row}" for row in wired],
-                        [f"rst{row}" for row in wired])
-    body += ["xdreset reset_n vss vddl drive_pulse start=100n width=1",
-             "xlogic vddl vss reset_n sleep hit",
-             "+ " + " ".join(f"{line}{row}" for line in ("sel", "rwl", "rst") for row in wired),
-             "+ pre_n ramp_rst valid " + " ".join(f"code{bit}" for bit in reversed(range(CODE_BITS)))
-             + " others logic_drive_lead"]
+    body = logic_column_lines()
     exposure = exposure_counts(lead) * COUNT_S
     for row, (_, light) in enumerate(rows):
         if light > 0:
@@ -938,8 +945,7 @@ def main():
     except (MeasureError, ModelError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

@@ -7,9 +7,9 @@ import numpy as np
 
 import column_post
 from measure import (COUNT_S, MeasureError, crossings, first_crossing, fractional_code, pd_at_start,
-                     read_table, value_at)
+                     print_figures, read_table, value_at)
 from model_bench import (CODE_BITS, HOLD_S, LINE_TOLERANCE_S, SLOT_S, WIRED_ROWS, check_row_lines,
-                         column_lines, lead_drive, pwl, standard_cells)
+                         lead_drive, logic_column_lines, pwl, standard_cells)
 from spicerun import ROOT, Setting
 
 # planned swings, dense at the dark end, where a kick that the comparator takes in
@@ -56,14 +56,7 @@ def level_deck(setting, level_mv, drive, cells, max_step=MAX_STEP_S):
     The first stop fires on the strobe. The second is set from there, and the run is
     resumed up to it. A run that never strobes ends at LAST_STOP_S.
     """
-    rows = range(WIRED_ROWS)
-    body = column_lines([f"sel{row}" for row in rows], [f"rwl{row}" for row in rows],
-                        [f"rst{row}" for row in rows])
-    body += ["xdreset reset_n vss vddl drive_pulse start=100n width=1",
-             "xlogic vddl vss reset_n sleep hit",
-             "+ " + " ".join(f"{line}{row}" for line in ("sel", "rwl", "rst") for row in rows),
-             "+ pre_n ramp_rst valid " + " ".join(f"code{bit}" for bit in reversed(range(CODE_BITS)))
-             + " others logic_drive_lead"]
+    body = logic_column_lines()
     # The dark deck keeps its source at zero. Its corners are time points where rst0
     # falls, and without them the reset injection came out 0.5 mV lower in the dark deck.
     current = photocurrent(level_mv)
@@ -180,8 +173,7 @@ def main():
     except MeasureError as error:
         print(f"pd_inl_bench: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

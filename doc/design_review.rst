@@ -19,7 +19,7 @@ Review of the plan
      - The ramp sink's current, drawn through the MIM from x once the ramp is released, steps x by about 30 mV, and dark pixels read 0.
      - serious
      - The sink never stops. Since the ramp rework it sits on the bottom plate of the coupling capacitor and runs through the bottom-plate hold switch between ramps, and no current crosses the reset switch in either phase.
-     - Column bench prints ``ramp_step_mv``, the ramp's jump at release: 0.37 mV at tt, 0.03 mV at ss_cold and 0.86 mV at ff_hot. Dark code 19 at tt, 23 at ss_cold and 22 at ff_hot. Closed at tt and ss_cold. The ff_hot step is 0.54 LSB, just above the 0.5 LSB budget, and is the same in every row, so it moves the dark code by half a count and nothing else.
+     - Column bench prints ``ramp_step_mv``, the ramp's jump at release: 0.37 mV at tt, 0.03 mV at ss_cold and 0.86 mV at ff_hot. Dark code 19 at tt, 23 at ss_cold and 22 at ff_hot. Closed at tt and ss_cold. The ff_hot step is 0.54 LSB, just above the 0.5 LSB budget, and is the same in every row, so it moves the dark code by half a count and nothing else. Since the row is selected at the ramp start (K1 below), its ramp line's swing lifts the released ramp by a further 3.3 mV at tt (``ramp_step_mv`` in the run of commit 558bda9), also the same in every row.
    * - 2
      - The ramp node's 128-row load pulls x down at reset, and a weak replica recovers in 4 to 6 us. The first row after wake-up differs from steady rows, which a 16-row bench hides.
      - serious
@@ -212,7 +212,7 @@ Main was read again as netlists, benches and waveforms, with the delay bench rer
    * - R12
      - Every bench ended each photocurrent at the row's ramp start, but the pixel has no shutter.
      - serious
-     - The column, delay, slice and model benches keep the light on through the conversion at the rate of a lead of 16 slots, after a compressed early exposure, and print pd at the ramp start and at the crossing beside each code. The INL row stays against pd at the crossing. The transfer against light belongs to later work.
+     - The column, delay, slice and model benches keep the light on through the conversion at the rate of a lead of 16 slots, after a compressed early exposure, and print pd at the ramp start and at the crossing beside each code. The INL row has since moved to pd at the ramp start (K1 below). The transfer against light belongs to later work.
      - Column, delay, slice and model benches print pd at the ramp start and at the crossing beside each code. In the whole run of commit b4b92cc the model's INL against pd at the crossing is 0.55, 1.75 and 0.53 LSB, and the model agrees with the transistors within 1 LSB. Closed for the benches.
    * - R16
      - ``make`` failed in a fresh clone, because the column bench needs the extracted pixel that only ``make layout`` wrote.
@@ -243,7 +243,7 @@ These findings of the review of the drawn slice, the logic and the model were wo
      - Crosstalk through vsc. Every reset ran for the first 32 counts of its slot, 24 counts into the ramp of the row being read, over a dark read pixel's crossing. A fired pixel lifts vsc, and every floating photodiode follows it through M4, but one held by its reset sees only the fall. A mid-scale row read after a dark row read 114 where the same row after a full-scale row read 122 at tt (8.2 LSB).
      - serious
      - Each reset runs from count 1 to count 7 of its slot, inside the hold, after the last read row is deselected (vsc is back within 2 mV of its idle level by count 2) and one count before the ramp starts. The wake-up wait now ends at the first rst. The bench-driven resets of the column, power, delay and slice benches follow the same window (design notes, Resets across the ramp start).
-     - Crosstalk bench, the project's row crosstalk at 1 LSB: a mid-scale row read after, and reset during, a dark, a full-scale and an over-range row, with the logic in the loop and the light on. 0.52 LSB (tt), 0.66 LSB (ss_cold) and 0.77 LSB (ff_hot). The planted fault reset_past_ramp_start (the 32-count reset back) fails the row. wake_logic is met at 0.57, 0.40 and 0.13 LSB. The reset move made the drawn slice alone read 513.5 ns at the ss_cold dark end, which the 62.5 nA dark current brought back (design notes, Slice delay at ss_cold after the reset move). Closed.
+     - Crosstalk bench, the project's row crosstalk at 1 LSB: a mid-scale row read after, and reset during, a dark, a full-scale and an over-range row, with the logic in the loop and the light on. 0.07 LSB (tt), 0.10 LSB (ss_cold) and 0.29 LSB (ff_hot) in the run of commit 558bda9, with the row selected at the ramp start and Gear integration (design notes, Trapezoidal ringing on the floating ramp). The planted fault reset_past_ramp_start (the 32-count reset back) fails the row. wake_logic is met at 0.14, 0.35 and 0.28 LSB. The reset move made the drawn slice alone read 513.5 ns at the ss_cold dark end, which the 62.5 nA dark current brought back (design notes, Slice delay at ss_cold after the reset move). Closed.
    * - R14
      - The ramp was said to remember the previous row: 1.6 to 1.8 mV lower after a row without a crossing at tt.
      - serious
@@ -253,20 +253,39 @@ These findings of the review of the drawn slice, the logic and the model were wo
      - The transfer against light. With the lead N as the exposure, the light that charges the photodiode through its own conversion bends the code: by hand, 73 LSB of INL against light at N = 1 and 1.7 LSB at N = 16.
      - serious
      - The model gives the code of a pixel under constant light at every lead from 1 to 127, with the comparator's kick on its own photodiode taken from its delay runs, and prints the window of leads whose INL against light stays within 2 LSB. One column run at tt with the logic in the loop at the shortest such lead checks it (page Column model).
-     - Model bench: leads 10 to 127 (tt), 24 to 127 (ss_cold) and 7 to 91 (ff_hot) hold 2 LSB; 62, 73 and 50 LSB at lead 1. The light run at lead 10 agrees within 1 LSB (project row light_agreement at 2 LSB). At ff_hot the INL against light is 2.06 LSB at lead 127, listed as light_inl. Open for the long leads at ff_hot.
+     - Model bench in the run of commit 558bda9: leads 14 to 127 (tt), 45 to 127 (ss_cold) and 11 to 127 (ff_hot) hold 2 LSB; 62, 74 and 53 LSB at lead 1. The light run at lead 14 gives the logic's three codes (project row light_agreement at 2 LSB). The long leads at ff_hot, 2.06 LSB at lead 127 on commit 77eff31, hold since the row is selected at the ramp start (K1 below). Closed.
    * - R11
      - The datasheet said that mismatch never puts a dark pixel before the ramp start, from 30 samples.
      - moderate
      - The model bench draws 30 columns (bias, ramp block, a dark and a full-scale pixel with their limiters) in one deck with mismatch on, takes the margins' means from the model's nominal column with the reset injection and the select kick, and prints the expected dark zeros of a 128 x 128 array from a normal fit.
-     - Model bench: 538 (tt), 333 (ss_cold) and 477 (ff_hot) expected dark zeros, with a dark margin of 24.8, 27.6 and 25.3 mV and a sigma near 13.5 mV. The datasheet states them. The plan's fewer than one is far off and is listed as expected_dark_zeros. Closed for the statement, open for the design.
+     - Model bench in the run of commit 558bda9: 177 (tt), 121 (ss_cold) and 26 (ff_hot) expected dark zeros, with a dark margin of 30.9, 32.9 and 39.3 mV and a sigma near 13.4 mV. The datasheet states them. The plan's fewer than one is far off and is listed as expected_dark_zeros. Closed for the statement, open for the design.
    * - R15
      - Headroom at the top of the code range: at the fast-PMOS hot crossing the full-scale code was 248.
      - moderate
      - The model bench prints the expected full-scale clips of a 128 x 128 array from the same 30 columns. The column bench was rerun at the nine crossings.
-     - Model bench: 0.005 (tt), 8.7 (ss_cold) and 2e-7 (ff_hot) expected clips, most of the top sigma being the ramp sink's own mismatch. Column bench at the crossings (make crossings, before the last two circuit changes): full-scale codes of 158 to 224, 209 at fs_hot_low. With the top sigma of the CI corners that is roughly 1400, 230 and 170 clipped pixels at ff_hot_rc_high, fs_hot_low and fs_cold, which the datasheet gives per crossing. ss_cold and the crossings are listed as expected_full_clips. Open.
+     - Model bench in the run of commit 558bda9: 0.02 (tt), 27.7 (ss_cold) and 9e-6 (ff_hot) expected clips, most of the top sigma being the ramp sink's own mismatch. Column bench at the crossings (make crossings, before the last two circuit changes): full-scale codes of 158 to 224, 209 at fs_hot_low. With the top sigma of the CI corners that is roughly 1400, 230 and 170 clipped pixels at ff_hot_rc_high, fs_hot_low and fs_cold, which the datasheet gives per crossing. ss_cold and the crossings are listed as expected_full_clips. Open.
    * - R18
      - No bench ran an exposure longer than one slot, so the dark signal over 8.4 ms was unknown.
      - for the datasheet
      - A dark bench resets a photodiode, leaves it dark for 127 slots and converts two probe rows for the corner's LSB. It runs at gmin 1e-18 S, because ngspice's default puts some 0.4 pA across the photodiode junction.
      - Dark bench (reported row dark_signal, stretch): see the datasheet, Dark signal. At 70 C the kit's junction leaks about 4.3 pA and a dark pixel reaches full scale after some 25 slots of exposure, listed as dark_signal. Open.
 
+Kick before the ramp start
+--------------------------
+
+Figures from one whole ``signoff run signoff/dashcolumn.toml`` in the CI script on a fresh clone of commit 558bda9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - K1
+     - INL against pd at the ramp start: 2.64 LSB at tt. Selected in the hold, dark comparators kicked their photodiodes early.
+     - serious
+     - sel rises with rwl at the ramp start.
+     - Row inl_transistor: 0.53, 0.62, 0.44 LSB. Fault select_in_hold. Closed.

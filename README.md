@@ -16,30 +16,31 @@ dashcolumn is one pulse-width-modulation readout column for a microwatt-class 12
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives every row at each corner with its source, and the plots. The figures below come from one whole `signoff run` of both configurations on commit 77eff31 (the CI script on a fresh clone for `signoff/dashcolumn.toml`, and `signoff run signoff/slice.toml` in the same clone), at the corners of the specification (tt: 0.80 V, 27 C; ss_cold: 0.75 V, 0 C; ff_hot: 0.85 V, 70 C). The pixel, the limiter and the sense stage are simulated as extracted from the drawn slice, and every other block as its transistor schematic; signoff labels such a mixed run as schematic. INL comes from the column model fed by block runs at the same corner.
+The datasheet (`doc/datasheet.md`) gives every row at each corner with its source, and the plots. The figures below come from one whole `signoff run` of both configurations on commit 558bda9 (the CI script on a fresh clone for `signoff/dashcolumn.toml`, and `signoff run signoff/slice.toml` in the same clone), at the corners of the specification (tt: 0.80 V, 27 C; ss_cold: 0.75 V, 0 C; ff_hot: 0.85 V, 70 C). The pixel, the limiter and the sense stage are simulated as extracted from the drawn slice, and every other block as its transistor schematic; signoff labels such a mixed run as schematic. The INL row comes from the column model fed by block runs at the same corner, read against the photodiode voltage at the ramp start with the comparator's kick on its own photodiode counted in the transfer, and one drawn pixel converted at eleven levels checks it on transistors.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Code span of the 200 mV swing, logic in the loop | at least 128 codes | 164 | 167 | 163 | met |
-| INL against photodiode voltage (model) | at most 2 LSB | 0.55 | 1.83 | 0.48 | met |
+| Code span of the 200 mV swing, logic in the loop | at least 128 codes | 163 | 166 | 164 | met |
+| INL against photodiode voltage at the ramp start (model) | at most 2 LSB | 0.52 | 1.45 | 0.59 | met |
+| The same on one drawn pixel at eleven levels, logic in the loop (own row) | at most 2 LSB | 0.53 | 0.62 | 0.44 | met |
 | Model against transistor conversions | at most 2 LSB | 1 | 1 | 1 | met |
-| Delay from ramp crossing to sensed bitline | at most 500 ns | 364 | 496 | 324 | met |
-| Spread of that delay | at most 250 ns | 116 | 94 | 123 | met |
+| Delay from ramp crossing to sensed bitline | at most 500 ns | 367 | 494 | 326 | met |
+| Spread of that delay | at most 250 ns | 123 | 93 | 126 | met |
 | Switching-point sigma at mid-scale, 30 samples | at most 15 mV | 7.0 | | | met |
 | Analog power, worst of dark, mid and full scale | at most 1.2 uW | 0.90 | | | met |
 | Power-down current from VDDA | at most 5 nA | | | 0.025 | met |
 | Wake-up to a conversion within 1 LSB | at most 10 us | 6.0 | 6.5 | 5.5 | met |
-| First valid row after a long sleep in light (own row) | at most 1 LSB | 0.57 | 0.40 | 0.13 | met |
-| Crosstalk, a mid-scale code against the row read before it (own row) | at most 1 LSB | 0.52 | 0.66 | 0.77 | met |
-| Model under constant light against the logic in the loop (own row) | at most 2 LSB | 1 | | | met |
+| First valid row after a long sleep in light (own row) | at most 1 LSB | 0.14 | 0.35 | 0.28 | met |
+| Crosstalk, a mid-scale code against the row read before it (own row) | at most 1 LSB | 0.07 | 0.10 | 0.29 | met |
+| Model under constant light against the logic in the loop (own row) | at most 2 LSB | 0 | | | met |
 | Comparator input-referred noise, an estimate from .noise | at most 1 mV (stretch) | 0.29 | 0.28 | 0.31 | met |
 | Dark margin from the ramp start, least of 30 samples (own row) | above 0 mV | 11.3 | 17.6 | 8.9 | met |
 | Logic testbench failures and unknown outputs after reset | 0 | 0 and 0 | | | met |
-| Logic flow: violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 194.3, 0.128 | | | met |
+| Logic flow: violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 194.1, 0.131 | | | met |
 | Pixel pitch (reported) | | 12.2 x 11.2 um | | | drawn |
-| Slice delay on the extracted slice alone (slice configuration) | at most 500 ns | 374 | 488 | 333 | met |
+| Slice delay on the extracted slice alone (slice configuration) | at most 500 ns | 372 | 488 | 335 | met |
 
-The switching-point sigma is the comparator's own spread with its limiters: the trip bench sets the ramp and the photodiode from the bench, so the spread of the vrst and x replicas, which the whole column shares, is not part of it. The dark margin takes that shared spread in, but it holds the dark photodiode exactly at vrst, so it leaves out the reset injection and the select kick that darken a real dark pixel. The model, which takes them in, expects some 330 to 540 dark pixels of a 128 x 128 array to read 0 (datasheet, Code window under mismatch). The crossings of the specification's ranges are run outside CI by `make crossings`, and the page Crossing runs (`doc/crossings.md`) records them.
+The switching-point sigma is the comparator's own spread with its limiters: the trip bench sets the ramp and the photodiode from the bench, so the spread of the vrst and x replicas, which the whole column shares, is not part of it. The dark margin takes that shared spread in, but it holds the dark photodiode exactly at vrst, so it leaves out the reset injection and the select kick that darken a real dark pixel. The model, which takes them in, expects some 26 to 180 dark pixels of a 128 x 128 array to read 0 (datasheet, Code window under mismatch). The crossings of the specification's ranges are run outside CI by `make crossings`, and the page Crossing runs (`doc/crossings.md`) records them.
 
 ## Commands
 
@@ -72,11 +73,11 @@ The limits are the specification's, copied unchanged into `signoff/dashcolumn.li
 
 ## Open items
 
-`signoff/pending` lists every figure that is not met yet, each with its reason, and CI prints it: the limiter drop matching, the crossing runs not yet repeated for the present design, the expected dark zeros and full-scale clips of a 128 x 128 array, the window of leads that hold the INL against light, the ramp's start level after the hold at ss_cold, and the dark signal at 70 C. `doc/design_review.rst` gives the status of each review finding, and `doc/notes.md` records each design failure met on the way.
+`signoff/pending` lists every figure that is not met yet, each with its reason, and CI prints it: the limiter drop matching, the crossing runs not yet repeated for the present design, the expected dark zeros and full-scale clips of a 128 x 128 array, the ramp's start level after the hold at ss_cold, and the dark signal at 70 C. `doc/design_review.rst` gives the status of each review finding, and `doc/notes.md` records each design failure met on the way.
 
 ## How a conversion runs
 
-A row takes 264 counts (66 us). In the first 8 counts the row is selected (sel high), the bitline is precharged (pre_n low) and the ramp is held: the bottom plate of its coupling capacitor goes back to VDDL, and a reset switch ties the top plate, which is the ramp, to x. At the ramp start both let go, and the always-on sink pulls the bottom plate down, so the floating top plate falls for 256 counts at about 1.45 mV a count (1.33 at ss_cold, 1.57 at ff_hot). It can go below ground, which the slow PMOS needs at 0 C. rwl rises at the ramp start, so the read port only reaches the bitline once the precharge has restored it. A dark pixel (pd at vrst) crosses some 40 mV of ramp after the start, near code 20 at tt, and a pixel 200 mV brighter near code 185. The conversion logic (`rtl/`) drives every row line, pre_n and ramp_rst, and counts the code. It resets the row N ahead from count 1 to count 7 of the slot, inside the hold, so that no reset overlaps a ramp while another row's pixel fires. A pixel whose bitline is already low at the ramp start reads 0, and one that never crosses reads 255.
+A row takes 264 counts (66 us). In the first 8 counts the bitline is precharged (pre_n low) and the ramp is held, with no row selected: the bottom plate of its coupling capacitor goes back to VDDL, and a reset switch ties the top plate, which is the ramp, to x. At the ramp start both let go, and the always-on sink pulls the bottom plate down, so the floating top plate falls for 256 counts at about 1.45 mV a count (1.33 at ss_cold, 1.57 at ff_hot). It can go below ground, which the slow PMOS needs at 0 C. The row's sel and rwl rise at the ramp start. Its ramp line then joins the ramp, so its comparator sits off through the hold and takes its whole kick on its own photodiode during the ramp, and its read port only reaches the bitline once the precharge has restored it. A dark pixel (pd at vrst) crosses some 40 mV of ramp after the start, near code 20 at tt, and a pixel 200 mV brighter near code 185. The conversion logic (`rtl/`) drives every row line, pre_n and ramp_rst, and counts the code. It resets the row N ahead from count 1 to count 7 of the slot, inside the hold, so that no reset overlaps a ramp while another row's pixel fires. A pixel whose bitline is already low at the ramp start reads 0, and one that never crosses reads 255.
 
 | Signal | Level | Function |
 |---|---|---|

@@ -25,7 +25,7 @@ The sense stage holds the bitline one VGS below VDDC on an NMOS cascode that car
 
 ## Operation
 
-A row takes one slot of 264 counts (66 us at 4 MHz). In the first 8 counts (the hold) the row is selected, the bitline is precharged and the ramp is held at its start level x. At the ramp start ramp_rst falls, rwl rises, and the ramp falls for 256 counts at about 1.45 mV a count. The counter stops at the first clock edge that sees the synchronised hit, takes off the synchroniser's two counts, and gives code = floor((t_hit - t_ramp_start) / 250 ns), clamped to 0 and 255. A bitline that is already low at the ramp start reads 0, and a pixel that never crosses reads 255. The code leaves with valid and code_row as soon as the counter stops, three counts after the count of the code, and 258 counts after the ramp start for a pixel that never crosses.
+A row takes one slot of 264 counts (66 us at 4 MHz). In the first 8 counts (the hold) the bitline is precharged and the ramp is held at its start level x. At the ramp start ramp_rst falls, the row's sel and rwl rise, and the ramp falls for 256 counts at about 1.45 mV a count. The row's ramp line joins the ramp only then, so every comparator stays off through the hold and takes its whole kick on its own photodiode during the ramp. The idle line's swing lifts the released ramp by about 3 mV, the same in every row. The counter stops at the first clock edge that sees the synchronised hit, takes off the synchroniser's two counts, and gives code = floor((t_hit - t_ramp_start) / 250 ns), clamped to 0 and 255. A bitline that is already low at the ramp start reads 0, and a pixel that never crosses reads 255. The code leaves with valid and code_row as soon as the counter stops, three counts after the count of the code, and 258 counts after the ramp start for a pixel that never crosses.
 
 The reset pointer runs N rows (the input ahead) ahead of the read pointer and holds its row's rst high from count 1 to count 7 of a slot, inside the hold, so the exposure is N slots and one count. The reset starts after the last read row has been deselected and ends before the ramp starts. A fired pixel lifts vsc until its row is deselected, and every floating photodiode follows vsc through its M4 gate, so a reset that overlapped a ramp would leave the reset row with another row's light in its code. While sleep is high, the header and the IREF input are open, and every row line is low. After the release the logic waits t_wake (28 counts) before it resets a row. The reset pointer then starts at row 0 and runs alone for N slots, and row 0 is the first row read and flagged valid, with a whole exposure behind it. The first ramp starts 35 to 36 counts after the release.
 
@@ -53,7 +53,7 @@ Inside the column the logic drives sel[r], rwl[r] and rst[r] for every row, pre_
 | Quantity | Counts | Time at 4 MHz |
 |---|---|---|
 | Slot | 264 | 66 us |
-| Hold (select, precharge, ramp held) | 8 | 2 us |
+| Hold (precharge, ramp held, no row selected) | 8 | 2 us |
 | Ramp | 256 | 64 us |
 | Reset pulse, counts 1 to 7 of the slot | 6 | 1.5 us |
 | Reset end to the ramp start | 1 | 0.25 us |
@@ -76,62 +76,63 @@ Inside the column the logic drives sel[r], rwl[r] and rst[r] for every row, pre_
 
 ## Results
 
-Every figure below comes from one whole `signoff run` of `signoff/dashcolumn.toml` (the CI script on a fresh clone) and of `signoff/slice.toml` (in the same clone) on commit 77eff31, at the corners tt (0.80 V, 27 C), ss_cold (0.75 V, 0 C, high passives, VDDL 1.89 V) and ff_hot (0.85 V, 70 C, low passives, VDDL 1.71 V). The pixel, the limiter and the sense stage are simulated as extracted from the drawn slice, with every other block as its transistor schematic, and signoff labels such a mixed run as schematic. The model rows come from the column model fed by block runs at the same corner (see Column model, `doc/model.md`). The logic rows come from RTL simulation in Icarus and from the stock OpenROAD flow. The plots below are drawn by `doc/plots.py` (`make plots`) from the logs of the same run, which each plot names.
+Every figure below comes from one whole `signoff run` of `signoff/dashcolumn.toml` (the CI script on a fresh clone) and of `signoff/slice.toml` (in the same clone) on commit 558bda9, at the corners tt (0.80 V, 27 C), ss_cold (0.75 V, 0 C, high passives, VDDL 1.89 V) and ff_hot (0.85 V, 70 C, low passives, VDDL 1.71 V). The pixel, the limiter and the sense stage are simulated as extracted from the drawn slice, with every other block as its transistor schematic, and signoff labels such a mixed run as schematic. The model rows come from the column model fed by block runs at the same corner (see Column model, `doc/model.md`). The logic rows come from RTL simulation in Icarus and from the stock OpenROAD flow. The plots below are drawn by `doc/plots.py` (`make plots`) from the logs of the same run, which each plot names.
 
 | Row | Source | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Code span of the 200 mV swing, logic in the loop | schematic, extracted leaves | at least 128 codes | 164 | 167 | 163 | met |
-| INL against photodiode voltage, end-point | model | at most 2 LSB | 0.55 | 1.83 | 0.48 | met |
+| Code span of the 200 mV swing, logic in the loop | schematic, extracted leaves | at least 128 codes | 163 | 166 | 164 | met |
+| INL against photodiode voltage at the ramp start, end-point | model | at most 2 LSB | 0.52 | 1.45 | 0.59 | met |
+| The same on one drawn pixel at eleven levels, logic in the loop (own row) | schematic, extracted leaves | at most 2 LSB | 0.53 | 0.62 | 0.44 | met |
 | Model code against transistor conversions | model and schematic | at most 2 LSB | 1 | 1 | 1 | met |
-| Delay from ramp crossing to sensed bitline | schematic, extracted leaves | at most 500 ns | 364 | 496 | 324 | met |
-| Spread of that delay across the codes | schematic, extracted leaves | at most 250 ns | 116 | 94 | 123 | met |
-| Delay on the slice alone | extracted slice | at most 500 ns | 374 | 488 | 333 | met |
+| Delay from ramp crossing to sensed bitline | schematic, extracted leaves | at most 500 ns | 367 | 494 | 326 | met |
+| Spread of that delay across the codes | schematic, extracted leaves | at most 250 ns | 123 | 93 | 126 | met |
+| Delay on the slice alone | extracted slice | at most 500 ns | 372 | 488 | 335 | met |
 | Switching-point sigma at mid-scale, 30 samples | schematic, extracted leaves | at most 15 mV | 7.0 | | | met |
 | Analog power, worst of dark, mid and full scale | schematic, extracted leaves | at most 1.2 uW | 0.90 | | | met |
-| Logic-supply power of the bench drivers (reported) | schematic | | 0.053 uW | | | reported |
+| Logic-supply power of the bench drivers (reported) | schematic | | 0.054 uW | | | reported |
 | Power-down current from VDDA | schematic, extracted leaves | at most 5 nA | | | 0.025 | met |
 | Release to a conversion within 1 LSB | schematic, extracted leaves | at most 10 us | 6.0 | 6.5 | 5.5 | met |
-| First valid row after a long sleep in light, logic in the loop (own row) | schematic, extracted leaves | at most 1 LSB | 0.57 | 0.40 | 0.13 | met |
-| Crosstalk: a mid-scale code against the row read before it, logic in the loop (own row) | schematic, extracted leaves | at most 1 LSB | 0.52 | 0.66 | 0.77 | met |
-| Model code under constant light against a column run with the logic, at the shortest good lead (own row) | model and schematic | at most 2 LSB | 1 | | | met |
+| First valid row after a long sleep in light, logic in the loop (own row) | schematic, extracted leaves | at most 1 LSB | 0.14 | 0.35 | 0.28 | met |
+| Crosstalk: a mid-scale code against the row read before it, logic in the loop (own row) | schematic, extracted leaves | at most 1 LSB | 0.07 | 0.10 | 0.29 | met |
+| Model code under constant light against a column run with the logic, at the shortest good lead (own row) | model and schematic | at most 2 LSB | 0 | | | met |
 | Comparator input-referred noise, an estimate from .noise | schematic, extracted leaves | at most 1 mV (stretch) | 0.29 | 0.28 | 0.31 | met |
 | Dark margin from the ramp start, least of 30 samples (own row) | schematic, extracted leaves | above 0 mV | 11.3 | 17.6 | 8.9 | met |
 | Logic testbench failures | RTL, Icarus | 0 | 0 | | | met |
 | Unknown outputs after reset | RTL, Icarus | 0 | 0 | | | met |
 | Routing and antenna violations of the logic | OpenROAD flow | 0 | 0 | | | met |
-| Worst setup slack, slow and fast, 5 % derate | OpenROAD flow | at least 0 ns | 194.3 | | | met |
-| Worst hold slack, slow and fast, 5 % derate | OpenROAD flow | at least 0 ns | 0.128 | | | met |
+| Worst setup slack, slow and fast, 5 % derate | OpenROAD flow | at least 0 ns | 194.1 | | | met |
+| Worst hold slack, slow and fast, 5 % derate | OpenROAD flow | at least 0 ns | 0.131 | | | met |
 | Pixel pitch (reported) | layout | | 12.2 x 11.2 um | | | drawn |
 
-The switching-point sigma reads 7.0 mV in this run against 10.0 mV on commit b4b92cc, with the same comparator. The trip bench holds the ramp block in its netlist, and that block gained four devices, so the fixed seeds now fall differently and the 30 samples are another draw. The model's 128 separately drawn comparators give 8.5 to 8.8 mV, as before.
+The switching-point sigma reads 7.0 mV in this run against 10.0 mV on commit b4b92cc, with the same comparator. The trip bench holds the ramp block in its netlist, and that block gained four devices, so the fixed seeds now fall differently and the 30 samples are another draw. The model's 128 separately drawn comparators give 8.4 to 8.8 mV, as before.
 
 The column model also gives these figures for the 128-row column at each corner.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| LSB on the photodiode (mV) | 1.28 | 1.16 | 1.38 |
-| INL, best fit (LSB) | 0.54 | 1.79 | 0.35 |
-| Switching-point sigma over 128 separately drawn pixels (mV) | 8.56 | 8.82 | 8.47 |
-| Fixed-pattern noise before any correction (LSB) | 6.7 | 7.6 | 6.1 |
+| LSB on the photodiode (mV) | 1.25 | 1.16 | 1.33 |
+| INL, best fit (LSB) | 0.51 | 1.36 | 0.47 |
+| Switching-point sigma over 128 separately drawn pixels (mV) | 8.56 | 8.81 | 8.45 |
+| Fixed-pattern noise before any correction (LSB) | 6.8 | 7.6 | 6.4 |
 | Comparator noise, an estimate from .noise (mV) | 0.27 | 0.26 | 0.29 |
-| Saturation SNR, temporal noise only (dB) | 45.3 | 45.6 | 44.9 |
+| Saturation SNR, temporal noise only (dB) | 45.5 | 45.8 | 45.1 |
 | Saturation SNR with the fixed-pattern noise (dB) | 27.3 | 27.1 | 27.4 |
 | Ramp slope (mV a count) | 1.50 | 1.38 | 1.63 |
-| Photodiode node (fF) | 36.9 | 39.1 | 34.7 |
-| Dark margin, mean and sigma over 30 drawn columns (mV) | 24.8, 13.5 | 27.6, 13.5 | 25.3, 13.4 |
-| Expected dark pixels at code 0 in a 128 x 128 array | 538 | 333 | 477 |
-| Top margin, mean and sigma over 30 drawn columns (mV) | 112.6, 22.6 | 72.7, 22.2 | 148.3, 22.2 |
-| Expected full-scale pixels at code 255 in a 128 x 128 array | 0.005 | 8.7 | 2e-7 |
+| Photodiode node (fF) | 39.1 | 41.3 | 36.8 |
+| Dark margin, mean and sigma over 30 drawn columns (mV) | 30.9, 13.5 | 32.9, 13.5 | 39.3, 13.3 |
+| Expected dark pixels at code 0 in a 128 x 128 array | 177 | 121 | 26 |
+| Top margin, mean and sigma over 30 drawn columns (mV) | 106.5, 22.7 | 64.8, 22.1 | 136.0, 22.3 |
+| Expected full-scale pixels at code 255 in a 128 x 128 array | 0.02 | 27.7 | 9e-6 |
 | Start level x, sigma over 30 drawn columns (mV) | 3.96 | 4.23 | 3.72 |
-| Leads that hold the INL against light within 2 LSB | 10 to 127 | 24 to 127 | 7 to 91 |
+| Leads that hold the INL against light within 2 LSB | 14 to 127 | 45 to 127 | 11 to 127 |
 
-The fixed-pattern noise is the comparator's own switching-point spread and is meant to be removed by a dark-frame correction off the column. The saturation SNR is set by the photocharge's shot noise on the 37 fF node.
+The fixed-pattern noise is the comparator's own switching-point spread and is meant to be removed by a dark-frame correction off the column. The saturation SNR is set by the photocharge's shot noise on the 37 to 41 fF node.
 
 ## Transfer and INL
 
 ![Transfer and INL of the column model](transfer.png)
 
-The code rises by about 0.8 codes a millivolt of photodiode swing, and a dark pixel reads 15 to 22 codes above 0. The ramp's own bow takes part of the comparator's curvature back. Without it the model's INL would be 1.63, 1.15 and 1.45 LSB at tt, ss_cold and ff_hot.
+The INL is read against the photodiode voltage that the exposure leaves when the conversion starts. The comparator's kick on its own photodiode through M4 comes from the converter, so it is part of the transfer. It grows nearly in proportion to the swing (7.1 mV for a dark pixel and 11.0 mV at 240 mV of swing at tt, in the model's delay runs) and so bends the code very little, because the row is selected only at the ramp start and every comparator takes its whole kick during the ramp. The code rises by about 0.8 codes a millivolt of photodiode swing, and a dark pixel reads 18 to 25 codes above 0. The ramp's own bow takes part of the comparator's curvature back. Without it the model's INL would be 1.61, 1.31 and 1.60 LSB at tt, ss_cold and ff_hot. The pd INL bench converts one drawn pixel at eleven light levels from dark to about 200 mV, with the logic in the loop at a lead of one and no light during the ramp, and reads 0.53, 0.62 and 0.44 LSB end-point against pd at the ramp start.
 
 ## Delay against code
 
@@ -149,29 +150,29 @@ The analog supply current is set by the bias (IREF of 50 nA and its mirrors), th
 
 ![Code error of the first conversion after a long sleep](wake.png)
 
-After a long sleep VDDC, vrst and x start from 0 V. The bias kicks its lines for about 2 us after the release, and the first conversion is within 1 LSB of a running column's when its ramp starts 6.0 us (tt), 6.5 us (ss_cold) and 5.5 us (ff_hot) after the release. The logic's first ramp starts 8.75 to 9.0 us after the release. The first valid row then comes one slot later, after the reset pointer's lead. With the logic in the loop and light on the photodiodes through the sleep, that first valid row reads within 0.57 LSB (tt), 0.40 LSB (ss_cold) and 0.13 LSB (ff_hot) of a settled one.
+After a long sleep VDDC, vrst and x start from 0 V. The bias kicks its lines for about 2 us after the release, and the first conversion is within 1 LSB of a running column's when its ramp starts 6.0 us (tt), 6.5 us (ss_cold) and 5.5 us (ff_hot) after the release. The logic's first ramp starts 8.75 to 9.0 us after the release. The first valid row then comes one slot later, after the reset pointer's lead. With the logic in the loop and light on the photodiodes through the sleep, that first valid row reads within 0.14 LSB (tt), 0.35 LSB (ss_cold) and 0.28 LSB (ff_hot) of a settled one.
 
 ## Crosstalk between rows
 
-A pixel's code depends on its own light and on nothing that other rows of its column saw. When a read pixel fires, its comparator lifts the shared vsc node until the row is deselected, and every floating photodiode follows vsc through its M4 gate and falls back with it. Every reset therefore lies inside the hold, after the last row is deselected and before the ramp starts, so each exposing photodiode sees both edges. The crosstalk bench reads a mid-scale row right after, and reset during, a dark row, a full-scale row and an over-range row that never fires, with the logic in the loop and light on through every conversion. The three mid-scale codes differ by at most 0.52 LSB (tt), 0.66 LSB (ss_cold) and 0.77 LSB (ff_hot), and the ramp after each of the three rows starts within 0.05 mV of the others. The difference includes that of the three drawn pixels that carry the mid-scale rows.
+A pixel's code depends on its own light and on nothing that other rows of its column saw. When a read pixel fires, its comparator lifts the shared vsc node until the row is deselected, and every floating photodiode follows vsc through its M4 gate and falls back with it. Every reset therefore lies inside the hold, after the last row is deselected and before the ramp starts, so each exposing photodiode sees both edges. The crosstalk bench reads a mid-scale row right after, and reset during, a dark row, a full-scale row and an over-range row that never fires, with the logic in the loop and light on through every conversion. The three mid-scale codes differ by at most 0.07 LSB (tt), 0.10 LSB (ss_cold) and 0.29 LSB (ff_hot), and the ramp after each of the three rows runs within 0.03 mV of the others at its start and 100 and 200 counts on. The difference includes that of the three drawn pixels that carry the mid-scale rows.
 
 ## Transfer against light
 
-The pixel has no shutter, so light keeps charging the photodiode through its own conversion. With the reset pointer N rows ahead, a pixel has been exposed for 264 N + 1 counts when its ramp starts, and one that crosses at count n has gathered (264 N + 1 + n) / (264 N + 1) times that light. At short leads the code is therefore not linear in light. The comparator also kicks its own photodiode through M4 before it crosses, by some 5 mV in the dark and 12 mV (tt) to 21 mV (ff_hot) near full scale, which bends the code the other way at long leads. The column model gives the INL against light, end-point over 0 to 200 mV of swing by the ramp start (page Column model).
+The pixel has no shutter, so light keeps charging the photodiode through its own conversion. With the reset pointer N rows ahead, a pixel has been exposed for 264 N + 1 counts when its ramp starts, and one that crosses at count n has gathered (264 N + 1 + n) / (264 N + 1) times that light. At short leads the code is therefore not linear in light. The comparator also kicks its own photodiode through M4 before it crosses, by some 5 to 10 mV in the dark and 11 mV (tt) to 20 mV (ff_hot) near full scale, and at ss_cold the kick falls again toward full scale, which bends the code the other way at long leads. The column model gives the INL against light, end-point over 0 to 200 mV of swing by the ramp start (page Column model).
 
 | Lead N | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 1 | 62.1 | 73.4 | 50.3 |
-| 2 | 18.1 | 25.2 | 18.3 |
-| 4 | 7.40 | 10.75 | 5.26 |
-| 8 | 2.56 | 4.85 | 1.43 |
-| 16 | 0.88 | 2.54 | 1.01 |
-| 32 | 1.41 | 1.71 | 1.61 |
-| 64 | 1.73 | 1.34 | 1.91 |
-| 127 | 1.89 | 1.41 | 2.06 |
-| Leads within 2 LSB | 10 to 127 | 24 to 127 | 7 to 91 |
+| 1 | 62.0 | 74.0 | 52.6 |
+| 2 | 18.1 | 27.2 | 20.2 |
+| 4 | 8.69 | 11.95 | 6.82 |
+| 8 | 3.61 | 5.79 | 2.70 |
+| 16 | 1.64 | 3.27 | 1.08 |
+| 32 | 0.85 | 2.26 | 0.39 |
+| 64 | 0.55 | 1.82 | 0.28 |
+| 127 | 0.42 | 1.62 | 0.42 |
+| Leads within 2 LSB | 14 to 127 | 45 to 127 | 11 to 127 |
 
-Leads from 24 to 91 hold the INL against light within 2 LSB at all three corners. At a lead of 1 or 2 a bright pixel gains enough during its ramp that it never crosses and reads 255. One column run at tt with the logic in the loop at lead 10 and constant light reads 15, 95 and 175 for no light, 92 mV and 184 mV, against 16, 94 and 174 from the model fed with the run's own dark level.
+Leads from 45 to 127 hold the INL against light within 2 LSB at all three corners. At a lead of 1 or 2 a bright pixel gains enough during its ramp that it never crosses and reads 255. One column run at tt with the logic in the loop at lead 14 and constant light reads 16, 100 and 182 for no light, 101 mV and 198 mV, and the model fed with the run's own dark level gives the same three codes.
 
 ## Dark signal
 
@@ -179,15 +180,15 @@ The photodiode's own junction leakage raises a dark pixel during its exposure. T
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Drift over 127 slots (mV) | 3.0 | -0.26 | 459, to VDDC |
-| The same in LSB of the corner | 2.3 | -0.21 | 326 |
-| Rate over the first millisecond (mV/ms) | 0.36 | -0.02 | 120 |
+| Drift over 127 slots (mV) | 3.0 | 0.03 | 459, to VDDC |
+| The same in LSB of the corner | 2.3 | 0.02 | 327 |
+| Rate over the first millisecond (mV/ms) | 0.36 | 0.003 | 120 |
 
 At 70 C the junction leaks about 4.3 pA, so a dark pixel gains about 8 mV (6 LSB) in one slot and reads full scale after some 25 slots of exposure. The longest exposures are usable only well below 70 C, and a dark-frame correction must be taken at the exposure and temperature of use.
 
 ## Code window under mismatch
 
-The 256 codes must hold the span and both ends of every pixel's spread. A dark pixel whose switching level lies above the ramp start reads 0, and a full-scale pixel whose edge comes at count 255 or later reads 255. The model bench draws 30 columns (bias, ramp block, a dark and a full-scale pixel with their limiters) with mismatch on and gives the expected number of such pixels in a 128 x 128 array from a normal fit. It expects 538 (tt), 333 (ss_cold) and 477 (ff_hot) dark pixels at code 0, and 8.7 full-scale pixels at code 255 at ss_cold (fewer than 0.01 at tt and ff_hot). At the crossings of the specification's ranges the full-scale code comes closer to 255. Taking each crossing's full-scale code and span from the column bench (make crossings on commit 4db49cd) with the CI corners' top sigma of 22 mV gives these rough estimates of full-scale pixels at 255 in a 128 x 128 array.
+The 256 codes must hold the span and both ends of every pixel's spread. A dark pixel whose switching level lies above the ramp start reads 0, and a full-scale pixel whose edge comes at count 255 or later reads 255. The model bench draws 30 columns (bias, ramp block, a dark and a full-scale pixel with their limiters) with mismatch on and gives the expected number of such pixels in a 128 x 128 array from a normal fit. It expects 177 (tt), 121 (ss_cold) and 26 (ff_hot) dark pixels at code 0, and 27.7 full-scale pixels at code 255 at ss_cold (0.02 at tt and fewer than 0.001 at ff_hot). At the crossings of the specification's ranges the full-scale code comes closer to 255. Taking each crossing's full-scale code and span from the column bench (make crossings on commit 4db49cd, an earlier design with the row selected in the hold) with the CI corners' top sigma of 22 mV gives these rough estimates of full-scale pixels at 255 in a 128 x 128 array.
 
 | Crossing | Full-scale code | Top margin (mV) | Expected pixels at 255 |
 |---|---|---|---|
@@ -203,7 +204,7 @@ The column's start level x spreads by about 4 mV from column to column, and the 
 
 ## Conversion logic
 
-The control and the counter are synthesisable SystemVerilog in `rtl/` (ports and operation in Conversion logic, `doc/logic.md`). A self-checking testbench runs them against a model of the column's hit timing and checks the codes and every sequencing rule. In the column benches the same RTL is compiled by Verilator and runs inside ngspice through d_cosim, and its row lines reach the column through the kit's sky130_fd_sc_hd buffers at VDDL. There the logic's codes equal the codes taken from the sensed edge times at every corner. Through the stock OpenROAD flow on sky130_fd_sc_hd the logic is 1331 cells after synthesis (465 flip-flops, mostly the registered row decoders of 128 rows) on a die of 202 x 202 um.
+The control and the counter are synthesisable SystemVerilog in `rtl/` (ports and operation in Conversion logic, `doc/logic.md`). A self-checking testbench runs them against a model of the column's hit timing and checks the codes and every sequencing rule. In the column benches the same RTL is compiled by Verilator and runs inside ngspice through d_cosim, and its row lines reach the column through the kit's sky130_fd_sc_hd buffers at VDDL. There the logic's codes equal the codes taken from the sensed edge times at every corner. Through the stock OpenROAD flow on sky130_fd_sc_hd the logic is 1176 cells after synthesis (337 flip-flops, mostly the registered row decoders of 128 rows, one for sel and rwl together and one for rst) on a die of 183 x 183 um.
 
 ## Layout
 
@@ -215,11 +216,10 @@ The drawn slice holds four pixels, the limiter pair with its feedback device and
 
 | Item | State |
 |---|---|
-| Limiter drop matching | 9.9 to 13.6 mV at the bright end against a 0.9 mV budget. The model's INL, which takes it in, is met. |
-| Crossing runs | the column bench at all nine crossings on the design with every reset in the hold, before the last two circuit changes, the other benches at fewer (page Crossing runs) |
-| Expected dark zeros | 333 to 538 of 16384 pixels against fewer than one |
-| Expected full-scale clips | 8.7 of 16384 pixels at ss_cold |
-| INL against light | within 2 LSB only for leads of 24 to 91 at all three corners |
+| Limiter drop matching | 9.9 to 13.6 mV at the bright end against a 0.9 mV budget. The INL, which takes it in, is met. |
+| Crossing runs | the column bench at all nine crossings on the design with every reset in the hold, before the last four changes, the other benches at fewer (page Crossing runs) |
+| Expected dark zeros | 26 to 177 of 16384 pixels against fewer than one |
+| Expected full-scale clips | 27.7 of 16384 pixels at ss_cold |
 | Ramp start after the hold | 0.46 LSB above the settled x at ss_cold against 0.25 LSB |
 | Dark signal at 70 C | a dark pixel reaches full scale after some 25 slots of exposure |
 

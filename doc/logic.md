@@ -16,7 +16,7 @@ The conversion control and the 8-bit counter sit in `rtl/`, one SystemVerilog mo
 
 ## Operation
 
-A slot takes 264 counts. In the first 8 (the hold) the read row's sel is high, pre_n is low and ramp_rst is high. At the ramp start ramp_rst falls and the read row's rwl rises in the same count, and both stay until the slot ends 256 counts later. The reset pointer runs N rows ahead of the read pointer and holds its row's rst high from count 1 to count 7 of each slot, inside the hold. The reset starts after the last read row is deselected and ends before the ramp starts, because a fired pixel lifts vsc and every floating photodiode follows it through M4: a photodiode released between the rise and the fall keeps another row's light as an error (page Design notes, Resets across the ramp start).
+A slot takes 264 counts. In the first 8 (the hold) pre_n is low and ramp_rst is high, and no row is selected. At the ramp start ramp_rst falls and the read row's sel and rwl rise in the same count, and both stay until the slot ends 256 counts later. sel and rwl leave one registered decoder. A row selected in the hold would have its ramp line at the start level x, where a dark pixel's comparator already half conducts and kicks its own photodiode before the ramp starts, which bends the dark end of the transfer (page Design notes, Kick before the ramp start). The reset pointer runs N rows ahead of the read pointer and holds its row's rst high from count 1 to count 7 of each slot, inside the hold. The reset starts after the last read row is deselected and ends before the ramp starts, because a fired pixel lifts vsc and every floating photodiode follows it through M4: a photodiode released between the rise and the fall keeps another row's light as an error (page Design notes, Resets across the ramp start).
 
 The counter restarts at each ramp start and stops at the first edge that sees the synchronised hit. That edge comes two counts after the edge that follows the hit, so the counter takes 2 off and clamps at 0. The code is then floor((t_hit − t_ramp_start) / 250 ns), limited to 0 to 255. A bitline that is already low at the ramp start reads 0, and a conversion with no hit by the ramp's end reads 255.
 
@@ -24,7 +24,7 @@ While sleep is high every sel, rwl and rst is low, and pre_n and ramp_rst are hi
 
 ## Testbench
 
-`tb/logic_tb.sv` runs the logic against a model of the column's hit timing. Each row's pixel gets its crossing time when its rst rises: a random pd (fixed seed) from 40 mV below the dark level to 330 mV above it, on a ramp of 1.45 mV a count that meets a dark pixel 40 mV after its start. Once the pixel has crossed and its rwl is high, the bitline falls, and hit follows it after 100 ns. The precharge restores the bitline within 20 ns. A few rows stand for the special cases: row 3 has crossed before the ramp start, row 4 keeps its bitline low through the hold, rows 5 to 10 fire 0.45 to 1.99 counts after the ramp start, row 11 fires in the last count, row 12 has a 500 ns sense edge that comes after the ramp's end, and row 13 never crosses.
+`tb/logic_tb.sv` runs the logic against a model of the column's hit timing. Each row's pixel gets its crossing time when its rst rises: a random pd (fixed seed) from 40 mV below the dark level to 330 mV above it, on a ramp of 1.45 mV a count that meets a dark pixel 40 mV after its start. Once the pixel has crossed and its rwl is high, the bitline falls, and hit follows it after 100 ns. The precharge restores the bitline within 20 ns. A few rows stand for the special cases: row 3 has crossed before the ramp start, the bitline stays low through the hold before row 4 (no row is selected in the hold, so the bench keys it to the row read before), rows 5 to 10 fire 0.45 to 1.99 counts after the ramp start, row 11 fires in the last count, row 12 has a 500 ns sense edge that comes after the ramp's end, and row 13 never crosses.
 
 The scenario runs two frames with N = 5, then a sleep in the middle of a ramp before its pixel fires, a wake-up with ahead = 0, a sleep in a hold, and a wake-up with N = 127 that is interrupted by a second sleep during its wait. Sleep and hit change away from the clock edges.
 
@@ -41,7 +41,7 @@ The outputs are sampled in the middle of every count. Codes are compared with th
 | first_ramp | the first ramp start comes at most 9.5 us after the release |
 | wake_sequence | after a release, N slots reset rows 0 to N − 1 with no sel, then row 0 is the first row read and the first valid |
 | reset_lead | in every read slot rst is on the row N ahead, and the read row was reset N slots before |
-| slot_timing | every slot is 264 counts, with ramp_rst high for the first 8, rst from count 1 to count 7 and sel for all of them |
+| slot_timing | every slot is 264 counts, with ramp_rst high for the first 8, rst from count 1 to count 7, and sel from count 8 to the end |
 | one_hot | sel, rwl and rst each have at most one line high |
 | precharge_in_hold | pre_n is low in the hold and nowhere else |
 | sleep_idle | asleep and in the wake-up wait, no sel or rwl, and pre_n and ramp_rst high |

@@ -25,7 +25,7 @@ INL is read from c over the 200 mV swing at the ramp start, from the dark level 
 
     q = 200 mV / (c(d_0 + 200 mV) - c(d_0))
 
-A kick that is the same at every count only moves every code by the same amount, and one that grows in proportion to the count acts as a slightly slower ramp. Neither bends the code. A kick that grows fastest over the dark end does. That is what a row selected in the hold gave: at the start level a dark comparator already carries about half of M4's current, so part of its kick came before the ramp start and counted as input, and the kick from the ramp start grew from 4.8 mV for a dark pixel to 8.8 mV at 60 mV of swing and 11.8 mV at 240 mV (tt). The row is now selected at the ramp start, every pixel takes its whole kick during the ramp, and the kick grows nearly in proportion to the swing (Results).
+A kick that is the same at every count only moves every code by the same amount, and one that grows in proportion to the count acts as a slightly slower ramp. Neither bends the code. A kick that grows fastest over the dark end does. That is what a row selected in the hold gave: at the start level a dark comparator already carries about half of M4's current, so part of its kick came before the ramp start and counted as input, and the kick from the ramp start grew from 4.8 mV for a dark pixel to 8.8 mV at 60 mV of swing and 11.8 mV at 240 mV (tt, model bench on commit c559321). The row is now selected at the ramp start, every pixel takes its whole kick during the ramp, and the kick grows nearly in proportion to the swing (Results).
 
 The fixed-pattern noise of the column comes from the spread of the switching point, and the temporal noise from the comparator's input-referred noise v_n:
 
@@ -45,7 +45,7 @@ The bench also prints the SNR with sigma_sw added, and the INL of the same colum
 | V_0, S, e(t) | the column converting a mid-scale row and then an over-range row | the second ramp from its release, sampled every 25 ns |
 | d(n_x) | the column on its own ramp, one row a slot: a dark row to start, then swings of 0, 20, 40, 60, 120, 180 and 240 mV on floating photodiodes after a real reset, lit through the conversion | edge time less the crossing, the first instant at which the ramp passes V_sw(pd) of the photodiode as it stands then; linear in n_x between runs and held beyond them |
 | p_0 | the dark delay run | pd at its crossing |
-| C_pd | the delay runs | photocharge of the lit rows against their rise, just before the first row select |
+| C_pd | the delay runs | photocharge of each lit row against its rise from the start of its light to just before its ramp start, less the dark rows' rise over the same time |
 | sigma_sw | 128 separately drawn pixels, each with its own limiters, mismatch on, the seed of the corner header | standard deviation of the pd at which cmp crosses VDDC/2, with the ramp at the mid-scale switching level |
 | v_n | the transfer deck | .noise at cmp from the pd source, 10 Hz to 1 GHz, over the gain at 10 Hz, with the held ramp's own noise included |
 | d_0 | the dark delay run | pd at its ramp start, read 20 ns before the clock edge that releases the ramp and selects the row |
@@ -80,7 +80,7 @@ One column transient at tt checks the transfer against light on transistors. The
 
 Rows above 5 are not wired in the cosimulation top, and its `others` output flags any line of those rows. It rises as soon as the reset pointer reaches row 6 in slot 6, so the bench requires it to stay low until the hold of slot 6 and to rise first inside that hold. Every wired row's sel and rwl must be high from its read slot's ramp start to the slot's end, and its rst from count 1 to count 7 of its reset slot, each edge within half a count, and each line must be low at every other time in the record. Exactly three codes must be strobed, each inside its own row's conversion.
 
-The light of a row is its photodiode's rise over the dark row's at the ramp start. The delay runs reset every row at once through bench drivers, while the logic resets one row at a time through kit buffers, and the two dark levels at the ramp start differ by a few millivolts (light_dark_shift_mv). The model is therefore fed the run's own dark level, as it is fed each row's own pd at the ramp start in the comparison with the column bench, and light_error_lsb is the largest difference of the codes. light_error_own_dark_lsb gives the same difference with the model's own dark level.
+The light of a row is its photodiode's rise over the dark row's at the ramp start. The delay runs reset their rows through bench drivers, while the logic resets them through kit buffers, and the two dark levels at the ramp start differ by several millivolts (light_dark_shift_mv). The model is therefore fed the run's own dark level, as it is fed each row's own pd at the ramp start in the comparison with the column bench, and light_error_lsb is the largest difference of the codes. light_error_own_dark_lsb gives the same difference with the model's own dark level.
 
 In a first light run at lead 12 (tt), a model without k(n) read 6 and 5 codes below the logic's full-scale and mid-scale codes, while its dark code agreed.
 
@@ -92,50 +92,50 @@ The expected count is the normal tail below zero times 16384. It is an estimate 
 
 ## Results
 
-Model figures from the whole `signoff run` of commit 77eff31 (the CI script on a fresh clone), fed at each corner by the extracted pixel and limiter with every other block as its schematic.
+Model figures from the whole `signoff run` of commit 558bda9 (the CI script on a fresh clone), fed at each corner by the extracted pixel and limiter with every other block as its schematic.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| INL, end-point (LSB) | at most 2 | 0.55 | 1.83 | 0.48 |
-| INL, best fit (LSB) | | 0.54 | 1.79 | 0.35 |
-| INL with a straight ramp (LSB) | | 1.63 | 1.15 | 1.45 |
+| INL against pd at the ramp start, end-point (LSB) | at most 2 | 0.52 | 1.45 | 0.59 |
+| INL, best fit (LSB) | | 0.51 | 1.36 | 0.47 |
+| INL with a straight ramp (LSB) | | 1.61 | 1.31 | 1.60 |
 | Model against transistor codes (LSB) | at most 2 | 1 | 1 | 1 |
-| Switching-point sigma, 128 pixels (mV) | | 8.56 | 8.82 | 8.47 |
-| Fixed-pattern noise (LSB) | | 6.70 | 7.61 | 6.13 |
+| Switching-point sigma, 128 pixels (mV) | | 8.56 | 8.81 | 8.45 |
+| Fixed-pattern noise (LSB) | | 6.82 | 7.63 | 6.36 |
 | Comparator noise, an estimate (mV) | | 0.27 | 0.26 | 0.29 |
-| Saturation SNR (dB) | | 45.3 | 45.6 | 44.9 |
+| Saturation SNR (dB) | | 45.5 | 45.8 | 45.1 |
 | Saturation SNR with FPN (dB) | | 27.3 | 27.1 | 27.4 |
-| LSB on the photodiode (mV) | | 1.28 | 1.16 | 1.38 |
+| LSB on the photodiode (mV) | | 1.25 | 1.16 | 1.33 |
 | Ramp slope (mV a count) | | 1.50 | 1.38 | 1.63 |
-| Ramp error against a straight line, largest (mV) | | 3.04 | 2.89 | 3.28 |
-| Photodiode node (fF) | | 36.9 | 39.1 | 34.7 |
-| INL against light, lead 1 (LSB) | | 62.1 | 73.4 | 50.3 |
-| INL against light, lead 2 (LSB) | | 18.1 | 25.2 | 18.3 |
-| INL against light, lead 4 (LSB) | | 7.40 | 10.75 | 5.26 |
-| INL against light, lead 8 (LSB) | | 2.56 | 4.85 | 1.43 |
-| INL against light, lead 16 (LSB) | | 0.88 | 2.54 | 1.01 |
-| INL against light, lead 32 (LSB) | | 1.41 | 1.71 | 1.61 |
-| INL against light, lead 64 (LSB) | | 1.73 | 1.34 | 1.91 |
-| INL against light, lead 127 (LSB) | | 1.89 | 1.41 | 2.06 |
-| Full-scale code at leads 1, 4, 16 and 127 | | 255, 214, 188, 182 | 255, 239, 208, 201 | 255, 198, 176, 171 |
-| Leads within 2 LSB | | 10 to 127 | 24 to 127 | 7 to 91 |
-| Kick of the 0, 60, 120, 180 and 240 mV delay runs (mV) | | 4.9, 8.8, 10.2, 11.2, 11.8 | 4.7, 7.6, 8.0, 7.5, 6.2 | 6.1, 12.3, 15.6, 18.2, 20.5 |
-| Top transfer point above vrst (mV) | | 286 | 280 | 316 |
-| Dark margin, mean and sigma (mV) | | 24.8, 13.5 | 27.6, 13.5 | 25.3, 13.4 |
-| Expected dark pixels at code 0 | | 538 | 333 | 477 |
-| Top margin, mean and sigma (mV) | | 112.6, 22.6 | 72.7, 22.2 | 148.3, 22.2 |
-| Expected full-scale pixels at code 255 | | 0.005 | 8.7 | 2e-7 |
+| Ramp error against a straight line, largest (mV) | | 3.04 | 2.88 | 3.28 |
+| Photodiode node (fF) | | 39.1 | 41.3 | 36.8 |
+| INL against light, lead 1 (LSB) | | 62.0 | 74.0 | 52.6 |
+| INL against light, lead 2 (LSB) | | 18.1 | 27.2 | 20.2 |
+| INL against light, lead 4 (LSB) | | 8.69 | 11.95 | 6.82 |
+| INL against light, lead 8 (LSB) | | 3.61 | 5.79 | 2.70 |
+| INL against light, lead 16 (LSB) | | 1.64 | 3.27 | 1.08 |
+| INL against light, lead 32 (LSB) | | 0.85 | 2.26 | 0.39 |
+| INL against light, lead 64 (LSB) | | 0.55 | 1.82 | 0.28 |
+| INL against light, lead 127 (LSB) | | 0.42 | 1.62 | 0.42 |
+| Full-scale code at leads 1, 4, 16 and 127 | | 255, 216, 190, 184 | 255, 244, 212, 204 | 255, 204, 181, 175 |
+| Leads within 2 LSB | | 14 to 127 | 45 to 127 | 11 to 127 |
+| Kick of the 0, 20, 40, 60, 120, 180 and 240 mV delay runs (mV) | | 7.1, 7.4, 7.8, 8.1, 9.2, 10.2, 11.0 | 5.1, 5.3, 5.5, 5.7, 5.9, 5.4, 4.2 | 10.2, 11.1, 12.0, 12.9, 15.5, 18.0, 20.4 |
+| Top transfer point above vrst (mV) | | 284 | 280 | 315 |
+| Dark margin, mean and sigma (mV) | | 30.9, 13.5 | 32.9, 13.5 | 39.3, 13.3 |
+| Expected dark pixels at code 0 | | 177 | 121 | 26 |
+| Top margin, mean and sigma (mV) | | 106.5, 22.7 | 64.8, 22.1 | 136.0, 22.3 |
+| Expected full-scale pixels at code 255 | | 0.02 | 27.7 | 9e-6 |
 | Start level x, sigma (mV) | | 3.96 | 4.23 | 3.72 |
 | vrst, sigma (mV) | | 5.02 | 5.03 | 4.99 |
 
-Leads from 24 to 91 hold the INL against light within 2 LSB at all three corners.
+Leads from 45 to 127 hold the INL against light within 2 LSB at all three corners. The pd INL bench, which converts one drawn pixel at eleven levels with the logic in the loop, reads 0.53, 0.62 and 0.44 LSB end-point against pd at the ramp start in the same run.
 
-The light run at tt, lead 10:
+The light run at tt, lead 14:
 
 | Row | Light (mV) | Logic code | Model code |
 |---|---|---|---|
-| Full scale | 184.3 | 175 | 174 |
-| Dark | 0 | 15 | 16 |
-| Mid-scale | 91.8 | 95 | 94 |
+| Full scale | 198.2 | 182 | 182 |
+| Dark | 0 | 16 | 16 |
+| Mid-scale | 101.2 | 100 | 100 |
 
-light_error_lsb is 1, within the project's row light_agreement (2 LSB). The run's dark level lies 4.9 mV below the model's, and with its own dark level the model reads 4 codes above the logic (light_error_own_dark_lsb).
+light_error_lsb is 0, within the project's row light_agreement (2 LSB). The run's dark level lies 8.8 mV below the model's, and with its own dark level the model reads 8 codes off the logic (light_error_own_dark_lsb).

@@ -357,20 +357,27 @@ With every reset inside the hold, the drawn slice alone read 513.5 ns at the ss_
 
 The dark current alone moved every code up by some 8 codes and slowed the full-scale end, where the larger current comes closer to the PMOS limiter's cap. With the x sink raised in proportion the code window stays where it was. The cost is about 0.08 uW of standing current at tt. The margin at the ss_cold full-scale end of the column is small, and the read port's trip level, the lever the plan names for it, needs a redraw of the sense cell or the pixel.
 
+## Kick before the ramp start
 
-## INL against pd at the ramp start
+The INL row read the model's code against pd at the crossing. That pd already holds the comparator's kick on its own photodiode, so how the kick grew across the swing dropped out of the row. The photodiode voltage of the INL row is the one the exposure leaves when the conversion starts, and the kick comes from the converter, so the row now reads c against pd at the ramp start with the kick in the transfer. Read that way the column missed the row. The model bench alone gave 2.23 LSB (tt), 1.77 LSB (ss_cold) and 2.26 LSB (ff_hot) on commit c559321, with delay runs added at 20 and 40 mV. One drawn pixel converted at eleven levels with the logic in the loop (pd INL bench on commit 26aa153) gave 2.64, 2.23 and 2.08 LSB, the code bowing above its end-point line by up to 2.6 codes near 50 mV of swing.
 
-The INL row read the model's code against pd at the crossing. That pd already holds the comparator's kick on its own photodiode, so the way the kick grows across the swing dropped out of the row. The kick comes from the converter, and the row now reads c against pd at the ramp start, with k(n) in the transfer and no light during the ramp. The delay runs gained swings of 20 and 40 mV, because the kick bends most over the first 60 mV. The agreement row now feeds the model each column row's pd at the ramp start and the light rate that the column bench applies, where it used pd at the crossing.
+The kick counted from the ramp start grew from 4.6 mV for a dark pixel to 9.3 mV at 50 mV of swing and 12.7 mV at 192 mV (tt, pd INL bench). On an M4 alone, with its gate floating on 37 fF and its drain taken from 0 to 0.5 V, the kick grows almost in proportion to the gate voltage (6.9 mV at 0.447 V, 12.3 mV at 0.65 V, tt). The bend came from the hold. The read row was selected at the slot start, so its ramp line sat at x for the 8 counts of the hold, and x's replicas run at about half the dark current. A dark comparator therefore already conducted, cmp stood some 50 mV up at the ramp start, and the part of the kick that M4 gives while it leaves the triode region at low cmp was already on the photodiode, counted as input. Brighter pixels, whose comparators stay off at x, took the whole kick during the ramp.
 
-The model bench alone, one run at each corner on commit c559321 (not a whole signoff run):
+Three changes were tried on a bench-driven column outside the project (one drawn pixel at eleven levels, the row selected in the hold, end-point INL against pd at the ramp start 1.70 LSB at tt):
 
-| Figure | tt | ss_cold | ff_hot |
+| Change | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| INL, end-point (LSB) | 2.23 | 1.77 | 2.26 |
-| INL, best fit (LSB) | 2.22 | 1.82 | 2.00 |
-| Model against transistor codes (LSB) | 1 | 1 | 1 |
-| LSB on the photodiode (mV) | 1.24 | 1.14 | 1.30 |
-| Kick of the 0, 20, 40, 60, 120, 180 and 240 mV delay runs (mV) | 4.8, 7.0, 8.1, 8.8, 10.2, 11.2, 11.8 | 4.6, 6.3, 7.1, 7.5, 8.0, 7.5, 6.2 | 5.8, 9.2, 11.1, 12.6, 15.7, 18.4, 20.6 |
-| Leads within 2 LSB | 10 to 83 | 22 to 127 | 7 to 73 |
+| photodiode junction 9 um square (about 1.6 times the node) | 1.09 | | |
+| M4 at W=0.7 L=1.4, and at W=1 L=1, vrst's replica with it | 5.5, 15.5 | | |
+| the row selected at the ramp start (kept) | 0.45 | 0.57 | 0.37 |
+| none | 1.70 | 1.54 | 1.45 |
 
-The INL row is now missed at tt and ff_hot. With only the five delay runs of before, the same reading gave 2.05 LSB at tt and kept the leads from 10 to 127 (delay deck rerun alone at tt on the same ramp and transfer). The new runs show the kick's early bend to the transfer against light as well, whose window of leads now closes at 83 (tt) and 73 (ff_hot). The model bench's delay deck holds the step to 50 ns, so its edge times come in fifths of a count. The same deck at tt with a 10 ns step gave an INL of 2.16 LSB (one run of that deck alone), so the step moves the figure by less than 0.1 LSB.
+A larger node cuts the whole kick but costs pixel area and redraws the slice. A shorter M4 has less channel charge, but the static transfer moves with the M3 to M4 ratio and bows the other way. The read row's sel now rises with its rwl at the ramp start, from one decoder, so every comparator sits off through the hold and takes its whole kick during the ramp. The idle ramp line then swings from VDDC to the released ramp and lifts it by about 3 mV (the column bench's ramp_step_mv), the same in every row, so the dark code at tt went from 15 to 18. The select also steps the photodiode by up to 4 mV within a few nanoseconds of the edge, so every bench now reads pd at the ramp start 20 ns before that edge.
+
+The model needed three more changes to follow. Its delay runs drove a bench copy of the ramp into a column whose generator was cut off its line. The photodiode junction sits on VDDC, and without the generator resetting the line in each hold VDDC stood 1.5 mV higher and fell at the select, so at ss_cold every delay run crossed about a count before the column bench and the agreement read 2 LSB. The delay runs now convert one row a slot on the column's own ramp, each row reset in the slot before its own, because rows reset together and read 400 us later gained up to 50 mV of dark signal at 70 C. The model's ramp start V_0 is taken after the select's step.
+
+With the row selected at the ramp start the pd INL bench reads 0.57 LSB (tt), 0.64 LSB (ss_cold) and 0.46 LSB (ff_hot), and the kick from the ramp start grows from 7.5 mV (dark) through 8.4 mV (54 mV of swing) to 11.0 mV (197 mV) at tt, nearly in proportion to the swing (one run a corner on the tree of commit 6f2f6a5, trapezoidal integration). With Gear integration (next note) the whole run of commit 558bda9 gives 0.53, 0.62 and 0.44 LSB on the pd INL bench and 0.52, 1.45 and 0.59 LSB for the model's INL row. The planted fault select_in_hold puts sel back at the slot start. The logic bench catches it (2153 failures on a patched copy), and the pd INL bench rejects its row lines before it measures.
+
+## Trapezoidal ringing on the floating ramp
+
+With the row selected on the clock edge that releases the ramp, the crosstalk bench read 2.60 LSB at ss_cold (first faults run on commit 6f2f6a5). The mid-scale row read after the dark row came 2.6 codes early because its ramp fell 1.6 mV further by count 100 than the others. That ramp's bottom plate fell 0.56 % faster as well, while the mean sink current was the same in every slot. Which slots fell faster changed with the maximum step (10 ns or 5 ns) and with a 0 V source put in series with the sink, and in the slots that did, the sink current rang by about 5 nA about its 20.7 nA mean from one time point to the next. That is trapezoidal integration ringing on the floating ramp after the select's charge lands on it. With Gear integration the three ramps agree within 0.02 mV at count 100, and the bench reads 0.10 LSB at ss_cold. Every deck of the column's configuration now runs with method=gear (the option is set once in `signoff/dashcolumn.toml`). The delay bench at ss_cold moved from 493.7 to 494.4 ns and the column bench at tt kept its four codes (one run each).

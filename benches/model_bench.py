@@ -334,7 +334,8 @@ def lit_crossing(time, ramp, pd, transfer, start, stop, edge=None):
 
 def delay_plan(swings=DELAY_SWINGS_V, lead=LEAD):
     """Row, reset, light, slot start, ramp start, slot end and photocurrents of each
-    delay run, one row a slot on the column's own ramp.
+    delay run, one row a slot on the column's own ramp, whose 256 counts end with
+    the slot.
 
     A dark row on the last row line converts first and is not measured, so that
     every measured conversion follows a crossing, as in a running column. Each
@@ -353,7 +354,7 @@ def delay_plan(swings=DELAY_SWINGS_V, lead=LEAD):
         start = begin + HOLD_S
         end = begin + SLOT_S
         slots.append({"row": row, "reset": reset, "light": light, "begin": begin, "start": start,
-                      "cut": start + COUNTS * COUNT_S, "end": end,
+                      "end": end,
                       "current": PD_FARADS_GUESS * swing / (start - light),
                       "late": PD_FARADS_GUESS * swing / (lead * SLOT_S)})
         begin = end
@@ -406,13 +407,13 @@ def delay_records(table, vddl, transfer, slots):
         row = slot["row"]
         if value_at(time, table["v(hit)"], start) > vddl / 2:
             raise MeasureError(f"delay run {row} has its edge before the ramp starts")
-        hit = first_crossing(time, table["v(hit)"], vddl / 2, "rise", start, slot["cut"])
+        hit = first_crossing(time, table["v(hit)"], vddl / 2, "rise", start, slot["end"])
         if hit is None:
             raise MeasureError(f"delay run {row} gives no edge")
         pd = table[f"v(pd{row})"]
         # the edge may come first where the switching level hardly moves with pd,
         # and the delay is then negative
-        found = lit_crossing(time, table["v(ramp)"], pd, transfer, start, slot["cut"], edge=hit)
+        found = lit_crossing(time, table["v(ramp)"], pd, transfer, start, slot["end"], edge=hit)
         if found is None:
             raise MeasureError(f"in delay run {row} the ramp never passes the switching level")
         cross, pd_cross = found
@@ -674,9 +675,8 @@ def compare_light(model, lead, records):
     the dark row's at the ramp start, and the model's dark level there moved to
     the run's own.
 
-    The delay runs reset every row at once from bench drivers, and the logic
-    one row at a time through kit buffers, and their dark levels differ by a
-    few millivolts. The model is fed the run's dark level, as it is fed each
+    The delay runs reset their rows from bench drivers, and the logic through
+    kit buffers, and their dark levels differ by several millivolts. The model is fed the run's dark level, as it is fed each
     row's own pd at the ramp start in the comparison with the column bench,
     and the shift is printed beside the codes.
     """

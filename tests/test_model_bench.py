@@ -122,7 +122,7 @@ def test_delay_plan_runs_a_warm_up_row_first_one_row_a_slot():
     assert slots[0]["reset"] == pytest.approx(COUNT_S)
     for slot in slots:
         assert slot["end"] - slot["begin"] == pytest.approx(SLOT)
-        assert (slot["cut"] - slot["start"]) / COUNT_S == pytest.approx(256)
+        assert (slot["end"] - slot["start"]) / COUNT_S == pytest.approx(256)
     for first, second in zip(slots, slots[1:]):
         assert second["begin"] == first["end"]
         # reset from count 1 to count 7 of the slot before

@@ -34,7 +34,7 @@ Review of the plan
      - cmp kicks the floating photodiode through M4's gate-drain capacitance and delays every edge by microseconds, which a bench that forces pd cannot see.
      - serious
      - The photodiode node is at least 30 fF (the pd2nw junction is 6.5 um square). M4 is now W=0.5, which halves the kick.
-     - Delay bench converts five exposures on floating photodiodes after a real reset. The drawn pixel keeps pd away from cmp (0.115 fF of wiring between them). The kick is part of every delay, and the delay row is met since R8 below (394, 490 and 348 ns in the run of commit b4b92cc). Closed.
+     - Delay bench converts five exposures on floating photodiodes after a real reset and takes each switching level on pd just before the crossing, so the kick moves the crossing and shows in the code, where the model counts it (K1 below), not in the delay. The drawn pixel keeps pd away from cmp (0.115 fF of wiring between them). The delay row is met since R8 below (367, 494 and 326 ns in the run of commit 558bda9). Closed.
    * - 5
      - The falling edge of rst injects charge onto pd, and the dark pixel starts past its crossing.
      - serious
@@ -74,7 +74,7 @@ Review of the plan
      - An unmatched limiter drop of 5 mV bows the bright end by 2 to 3 LSB of INL.
      - moderate
      - The limiter drops are to be matched within 0.9 mV at the bright end.
-     - Delay bench prints ``limiter_drop_mv``: 10.5 mV at tt, 9.0 mV at ss_cold and 12.3 mV at ff_hot in the run of commit b4b92cc. The NMOS cap must stay above the PMOS cap for over-range pixels, which works against equal drops. The INL row, which the drop feeds, is met at every corner on the model (0.55, 1.75 and 0.53 LSB end-point). Open against the 0.9 mV budget.
+     - Delay bench prints ``limiter_drop_mv``: 11.7 mV at tt, 9.9 mV at ss_cold and 13.6 mV at ff_hot in the run of commit 558bda9. The NMOS cap must stay above the PMOS cap for over-range pixels, which works against equal drops. The INL row, which the drop feeds, is met at every corner against pd at the ramp start: 0.52, 1.45 and 0.59 LSB end-point on the model, 0.53, 0.62 and 0.44 LSB on one drawn pixel (row inl_transistor). Open against the 0.9 mV budget.
    * - 13
      - CI over 30 minutes.
      - moderate
@@ -289,3 +289,8 @@ Figures from one whole ``signoff run signoff/dashcolumn.toml`` in the CI script 
      - serious
      - sel rises with rwl at the ramp start.
      - Row inl_transistor: 0.53, 0.62, 0.44 LSB. Fault select_in_hold. Closed.
+   * - K2
+     - Documents said the delay includes the kick, and the noise row named no operating point.
+     - for the datasheet
+     - The kick moves the crossing and shows in the code. Noise rows say dark pixel.
+     - Datasheet, README, model page. Closed.

@@ -289,11 +289,15 @@ class ColumnModel:
         return self.switching_sigma_v / self.lsb_v()
 
     def noise_lsb(self):
-        """Comparator temporal noise in codes, an estimate from .noise."""
+        """Comparator temporal noise in codes, an estimate from .noise for a dark pixel."""
         return self.noise_v / self.lsb_v()
 
     def saturation_noise_v(self):
-        """Temporal noise at full swing referred to the photodiode, by source."""
+        """Temporal noise at full swing referred to the photodiode, by source.
+
+        The comparator's term is its estimate for a dark pixel, the only level
+        at which the benches run .noise.
+        """
         kelvin = self.temperature_c + 273.15
         return {
             "shot": math.sqrt(ELECTRON_C * SWING_V / self.pd_farads),

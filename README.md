@@ -33,14 +33,14 @@ The datasheet (`doc/datasheet.md`) gives every row at each corner with its sourc
 | First valid row after a long sleep in light (own row) | at most 1 LSB | 0.14 | 0.35 | 0.28 | met |
 | Crosstalk, a mid-scale code against the row read before it (own row) | at most 1 LSB | 0.07 | 0.10 | 0.29 | met |
 | Model under constant light against the logic in the loop (own row) | at most 2 LSB | 0 | | | met |
-| Comparator input-referred noise, an estimate from .noise | at most 1 mV (stretch) | 0.29 | 0.28 | 0.31 | met |
+| Comparator input-referred noise, an estimate from .noise, dark pixel (pd at vrst) | at most 1 mV (stretch) | 0.29 | 0.28 | 0.31 | met |
 | Dark margin from the ramp start, least of 30 samples (own row) | above 0 mV | 11.3 | 17.6 | 8.9 | met |
 | Logic testbench failures and unknown outputs after reset | 0 | 0 and 0 | | | met |
 | Logic flow: violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 194.1, 0.131 | | | met |
 | Pixel pitch (reported) | | 12.2 x 11.2 um | | | drawn |
 | Slice delay on the extracted slice alone (slice configuration) | at most 500 ns | 372 | 488 | 335 | met |
 
-The switching-point sigma is the comparator's own spread with its limiters: the trip bench sets the ramp and the photodiode from the bench, so the spread of the vrst and x replicas, which the whole column shares, is not part of it. The dark margin takes that shared spread in, but it holds the dark photodiode exactly at vrst, so it leaves out the reset injection and the select kick that darken a real dark pixel. The model, which takes them in, expects some 26 to 180 dark pixels of a 128 x 128 array to read 0 (datasheet, Code window under mismatch). The crossings of the specification's ranges are run outside CI by `make crossings`, and the page Crossing runs (`doc/crossings.md`) records them.
+The switching-point sigma is the comparator's own spread with its limiters: the trip bench sets the ramp and the photodiode from the bench, so the spread of the vrst and x replicas, which the whole column shares, is not part of it. The dark margin takes that shared spread in, but it holds the dark photodiode exactly at vrst, so it leaves out the reset injection and the select kick that darken a real dark pixel. The model, which takes them in, expects some 26 to 180 dark pixels of a 128 x 128 array to read 0 (datasheet, Code window under mismatch). The noise row is an estimate for a dark pixel only, its ramp at that pixel's switching point; no run of the project gives it at mid or full scale. The crossings of the specification's ranges are run outside CI by `make crossings`, and the page Crossing runs (`doc/crossings.md`) records them.
 
 ## Commands
 

@@ -95,7 +95,7 @@ Every figure below comes from one whole `signoff run` of `signoff/dashcolumn.tom
 | First valid row after a long sleep in light, logic in the loop (own row) | schematic, extracted leaves | at most 1 LSB | 0.14 | 0.35 | 0.28 | met |
 | Crosstalk: a mid-scale code against the row read before it, logic in the loop (own row) | schematic, extracted leaves | at most 1 LSB | 0.07 | 0.10 | 0.29 | met |
 | Model code under constant light against a column run with the logic, at the shortest good lead (own row) | model and schematic | at most 2 LSB | 0 | | | met |
-| Comparator input-referred noise, an estimate from .noise | schematic, extracted leaves | at most 1 mV (stretch) | 0.29 | 0.28 | 0.31 | met |
+| Comparator input-referred noise, an estimate from .noise, dark pixel (pd at vrst) | schematic, extracted leaves | at most 1 mV (stretch) | 0.29 | 0.28 | 0.31 | met |
 | Dark margin from the ramp start, least of 30 samples (own row) | schematic, extracted leaves | above 0 mV | 11.3 | 17.6 | 8.9 | met |
 | Logic testbench failures | RTL, Icarus | 0 | 0 | | | met |
 | Unknown outputs after reset | RTL, Icarus | 0 | 0 | | | met |
@@ -114,7 +114,7 @@ The column model also gives these figures for the 128-row column at each corner.
 | INL, best fit (LSB) | 0.51 | 1.36 | 0.47 |
 | Switching-point sigma over 128 separately drawn pixels (mV) | 8.56 | 8.81 | 8.45 |
 | Fixed-pattern noise before any correction (LSB) | 6.8 | 7.6 | 6.4 |
-| Comparator noise, an estimate from .noise (mV) | 0.27 | 0.26 | 0.29 |
+| Comparator noise, an estimate from .noise, dark pixel (mV) | 0.27 | 0.26 | 0.29 |
 | Saturation SNR, temporal noise only (dB) | 45.5 | 45.8 | 45.1 |
 | Saturation SNR with the fixed-pattern noise (dB) | 27.3 | 27.1 | 27.4 |
 | Ramp slope (mV a count) | 1.50 | 1.38 | 1.63 |
@@ -126,7 +126,7 @@ The column model also gives these figures for the 128-row column at each corner.
 | Start level x, sigma over 30 drawn columns (mV) | 3.96 | 4.23 | 3.72 |
 | Leads that hold the INL against light within 2 LSB | 14 to 127 | 45 to 127 | 11 to 127 |
 
-The fixed-pattern noise is the comparator's own switching-point spread and is meant to be removed by a dark-frame correction off the column. The saturation SNR is set by the photocharge's shot noise on the 37 to 41 fF node.
+The fixed-pattern noise is the comparator's own switching-point spread and is meant to be removed by a dark-frame correction off the column. The saturation SNR is set by the photocharge's shot noise on the 37 to 41 fF node. Both comparator noise figures hold a dark pixel (pd at vrst, the ramp at its switching point), and the SNR takes that figure for the comparator; no run of the project gives the comparator's noise at mid or full scale.
 
 ## Transfer and INL
 
@@ -138,7 +138,7 @@ The INL is read against the photodiode voltage that the exposure leaves when the
 
 ![Delay against code](delay.png)
 
-The delay runs from the instant the ramp passes a pixel's DC switching level to the sensed edge. It is longest at the dark end, where the comparator's current is smallest and its output lags the ramp by its capacitance over its output conductance, and at every code it includes the kick that the comparator's output gives its own floating photodiode through M4. At ss_cold the brightest codes slow down again, because the read port needs cmp near 0.57 V there to reach the trip current and cmp rises slowly as it nears VDDC. The delay adds a nearly constant offset to every code, and its spread across the codes enters the INL, which the model takes in.
+The delay runs from the instant the ramp passes a pixel's DC switching level to the sensed edge. It is longest at the dark end, where the comparator's current is smallest and its output lags the ramp by its capacitance over its output conductance. The switching level is taken for the photodiode as it stands just before the crossing (100 ns before it, in the delay bench), so the kick that the comparator's output gives its own floating photodiode through M4 before the crossing moves the crossing, not the delay, and it shows in the code (Transfer and INL). At ss_cold the brightest codes slow down again, because the read port needs cmp near 0.57 V there to reach the trip current and cmp rises slowly as it nears VDDC. The delay adds a nearly constant offset to every code, and its spread across the codes enters the INL, which the model takes in.
 
 ## Power against light
 

@@ -31,7 +31,7 @@ The fixed-pattern noise of the column comes from the spread of the switching poi
 
     FPN = sigma_sw / q,   noise = v_n / q    (LSB)
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so v_n is an estimate from .noise and is printed as one. The saturation SNR sets the 200 mV swing against the noise at full swing: the shot noise of the photocharge, the reset noise of the photodiode node C_pd, v_n and quantisation.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so v_n is an estimate from .noise and is printed as one. It is taken for a dark pixel (pd at vrst, the ramp at its switching point), the only level at which the project runs it. The saturation SNR sets the 200 mV swing against the noise at full swing: the shot noise of the photocharge, the reset noise of the photodiode node C_pd, the dark pixel's v_n and quantisation.
 
     SNR = 20 log10( 200 mV / sqrt( q_e * 200 mV / C_pd + k T_abs / C_pd + v_n^2 + q^2 / 12 ) )
 
@@ -47,7 +47,7 @@ The bench also prints the SNR with sigma_sw added, and the INL of the same colum
 | p_0 | the dark delay run | pd at its crossing |
 | C_pd | the delay runs | photocharge of each lit row against its rise from the start of its light to just before its ramp start, less the dark rows' rise over the same time |
 | sigma_sw | 128 separately drawn pixels, each with its own limiters, mismatch on, the seed of the corner header | standard deviation of the pd at which cmp crosses VDDC/2, with the ramp at the mid-scale switching level |
-| v_n | the transfer deck | .noise at cmp from the pd source, 10 Hz to 1 GHz, over the gain at 10 Hz, with the held ramp's own noise included |
+| v_n | the transfer deck | dark pixel: pd at vrst and the ramp at its switching point, .noise at cmp from the pd source, 10 Hz to 1 GHz, over the gain at 10 Hz, with the held ramp's own noise included |
 | d_0 | the dark delay run | pd at its ramp start, read 20 ns before the clock edge that releases the ramp and selects the row |
 | k(n_x) | the delay runs | rise of pd from the ramp start to the crossing, less the rise that the late light gives it on C_pd, linear in n_x between runs and held beyond them |
 | top point of V_sw(pd) | the slice at DC as for V_sw, with the selected ramp line held 1 mV below the lowest level of the recorded ramp | pd at which cmp crosses VDDC/2 in a sweep from vrst + 280 mV to vrst + 400 mV, taken only where V_sw(vrst + 280 mV) still lies inside the ramp |
@@ -102,7 +102,7 @@ Model figures from the whole `signoff run` of commit 558bda9 (the CI script on a
 | Model against transistor codes (LSB) | at most 2 | 1 | 1 | 1 |
 | Switching-point sigma, 128 pixels (mV) | | 8.56 | 8.81 | 8.45 |
 | Fixed-pattern noise (LSB) | | 6.82 | 7.63 | 6.36 |
-| Comparator noise, an estimate (mV) | | 0.27 | 0.26 | 0.29 |
+| Comparator noise, an estimate, dark pixel (mV) | | 0.27 | 0.26 | 0.29 |
 | Saturation SNR (dB) | | 45.5 | 45.8 | 45.1 |
 | Saturation SNR with FPN (dB) | | 27.3 | 27.1 | 27.4 |
 | LSB on the photodiode (mV) | | 1.25 | 1.16 | 1.33 |

@@ -381,3 +381,7 @@ With the row selected at the ramp start the pd INL bench reads 0.57 LSB (tt), 0.
 ## Trapezoidal ringing on the floating ramp
 
 With the row selected on the clock edge that releases the ramp, the crosstalk bench read 2.60 LSB at ss_cold (first faults run on commit 6f2f6a5). The mid-scale row read after the dark row came 2.6 codes early because its ramp fell 1.6 mV further by count 100 than the others. That ramp's bottom plate fell 0.56 % faster as well, while the mean sink current was the same in every slot. Which slots fell faster changed with the maximum step (10 ns or 5 ns) and with a 0 V source put in series with the sink, and in the slots that did, the sink current rang by about 5 nA about its 20.7 nA mean from one time point to the next. That is trapezoidal integration ringing on the floating ramp after the select's charge lands on it. With Gear integration the three ramps agree within 0.02 mV at count 100, and the bench reads 0.10 LSB at ss_cold. Every deck of the column's configuration now runs with method=gear (the option is set once in `signoff/dashcolumn.toml`). The delay bench at ss_cold moved from 493.7 to 494.4 ns and the column bench at tt kept its four codes (one run each).
+
+## Delay text and the noise row's operating point
+
+The datasheet said that the delay includes, at every code, the kick that the comparator gives its own photodiode through M4. The delay bench takes each switching level for the photodiode as it stands 100 ns before the crossing, so the kick before the crossing moves the crossing and shows in the code, which the model counts in the transfer; the text now says so. The noise rows gave a figure without an operating point: both the noise bench and the model's transfer deck hold a dark pixel (pd at vrst, the ramp at its switching point), and the rows and the model page now say so. The project runs .noise at no other level, so the saturation SNR also takes the dark pixel's figure.

@@ -194,10 +194,15 @@ def post_main(script, data_file, columns, figures):
     except (KeyError, ValueError):
         print(f"{script}: SIGNOFF_VDDL is not set", file=sys.stderr)
         return 1
+    return command_main(script, lambda: figures(read_table(os.path.join(folder, data_file), columns), vddl))
+
+
+def command_main(script, work, errors=(MeasureError,)):
+    """One run of a bench: work() returns its figures, printed as name = value.
+    Returns 1, with the error on stderr, when work raises one of errors."""
     try:
-        table = read_table(os.path.join(folder, data_file), columns)
-        result = figures(table, vddl)
-    except MeasureError as error:
+        result = work()
+    except errors as error:
         print(f"{script}: {error}", file=sys.stderr)
         return 1
     print_figures(result)

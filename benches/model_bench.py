@@ -15,8 +15,8 @@ import column_post  # noqa: E402
 from column_model import (COUNT_S, FULL_CODE, LEADS, ColumnModel, Delay, Kick,  # noqa: E402
                           ModelError, Ramp, Transfer, counter_code, crossing_count,
                           exposure_counts, largest_error, lead_window)
-from measure import (MeasureError, crossings, first_crossing, fractional_code, pd_at_start,  # noqa: E402
-                     print_figures, read_table, single_crossings, value_at)
+from measure import (MeasureError, command_main, crossings, first_crossing, fractional_code,  # noqa: E402
+                     pd_at_start, read_table, single_crossings, value_at)
 from spicerun import ROOT, Setting, echoed  # noqa: E402
 
 HOLD_S = 8 * COUNT_S
@@ -898,55 +898,55 @@ def write_swing(path, model):
                header="swing_mv,code,endpoint_error_lsb", comments="")
 
 
+def run():
+    """Run the block decks at the corner, build the model and return its figures."""
+    setting = Setting()
+    temperature = temperature_c()
+    found, trips = read_transfer(setting.run(transfer_deck(setting)))
+    vrst = found["vrst_v"]
+    transfer = Transfer(vrst + np.array(TRANSFER_STEPS_MV) / 1000, trips)
+
+    setting.run(ramp_deck(setting, vrst))
+    ramp, load_edge = ramp_record(read_table(setting.folder / "model_ramp.dat",
+                                             ["v(hit)", "v(ramp_rst)", "v(ramp)"]), setting.vddl)
+    if transfer.switching_v[-1] >= top_level(ramp):
+        top = read_top(setting.run(top_deck(setting, top_level(ramp), vrst)))
+        if top is not None:
+            transfer = with_top(transfer, top, top_level(ramp))
+
+    slots = delay_plan()
+    setting.run(delay_deck(setting, slots))
+    columns = ["v(hit)", "v(ramp_rst)", "v(ramp)"] + [f"v(pd{slot['row']})" for slot in slots]
+    table = read_table(setting.folder / "model_delay.dat", columns)
+    records = delay_records(table, setting.vddl, transfer, slots)
+    farads = pd_farads(table, slots)
+
+    pd_mid = records[0]["pd"] + SPREAD_MID_V
+    setting.run(spread_deck(setting, transfer.level_v(pd_mid), pd_mid))
+    points = switching_points(spread_table(setting.folder / "model_spread.dat", SPREAD_COPIES),
+                              setting.vdd / 2, SPREAD_COPIES)
+    sigma = float(np.std(points, ddof=1))
+
+    model = build_model(transfer, ramp, records, found, sigma, farads, temperature)
+    write_swing(setting.folder / "model_swing.csv", model)
+    straight = build_model(transfer, Ramp(ramp.time_s, ramp.line_v), records, found, sigma,
+                           farads, temperature)
+
+    setting.run(column_deck(setting))
+    columns = ["v(hit)", "v(ramp_rst)", "v(ramp)"] + [f"v(pd{row})" for row in range(len(COMPARED_ROWS))]
+    table = read_table(setting.folder / "model_column.dat", columns)
+    conversions = column_post.conversions(table, setting.vddl, rows=COMPARED_ROWS)
+    comparison = compare(model, crossing_pds(table, transfer, conversions))
+    result = figures(model, straight, comparison, records, found, points, load_edge)
+
+    result["transfer_top_mv"] = 1e3 * (transfer.pd_v[-1] - vrst)
+    result.update(light_section(setting, model, farads))
+    result.update(clip.run(setting, model, vrst, found["x_v"]))
+    return result
+
+
 def main():
-    try:
-        setting = Setting()
-        temperature = temperature_c()
-        found, trips = read_transfer(setting.run(transfer_deck(setting)))
-        vrst = found["vrst_v"]
-        transfer = Transfer(vrst + np.array(TRANSFER_STEPS_MV) / 1000, trips)
-
-        setting.run(ramp_deck(setting, vrst))
-        ramp, load_edge = ramp_record(read_table(setting.folder / "model_ramp.dat",
-                                                 ["v(hit)", "v(ramp_rst)", "v(ramp)"]), setting.vddl)
-        if transfer.switching_v[-1] >= top_level(ramp):
-            top = read_top(setting.run(top_deck(setting, top_level(ramp), vrst)))
-            if top is not None:
-                transfer = with_top(transfer, top, top_level(ramp))
-
-        slots = delay_plan()
-        setting.run(delay_deck(setting, slots))
-        columns = ["v(hit)", "v(ramp_rst)", "v(ramp)"] + [f"v(pd{slot['row']})" for slot in slots]
-        table = read_table(setting.folder / "model_delay.dat", columns)
-        records = delay_records(table, setting.vddl, transfer, slots)
-        farads = pd_farads(table, slots)
-
-        pd_mid = records[0]["pd"] + SPREAD_MID_V
-        setting.run(spread_deck(setting, transfer.level_v(pd_mid), pd_mid))
-        points = switching_points(spread_table(setting.folder / "model_spread.dat", SPREAD_COPIES),
-                                  setting.vdd / 2, SPREAD_COPIES)
-        sigma = float(np.std(points, ddof=1))
-
-        model = build_model(transfer, ramp, records, found, sigma, farads, temperature)
-        write_swing(setting.folder / "model_swing.csv", model)
-        straight = build_model(transfer, Ramp(ramp.time_s, ramp.line_v), records, found, sigma,
-                               farads, temperature)
-
-        setting.run(column_deck(setting))
-        columns = ["v(hit)", "v(ramp_rst)", "v(ramp)"] + [f"v(pd{row})" for row in range(len(COMPARED_ROWS))]
-        table = read_table(setting.folder / "model_column.dat", columns)
-        conversions = column_post.conversions(table, setting.vddl, rows=COMPARED_ROWS)
-        comparison = compare(model, crossing_pds(table, transfer, conversions))
-        result = figures(model, straight, comparison, records, found, points, load_edge)
-
-        result["transfer_top_mv"] = 1e3 * (transfer.pd_v[-1] - vrst)
-        result.update(light_section(setting, model, farads))
-        result.update(clip.run(setting, model, vrst, found["x_v"]))
-    except (MeasureError, ModelError) as error:
-        print(f"model_bench: {error}", file=sys.stderr)
-        return 1
-    print_figures(result)
-    return 0
+    return command_main("model_bench", run, (MeasureError, ModelError))
 
 
 if __name__ == "__main__":

@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 import column_post
-from measure import (COUNT_S, MeasureError, crossings, first_crossing, fractional_code, pd_at_start,
-                     print_figures, read_table, value_at)
+from measure import (COUNT_S, MeasureError, command_main, crossings, first_crossing, fractional_code,
+                     pd_at_start, read_table, value_at)
 from model_bench import (CODE_BITS, HOLD_S, LINE_TOLERANCE_S, SLOT_S, WIRED_ROWS, check_row_lines,
                          lead_drive, logic_column_lines, pwl, standard_cells)
 from spicerun import ROOT, Setting
@@ -158,23 +158,22 @@ def figures(records):
     return result
 
 
+def run():
+    """Convert every level and return the bench's figures."""
+    setting = Setting()
+    drive = setting.folder / "logic_drive_lead.inc"
+    drive.write_text(lead_drive((ROOT / "benches" / "logic_drive.inc").read_text(), LEAD))
+    cells = standard_cells()
+    records = []
+    for level in LEVELS_MV:
+        setting.run(level_deck(setting, level, drive, cells))
+        table = read_table(setting.folder / data_name(level), probes())
+        records.append(level_record(table, setting.vddl, level))
+    return figures(records)
+
+
 def main():
-    try:
-        setting = Setting()
-        drive = setting.folder / "logic_drive_lead.inc"
-        drive.write_text(lead_drive((ROOT / "benches" / "logic_drive.inc").read_text(), LEAD))
-        cells = standard_cells()
-        records = []
-        for level in LEVELS_MV:
-            setting.run(level_deck(setting, level, drive, cells))
-            table = read_table(setting.folder / data_name(level), probes())
-            records.append(level_record(table, setting.vddl, level))
-        result = figures(records)
-    except MeasureError as error:
-        print(f"pd_inl_bench: {error}", file=sys.stderr)
-        return 1
-    print_figures(result)
-    return 0
+    return command_main("pd_inl_bench", run)
 
 
 if __name__ == "__main__":
